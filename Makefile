@@ -1,0 +1,80 @@
+# skarn-lna: top-level Makefile. Run from the repository root.
+#
+#   make rtl          the trim controller as a Verilator shared library for ngspice's
+#                     d_cosim: build/cosim/trim_sar_cosim.so, from rtl/ (lint first)
+#   make logic-test   the controller's directed test (Icarus) and the d_cosim smoke deck
+#   make trim         the main job: the closed trim loop at typical (signoff sim, bench trim),
+#                     printing the code and the gain before and after trim
+#   make test         what CI runs: the measurement tests, the logic test, then signoff run
+#                     whole on each configuration in signoff/, and the pending list
+#   make clean        remove the build products in CLEAN_DIRS
+#
+# Build products go under build/ and are never committed.
+
+RTL_SRC   := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
+COSIM_DIR := build/cosim
+COSIM_SO  := $(COSIM_DIR)/trim_sar_cosim.so
+LOGIC_DIR := build/logic
+JOBS      ?= 2
+
+CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR)
+
+.PHONY: all rtl logic-test clean trim test unit-test signoff
+
+all: rtl
+
+rtl: $(COSIM_SO)
+
+# vlnggen (an ngspice script) runs Verilator and g++ in the current folder and names the
+# library after the first *.v argument; with .sv sources it writes ".so", renamed here. It
+# exits 0 even when a step fails, so the library's presence is the check. No -march flags.
+$(COSIM_SO): $(RTL_SRC)
+	verilator --lint-only -Wall --top-module trim_sar_cosim $(RTL_SRC)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- -j $(JOBS) --top-module trim_sar_cosim \
+	  $(abspath $(RTL_SRC)) < /dev/null > vlnggen.log 2>&1 || true
+	@if [ ! -f $(COSIM_DIR)/.so ]; then \
+	  cat $(COSIM_DIR)/vlnggen.log; echo "make rtl: vlnggen built no library"; exit 1; fi
+	mv $(COSIM_DIR)/.so $@
+	@echo "built $@"
+
+$(LOGIC_DIR)/tb_trim_sar.vvp: rtl/trim_sar.sv tests/logic/tb_trim_sar.sv
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $@ rtl/trim_sar.sv tests/logic/tb_trim_sar.sv
+
+# Both parts run; the target fails if either fails (exit status or summary line).
+logic-test: $(LOGIC_DIR)/tb_trim_sar.vvp $(COSIM_SO)
+	@mkdir -p $(LOGIC_DIR)
+	@bad=0; \
+	echo "== directed test: tests/logic/tb_trim_sar.sv (Icarus)"; \
+	vvp -n $(LOGIC_DIR)/tb_trim_sar.vvp > $(LOGIC_DIR)/tb_trim_sar.log 2>&1; rc=$$?; \
+	cat $(LOGIC_DIR)/tb_trim_sar.log; \
+	if [ $$rc -ne 0 ] || ! grep -q '^failures = 0$$' $(LOGIC_DIR)/tb_trim_sar.log; then \
+	  echo "logic-test: directed test FAILED (exit $$rc)"; bad=1; fi; \
+	echo "== smoke deck: tests/logic/smoke_cosim.sp (ngspice, d_cosim)"; \
+	ngspice -b tests/logic/smoke_cosim.sp > $(LOGIC_DIR)/smoke_cosim.log 2>&1; rc=$$?; \
+	grep -E '^(reset|search|end):|^t_done|^MISS|^smoke|[Ee]rror|abort|Cannot' \
+	  $(LOGIC_DIR)/smoke_cosim.log; \
+	if [ $$rc -ne 0 ] || ! grep -q '^smoke failures = 0$$' $(LOGIC_DIR)/smoke_cosim.log; then \
+	  echo "logic-test: smoke deck FAILED (exit $$rc; log $(LOGIC_DIR)/smoke_cosim.log)"; bad=1; fi; \
+	if [ $$bad -ne 0 ]; then exit 1; fi; \
+	echo "logic-test: passed"
+
+clean:
+	rm -rf $(CLEAN_DIRS)
+
+trim: $(COSIM_SO)
+	signoff sim signoff/skarn_lna.toml trim --corner tt
+
+unit-test:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+# signoff run whole on each configuration; the pending list is printed whatever the verdict.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: $(COSIM_SO)
+	@rc=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || rc=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$rc
+
+test: unit-test logic-test signoff
