@@ -1,0 +1,176 @@
+* offset: detector pair and comparator offset referred to gain, before trim (one sample a run)
+*
+* The bias block, the detector pair, the comparator and the kit buffer after it, wired as in
+* spice/skarn_lna.sp. REF_IN is driven by the tester's reference, -14.5 dBm available from a
+* 50 ohm source (119.2 mV peak EMF, 59.6 mV at a matched pin); the RF_OUT node by the same tone
+* (same phase) through the LNA's output as the detector sees it: a 50 ohm source, and the
+* 50 ohm mixer as load.
+*
+* Gain is referred to the loop's own target, as the trim bench's code_error_lsb is: the ratio
+* of RF_OUT's to REF_IN's pin amplitude, r = 20*log10(Vrf/Vref), stands for G - 15.5 dB. The
+* designed trip point is r = shift_db = 0.15 dB: half of a 0.3 dB trim step, the shift that
+* det_pair's ratioed shunt cap on the RF side is sized for (R4). offset_db is the trip's r less
+* shift_db, so the REF termination's tolerance is not in it (it is in the gain row).
+*
+* How the trip is found, in one run and one mismatch draw:
+* 1. DC: a bench current into deta moves it against detb; the sweep finds the difference
+*    deta - detb at which the kit buffer after the comparator crosses vdd/2: the comparator's
+*    own trip (its input offset), vc. It is static; the comparator's speed is not in this row
+*    (0.2 mV past the trip reaches the buffer's threshold in 95 to 125 ns at tt, ss_cold and
+*    ff_cold on the comparator alone).
+* 2. Transient: RF at r near shift_db - 0.2 dB until 30 ns, then near shift_db + 0.2 dB. Each
+*    level's last 10 ns (58 carrier cycles) give deta - detb, the common mode and both pin
+*    amplitudes (rms): the detector pair's transfer around the trip, and its slope in mV/dB.
+* 3. The trip is where the detector's transfer meets the comparator's trip:
+*      r_trip = rm + (vc - vdm)/slope   (rm, vdm: the midpoint of the two levels)
+*    offset_db = r_trip - shift_db = det_offset_db + comp_offset_db, with
+*      det_offset_db  = rm - vdm/slope - shift_db  (the RF level where deta = detb)
+*      comp_offset_db = vc/slope.
+*    det_cm_v is the outputs' common mode at r_trip, det_slope_mv_db the slope; det_offset_mv
+*    and comp_offset_mv are the two parts in mV at the comparator's inputs.
+* Checks: every measure is preset to a mark and read back; the buffer must be low at the
+* sweep's low end and high at its high end (the decision's sign); the levels must lie 0.4 dB apart
+* at the pins (within 0.05 dB), the first one settled (two windows within 0.02 mV), and the
+* slope between 2 and 10 mV/dB. On any failure the deck prints an error and no figure.
+.include fixture.sp
+.include ../spice/bias.sp
+.include ../spice/det_pair.sp
+.include ../spice/comparator.sp
+
+.param shift_db = 0.15
+.param half_db = 0.2
+.param eref = 119.2m
+
+* --- Supply and reference current, as the chip gives them
+Vsup vsrc 0 {vdd}
+xsup vsrc VDD tb_supply
+xiref IREF VDD tb_iref
+
+* --- The blocks, wired as in skarn_lna.sp
+xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD 0 bias
+xdet rfout refin deta detb vdet ndet VDD 0 det_pair
+xcmp deta detb cmp pcmp det_en VDD 0 comparator
+xbcm lcmp cmp VDD 0 sg13g2_buf_1
+xbde det_en ldeten VDD 0 sg13g2_buf_1
+xide det_enb det_en VDD 0 sg13g2_inv_1
+* the controller holds det_en high: a logic source through 1 kohm
+Vden lden_s 0 {vdd}
+Rden lden_s ldeten 1k
+
+* --- Estimated wire loads, as in skarn_lna.sp (vb1, vb2 feed the LNA stages there; here only
+* their wires load them)
+xwv1 vb1 0 cparasitic c=4f
+xwv2 vb2 0 cparasitic c=4f
+xwro rfout 0 cparasitic c=10f
+xwrf refin 0 cparasitic c=10f
+xwvd vdet 0 cparasitic c=4f
+xwnd ndet 0 cparasitic c=4f
+xwpc pcmp 0 cparasitic c=4f
+xwda deta 0 cparasitic c=4f
+xwdb detb 0 cparasitic c=4f
+xwde det_en 0 cparasitic c=5f
+xwdb2 det_enb 0 cparasitic c=5f
+xwcm cmp 0 cparasitic c=5f
+* the controller's input on L_CMP: about 5 fF of gate and wire
+xwlc lcmp 0 cparasitic c=5f
+
+* --- One generator, same phase: REF through 50 ohm; RF through 50 ohm into the 50 ohm mixer.
+* The RF source's EMF follows the REF pin's voltage: twice it (the 50/50 divider), times the
+* level, times 1.035 for the detector's own load on the RF node (0.3 dB at tt). So the two
+* levels sit near the wanted pin ratios whatever the REF termination's corner value; the
+* figures use the pin amplitudes that the run measures. The level steps at 30 ns (174
+* carrier cycles) over 0.2 ns.
+Vref gref 0 sin(0 {eref} 5.8g)
+Rref gref refin 50
+.param g0 = {2*1.035*pow(10, (shift_db - half_db)/20)}
+.param g1 = {2*1.035*pow(10, (shift_db + half_db)/20)}
+Brf grf 0 V = V(refin)*({g0} + ({g1} - {g0})*min(max((time - 30n)/0.2n, 0), 1))
+Rrf grf rfout 50
+Rmix rfout 0 50
+
+* --- Bench current into deta for the comparator's DC trip (0 in the transient)
+Iinj 0 deta dc 0
+
+.options method=gear
+.csparam vddc = {vdd}
+.csparam shiftc = {shift_db}
+
+.control
+set num_threads=1
+save v(deta) v(detb) v(rfout) v(refin) v(lcmp)
+* a failed measure keeps its old value: preset each one to a mark, and check it afterwards
+* --- Comparator's static trip first (plot dc1): the bench current sweeps deta against detb
+* (+-6 uA moves deta by +-6.8 mV, about 9 sigma of the two blocks' offsets together)
+dc Iinj -6u 6u 10n
+let mark = -1e30
+let half = vddc/2
+let vdiffdc = v(deta) - v(detb)
+let vc = mark
+meas dc vc find vdiffdc when v(lcmp)=half
+* polarity: low with deta below detb, high above
+let npts = length(v(lcmp))
+let lo_end = v(lcmp)[0]
+let hi_end = v(lcmp)[npts - 1]
+* --- Detector pair's transfer around the trip (plot tran1)
+tran 10p 60n 0 10p
+let mark = -1e30
+let vdiff = v(deta) - v(detb)
+let vcm = (v(deta) + v(detb))/2
+let vd0 = mark
+let vd0a = mark
+let vd1 = mark
+let cm0 = mark
+let cm1 = mark
+let arf0 = mark
+let arf1 = mark
+let aref0 = mark
+let aref1 = mark
+meas tran vd0 avg vdiff from=20n to=30n
+meas tran vd0a avg vdiff from=15n to=20n
+meas tran vd1 avg vdiff from=50n to=60n
+meas tran cm0 avg vcm from=20n to=30n
+meas tran cm1 avg vcm from=50n to=60n
+meas tran arf0 rms v(rfout) from=20n to=30n
+meas tran arf1 rms v(rfout) from=50n to=60n
+meas tran aref0 rms v(refin) from=20n to=30n
+meas tran aref1 rms v(refin) from=50n to=60n
+let vct = dc1.vc
+let ok = (vct gt mark) and (vd0 gt mark) and (vd1 gt mark) and (cm0 gt mark) and (cm1 gt mark) and (vd0a gt mark)
+let ok = ok and (arf0 gt 0) and (arf1 gt 0) and (aref0 gt 0) and (aref1 gt 0)
+let ok = ok and (dc1.lo_end lt 0.1*vddc) and (dc1.hi_end gt 0.9*vddc)
+let r0 = 0
+let r1 = 0
+let slope = 0
+if ok
+  let r0 = 20*log10(arf0/aref0)
+  let r1 = 20*log10(arf1/aref1)
+  * the levels must be 0.4 dB apart at the pins (within 0.05), the first settled (0.02 mV)
+  let ok = ok and (abs(r1 - r0 - 0.4) lt 0.05) and (abs(vd0 - vd0a) lt 20u)
+end
+if ok
+  let slope = (vd1 - vd0)/(r1 - r0)
+  let ok = ok and (slope gt 2m) and (slope lt 10m)
+end
+if ok
+  let rm = (r0 + r1)/2
+  let vdm = (vd0 + vd1)/2
+  let rtrip = rm + (vct - vdm)/slope
+  let offset_db = rtrip - shiftc
+  let det_offset_db = rm - vdm/slope - shiftc
+  let comp_offset_db = vct/slope
+  let det_cm_v = (cm0 + cm1)/2 + (cm1 - cm0)*(rtrip - rm)/(r1 - r0)
+  let det_slope_mv_db = slope*1000
+  let det_offset_mv = (vdm - slope*(rm - shiftc))*1000
+  let comp_offset_mv = vct*1000
+  echo "offset_db = $&offset_db"
+  echo "det_offset_db = $&det_offset_db"
+  echo "comp_offset_db = $&comp_offset_db"
+  echo "det_cm_v = $&det_cm_v"
+  echo "det_slope_mv_db = $&det_slope_mv_db"
+  echo "det_offset_mv = $&det_offset_mv"
+  echo "comp_offset_mv = $&comp_offset_mv"
+else
+  echo "Error: offset bench: a measure failed or fell outside its check; no figure printed"
+end
+.endc
+.end
