@@ -1,0 +1,126 @@
+* iip3: two-tone third-order intercept of skarn_lna at midcode, from a transient
+*
+* Two tones 10 MHz apart, 5.79 and 5.80 GHz, each -30 dBm available from RF_IN's 50-ohm source
+* (20 mV EMF each); RF_OUT loaded by 50 ohm; REF_IN idle; VDD through the fixture's supply
+* path; logic held as in mission mode at code 1000. After 20 ns of settling, 100 ns (a whole
+* number of cycles of every tone and product, all on a 10 MHz grid) are taken on a uniform
+* 4 ps grid, and each tone's amplitude is fitted by correlation with cos and sin:
+*   A(f) = 2 sqrt(mean(v cos(2 pi f t))^2 + mean(v sin(2 pi f t))^2)
+* fundamentals at 5.79 and 5.80 GHz, IM3 at 5.78 and 5.81 GHz. With P the output powers into
+* 50 ohm (dBm): iip3_dbm = Pin + (mean of the fundamentals' P - the larger IM3 P)/2.
+* Also prints gain_2t_db (fundamental output power minus Pin) and im3_dbc.
+.include ../spice/skarn_lna.sp
+.include fixture.sp
+
+* --- supply and reference ---
+vsup vs 0 {vdd}
+xsup vs VDD tb_supply
+vir vsi 0 {vdd}
+xiref IREF vsi tb_iref
+
+* --- two tones from a 50-ohm source, 50-ohm load ---
+vt1 nt1 0 dc 0 sin(0 20m 5.79e9 0 0 0)
+vt2 nt2 nt1 dc 0 sin(0 20m 5.80e9 0 0 0)
+rs nt2 RF_IN 50
+rload RF_OUT 0 50
+rref REF_IN 0 50
+
+* --- pins from the tester: clock stopped (idle), trim off, fuse = 1000 ---
+vclk nclk 0 0
+rclk nclk CLK 100
+vten nten 0 0
+rten nten TRIM_EN 100
+vf0 nf0 0 0
+rf0 nf0 FUSE0 100
+vf1 nf1 0 0
+rf1 nf1 FUSE1 100
+vf2 nf2 0 0
+rf2 nf2 FUSE2 100
+vf3 nf3 0 {vdd}
+rf3 nf3 FUSE3 100
+
+* --- controller outputs, held as in mission mode, through 1 kOhm ---
+vlc0 nlc0 0 0
+rlc0 nlc0 L_CODE0 1k
+vlc1 nlc1 0 0
+rlc1 nlc1 L_CODE1 1k
+vlc2 nlc2 0 0
+rlc2 nlc2 L_CODE2 1k
+vlc3 nlc3 0 {vdd}
+rlc3 nlc3 L_CODE3 1k
+vlde nlde 0 0
+rlde nlde L_DETEN 1k
+vldn nldn 0 0
+rldn nldn L_DONE 1k
+vlfl nlfl 0 0
+rlfl nlfl L_FAIL 1k
+
+* --- outputs of the netlist: small loads ---
+cl1 L_CLK 0 2f
+cl2 L_TRIM_EN 0 2f
+cl3 L_FUSE0 0 2f
+cl4 L_FUSE1 0 2f
+cl5 L_FUSE2 0 2f
+cl6 L_FUSE3 0 2f
+cl7 L_CMP 0 2f
+ct0 TRIM0 0 2f
+ct1 TRIM1 0 2f
+ct2 TRIM2 0 2f
+ct3 TRIM3 0 2f
+ctd DONE 0 2f
+ctf FAIL 0 2f
+
+xdut RF_IN RF_OUT REF_IN IREF CLK TRIM_EN FUSE0 FUSE1 FUSE2 FUSE3
++ TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL VDD 0
++ L_CLK L_TRIM_EN L_FUSE0 L_FUSE1 L_FUSE2 L_FUSE3 L_CMP
++ L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_DETEN L_DONE L_FAIL skarn_lna
+
+.control
+set num_threads=1
+save RF_OUT
+tran 4p 120n 20n 4p
+if length(time) < 1000
+  echo iip3: the transient failed
+  quit 1
+end
+linearize v(RF_OUT)
+let vo = v(RF_OUT)
+let tt = time
+let c1 = mean(vo*cos(2*pi*5.79e9*tt))
+let s1 = mean(vo*sin(2*pi*5.79e9*tt))
+let c2 = mean(vo*cos(2*pi*5.80e9*tt))
+let s2 = mean(vo*sin(2*pi*5.80e9*tt))
+let c3 = mean(vo*cos(2*pi*5.78e9*tt))
+let s3 = mean(vo*sin(2*pi*5.78e9*tt))
+let c4 = mean(vo*cos(2*pi*5.81e9*tt))
+let s4 = mean(vo*sin(2*pi*5.81e9*tt))
+let a1 = 2*sqrt(c1^2 + s1^2)
+let a2 = 2*sqrt(c2^2 + s2^2)
+let a3 = 2*sqrt(c3^2 + s3^2)
+let a4 = 2*sqrt(c4^2 + s4^2)
+if a1 <= 0 or a2 <= 0 or a3 <= 0 or a4 <= 0
+  echo iip3: a tone is missing
+  quit 1
+end
+let pin = 10*log10(0.020^2/(8*50)/1e-3)
+let p1 = 10*log10(a1^2/(2*50)/1e-3)
+let p2 = 10*log10(a2^2/(2*50)/1e-3)
+let p3 = 10*log10(a3^2/(2*50)/1e-3)
+let p4 = 10*log10(a4^2/(2*50)/1e-3)
+let pf = (p1 + p2)/2
+let pim = p3
+if p4 > p3
+  let pim = p4
+end
+if pf - pim > 120
+  echo iip3: IM3 below the numerical floor
+  quit 1
+end
+let iip = pin + (pf - pim)/2
+let g2 = pf - pin
+let dbc = pim - pf
+echo iip3_dbm = $&iip
+echo gain_2t_db = $&g2
+echo im3_dbc = $&dbc
+.endc
+.end

@@ -1,0 +1,90 @@
+* skarn_lna: the level above the leaf blocks. Hand-written.
+*
+* Two npn13G2 shunt-feedback stages, their load coils, the bias, the detector pair and the
+* comparator, with kit buffers (sg13g2_stdcell, transistors) between the analog blocks and
+* the trim controller trim_sar. The controller itself is logic: it joins this netlist at the
+* L_* nodes (in the chip, the synthesised controller; in the benches, the same SystemVerilog
+* through d_cosim, or bench sources that hold its outputs).
+*
+* Macro pins:  RF_IN RF_OUT REF_IN IREF CLK TRIM_EN FUSE0..3 TRIM0..3 DONE FAIL VDD VSS
+* Logic side:  L_CLK L_TRIM_EN L_FUSE0..3  buffered pins, into the controller
+*              L_CMP                        buffered comparator decision, into the controller
+*              L_CODE0..3 L_DETEN L_DONE L_FAIL   controller outputs, into this netlist
+*
+* The leaves are included for running by hand; signoff takes its own copies of them.
+.include lna_stage1.sp
+.include lna_stage2.sp
+.include bias.sp
+.include det_pair.sp
+.include comparator.sp
+.include coil.sp
+
+.subckt skarn_lna RF_IN RF_OUT REF_IN IREF CLK TRIM_EN FUSE0 FUSE1 FUSE2 FUSE3
++ TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL VDD VSS
++ L_CLK L_TRIM_EN L_FUSE0 L_FUSE1 L_FUSE2 L_FUSE3 L_CMP
++ L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_DETEN L_DONE L_FAIL
+
+* --- RF path -------------------------------------------------------------------------------
+xs1 RF_IN c1 vb1 VDD VSS lna_stage1
+* L1: stage 1's collector load to VDD (value set with stage 1, see lna_stage1.sp)
+xl1 VDD c1 coil l=0.456n
+xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS lna_stage2
+* L2: stage 2's collector load to VDD
+xl2 VDD c2 coil l=8.27n
+
+* --- Bias, detectors, comparator -------------------------------------------------------------
+xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
+xdet RF_OUT REF_IN deta detb vdet ndet VDD VSS det_pair
+xcmp deta detb cmp pcmp det_en VDD VSS comparator
+
+* --- Kit buffers between logic and the analog blocks -------------------------------------------
+* Code to the stage-2 switch gates (each gate has its own >= 10 kOhm feed inside lna_stage2,
+* so a 1x buffer is ample: it charges well under 100 fF).
+xbg0 g0 L_CODE0 VDD VSS sg13g2_buf_1
+xbg1 g1 L_CODE1 VDD VSS sg13g2_buf_1
+xbg2 g2 L_CODE2 VDD VSS sg13g2_buf_1
+xbg3 g3 L_CODE3 VDD VSS sg13g2_buf_1
+* Detector and comparator enable, both senses for the bias switches.
+xbde det_en L_DETEN VDD VSS sg13g2_buf_1
+xide det_enb det_en VDD VSS sg13g2_inv_1
+* Comparator decision to the controller.
+xbcm L_CMP cmp VDD VSS sg13g2_buf_1
+* Pins into the controller.
+xbck L_CLK CLK VDD VSS sg13g2_buf_2
+xbte L_TRIM_EN TRIM_EN VDD VSS sg13g2_buf_1
+xbf0 L_FUSE0 FUSE0 VDD VSS sg13g2_buf_1
+xbf1 L_FUSE1 FUSE1 VDD VSS sg13g2_buf_1
+xbf2 L_FUSE2 FUSE2 VDD VSS sg13g2_buf_1
+xbf3 L_FUSE3 FUSE3 VDD VSS sg13g2_buf_1
+* Controller outputs to the pins (the tester's load is off chip: 2x drive).
+xbt0 TRIM0 L_CODE0 VDD VSS sg13g2_buf_2
+xbt1 TRIM1 L_CODE1 VDD VSS sg13g2_buf_2
+xbt2 TRIM2 L_CODE2 VDD VSS sg13g2_buf_2
+xbt3 TRIM3 L_CODE3 VDD VSS sg13g2_buf_2
+xbdn DONE L_DONE VDD VSS sg13g2_buf_2
+xbfl FAIL L_FAIL VDD VSS sg13g2_buf_2
+
+* --- Estimated wire loads (cparasitic: the kit's wire capacitor, which follows the corner) ----
+* Logic nets: about 50 um of Metal2 each, 5 fF.
+xwg0 g0 VSS cparasitic c=5f
+xwg1 g1 VSS cparasitic c=5f
+xwg2 g2 VSS cparasitic c=5f
+xwg3 g3 VSS cparasitic c=5f
+xwde det_en VSS cparasitic c=5f
+xwdb det_enb VSS cparasitic c=5f
+xwcm cmp VSS cparasitic c=5f
+* RF nets between blocks: about 30 um of wide TopMetal each, 10 fF.
+xwc1 c1 VSS cparasitic c=10f
+xwc2 c2 VSS cparasitic c=10f
+xwro RF_OUT VSS cparasitic c=10f
+xwri RF_IN VSS cparasitic c=10f
+xwrf REF_IN VSS cparasitic c=10f
+* Bias and detector nets: about 40 um of Metal2, 4 fF.
+xwv1 vb1 VSS cparasitic c=4f
+xwv2 vb2 VSS cparasitic c=4f
+xwvd vdet VSS cparasitic c=4f
+xwnd ndet VSS cparasitic c=4f
+xwpc pcmp VSS cparasitic c=4f
+xwda deta VSS cparasitic c=4f
+xwdb2 detb VSS cparasitic c=4f
+.ends skarn_lna
