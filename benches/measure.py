@@ -1,0 +1,122 @@
+"""Measurements of the trim bench, as plain functions (hand-written; tested in tests/test_measure.py).
+
+The trim bench runs ngspice and hands the numbers that ngspice printed to these functions:
+the reached code from the closed loop, the REF_IN amplitude that the same run measured, and
+S21 at 5.8 GHz for every code. Every function refuses input that it cannot read, rather than
+returning a zero or a guess.
+"""
+import math
+import re
+
+CODES = 16
+# The trim condition: -30 dBm available at RF_IN from a 50-ohm source, so the incident wave
+# at the RF_IN port has 10 mV peak; RF_OUT then carries 10 mV * |S21| into its 50-ohm load.
+RF_INCIDENT_PEAK_V = math.sqrt(2 * 50 * 1e-3 * 10 ** (-30 / 10))
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({_NUMBER})\s*$")
+
+
+class MeasureError(Exception):
+    """A measurement could not be made from what the simulation gave."""
+
+
+def values(text, names):
+    """The figures NAME = NUMBER that an ngspice log printed, for each of the names asked.
+
+    A name that is missing, printed twice with different values, or followed by something that
+    is not a number fails: a failed ngspice measure must never pass as a figure.
+    """
+    found = {}
+    for line in text.splitlines():
+        head = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*)$", line)
+        if not head or head[1] not in names:
+            continue
+        match = _LINE.match(line)
+        if not match:
+            raise MeasureError(f"{head[1]}: cannot read {head[2].strip()!r} as a number")
+        number = float(match[2])
+        if not math.isfinite(number):
+            raise MeasureError(f"{head[1]} is {number}")
+        if head[1] in found and found[head[1]] != number:
+            raise MeasureError(f"{head[1]} printed twice, as {found[head[1]]} and {number}")
+        found[head[1]] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+def db20(ratio):
+    if not ratio > 0:
+        raise MeasureError(f"a ratio of {ratio} has no level in dB")
+    return 20 * math.log10(ratio)
+
+
+def code_from_bits(bits, vdd):
+    """The code that four logic levels (bit 0 first, in volts) stand for. A level between 30 %
+    and 70 % of VDD is no logic level, so it fails."""
+    if len(bits) != 4:
+        raise MeasureError(f"a code has 4 bits, not {len(bits)}")
+    code = 0
+    for place, level in enumerate(bits):
+        if level > 0.7 * vdd:
+            code |= 1 << place
+        elif level >= 0.3 * vdd:
+            raise MeasureError(f"bit {place} sits at {level:.3f} V, between the logic levels at {vdd} V")
+    return code
+
+
+def gains_db(s21_mag):
+    """Power gain in dB for each code, from |S21| at 5.8 GHz (50 ohm at both ports)."""
+    if len(s21_mag) != CODES:
+        raise MeasureError(f"need |S21| at {CODES} codes, got {len(s21_mag)}")
+    return [db20(mag) for mag in s21_mag]
+
+
+def nearest_code(gains, ref_amplitude_v, incident_v=RF_INCIDENT_PEAK_V):
+    """The loop's own target: the code whose RF_OUT amplitude (incident wave times |S21|) is
+    nearest, in dB, to the REF_IN amplitude that the same run measured. A tie goes to the lower
+    code, as the search (which keeps a bit only while RF_OUT stays below REF) would."""
+    target = db20(ref_amplitude_v / incident_v)
+    distance = [abs(gain - target) for gain in gains]
+    return min(range(len(gains)), key=lambda code: (distance[code], code))
+
+
+def target_gain_db(ref_amplitude_v, incident_v=RF_INCIDENT_PEAK_V):
+    """The gain at which RF_OUT's amplitude equals REF_IN's."""
+    return db20(ref_amplitude_v / incident_v)
+
+
+def code_error_lsb(reached, best):
+    for name, code in (("reached", reached), ("best", best)):
+        if not (isinstance(code, int) and 0 <= code < CODES):
+            raise MeasureError(f"the {name} code {code!r} is no 4-bit code")
+    return abs(reached - best)
+
+
+def steps_db(gains):
+    """Gain step from each code to the next (code 1 minus code 0 first)."""
+    return [after - before for before, after in zip(gains, gains[1:])]
+
+
+def smallest(figures):
+    """The least of the figures (a worst where less is worse), refusing an empty list."""
+    figures = list(figures)
+    if not figures:
+        raise MeasureError("no figures to take the least of")
+    return min(figures)
+
+
+def largest(figures):
+    """The greatest of the figures (a worst where more is worse), refusing an empty list."""
+    figures = list(figures)
+    if not figures:
+        raise MeasureError("no figures to take the greatest of")
+    return max(figures)
+
+
+def spare_db(gains, target):
+    """How far the trim range reaches beyond the target at each end: (target - gain at code 0,
+    gain at code 15 - target). A negative figure means the target lies outside the range."""
+    return target - gains[0], gains[-1] - target

@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+"""Trim bench (a signoff command bench; hand-written).
+
+At one corner (and, under signoff, one mismatch sample) it runs:
+  1. the closed trim loop: the whole macro (spice/skarn_lna.sp on the cells that signoff
+     netlists) in a transient, with the controller rtl/trim_sar.sv through d_cosim
+     (Verilator, built by `make rtl`), the tester's tones on RF_IN (-30 dBm) and REF_IN
+     (15.5 dB higher, one generator), CLK at 50 MHz with real edges, TRIM_EN rising;
+     it reads the code reached, DONE, FAIL, the time to DONE and the REF_IN amplitude;
+  2. .sp at 5.8 GHz at every code in the trim condition (detectors on, REF generator on
+     its port), for the loop's own target: the code whose RF_OUT amplitude is nearest the
+     REF_IN amplitude that the loop run measured;
+  3. .sp at every code in mission mode (detectors off, REF_IN open): the gain per code, the
+     gain at the reached code and at midcode (gain before trim);
+  4. the fused code held away from the trim condition: .sp in the trim condition at this
+     corner's process with 27 C and 1.2 V gives the code a tester would fuse there; the gain
+     at this corner with that code is held_gain_db.
+It prints NAME = NUMBER lines and exits non-zero when any simulation or measure fails.
+Run by hand: `make trim` (the closed loop at typical through signoff sim).
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+
+COSIM = ROOT / "build/cosim/trim_sar_cosim.so"
+MIDCODE = 8
+TRIM_EN_RISE_NS = 20.0
+STOP_NS = 1240.0             # DONE rises about 1.18 us after TRIM_EN (59 clocks)
+REF_OVER_RF_DB = 15.5        # the tester's pad between the two tones
+FUSE_CODE = 5                # the code the FUSE pins hold during the run (seen while TRIM_EN = 0)
+
+
+def top_netlist():
+    """spice/skarn_lna.sp without its .include lines: signoff's netlist already holds the leaves."""
+    text = (ROOT / "spice/skarn_lna.sp").read_text()
+    return "\n".join(line for line in text.splitlines() if not re.match(r"(?i)^\s*\.include\b", line))
+
+
+def fixture():
+    return (ROOT / "benches/fixture.sp").read_text()
+
+
+def header(temp=None, vdd=None):
+    """signoff's header for this corner and sample; optionally at another temperature and supply."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if temp is not None:
+        text, found = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", text)
+        if found != 1:
+            raise measure.MeasureError("the header has no single .temp line to change")
+    if vdd is not None:
+        text, found = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
+        if found != 1:
+            raise measure.MeasureError("the header has no single .param vdd line to change")
+    return text
+
+
+MACRO = """
+* The chip around the macro: supply through the bond wire, IREF from a PMOS mirror on VDD.
+Vsup vsrc 0 {vdd}
+xsup vsrc vddp tb_supply
+xiref iref vddp tb_iref
+xdut RF_IN RF_OUT REF_IN iref CLK TRIM_EN FUSE0 FUSE1 FUSE2 FUSE3 TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL vddp 0
++ l_clk l_trim_en l_fuse0 l_fuse1 l_fuse2 l_fuse3 l_cmp l_code0 l_code1 l_code2 l_code3 l_deten l_done l_fail skarn_lna
+* The tester's loads on the logic pins.
+Ct0 TRIM0 0 1p
+Ct1 TRIM1 0 1p
+Ct2 TRIM2 0 1p
+Ct3 TRIM3 0 1p
+Cdn DONE 0 1p
+Cfl FAIL 0 1p
+"""
+
+LOGIC_PINS = """
+* FUSE pins held by the fuse bank through its source resistance.
+Vfuse0 fs0 0 {fuse0*vdd}
+Vfuse1 fs1 0 {fuse1*vdd}
+Vfuse2 fs2 0 {fuse2*vdd}
+Vfuse3 fs3 0 {fuse3*vdd}
+Rfuse0 fs0 FUSE0 200
+Rfuse1 fs1 FUSE1 200
+Rfuse2 fs2 FUSE2 200
+Rfuse3 fs3 FUSE3 200
+"""
+
+
+def loop_deck(vdd):
+    bits = {f"fuse{n}": (FUSE_CODE >> n) & 1 for n in range(4)}
+    period = 20e-9
+    return f"""* closed trim loop
+{header()}
+.include "{os.environ['SIGNOFF_NETLIST']}"
+{top_netlist()}
+{fixture()}
+.param {' '.join(f'{k}={v}' for k, v in bits.items())}
+{MACRO}
+{LOGIC_PINS}
+* The tester: one generator, splitter and a fixed pad. RF_IN: -30 dBm available (20 mV peak
+* open-circuit EMF behind 50 ohm); REF_IN: 15.5 dB higher; RF_OUT into the 50-ohm mixer.
+Vrf grf 0 dc 0 sin(0 20m 5.8g)
+Rrf grf RF_IN 50
+Vref gref 0 dc 0 sin(0 {{20m*10**({REF_OVER_RF_DB}/20)}} 5.8g)
+Rref gref REF_IN 50
+Rload RF_OUT 0 50
+* CLK: 50 MHz, 100 ps edges, through 100 ohm. TRIM_EN rises at {TRIM_EN_RISE_NS:g} ns.
+Vclk gclk 0 pulse(0 {{vdd}} 5n 100p 100p {period / 2 - 100e-12:.4g} {period:.4g})
+Rclk gclk CLK 100
+Vten gten 0 pwl(0 0 {TRIM_EN_RISE_NS:g}n 0 {TRIM_EN_RISE_NS + 0.1:g}n {{vdd}})
+Rten gten TRIM_EN 100
+* The controller: rtl/trim_sar.sv in Verilator through d_cosim, between bridges with 50 ps edges.
+* din = {{cmp, fuse[3:0], trim_en, clk}}, dout = {{fail, done, det_en, code[3:0]}} (rtl/trim_sar_cosim.sv).
+aadc [l_clk l_trim_en l_fuse0 l_fuse1 l_fuse2 l_fuse3 l_cmp] [d_clk d_ten d_f0 d_f1 d_f2 d_f3 d_cmp] tolog
+.model tolog adc_bridge(in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=10p fall_delay=10p)
+* d_cosim maps the first node of each list to the vector's most significant bit.
+asar [d_cmp d_f3 d_f2 d_f1 d_f0 d_ten d_clk] [d_fail d_done d_den d_c3 d_c2 d_c1 d_c0] sar
+.model sar d_cosim(simulation="{COSIM}" delay=10p)
+adac [d_c0 d_c1 d_c2 d_c3 d_den d_done d_fail] [l_code0 l_code1 l_code2 l_code3 l_deten l_done l_fail] toana
+.model toana dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p)
+* ngspice's default reltol here (the project's 1e-4 serves the small-signal benches): about
+* 1.3 ms a Newton iteration for the whole macro, most of it the PSP MOS models, and the
+* truncation error keeps the step near 10 ps at 5.8 GHz anyway.
+.option reltol=1e-3
+.tran 8p {STOP_NS:g}n 0 8p
+.save v(REF_IN) v(l_done) v(l_fail) v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_deten) v(vddp)
+.control
+set num_threads=1
+run
+write loop.raw
+meas tran t_done when v(l_done)={vdd / 2:g} rise=1
+let t2 = t_done - 20n
+let t1 = t2 - 100n
+let wt = 2*pi*5.8e9*time
+let ref_s = v(REF_IN)*sin(wt)
+let ref_c = v(REF_IN)*cos(wt)
+meas tran ref_si integ ref_s from=$&t1 to=$&t2
+meas tran ref_ci integ ref_c from=$&t1 to=$&t2
+let ref_amp = 2/(t2-t1)*sqrt(ref_si^2+ref_ci^2)
+let tend = {STOP_NS - 1:g}n
+meas tran b0 find v(l_code0) at=$&tend
+meas tran b1 find v(l_code1) at=$&tend
+meas tran b2 find v(l_code2) at=$&tend
+meas tran b3 find v(l_code3) at=$&tend
+meas tran fl find v(l_fail) at=$&tend
+meas tran dn find v(l_done) at=$&tend
+echo "loop_t_done = $&t_done"
+echo "loop_ref_amp = $&ref_amp"
+echo "loop_b0 = $&b0"
+echo "loop_b1 = $&b1"
+echo "loop_b2 = $&b2"
+echo "loop_b3 = $&b3"
+echo "loop_fail = $&fl"
+echo "loop_done = $&dn"
+.endc
+.end
+"""
+
+
+def sp_deck(condition, temp=None, vdd=None):
+    """.sp at 5.8 GHz at every code. condition 'trim': detectors on, REF_IN's generator as port 3;
+    'mission': detectors off, REF_IN open (its 50-ohm termination is inside the macro)."""
+    if condition == "trim":
+        ref = "Vp3 REF_IN 0 dc 0 ac 1 portnum 3 z0 50"
+        deten = "{vdd}"
+        ports = 3
+    else:
+        ref = "* REF_IN open in mission mode"
+        deten = "0"
+        ports = 2
+    runs = []
+    for code in range(measure.CODES):
+        sets = "\n".join(f"alterparam b{n}={(code >> n) & 1}" for n in range(4))
+        prints = [f'let g = abs(S_2_1)\necho "c{code}_s21 = $&g"']
+        if ports == 3:
+            prints.append(f'let r = abs(1 + S_3_3)\necho "c{code}_ref = $&r"')
+        runs.append(f"{sets}\nreset\nsp lin 1 5.8g 5.8g\n" + "\n".join(prints))
+    bits = " ".join(f"b{n}=0" for n in range(4))
+    return f"""* .sp at every code, {condition}
+{header(temp, vdd)}
+.include "{os.environ['SIGNOFF_NETLIST']}"
+{top_netlist()}
+{fixture()}
+.param {bits} fuse0=0 fuse1=0 fuse2=0 fuse3=0
+{MACRO}
+{LOGIC_PINS}
+Vp1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
+Vp2 RF_OUT 0 dc 0 ac 0 portnum 2 z0 50
+{ref}
+* The controller's outputs held as it holds them: the code, det_en, done and fail.
+Vc0 lc0 0 {{b0*vdd}}
+Vc1 lc1 0 {{b1*vdd}}
+Vc2 lc2 0 {{b2*vdd}}
+Vc3 lc3 0 {{b3*vdd}}
+Rc0 lc0 l_code0 100
+Rc1 lc1 l_code1 100
+Rc2 lc2 l_code2 100
+Rc3 lc3 l_code3 100
+Vden lden 0 {deten}
+Rden lden l_deten 100
+Rdone l_done 0 100
+Rfail l_fail 0 100
+Vclk CLK 0 0
+Vten TRIM_EN 0 0
+.control
+set num_threads=1
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def run(name, deck, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|measure .*failed|no such vector", line)]
+    if done.returncode != 0 or bad:
+        raise measure.MeasureError(f"ngspice {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    return log
+
+
+def per_code(log, name):
+    got = measure.values(log, [f"c{code}_{name}" for code in range(measure.CODES)])
+    return [got[f"c{code}_{name}"] for code in range(measure.CODES)]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not COSIM.exists():
+        raise measure.MeasureError(f"{COSIM.relative_to(ROOT)} is missing: run `make rtl` first")
+
+    loop = measure.values(run("loop", loop_deck(vdd), folder),
+                          ["loop_t_done", "loop_ref_amp", "loop_b0", "loop_b1", "loop_b2", "loop_b3", "loop_fail", "loop_done"])
+    if loop["loop_done"] < 0.7 * vdd:
+        raise measure.MeasureError("DONE did not rise")
+    reached = measure.code_from_bits([loop[f"loop_b{n}"] for n in range(4)], vdd)
+    fail = 1 if loop["loop_fail"] > 0.7 * vdd else 0 if loop["loop_fail"] < 0.3 * vdd else None
+    if fail is None:
+        raise measure.MeasureError(f"FAIL sits at {loop['loop_fail']:.3f} V")
+
+    trim_log = run("sp_trim", sp_deck("trim"), folder)
+    trim_gains = measure.gains_db(per_code(trim_log, "s21"))
+    best = measure.nearest_code(trim_gains, loop["loop_ref_amp"])
+    target = measure.target_gain_db(loop["loop_ref_amp"])
+
+    mission = measure.gains_db(per_code(run("sp_mission", sp_deck("mission"), folder), "s21"))
+
+    held_log = run("sp_held", sp_deck("trim", temp=27, vdd=1.2), folder)
+    held_gains = measure.gains_db(per_code(held_log, "s21"))
+    held_ref = per_code(held_log, "ref")
+    held_target_amp = measure.RF_INCIDENT_PEAK_V * 10 ** (REF_OVER_RF_DB / 20) * held_ref[MIDCODE]
+    held_code = measure.nearest_code(held_gains, held_target_amp)
+
+    steps = measure.steps_db(mission)
+    low, high = measure.spare_db(mission, target)
+    figures = {
+        "code": reached,
+        "code_best": best,
+        "code_error_lsb": measure.code_error_lsb(reached, best),
+        "gain_db": mission[reached],
+        "gain_before_db": mission[MIDCODE],
+        "done_ns": loop["loop_t_done"] * 1e9 - TRIM_EN_RISE_NS,
+        "fail": fail,
+        "target_db": target,
+        "ref_amp_mv": loop["loop_ref_amp"] * 1e3,
+        "spare_low_db": low,
+        "spare_high_db": high,
+        "step_min_db": measure.smallest(steps),
+        "step_max_db": measure.largest(steps),
+        "held_code": held_code,
+        "held_gain_db": mission[held_code],
+    }
+    for code, gain in enumerate(mission):
+        figures[f"gain_code{code}_db"] = gain
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, OSError) as error:
+        print(f"trim bench: error: {error}", file=sys.stderr)
+        sys.exit(1)
