@@ -221,7 +221,7 @@ def run(name, deck, folder):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
-           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|measure .*failed|no such vector", line)]
+           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|meas\w* .*failed|no such vector", line)]
     if done.returncode != 0 or bad:
         raise measure.MeasureError(f"ngspice {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
     return log

@@ -84,3 +84,15 @@ the run that made them; all are from the schematic (no block is drawn yet).
   parameters); the first full run lost 10 minutes to it. Fix: the script writes the number.
 - **Kit cells in a command bench**: signoff's netlist holds only the cells that the bench
   lists, so the kit buffers are listed in the trim bench's `cell` too.
+
+## Review of the first cut before landing
+
+- **Rows that the plan wanted at every corner were printed only at tt in CI.** The power
+  bench (ic1_ma, ic2_ma, iref_headroom_v) ran only for the power row, which the specification
+  takes at tt, and the offset bench (det_cm_v) only for its 30 samples at tt. Fix: project
+  rows ic1, ic2, iref_headroom and det_cm, judged at every corner. Single runs before the
+  change (`signoff sim ... offset --samples 0`, after the vdet fix): det_cm_v 0.226 V at tt,
+  0.233 at ss_hot, 0.218 at ss_cold, 0.215 at ff_cold.
+- **The trim bench's own log check** looked for "measure ... failed", while ngspice writes
+  "meas tran NAME ... failed!". A failed measure still failed the bench (its figure printed
+  empty and the reader refuses it), but the check now names it directly.
