@@ -69,7 +69,9 @@ The project's own rows, from the second review of the plan: FAIL stays 0 (**miss
 ss_hot, where the target lies above code 15), spare range at least 1.8 dB beyond the target
 at each end (**missed**: 0.61 dB at ss_cold, -0.92 dB at ss_hot), steps 0.2 to 0.6 dB
 (**missed**: 0.07 at ss_hot, 0.82 at ff_cold), gain with the code fused at 27 C and 1.2 V held
-at the corner (**missed**: 17.36 dB at ss_cold). The offset's split (stretch rows): detector
+at the corner (**missed**: 17.36 dB at ss_cold). Met at every corner: stage currents 3.78 to 4.28 mA (rows ic1, ic2: 4.0 mA +/-15 %), IREF
+pin at least 0.49 V below VDD (row iref_headroom, at least 0.35 V), detector common mode 0.215
+to 0.233 V (row det_cm, 0.15 to 0.25 V). The offset's split (stretch rows): detector
 pair +/-0.45 dB, comparator +/-0.27 dB at 3 sigma. `signoff/pending` lists every miss with
 its figure. The verdict is SIGNOFF OPEN: not signed off.
 
@@ -112,5 +114,5 @@ measurement tests, the logic test (`tests/logic/`) and planted faults (`tests/fa
 ## CI
 
 `.ci/run` installs the Debian packages it calls, checks that the machine's tools are there,
-and runs `make test`. A whole run took 12.4 minutes (745 s) on 8 cores, in a clean clone with an empty HOME on 2026-12-24 (the trim bench about 10
+and runs `make test`. A whole run took 13.6 minutes (813 s) on 8 cores, in a clean clone with an empty HOME on 2026-12-24 (the trim bench about 10
 minutes a corner, the corners in parallel).
