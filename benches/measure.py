@@ -120,3 +120,36 @@ def spare_db(gains, target):
     """How far the trim range reaches beyond the target at each end: (target - gain at code 0,
     gain at code 15 - target). A negative figure means the target lies outside the range."""
     return target - gains[0], gains[-1] - target
+
+
+def trip_db(points):
+    """Where the detectors' difference crosses zero, in the units of the points' first member.
+
+    points: (level, difference) for each decision, level in dB (RF_OUT against the target) and
+    difference deta - detb. Of the neighbouring pairs (ordered by level) whose differences have
+    opposite signs, the one nearest zero is interpolated linearly. With no sign change the trip
+    was not bracketed by the search, and that fails.
+    """
+    points = sorted(points)
+    if len(points) < 2:
+        raise MeasureError(f"a trip needs at least 2 decisions, got {len(points)}")
+    crossings = []
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if y0 == 0:
+            crossings.append((0.0, x0))
+        elif y0 * y1 < 0:
+            x = x0 + (x1 - x0) * (-y0) / (y1 - y0)
+            crossings.append((min(abs(y0), abs(y1)), x))
+    if points[-1][1] == 0:
+        crossings.append((0.0, points[-1][0]))
+    if not crossings:
+        raise MeasureError("the decisions do not bracket the trip: every difference has one sign")
+    return min(crossings)[1]
+
+
+def worst_signed(figures):
+    """The figure farthest from zero, with its sign (a tie goes to the first)."""
+    figures = list(figures)
+    if not figures:
+        raise MeasureError("no figures to take the worst of")
+    return max(figures, key=abs)

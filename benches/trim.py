@@ -35,6 +35,16 @@ TRIM_EN_RISE_NS = 20.0
 STOP_NS = 1240.0             # DONE rises about 1.18 us after TRIM_EN (59 clocks)
 REF_OVER_RF_DB = 15.5        # the tester's pad between the two tones
 FUSE_CODE = 5                # the code the FUSE pins hold during the run (seen while TRIM_EN = 0)
+CLOCK_NS = 20.0
+# rtl/trim_sar.sv (W = 16, S = 8) decides bit 3 to bit 0 on clock edges 27, 35, 43 and 51 and
+# compares the final code once more on edge 59 (DONE), each time with the comparator's output
+# as the cmp synchroniser took it two edges earlier. Edge N (the Nth after TRIM_EN rises) is
+# the bench clock's rise N + 1 (its first rise, at 5 ns, comes before TRIM_EN).
+DECISION_EDGES = [27, 35, 43, 51, 59]
+DONE_EDGE = 59
+WINDOW_NS = 60.0             # amplitudes over the last 60 ns before each sample (the code
+                             # changed 120 ns before it)
+DRIFT_CODES = [0, 7, 8, 15]
 
 
 def top_netlist():
@@ -127,7 +137,8 @@ adac [d_c0 d_c1 d_c2 d_c3 d_den d_done d_fail] [l_code0 l_code1 l_code2 l_code3 
 * truncation error keeps the step near 10 ps at 5.8 GHz anyway.
 .option reltol=1e-3
 .tran 8p {STOP_NS:g}n 0 8p
-.save v(REF_IN) v(l_done) v(l_fail) v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_deten) v(vddp)
+.save v(REF_IN) v(RF_OUT) v(xdut.deta) v(xdut.detb) v(l_cmp) v(l_clk) v(l_done) v(l_fail)
++ v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_deten) v(vddp)
 .control
 set num_threads=1
 run
@@ -156,9 +167,38 @@ echo "loop_b2 = $&b2"
 echo "loop_b3 = $&b3"
 echo "loop_fail = $&fl"
 echo "loop_done = $&dn"
+{decisions(vdd)}
 .endc
 .end
 """
+
+
+def decisions(vdd):
+    """Control lines that print, for each decision, the instant the comparator was sampled, the
+    code under trial, RF_OUT's and REF_IN's amplitudes over the window before it, deta - detb
+    (mean over the last 10 ns) and the comparator's output at that instant."""
+    lines = ["let wt = 2*pi*5.8e9*time", "let out_s = v(RF_OUT)*sin(wt)", "let out_c = v(RF_OUT)*cos(wt)",
+             "let ddet = v(xdut.deta) - v(xdut.detb)",
+             f"meas tran te_done when v(l_clk)={vdd / 2:g} rise={DONE_EDGE + 1}",
+             'echo "edge_done = $&te_done"']
+    for k, edge in enumerate(DECISION_EDGES):
+        lines += [
+            f"meas tran ts{k} when v(l_clk)={vdd / 2:g} rise={edge - 2 + 1}",
+            f"let ta{k} = ts{k} - {WINDOW_NS:g}n",
+            f"let tb{k} = ts{k} - 10n",
+            f"meas tran os{k} integ out_s from=$&ta{k} to=$&ts{k}",
+            f"meas tran oc{k} integ out_c from=$&ta{k} to=$&ts{k}",
+            f"meas tran rs{k} integ ref_s from=$&ta{k} to=$&ts{k}",
+            f"meas tran rc{k} integ ref_c from=$&ta{k} to=$&ts{k}",
+            f"meas tran dd{k} avg ddet from=$&tb{k} to=$&ts{k}",
+            f"meas tran cm{k} find v(l_cmp) at=$&ts{k}",
+        ] + [f"meas tran cb{k}{n} find v(l_code{n}) at=$&ts{k}" for n in range(4)] + [
+            f"let oa{k} = 2/{WINDOW_NS:g}n*sqrt(os{k}^2+oc{k}^2)",
+            f"let ra{k} = 2/{WINDOW_NS:g}n*sqrt(rs{k}^2+rc{k}^2)",
+            f'echo "dec{k}_t = $&ts{k}"', f'echo "dec{k}_out = $&oa{k}"', f'echo "dec{k}_ref = $&ra{k}"',
+            f'echo "dec{k}_ddet = $&dd{k}"', f'echo "dec{k}_cmp = $&cm{k}"',
+        ] + [f'echo "dec{k}_b{n} = $&cb{k}{n}"' for n in range(4)]
+    return "\n".join(lines)
 
 
 def sp_deck(condition, temp=None, vdd=None):
@@ -238,8 +278,16 @@ def main():
     if not COSIM.exists():
         raise measure.MeasureError(f"{COSIM.relative_to(ROOT)} is missing: run `make rtl` first")
 
-    loop = measure.values(run("loop", loop_deck(vdd), folder),
-                          ["loop_t_done", "loop_ref_amp", "loop_b0", "loop_b1", "loop_b2", "loop_b3", "loop_fail", "loop_done"])
+    loop_log = run("loop", loop_deck(vdd), folder)
+    loop = measure.values(loop_log, ["loop_t_done", "loop_ref_amp", "loop_b0", "loop_b1", "loop_b2", "loop_b3",
+                                     "loop_fail", "loop_done", "edge_done"])
+    names = [f"dec{k}_{n}" for k in range(len(DECISION_EDGES))
+             for n in ("t", "out", "ref", "ddet", "cmp", "b0", "b1", "b2", "b3")]
+    dec = measure.values(loop_log, names)
+    # The edge numbering above is the controller's: DONE must follow the edge it names.
+    lag_ns = (loop["loop_t_done"] - loop["edge_done"]) * 1e9
+    if not 0 <= lag_ns < CLOCK_NS / 2:
+        raise measure.MeasureError(f"DONE rose {lag_ns:.2f} ns after clock edge {DONE_EDGE}: the decision instants are off")
     if loop["loop_done"] < 0.7 * vdd:
         raise measure.MeasureError("DONE did not rise")
     reached = measure.code_from_bits([loop[f"loop_b{n}"] for n in range(4)], vdd)
@@ -259,6 +307,21 @@ def main():
     held_ref = per_code(held_log, "ref")
     held_target_amp = measure.RF_INCIDENT_PEAK_V * 10 ** (REF_OVER_RF_DB / 20) * held_ref[MIDCODE]
     held_code = measure.nearest_code(held_gains, held_target_amp)
+
+    # Each decision against the .sp target: the code under trial, both amplitudes, deta - detb.
+    points, compression, rows = [], [], []
+    for k in range(len(DECISION_EDGES)):
+        code = measure.code_from_bits([dec[f"dec{k}_b{n}"] for n in range(4)], vdd)
+        level = measure.db20(dec[f"dec{k}_out"] / dec[f"dec{k}_ref"])
+        sp_level = trim_gains[code] - target
+        points.append((sp_level, dec[f"dec{k}_ddet"]))
+        compression.append(sp_level - level)
+        rows.append((k, code, dec[f"dec{k}_out"], dec[f"dec{k}_ref"], dec[f"dec{k}_ddet"],
+                     1 if dec[f"dec{k}_cmp"] > vdd / 2 else 0, level, sp_level))
+
+    # Drift at a fixed code: mission-mode gain at this corner against 27 C and 1.2 V, same process.
+    mission27 = measure.gains_db(per_code(run("sp_mission27", sp_deck("mission", temp=27, vdd=1.2), folder), "s21"))
+    drifts = {code: mission[code] - mission27[code] for code in DRIFT_CODES}
 
     steps = measure.steps_db(mission)
     low, high = measure.spare_db(mission, target)
@@ -281,8 +344,26 @@ def main():
     }
     for code, gain in enumerate(mission):
         figures[f"gain_code{code}_db"] = gain
+    for code, drift in drifts.items():
+        figures[f"drift_code{code}_db"] = drift
+    figures["drift_db"] = measure.worst_signed(drifts.values())
+    figures["compression_db"] = sum(compression) / len(compression)
+    for k, code, out, ref, ddet, cmp, level, sp_level in rows:
+        figures[f"dec{k}_code"] = code
+        figures[f"dec{k}_rfout_mv"] = out * 1e3
+        figures[f"dec{k}_ref_mv"] = ref * 1e3
+        figures[f"dec{k}_ddet_mv"] = ddet * 1e3
+        figures[f"dec{k}_cmp"] = cmp
+        figures[f"dec{k}_level_db"] = level
+        figures[f"dec{k}_sp_level_db"] = sp_level
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # The trip against the .sp target (the shift delta and the loop's systematic error e together),
+    # when the search's decisions bracket it; a search that ended at an end of the range does not.
+    try:
+        print(f"trip_db = {measure.trip_db(points):.6g}")
+    except measure.MeasureError as error:
+        print(f"trim bench: no trip figure: {error}")
 
 
 if __name__ == "__main__":

@@ -1,38 +1,13 @@
-// trim_sar: the gain-trim controller of skarn_lna (synthesisable SystemVerilog).
-//
-// A 4-bit successive-approximation search on stage 2's feedback resistance. The comparator
-// says whether RF_OUT is above the reference tone (cmp = 1: above, so the bit is cleared);
-// gain rises with code, and the detectors move the decision up by half a step, so the
-// floor that the search returns is the code nearest the target.
-//
-// Sequence, in clock edges counted from the first edge after TRIM_EN rises:
-//   edges 1, 2     the two-flop synchroniser releases the internal reset (rst_n)
-//   edge  3        det_en = 1, code = 1000 (leaving state IDLE)
-//   + W edges      detectors and comparator start up (state SETTLE)
-//   + S edges x 4  per bit, MSB first: sample cmp, clear the bit if cmp = 1, set the next
-//                  lower bit (state STEP)
-//   + S edges      one more compare at the final code (state CHECK): FAIL if the code is
-//                  0000 with cmp = 1, or 1111 with cmp = 0 (the target is outside the range)
-//   then DONE = 1 and det_en = 0; the code holds until TRIM_EN falls.
-// With W = 16 and S = 8 DONE rises on edge 3 + W + 5*S = 59: at 50 MHz, 1.16 to 1.18 us
-// after TRIM_EN rises (the phase of TRIM_EN against CLK).
-//
-// cmp passes a two-flop synchroniser, so the value sampled S edges after a code change is
-// the comparator's output two edges earlier: the analog path (buffers, switches, RF,
-// detector hold, comparator) has S - 2 clock periods to settle, 120 ns at 50 MHz.
-//
-// det_en falls when DONE rises: the last compare is over, so from DONE on the macro draws
-// its mission-mode current and RF_OUT sees the detectors as in mission mode, and the gain
-// a tester measures at DONE is the gain the fused code gives.
-//
-// TRIM_EN low resets asynchronously: det_en = 0, DONE = FAIL = 0 and code = fuse (through
-// the output multiplexer, so no flop needs a variable reset value). The all-zero state of
-// every flop is the reset state.
+// trim_sar: the gain-trim controller of skarn_lna, a 4-bit successive-approximation search
+// on stage 2's feedback, MSB first from midcode, with a final compare that flags a target
+// outside the range (FAIL). TRIM_EN low resets it asynchronously and applies FUSE; the
+// sequence and its timing are in docs/design-notes.md (section "Trim controller").
 `timescale 1ns / 1ps
 
 module trim_sar #(
     parameter int W = 16,  // clock cycles from det_en rising to the first bit's S-count
-    parameter int S = 8    // clock cycles from each code change to its cmp sample
+    parameter int S = 8    // clock cycles from each code change to its cmp sample; cmp passes
+                           // a two-flop synchroniser, so the analog path has S - 2 cycles
 ) (
     input  logic       clk,
     input  logic       trim_en,  // asynchronous: 0 = mission mode, controller reset

@@ -1,16 +1,5 @@
-* skarn_lna: the level above the leaf blocks. Hand-written.
-*
-* Two npn13G2 shunt-feedback stages, their load coils, the bias, the detector pair and the
-* comparator, with kit buffers (sg13g2_stdcell, transistors) between the analog blocks and
-* the trim controller trim_sar. The controller itself is logic: it joins this netlist at the
-* L_* nodes (in the chip, the synthesised controller; in the benches, the same SystemVerilog
-* through d_cosim, or bench sources that hold its outputs).
-*
-* Macro pins:  RF_IN RF_OUT REF_IN IREF CLK TRIM_EN FUSE0..3 TRIM0..3 DONE FAIL VDD VSS
-* Logic side:  L_CLK L_TRIM_EN L_FUSE0..3  buffered pins, into the controller
-*              L_CMP                        buffered comparator decision, into the controller
-*              L_CODE0..3 L_DETEN L_DONE L_FAIL   controller outputs, into this netlist
-*
+* skarn_lna: the level above the leaf blocks: stages, coils, bias, detectors, comparator, kit
+* buffers to and from the controller (pins, and the L_* nodes of the logic side).
 * The leaves are included for running by hand; signoff takes its own copies of them.
 .include lna_stage1.sp
 .include lna_stage2.sp
@@ -19,6 +8,8 @@
 .include comparator.sp
 .include coil.sp
 
+* Macro pins, then the logic side: buffered pins and the comparator's decision into the
+* controller (L_CLK .. L_CMP), the controller's outputs into this netlist (L_CODE0 .. L_FAIL).
 .subckt skarn_lna RF_IN RF_OUT REF_IN IREF CLK TRIM_EN FUSE0 FUSE1 FUSE2 FUSE3
 + TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL VDD VSS
 + L_CLK L_TRIM_EN L_FUSE0 L_FUSE1 L_FUSE2 L_FUSE3 L_CMP

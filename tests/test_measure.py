@@ -142,3 +142,41 @@ class Db(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Trip(unittest.TestCase):
+    def test_crossing_interpolated(self):
+        # difference = 4 mV/dB * (level - 0.25): crosses at +0.25 dB
+        points = [(x, 0.004 * (x - 0.25)) for x in (-1.0, 0.1, 0.5, 2.0)]
+        self.assertAlmostEqual(measure.trip_db(points), 0.25, places=9)
+
+    def test_sign_of_the_trip(self):
+        points = [(x, 0.004 * (x + 0.3)) for x in (-1.0, -0.2, 0.6)]
+        self.assertAlmostEqual(measure.trip_db(points), -0.3, places=9)
+
+    def test_order_of_points_does_not_matter(self):
+        points = [(0.5, 0.001), (-0.5, -0.003), (1.5, 0.005)]
+        self.assertAlmostEqual(measure.trip_db(points), measure.trip_db(points[::-1]), places=12)
+        self.assertAlmostEqual(measure.trip_db(points), 0.25, places=9)
+
+    def test_nearest_crossing_wins(self):
+        # a noisy far point crosses too; the pair nearest zero is used
+        points = [(-3.0, 0.002), (-2.0, -0.010), (0.0, -0.001), (0.4, 0.003)]
+        self.assertAlmostEqual(measure.trip_db(points), 0.1, places=9)
+
+    def test_unbracketed_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.trip_db([(0.1, 0.001), (0.5, 0.002), (1.0, 0.004)])
+        with self.assertRaises(measure.MeasureError):
+            measure.trip_db([(0.1, 0.001)])
+
+
+class WorstSigned(unittest.TestCase):
+    def test_keeps_the_sign_both_orders(self):
+        self.assertEqual(measure.worst_signed([0.1, -0.4, 0.3]), -0.4)
+        self.assertEqual(measure.worst_signed([0.3, -0.4, 0.1]), -0.4)
+        self.assertEqual(measure.worst_signed([-0.1, 0.5, -0.3]), 0.5)
+
+    def test_empty_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.worst_signed([])

@@ -1,7 +1,76 @@
 # Design notes
 
-Each design failure met while building skarn-lna, with its cause and its fix. Figures name
-the run that made them; all are from the schematic (no block is drawn yet).
+How each block works (the story that the files' one-line titles leave out), then each design
+failure met while building skarn-lna, with its cause and its fix. Figures name the run that
+made them and say whether they come from the schematic or an extracted layout.
+
+## Blocks
+
+### Trim controller (rtl/trim_sar.sv, rtl/trim_sar_cosim.sv)
+
+A 4-bit successive-approximation search on stage 2's feedback. The comparator says whether
+RF_OUT is above the reference tone (cmp = 1: above, so the bit is cleared); gain rises with
+code, and the detectors move the decision up by half a step, so the floor that the search
+returns is the code nearest the target.
+
+Sequence, in clock edges counted from the first edge after TRIM_EN rises:
+
+| edges | what happens |
+|---|---|
+| 1, 2 | the two-flop synchroniser releases the internal reset |
+| 3 | det_en = 1, code = 1000 (leaving state IDLE) |
+| + W | detectors and comparator start up (SETTLE) |
+| + S x 4 | per bit, MSB first: sample cmp, clear the bit if cmp = 1, set the next lower bit (STEP) |
+| + S | one more compare at the final code (CHECK): FAIL if the code is 0000 with cmp = 1, or 1111 with cmp = 0 |
+| then | DONE = 1 and det_en = 0; the code holds until TRIM_EN falls |
+
+With W = 16 and S = 8 the bits are decided on edges 27, 35, 43 and 51, and DONE rises on edge
+59: at 50 MHz, 1.16 to 1.18 us after TRIM_EN rises. cmp passes a two-flop synchroniser, so the
+value used on edge N is the comparator's output at edge N - 2: the analog path (buffers,
+switches, RF, detector hold, comparator) has S - 2 periods, 120 ns, to settle. det_en falls with
+DONE, so from DONE on the macro draws its mission-mode current and the gain a tester measures
+is the gain the fused code gives. TRIM_EN low resets asynchronously: det_en = 0, DONE = FAIL = 0
+and code = FUSE (through the output multiplexer, so no flop needs a variable reset value).
+
+trim_sar_cosim puts the controller behind one input and one output vector for ngspice's
+d_cosim (vlnggen reorders a module's ports): din = {cmp, fuse[3:0], trim_en, clk}, dout =
+{fail, done, det_en, code[3:0]}. d_cosim's Verilator shim maps the first node of each list to
+the vector's MSB, so a deck lists the nodes MSB first: `[cmp fuse3 fuse2 fuse1 fuse0 trim_en
+clk] [fail done det_en code3 code2 code1 code0]`. The Verilated model is two-state and starts
+every flop at 0, trim_sar's reset state; the bridges' first values at t = 0 make it evaluate,
+so code = FUSE from the start even with CLK stopped.
+
+### The level above (spice/skarn_lna.sp) and the coils (spice/coil.sp)
+
+skarn_lna joins the leaves, the two load coils and kit buffers (sg13g2_stdcell, as
+transistors) between the analog blocks and the controller. The controller joins at the L_*
+nodes: in the chip the synthesised controller, in the benches the same SystemVerilog through
+d_cosim, or sources that hold its outputs (benches/harness.sp). The nets between blocks keep
+estimated wire loads (the kit's cparasitic), since the level above is not drawn. The coils are
+lumped: the kit ships no inductor model for ngspice and Magic extracts no inductance; the
+series loss sets Q = 10 at 5.8 GHz and 20 fF a nH stands for the winding's capacitance.
+
+### Stage 2 and its trim (spice/lna_stage2.sp)
+
+Q2 is driven as a transimpedance stage: Cc feeds its base a current, which the shunt feedback
+(Cf2 on the base side, then Rf2) turns into the output voltage, so the gain follows Rf2 while
+the stage's loop gain lasts. A sweep of an ideal Rf2 (scratch decks of the whole macro, .sp at
+5.8 GHz, first-cut bias) measured the slope d(G)/d(20 log Rf2): at ss_hot 0.99 from 100 to
+140 ohm, 0.82 to 200, 0.60 to 280, 0.37 to 400 ohm, and at tt 1.03, 0.91, 0.73, 0.49; the first
+cut's 140 to 305 ohm sat where the stage no longer follows Rf2 (its top steps 0.07 dB). Rf2 now
+spans 93 to 230 ohm.
+
+Trim element: Rf2 is a fixed rppd Rb = 230 ohm in parallel with four binary branches (2342,
+1171, 586, 293 ohm), each an rppd in series with an sg13_lv PMOS that is 8 % of the branch; bit
+i = 1 takes branch i out. No switch is ever in series with Rf2, so Ron's spread over the corners
+(+34 % / -31 %) moves only its branch, by under 3 %. Gain goes as 1/conductance, so the dB steps
+grow with the code (20 log(1 + Gu/G)), while the stage's following of Rf2 falls at the top: the
+two nearly cancel, where equal-ohm series segments made both shrink together. The switches sit
+at the c2 end, their n-wells on vdd, and their gates are fed through 10.4 kOhm and held at AC
+ground by 0.5 pF to vdd: with floating gates (the first cut's choice for series switches) an off
+switch still coupled its branch to c2 through Cgd and Cgs in series, and the range at tt fell
+from 5.6 dB (ideal switches) to 2.5 dB.
+
 
 ## Trim controller and d_cosim
 
