@@ -44,7 +44,8 @@ cat <<HDR
 * Sinks: $NS separately instanced slaves a side of the bias block's NMOS master, 10 uA each
 * (MOS, not HBT mirrors, so no extra HBT mismatch). A 200 kohm rppd bleed at each emitter keeps
 * the followers defined and biased (about 1.6 uA a side) while ndet is 0 V.
-* Common-centroid when drawn. The repeated unit lines are typed out by a loop.
+* Drawn common-centroid by layout/det_pair.py; its wire loads come from the extracted layout.
+* The repeated unit lines are typed out by a loop.
 .subckt det_pair rfout refin deta detb vdet ndet vdd vss
 
 * --- REF termination at the REF_IN pin (R3): 50 ohm rppd, w=10u l=1.65u (0.165 square at
@@ -96,12 +97,6 @@ xrfB eB detb vss rppd w=1u l=3.6u
 xcfA deta vss cap_cmim w=18.3u l=18.3u
 xcfB detb vss cap_cmim w=18.3u l=18.3u
 
-* --- Estimated wire loads: base and emitter nets, about 150 um of Metal2 along each row of
-* units (the base load is in the dividers, equal on both sides)
-xwbA bA vss cparasitic c=15f
-xwbB bB vss cparasitic c=15f
-xweA eA vss cparasitic c=15f
-xweB eB vss cparasitic c=15f
 .ends det_pair
 HDR3
 } > $out
