@@ -107,19 +107,16 @@ def row(c, t, pattern):
         x = (i - (N - 1) / 2) * P
         pc = c.layout().create_cell('npn13G2', 'SG13_dev', {'Nx': 1})
         c.insert(db.DCellInstArray(pc.cell_index(), t * db.DCplxTrans(1, 0, False, x, 0)))
-        own = s == near
+        ye, yb = ((4.3, 5.5), (-5.1, -3.9)) if s == near else ((5.9, 7.1), (-7.1, -5.9))
 
         def r(layer, x1, y1, x2, y2):
             b = t * db.DBox(x1, y1, x2, y2)
             rect(c, layer, b.left, b.bottom, b.right, b.top)
-
-        def s_(x1, y1, x2, y2, lo, hi):
-            stack(c, t * db.DBox(x1, y1, x2, y2), lo, hi)
         r('M1', x - .4, 1.0, x + .4, 1.6)                  # collector to the vcol strap
-        r('M2', x - .5, 0, x + .5, 7.1)                    # emitter up to both straps
-        s_(x - .5, 4.3, x + .5, 5.5, 'M2', 'M3') if own else s_(x - .5, 5.9, x + .5, 7.1, 'M2', 'M3')
-        r('M1', x - .8, -7.1, x - .2, -1.1)               # base down to both straps
-        s_(x - .8, -5.1, x - .2, -3.9, 'M1', 'M2') if own else s_(x - .8, -7.1, x - .2, -5.9, 'M1', 'M2')
+        r('M2', x - .5, 0, x + .5, 7.1)                    # emitter up past both straps
+        stack(c, t * db.DBox(x - .5, ye[0], x + .5, ye[1]), 'M2', 'M3')
+        r('M1', x - .8, -7.1, x - .2, -1.1)               # base down past both straps
+        stack(c, t * db.DBox(x - .8, yb[0], x - .2, yb[1]), 'M1', 'M2')
     for layer, y1, y2, ext in (('M1', 1.5, 2.95, 0), ('M3', 4.3, 5.5, -5), ('M3', 5.9, 7.1, 5),
                                ('M2', -5.1, -3.9, 0), ('M2', -7.1, -5.9, 0)):
         b = t * db.DBox(-xe + min(ext, 0), y1, xe + max(ext, 0), y2)
@@ -256,7 +253,8 @@ def draw(layout):
     label(c, 'M1', -1, -63.5, 1, -62.5, 'vdd')
 
     # --- resistance of the straps, from the kit's sheet resistances
-    print('sheet resistances (ohm/sq) from %s: %s' % (itf, RSQ))
+    print('det_pair straps (none critical; each carries at most 0.4 mA), sheet resistances'
+          ' (ohm/sq) from %s: %s' % (itf, RSQ))
     for s in 'AB':
         strap('e%s strap, each row' % s, 'M3', 2 * xe + 5, 1.2)
         strap('e%s row joint' % s, 'M4', 23.6, 2.0)

@@ -1,0 +1,61 @@
+* det_cm: det_pair alone, its outputs' common mode with equal 60 mV peak inputs at 5.8 GHz
+*
+* The bias comes from bench parts standing for the bias block's detector outputs (R6): vdet is
+* the Vbe of a replica npn13G2 Nx=1 unit at 5 uA plus 0.2 V, ndet the gate of an NMOS master
+* w=2u l=2u at 10 uA. REF_IN is driven from a 50 ohm source (det_pair terminates it), RF_OUT
+* from a 50 ohm source into the 50 ohm mixer, the same tone and phase: about 60 mV peak at each
+* pin, the trim condition. det_cm_v is (deta + detb)/2 over 90 to 100 ns; the deck prints it
+* only when 80 to 90 ns agree within 0.5 mV (settled), else an error and no figure.
+.include fixture.sp
+.include ../spice/det_pair.sp
+
+Vsup vsrc 0 {vdd}
+xsup vsrc VDD tb_supply
+
+* --- bias: replica unit diode at 5 uA, 0.2 V above it; NMOS master diode at 10 uA
+Iq VDD qb 5u
+xqr qb qb 0 0 npn13G2 Nx=1
+Vdo vdet qb 0.2
+In VDD ndet 10u
+xmn ndet ndet 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+xdet rfout refin deta detb vdet ndet VDD 0 det_pair
+
+* --- equal inputs: 120 mV peak EMF, 50 ohm sources; the mixer's 50 ohm on RF_OUT
+Vref gref 0 sin(0 120m 5.8g)
+Rref gref refin 50
+Vrf grf 0 sin(0 120m 5.8g)
+Rrf grf rfout 50
+Rmix rfout 0 50
+
+.options method=gear
+.control
+set num_threads=1
+save v(deta) v(detb) v(rfout) v(refin)
+tran 10p 100n 0 10p
+let vcm = (v(deta) + v(detb))/2
+let mark = -1e30
+let cm0 = mark
+let cm1 = mark
+let arf = mark
+let aref = mark
+meas tran cm0 avg vcm from=80n to=90n
+meas tran cm1 avg vcm from=90n to=100n
+meas tran arf rms v(rfout) from=90n to=100n
+meas tran aref rms v(refin) from=90n to=100n
+let ok = (cm0 gt mark) and (cm1 gt mark) and (arf gt 0) and (aref gt 0)
+if ok
+  let ok = abs(cm1 - cm0) lt 0.5m
+end
+if ok
+  let det_cm_v = cm1
+  let pin_rf_mv = 1000*sqrt(2)*arf
+  let pin_ref_mv = 1000*sqrt(2)*aref
+  echo "pin_rf_mv = $&pin_rf_mv"
+  echo "pin_ref_mv = $&pin_ref_mv"
+  echo "det_cm_v = $&det_cm_v"
+else
+  echo "error: det_cm: a measure failed or the common mode had not settled"
+end
+.endc
+.end
