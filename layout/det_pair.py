@@ -1,101 +1,13 @@
 # det_pair drawn from the kit's PCells (klayout.db); draw(layout) returns the cell.
 import os
-import re
+import sys
 import klayout.db as db
-
-LAYERS = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'M1': (8, 0), 'V1': (19, 0),
-          'M2': (10, 0), 'V2': (29, 0), 'M3': (30, 0), 'V3': (49, 0), 'M4': (50, 0),
-          'V4': (66, 0), 'M5': (67, 0), 'TV1': (125, 0), 'TM1': (126, 0)}
-METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1']
-# via between METALS[k] and METALS[k+1]: layer, size, space, enclosures below and above
-VIAS = [('V1', .19, .22, .05, .05), ('V2', .19, .22, .05, .05), ('V3', .19, .22, .05, .05),
-        ('V4', .19, .22, .05, .05), ('TV1', .42, .42, .1, .42)]
-MINW = {'M2': .4, 'M3': .4, 'M4': .4, 'M5': .8, 'TM1': 1.8}   # min area; TopVia1 pads
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import rect, stack, label, place, pins, strap, sheet_resistances, cuts  # noqa: E402
 
 P = 6.7        # unit pitch (the npn13G2 Nx=1 PCell is 6.7 um wide)
 N = 40         # units a side, in two rows of N
 Y1 = 5.5       # row centres at +-Y1; the base straps run between the rows
-
-
-def rect(c, layer, x1, y1, x2, y2):
-    c.shapes(c.layout().layer(*LAYERS[layer])).insert(
-        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def cuts(c, layer, box, size, space):
-    """As many square cuts of one size as fit in box, centred."""
-    n = [max(1, int((d + space) // (size + space))) for d in (box.width(), box.height())]
-    x0 = box.center().x - (n[0] * (size + space) - space) / 2
-    y0 = box.center().y - (n[1] * (size + space) - space) / 2
-    for i in range(n[0]):
-        for j in range(n[1]):
-            x, y = x0 + i * (size + space), y0 + j * (size + space)
-            rect(c, layer, x, y, x + size, y + size)
-
-
-def grow(box, w):
-    """box widened to w in each direction where it is narrower."""
-    dx, dy = max(0, (w - box.width()) / 2), max(0, (w - box.height()) / 2)
-    return box.enlarged(dx, dy)
-
-
-def stack(c, box, lo, hi):
-    """Metal pads from lo to hi over box, and the vias between them."""
-    k0, k1 = METALS.index(lo), METALS.index(hi)
-    for k in range(k0, k1 + 1):
-        b = grow(box, MINW.get(METALS[k], 0))
-        rect(c, METALS[k], b.left, b.bottom, b.right, b.top)
-    for k in range(k0, k1):
-        v, size, space, elo, ehi = VIAS[k]
-        lo_, hi_ = (grow(box, MINW.get(METALS[m], 0)) for m in (k, k + 1))
-        cuts(c, v, lo_.enlarged(-elo, -elo) & hi_.enlarged(-ehi, -ehi), size, space)
-
-
-def label(c, metal, x1, y1, x2, y2, name):
-    """A port: metal, its pin shape (purpose 2) and its text (purpose 25)."""
-    ln, _ = LAYERS[metal]
-    rect(c, metal, x1, y1, x2, y2)
-    b = db.DBox(x1, y1, x2, y2)
-    c.shapes(c.layout().layer(ln, 2)).insert(b)
-    c.shapes(c.layout().layer(ln, 25)).insert(db.DText(name, db.DTrans(b.center())))
-
-
-def place(c, name, params, x, y, rot=0, mirror=False):
-    """One kit PCell (SG13_dev), parameters as strings; returns its transformation."""
-    pc = c.layout().create_cell(name, 'SG13_dev', params)
-    t = db.DCplxTrans(1, rot, mirror, x, y)
-    c.insert(db.DCellInstArray(pc.cell_index(), t))
-    return pc, t
-
-
-def pins(c, pc, t, layer=(8, 2)):
-    """The PCell's pin shapes on a layer, in c's coordinates, bottom-left first."""
-    li = c.layout().layer(*layer)
-    bs = [t * s.dbox for s in pc.shapes(li).each()]
-    return sorted(bs, key=lambda b: (round(b.center().y, 2), b.center().x))
-
-
-def strap(name, metal, length, width):
-    """Squares and resistance of a straight strap from the kit's sheet resistance."""
-    sq = length / width
-    print('%-28s %-3s %6.1f um x %4.2f um: %6.1f sq, %6.2f ohm' %
-          (name, metal, length, width, sq, sq * RSQ[metal]))
-
-
-def sheet_resistances():
-    itf = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
-                       'ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf')
-    names = {'Metal%d' % k: 'M%d' % k for k in range(1, 6)}
-    names['TopMetal1'] = 'TM1'
-    rsq = {}
-    for line in open(itf):
-        m = re.match(r'\s*CONDUCTOR\s+(\w+).*RPSQ=([\d.]+)', line)
-        if m and m.group(1) in names:
-            rsq[names[m.group(1)]] = float(m.group(2))
-    return itf, rsq
-
-
-RSQ = {}
 
 
 def row(c, t, pattern):
@@ -124,8 +36,7 @@ def row(c, t, pattern):
 
 
 def draw(layout):
-    global RSQ
-    itf, RSQ = sheet_resistances()
+    itf, rsq = sheet_resistances()
     c = layout.create_cell('det_pair')
     xe = N / 2 * P + .5
     # --- the units: ABBA in each row, the rows mirrored (point symmetry about the origin)
@@ -254,7 +165,7 @@ def draw(layout):
 
     # --- resistance of the straps, from the kit's sheet resistances
     print('det_pair straps (none critical; each carries at most 0.4 mA), sheet resistances'
-          ' (ohm/sq) from %s: %s' % (itf, RSQ))
+          ' (ohm/sq) from %s: %s' % (os.path.basename(itf), rsq))
     for s in 'AB':
         strap('e%s strap, each row' % s, 'M3', 2 * xe + 5, 1.2)
         strap('e%s row joint' % s, 'M4', 23.6, 2.0)
@@ -263,10 +174,5 @@ def draw(layout):
 
 
 if __name__ == '__main__':
-    ly = db.Layout()
-    ly.technology_name = 'sg13g2'
-    ly.dbu = 0.001
-    cell = draw(ly)
-    os.makedirs('build/layout', exist_ok=True)
-    ly.write('build/layout/det_pair.gds')
-    print('wrote build/layout/det_pair.gds')
+    from kit import main
+    main('det_pair', draw)
