@@ -3,6 +3,7 @@
 #   make rtl          the trim controller as a Verilator shared library for ngspice's
 #                     d_cosim: build/cosim/trim_sar_cosim.so, from rtl/ (lint first)
 #   make logic-test   the controller's directed test (Icarus) and the d_cosim smoke deck
+#   make layout       the drawn core: build/layout/CELL.gds for each drawn block (layout/core.py)
 #   make trim         the main job: the closed trim loop at typical (signoff sim, bench trim),
 #                     printing the code and the gain before and after trim
 #   make test         what CI runs: the measurement tests, the logic test, then signoff run
@@ -17,9 +18,13 @@ COSIM_SO  := $(COSIM_DIR)/trim_sar_cosim.so
 LOGIC_DIR := build/logic
 JOBS      ?= 2
 
-CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR)
+LAYOUT_DIR := build/layout
+DRAWN      := det_pair
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl logic-test clean trim test unit-test signoff
+CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR)
+
+.PHONY: all rtl layout logic-test clean trim test unit-test signoff
 
 all: rtl
 
@@ -61,10 +66,15 @@ logic-test: $(LOGIC_DIR)/tb_trim_sar.vvp $(COSIM_SO)
 	if [ $$bad -ne 0 ]; then exit 1; fi; \
 	echo "logic-test: passed"
 
+# klayout runs the kit's PCells (KLAYOUT_PATH); each listed cell's GDS must then exist.
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/core.py
+	@for cell in $(DRAWN); do test -s $(LAYOUT_DIR)/$$cell.gds || { echo "make layout: no $(LAYOUT_DIR)/$$cell.gds"; exit 1; }; done
+
 clean:
 	rm -rf $(CLEAN_DIRS)
 
-trim: $(COSIM_SO)
+trim: $(COSIM_SO) layout
 	signoff sim signoff/skarn_lna.toml trim --corner tt
 
 unit-test:
@@ -72,7 +82,7 @@ unit-test:
 
 # signoff run whole on each configuration; the pending list is printed whatever the verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: $(COSIM_SO)
+signoff: $(COSIM_SO) layout
 	@rc=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || rc=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
