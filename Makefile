@@ -4,6 +4,9 @@
 #                     d_cosim: build/cosim/trim_sar_cosim.so, from rtl/ (lint first)
 #   make logic-test   the controller's directed test (Icarus) and the d_cosim smoke deck
 #   make layout       the drawn core: build/layout/CELL.gds for each drawn block (layout/core.py)
+#   make crossings    outside CI: each block's shortest bench once at the four crossings of the
+#                     specification's ranges (signoff/crossings/skarn_lna.toml); the figures
+#                     and every row's verdict go to build/crossings/summary.txt
 #   make trim         the main job: the closed trim loop at typical (signoff sim, bench trim),
 #                     printing the code and the gain before and after trim
 #   make test         what CI runs: the measurement tests, the logic test, then signoff run
@@ -24,7 +27,7 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR)
 
-.PHONY: all rtl layout logic-test clean trim test unit-test signoff
+.PHONY: all rtl layout crossings logic-test clean trim test unit-test signoff
 
 all: rtl
 
@@ -70,6 +73,20 @@ logic-test: $(LOGIC_DIR)/tb_trim_sar.vvp $(COSIM_SO)
 layout:
 	$(KLAYOUT_ENV) klayout -zz -r layout/core.py
 	@for cell in $(DRAWN); do test -s $(LAYOUT_DIR)/$$cell.gds || { echo "make layout: no $(LAYOUT_DIR)/$$cell.gds"; exit 1; }; done
+
+# Stages: sparam; bias: power; detectors and comparator: offset without mismatch. Every run is
+# kept, failures too; the target fails if a run could not be made.
+CROSS_CORNERS := ss_cold_hv ff_hot_lv tt_bcs tt_wcs
+CROSS_BENCHES := sparam power offset
+crossings: layout
+	@mkdir -p build/crossings; : > build/crossings/summary.txt; rc=0; \
+	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	  samples=; [ $$bench = offset ] && samples="--samples 0"; \
+	  echo "== $$bench at $$corner" | tee -a build/crossings/summary.txt; \
+	  signoff sim signoff/crossings/skarn_lna.toml $$bench --corner $$corner $$samples \
+	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || rc=1; \
+	  grep -E "^($$bench |row )" build/crossings/$$bench.$$corner.log | tee -a build/crossings/summary.txt; \
+	done; done; exit $$rc
 
 clean:
 	rm -rf $(CLEAN_DIRS)
