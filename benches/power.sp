@@ -11,6 +11,8 @@
 *                the macro too, as the chip draws it from VDD
 *   ic1_ma, ic2_ma  the stages' collector currents, as the currents of their load coils (the
 *                only DC paths to c1 and c2)
+*   gm1_ms, gm2_ms  the stages' gm = Ic/Vt at the junction temperature, taken as the run's
+*                temperature (read from a B source on `temper`, so the corner sets it)
 *   iref_ua, iref_pin_v, iref_headroom_v = V(VDD) - V(IREF)
 .include ../spice/skarn_lna.sp
 .include fixture.sp
@@ -28,12 +30,15 @@ rload RF_OUT 0 50
 rref REF_IN 0 50
 
 * --- clock (the rest of the tester and the controller's side: harness.sp) ---
+* the run's temperature as a voltage (1 V a kelvin), for Vt = k T / q
+btj ntj 0 v=temper+273.15
+rtj ntj 0 1meg
 vclk nclk 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 .include harness.sp
 
 .control
 set num_threads=1
-save VDD IREF vsup#branch vmi#branch l.xdut.xl1.l1#branch l.xdut.xl2.l1#branch
+save VDD IREF ntj vsup#branch vmi#branch l.xdut.xl1.l1#branch l.xdut.xl2.l1#branch
 tran 20p 400n
 if length(time) < 100
   echo power: the transient failed
@@ -46,10 +51,18 @@ meas tran i1 avg l.xdut.xl1.l1#branch from=300n to=400n
 meas tran i2 avg l.xdut.xl2.l1#branch from=300n to=400n
 meas tran vpin avg v(IREF) from=300n to=400n
 meas tran vdp avg v(VDD) from=300n to=400n
+meas tran tjk avg v(ntj) from=300n to=400n
 if pmac <= 0
   echo power: no supply current
   quit 1
 end
+if tjk < 200
+  echo power: no junction temperature
+  quit 1
+end
+let vt = 1.380649e-23*tjk/1.602176634e-19
+let g1 = i1/vt*1e3
+let g2 = i2/vt*1e3
 let pw = (pmac + vdp*ir)*1e3
 let i1m = i1*1e3
 let i2m = i2*1e3
@@ -58,6 +71,8 @@ let hd = vdp - vpin
 echo power_mw = $&pw
 echo ic1_ma = $&i1m
 echo ic2_ma = $&i2m
+echo gm1_ms = $&g1
+echo gm2_ms = $&g2
 echo iref_ua = $&iru
 echo iref_pin_v = $&vpin
 echo iref_headroom_v = $&hd
