@@ -27,7 +27,8 @@
 * Current while on: 40 + 40 + 20 uA of tails and stage-3 load, plus the inverter near balance.
 * det_en = 0: the bias block pulls pcmp to vdd (tails and stage-3 load off), the footer mf
 *   opens stage 3, and mpu pulls y to vdd, so out is held at 0 and no static current flows.
-* Junction areas and perimeters (as, ad, ps, pd) are estimates for the drawn fingers.
+* Junction areas and perimeters (as, ad, ps, pd) are estimates for the drawn fingers. Drawn by
+*   layout/comparator.py; wire loads come from its extraction.
 .subckt comparator inp inn out pcmp det_en vdd vss
 
 * --- Stage 1 tail: four slaves of the PMOS master, 40 uA
@@ -40,9 +41,13 @@ xm1a d1 inp s1 s1 sg13_lv_pmos w=48u l=2u ng=12 as=8.16p ad=8.16p ps=62.0u pd=62
 xm1b d1 inp s1 s1 sg13_lv_pmos w=48u l=2u ng=12 as=8.16p ad=8.16p ps=62.0u pd=62.0u
 xm2a d2 inn s1 s1 sg13_lv_pmos w=48u l=2u ng=12 as=8.16p ad=8.16p ps=62.0u pd=62.0u
 xm2b d2 inn s1 s1 sg13_lv_pmos w=48u l=2u ng=12 as=8.16p ad=8.16p ps=62.0u pd=62.0u
-* --- Stage 1 loads: 15 kohm rppd (w=3u, 2 x 85.2 um: 510 um^2, so dR/R is small) -> 0.3 V at 20 uA
-xr1 d1 vss vss rppd w=3u l=85.2u b=1
-xr2 d2 vss vss rppd w=3u l=85.2u b=1
+* --- Stage 1 loads: 15 kohm rppd (w=3u, 173.8 um in all: 510 um^2, so dR/R is small) -> 0.3 V at
+* 20 uA. Each load is two series halves of 86.915 um, the length of one b=1 resistor of
+* l=85.2u (2 l + 2 w/kappa + ps), so the four legs interleave A B B A when drawn.
+xr1a d1 r1m vss rppd w=3u l=86.915u b=0
+xr1b r1m vss vss rppd w=3u l=86.915u b=0
+xr2a d2 r2m vss rppd w=3u l=86.915u b=0
+xr2b r2m vss vss rppd w=3u l=86.915u b=0
 
 * --- Stage 2 tail: four slaves, 40 uA (its gm over the x node's capacitance sets the speed)
 xmt5 s2 pcmp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -68,12 +73,4 @@ xmpu y det_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xm9 out y vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm10 out y vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* --- Estimated wire loads: internal nets, about 30 um of Metal1/Metal2 each
-xwd1 d1 vss cparasitic c=3f
-xwd2 d2 vss cparasitic c=3f
-xwda da vss cparasitic c=3f
-xwx x vss cparasitic c=3f
-xwy y vss cparasitic c=3f
-xws1 s1 vss cparasitic c=4f
-xws2 s2 vss cparasitic c=4f
 .ends comparator

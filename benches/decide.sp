@@ -1,0 +1,74 @@
+* decide: the comparator alone, time to resolve 0.2 mV beyond its trip after 20 mV the other way
+*
+* pcmp comes from a kit PMOS diode (w=4u l=2u) carrying 10 uA, as the bias block feeds it;
+* det_en is held high by a logic source through 1 kohm. The inputs sit at the detectors'
+* common mode, 0.2 V, each through 1 kohm (the detector outputs' source resistance); inn is
+* fixed, inp = Vinp + Vstep. The kit buffer after the comparator gives the threshold, as in
+* skarn_lna.sp.
+* 1. DC: Vinp sweeps inp against inn; the trip vc is inp - inn where the buffer crosses vdd/2.
+* 2. Transient from that operating point: inp - inn = vc - 20 mV until 100 ns, then vc + 0.2 mV
+*    (a 0.1 ns edge). decide_ns is the time from the edge to the buffer's output at vdd/2.
+* The budget is S = 8 clocks of 20 ns per bit (architecture, trim sequence): 160 ns.
+* Checks: the buffer is low at the sweep's low end and high at its high end, low just before
+* the edge, and every measure is preset to a mark and read back; else no figure is printed.
+.include ../spice/comparator.sp
+
+Vsup VDD 0 {vdd}
+* --- pcmp: the bias block's master diode, 10 uA
+Ipc pcmp 0 10u
+XMpc pcmp pcmp VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* --- det_en from logic through 1 kohm
+Vden den_s 0 {vdd}
+Rden den_s det_en 1k
+* --- inputs at 0.2 V through 1 kohm; Vstep is -20 mV at t = 0 (and in DC), +0.2 mV after 100 ns
+Vinn ginn 0 0.2
+Rinn ginn inn 1k
+Vinp ginp mid 0.2
+Vstep mid 0 pwl(0 -20m 100n -20m 100.1n 0.2m)
+Rinp ginp inp 1k
+
+xcmp inp inn cmp pcmp det_en VDD 0 comparator
+xbuf lcmp cmp VDD 0 sg13g2_buf_1
+* the controller's input on L_CMP: about 5 fF of gate and wire
+xwlc lcmp 0 cparasitic c=5f
+
+.options method=gear
+.csparam vddc = {vdd}
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(lcmp)
+let mark = -1e30
+* --- trip: inp - inn from -10 to +10 mV
+dc Vinp 0.21 0.23 10u
+let half = vddc/2
+let vdiffdc = v(inp) - v(inn)
+let vc = mark
+meas dc vc find vdiffdc when v(lcmp)=half
+let npts = length(v(lcmp))
+let lo_end = v(lcmp)[0]
+let hi_end = v(lcmp)[npts - 1]
+let ok = (vc gt mark) and (lo_end lt 0.1*vddc) and (hi_end gt 0.9*vddc)
+if ok
+  let vinpdc = 0.2 + vc
+  alter vinp dc = vinpdc
+  tran 20p 400n 0 50p
+  let mark = -1e30
+  let half = vddc/2
+  let tcross = mark
+  let before = mark
+  meas tran before find v(lcmp) at=99n
+  meas tran tcross when v(lcmp)=half rise=1 from=100n
+  let ok = (tcross gt mark) and (before gt mark)
+  let ok = ok and (tran1.before lt 0.1*vddc)
+end
+if ok
+  let decide_ns = (tcross - 100n)*1e9
+  let trip_mv = dc1.vc*1000
+  echo "comparator trip at $&trip_mv mV (inp - inn)"
+  echo "decide_ns = $&decide_ns"
+else
+  echo "Error: decide bench: a measure failed or fell outside its check; no figure printed"
+end
+.endc
+.end

@@ -1,0 +1,237 @@
+# comparator: the trim loop's comparator (spice/comparator.sp) drawn from the kit's PCells.
+#
+# Floorplan, bottom to top: the four rppd halves of the loads (legs A1 B1 B2 A2, each load
+# two series halves, common centroid), channel C0, the NMOS row, C1, the PMOS row (tails,
+# stage-3 load, pull-up, inverter in the vdd well; stage-2 pair in the s2 well), C2, the
+# input cross-quad (M2b M1b / M1a M2a, the top row mirrored) in the s1 well, C3.
+# Every device brings its gate, source and drain down (or up, when mirrored) on Metal2 stubs
+# to its channel, where each net has a Metal3 track; Metal4 trunks at the right join a net's
+# tracks. Ports are labelled on their Metal3 tracks.
+import os
+import klayout.db as db
+
+L = {n: (a, b) for n, a, b in [
+    ('activ', 1, 0), ('poly', 5, 0), ('cont', 6, 0), ('m1', 8, 0), ('via1', 19, 0),
+    ('m2', 10, 0), ('via2', 29, 0), ('m3', 30, 0), ('via3', 49, 0), ('m4', 50, 0),
+    ('nwell', 31, 0), ('m3_text', 30, 25), ('psd', 14, 0), ('extblock', 111, 0),
+    ('salblock', 28, 0)]}
+PITCH = 0.8        # channel track pitch (Metal3 0.3 wide)
+GAP = 2.5          # between devices in a row
+
+
+class Cell:
+    """The top cell with small drawing helpers (um; t places a device's local frame)."""
+
+    def __init__(self, layout, name):
+        self.ly, self.c = layout, layout.create_cell(name)
+        self.stubs = []            # (net, x, y_start, channel)
+
+    def box(self, layer, x1, y1, x2, y2, t=db.DCplxTrans()):
+        li = self.ly.layer(*L[layer])
+        self.c.shapes(li).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(t))
+
+    def via(self, lower, x, y, t=db.DCplxTrans()):
+        """A via from metal `lower` (1..3) up one level, with 0.05 um of metal around it."""
+        cut, up = {1: ('via1', 'm2'), 2: ('via2', 'm3'), 3: ('via3', 'm4')}[lower]
+        self.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095, t)
+        for m in ('m%d' % lower, up):
+            self.box(m, x - 0.145, y - 0.145, x + 0.145, y + 0.145, t)
+
+    def pcell(self, name, params, t):
+        pc = self.ly.create_cell(name, 'SG13_dev', params)
+        self.c.insert(db.DCellInstArray(pc.cell_index(), t))
+        return pc
+
+    def cover(self, layers):
+        """Fill each layer's bounding box over all instances drawn so far (merges gaps)."""
+        for layer in layers:
+            bb = db.DBox()
+            for inst in self.c.each_inst():
+                for b in self.local_boxes(inst.cell, layer):
+                    bb += b.transformed(inst.dcplx_trans)
+            self.box(layer, bb.left, bb.bottom, bb.right, bb.top)
+
+    def local_boxes(self, pc, layer):
+        li = self.ly.layer(*L[layer])
+        return sorted((s.dbbox() for s in pc.shapes(li).each()), key=lambda b: (b.left, b.bottom))
+
+    def mos(self, kind, w, l, ng, nets, x, y, channel, mirror=False):
+        """A kit MOS with its fingers strapped: gate on a poly bar above the channel, sources on
+        a Metal1 bar below, drains on a Metal2 bar above the gate's. nets = (d, g, s): the
+        even Metal1 strips are s, the odd ones d. Returns the device's right edge."""
+        t = db.DCplxTrans(1, 0, mirror, x, y)
+        pc = self.pcell(kind, {'w': '%gu' % w, 'l': '%gu' % l, 'ng': str(ng)}, t)
+        wf = w / ng
+        strips = [b for b in self.local_boxes(pc, 'm1') if b.height() > 0.9 * wf]
+        xs = sorted({round(b.center().x, 3) for b in strips})
+        gates = [b for b in self.local_boxes(pc, 'poly')]
+        gx = sorted({round(b.center().x, 3) for b in gates})
+        d, g, s = nets
+        # gate: poly bar with a contact over each finger, Metal1 over the contacts
+        self.box('poly', min(gx[0] - 0.15, gates[0].left), wf + 0.18, max(gx[-1] + 0.15, gates[-1].right), wf + 0.58, t)
+        for cx in gx:
+            self.box('cont', cx - 0.08, wf + 0.30, cx + 0.08, wf + 0.46, t)
+        self.box('m1', xs[0] - 0.145, wf + 0.25, gx[-1] + 0.13, wf + 0.51, t)
+        self.via(1, xs[0], wf + 0.38, t)                           # gate stub over strip 0
+        self.box('m2', xs[0] - 0.145, -1.0, xs[0] + 0.145, wf + 0.38, t)
+        # sources: strips down to a Metal1 bar, which runs 1 um further left for its stub
+        for sx in xs[0::2]:
+            self.box('m1', sx - 0.08, -0.5, sx + 0.08, 0, t)
+        self.box('m1', xs[0] - 1.0, -0.8, xs[-1 if ng % 2 == 0 else -2] + 0.08, -0.5, t)
+        self.via(1, xs[0] - 0.8, -0.65, t)
+        self.box('m2', xs[0] - 0.945, -1.0, xs[0] - 0.655, -0.65, t)
+        # drains: a via on each odd strip, Metal2 up to a bar above the gate's Metal1
+        for dx in xs[1::2]:
+            self.via(1, dx, wf / 2, t)
+            self.box('m2', dx - 0.145, wf / 2, dx + 0.145, wf + 1.04, t)
+        self.box('m2', xs[1] - 0.145, wf + 0.75, xs[1::2][-1] + 0.145, wf + 1.04, t)
+        self.box('m2', xs[1] - 0.145, -1.0, xs[1] + 0.145, wf / 2, t)  # drain stub
+        for net, sx in ((g, xs[0]), (s, xs[0] - 0.8), (d, xs[1])):
+            p = t * db.DPoint(sx, -1.0)
+            self.stubs.append((net, p.x, p.y, channel))
+        return x + pc.dbbox().right
+
+    def tap(self, kind, x, y, h, net, channel, up=False):
+        """A kit ptap1 or ntap1 (1 um wide, h tall) with a Metal2 stub to its channel."""
+        self.pcell(kind, {'w': '1u', 'l': '%gu' % h}, db.DCplxTrans(x, y))
+        yv = y + (h - 0.5 if up else 0.5)
+        self.via(1, x + 0.5, yv, db.DCplxTrans())
+        self.stubs.append((net, x + 0.5, yv, channel))
+        return x + 1.0
+
+    def well(self, items, x, y, channel, channel2=None):
+        """A row of PMOS sharing one n-well: ('ntap', net) draws the well's tie, (nets, w, l,
+        ng) a device, ('mirror', y) starts a second, mirrored row (to channel2) at x again."""
+        x0, boxes, mirror = x, [], False
+        for it in items:
+            if it[0] == 'ntap':
+                yt = y - 4.0 if mirror else y
+                boxes.append(db.DBox(x - 0.24, yt - 0.24, x + 1.24, yt + 4.24))
+                x = self.tap('ntap1', x, yt, 4.0, it[1], channel, mirror) + GAP
+            elif it[0] == 'mirror':
+                x, y, mirror, channel = x0, it[1], True, channel2
+            else:
+                nets, w, l, ng = it
+                right = self.mos('pmos', w, l, ng, nets, x, y, channel, mirror)
+                wf = w / ng
+                boxes.append(db.DBox(x - 0.31, y - 0.31 if not mirror else y - wf - 0.31,
+                                     right, y + wf + 0.31 if not mirror else y + 0.31))
+                x = right + GAP
+        bb = db.DBox()
+        for b in boxes:
+            bb += b
+        self.box('nwell', bb.left, bb.bottom, bb.right, bb.top)
+        return bb.right
+
+    def label(self, net, x, y):
+        self.c.shapes(self.ly.layer(*L['m3_text'])).insert(db.DText(net, db.DTrans(x, y)))
+
+    def route(self, channels, x_trunk):
+        """Metal3 tracks in each channel (one a net, from x = 0 to the net's trunk), each stub
+        down or up to its track, and a Metal4 trunk per net that meets more than one channel."""
+        nets = sorted({n for _, order in channels.values() for n in order})
+        xt = {n: x_trunk + i * 0.8 for i, n in enumerate(nets)}
+        ys = {}
+        for name, (y0, order) in ((k, v) for k, v in channels.items()):
+            for i, n in enumerate(order):
+                yt = y0 + i * PITCH
+                ys.setdefault(n, []).append(yt)
+                self.box('m3', 0, yt - 0.15, xt[n] + 0.145, yt + 0.15)
+        for net, x, y, ch in self.stubs:
+            y0, order = channels[ch]
+            yt = y0 + order.index(net) * PITCH
+            self.box('m2', x - 0.145, y, x + 0.145, yt)
+            self.via(2, x, yt)
+        for n, yl in ys.items():
+            if len(yl) > 1:
+                self.box('m4', xt[n] - 0.145, min(yl) - 0.145, xt[n] + 0.145, max(yl) + 0.145)
+                for yt in yl:
+                    self.via(3, xt[n], yt)
+        return ys
+
+
+def rppd_legs(c, legs, x, y, pitch, l):
+    """Horizontal rppd halves, bottom to top, as (name, left net, right net); the left heads
+    of each load's halves are joined (Metal1 for neighbours, else Metal2), the right heads
+    reach channel C0 through Metal1 fingers of growing length and Metal2 stubs."""
+    heads = {}
+    for i, (name, ln, rn) in enumerate(legs):
+        t = db.DCplxTrans(1, 90, False, x + 87.6, y + i * pitch)   # legs along x, heads at both ends
+        pc = c.pcell('rppd', {'w': '3u', 'l': '%gu' % l, 'b': '0'}, t)
+        hb = sorted((b.transformed(t) for b in c.local_boxes(pc, 'm1')), key=lambda b: b.left)
+        heads[name] = (hb[0], hb[1], ln, rn)
+    return heads
+
+
+def draw(layout):
+    c = Cell(layout, 'comparator')
+    # --- loads: four halves (w=3u, 86.915u each: one b=1 load of l=85.2u), A1 B1 B2 A2
+    pitch, l = 3.6, 86.915
+    legs = [('r1a', 'r1m', 'd1'), ('r2a', 'r2m', 'd2'), ('r2b', 'r2m', 'vss'), ('r1b', 'r1m', 'vss')]
+    heads = rppd_legs(c, legs, 0.8, 0.0, pitch, l)
+    c.cover(['psd', 'extblock', 'salblock'])      # one implant and block region over the halves
+    lh = {k: v[0] for k, v in heads.items()}
+    c.box('m1', lh['r2a'].left, lh['r2a'].bottom, lh['r2a'].right, lh['r2b'].top)     # B halves
+    for k in ('r1a', 'r1b'):
+        c.via(1, lh[k].center().x, lh[k].center().y)
+    c.box('m2', lh['r1a'].center().x - 0.145, lh['r1a'].center().y, lh['r1a'].center().x + 0.145, lh['r1b'].center().y)
+    for i, (k, _, net) in enumerate(legs):
+        rh = heads[k][1]
+        xe = rh.right + 0.5 + 0.8 * i
+        c.box('m1', rh.left, rh.center().y - 0.15, xe + 0.145, rh.center().y + 0.15)
+        c.via(1, xe, rh.center().y)
+        c.stubs.append((net, xe, rh.center().y, 'C0'))
+    top = 4 * pitch
+
+    # channel C0 (its own nets), then the NMOS row above it
+    ch = {}
+    ch['C0'] = (top + 1.0, ['vss', 'd1', 'd2', 'out', 'det_en', 'f', 'x', 'y', 'da'])
+    yn = ch['C0'][0] + len(ch['C0'][1]) * PITCH + 1.5
+    x = 1.0
+    x = c.tap('ptap1', x, yn - 0.5, 5.0, 'vss', 'C0') + GAP
+    for kind, w, l_, ng, nets in [
+            ('nmos', 8, 4, 2, ('da', 'da', 'vss')),   # xm5, the mirror's diode
+            ('nmos', 8, 4, 2, ('x', 'da', 'vss')),    # xm6
+            ('nmos', 5, 2, 1, ('y', 'x', 'f')),       # xm7
+            ('nmos', 4, 0.13, 2, ('f', 'det_en', 'vss')),  # xmf
+            ('nmos', 1, 0.5, 1, ('out', 'y', 'vss'))]:     # xm10
+        x = c.mos(kind, w, l_, ng, nets, x, yn, 'C0') + GAP
+    x = c.tap('ptap1', x, yn - 0.5, 5.0, 'vss', 'C0')
+
+    # channel C1, then the PMOS row: the vdd well, and the s2 well of stage 2's pair
+    ch['C1'] = (yn + 5.5 + 1.5, ['vdd', 'pcmp', 's1', 's2', 'y', 'det_en', 'out', 'da', 'x', 'd1', 'd2'])
+    yp = ch['C1'][0] + len(ch['C1'][1]) * PITCH + 1.5
+    x = c.well([('ntap', 'vdd')]
+               + [(('s1', 'pcmp', 'vdd'), 4, 2, 1)] * 4          # xmt1..4, stage-1 tail
+               + [('ntap', 'vdd')]                               # well ties every 20 um (LU.a)
+               + [(('s2', 'pcmp', 'vdd'), 4, 2, 1)] * 4          # xmt5..8, stage-2 tail
+               + [('ntap', 'vdd')]
+               + [(('y', 'pcmp', 'vdd'), 4, 2, 1)] * 2           # xm8a, xm8b
+               + [(('y', 'det_en', 'vdd'), 0.5, 0.13, 1),        # xmpu
+                  (('out', 'y', 'vdd'), 2, 0.5, 1), ('ntap', 'vdd')], 1.0, yp, 'C1')   # xm9
+    c.well([('ntap', 's2'), (('da', 'd2', 's2'), 16, 2, 4),         # xm3
+            (('x', 'd1', 's2'), 16, 2, 4), ('ntap', 's2')], x + 4.0, yp, 'C1')      # xm4
+
+    # channel C2, the input cross-quad (M2b M1b below, M1a M2a above, mirrored), C3
+    ch['C2'] = (yp + 5.5 + 1.5, ['s1', 'inp', 'inn', 'd1', 'd2'])
+    yq = ch['C2'][0] + len(ch['C2'][1]) * PITCH + 1.5
+    yq2 = yq + 2 * 4 + 2.08 + 0.6
+    m1, m2, tie = (('d1', 'inp', 's1'), 48, 2, 12), (('d2', 'inn', 's1'), 48, 2, 12), ('ntap', 's1')
+    c.well([tie, m2, tie, m1, tie, ('mirror', yq2), tie, m1, tie, m2, tie],
+           1.0, yq, 'C2', 'C3')
+    ch['C3'] = (yq2 + 1.0 + 1.5, ['d2', 'd1', 'inn', 'inp', 's1'])
+
+    ys = c.route(ch, max(x for _, x, _, _ in c.stubs) + 2.0)
+    for net, chan in (('inp', 'C2'), ('inn', 'C2'), ('out', 'C0'), ('pcmp', 'C1'),
+                      ('det_en', 'C0'), ('vdd', 'C1'), ('vss', 'C0')):
+        y0, order = ch[chan]
+        c.label(net, 0.5, y0 + order.index(net) * PITCH)
+    return c.c
+
+
+if __name__ == '__main__':
+    ly = db.Layout()
+    ly.technology_name = 'sg13g2'
+    draw(ly)
+    os.makedirs('build/layout', exist_ok=True)
+    ly.write('build/layout/comparator.gds')
