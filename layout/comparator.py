@@ -123,31 +123,39 @@ class Cell:
         self.box('nwell', bb.left, bb.bottom, bb.right, bb.top)
         return bb.right
 
-    def label(self, net, x, y):
-        self.c.shapes(self.ly.layer(*L['m3_text'])).insert(db.DText(net, db.DTrans(x, y)))
-
-    def route(self, channels, x_trunk):
-        """Metal3 tracks in each channel (one a net, from x = 0 to the net's trunk), each stub
-        down or up to its track, and a Metal4 trunk per net that meets more than one channel."""
-        nets = sorted({n for _, order in channels.values() for n in order})
-        xt = {n: x_trunk + i * 0.8 for i, n in enumerate(nets)}
-        ys = {}
-        for name, (y0, order) in ((k, v) for k, v in channels.items()):
+    def route(self, channels):
+        """Metal3 tracks in each channel (one a net, spanning its stubs there), each stub down or
+        up to its track, and a Metal4 trunk per net that meets more than one channel, at the
+        median of its stubs (0.8 um apart at least)."""
+        xs, ys = {}, {}
+        for net, x, y, ch in self.stubs:
+            xs.setdefault(net, []).append(x)
+        for name, (y0, order) in channels.items():
             for i, n in enumerate(order):
-                yt = y0 + i * PITCH
-                ys.setdefault(n, []).append(yt)
-                self.box('m3', 0, yt - 0.15, xt[n] + 0.145, yt + 0.15)
+                ys.setdefault(n, []).append(y0 + i * PITCH)
+        xt, last = {}, -1e9
+        for n in sorted((n for n in ys if len(ys[n]) > 1), key=lambda n: sorted(xs[n])[len(xs[n]) // 2]):
+            xt[n] = last = max(sorted(xs[n])[len(xs[n]) // 2], last + 0.8)
+        for name, (y0, order) in channels.items():
+            for i, n in enumerate(order):
+                here = [x for net, x, y, ch in self.stubs if net == n and ch == name] + ([xt[n]] if n in xt else [])
+                x1, x2 = min(here), max(max(here), min(here) + 0.5)   # 0.144 um^2 at least (M3.d)
+                self.box('m3', x1 - 0.145, y0 + i * PITCH - 0.15, x2 + 0.145, y0 + i * PITCH + 0.15)
         for net, x, y, ch in self.stubs:
             y0, order = channels[ch]
             yt = y0 + order.index(net) * PITCH
             self.box('m2', x - 0.145, y, x + 0.145, yt)
             self.via(2, x, yt)
-        for n, yl in ys.items():
-            if len(yl) > 1:
-                self.box('m4', xt[n] - 0.145, min(yl) - 0.145, xt[n] + 0.145, max(yl) + 0.145)
-                for yt in yl:
-                    self.via(3, xt[n], yt)
-        return ys
+        for n, x in xt.items():
+            self.box('m4', x - 0.145, min(ys[n]) - 0.145, x + 0.145, max(ys[n]) + 0.145)
+            for yt in ys[n]:
+                self.via(3, x, yt)
+
+    def label(self, net, channels, channel):
+        """The port's name on its Metal3 track, at the track's first stub."""
+        y0, order = channels[channel]
+        x = min(x for n, x, y, ch in self.stubs if n == net and ch == channel)
+        self.c.shapes(self.ly.layer(*L['m3_text'])).insert(db.DText(net, db.DTrans(db.DVector(x, y0 + order.index(net) * PITCH))))
 
 
 def rppd_legs(c, legs, x, y, pitch, l):
@@ -185,23 +193,29 @@ def draw(layout):
 
     # channel C0 (its own nets), then the NMOS row above it
     ch = {}
-    ch['C0'] = (top + 1.0, ['vss', 'd1', 'd2', 'out', 'det_en', 'f', 'x', 'y', 'da'])
+    ch['C0'] = (top + 1.0, ['d1', 'vss', 'd2', 'out', 'x', 'det_en', 'da', 'f', 'y', 's2'])
     yn = ch['C0'][0] + len(ch['C0'][1]) * PITCH + 1.5
     x = 1.0
-    x = c.tap('ptap1', x, yn - 0.5, 5.0, 'vss', 'C0') + GAP
-    for kind, w, l_, ng, nets in [
-            ('nmos', 8, 4, 2, ('da', 'da', 'vss')),   # xm5, the mirror's diode
-            ('nmos', 8, 4, 2, ('x', 'da', 'vss')),    # xm6
-            ('nmos', 5, 2, 1, ('y', 'x', 'f')),       # xm7
-            ('nmos', 4, 0.13, 2, ('f', 'det_en', 'vss')),  # xmf
-            ('nmos', 1, 0.5, 1, ('out', 'y', 'vss'))]:     # xm10
-        x = c.mos(kind, w, l_, ng, nets, x, yn, 'C0') + GAP
-    x = c.tap('ptap1', x, yn - 0.5, 5.0, 'vss', 'C0')
+    for item in [('ptap1', 'vss'),
+                 ('nmos', 8, 4, 2, ('da', 'da', 'vss')),      # xm5, the mirror's diode
+                 ('nmos', 8, 4, 2, ('x', 'da', 'vss')),       # xm6
+                 ('ptap1', 'vss'),                            # substrate ties every 20 um (LU.b)
+                 ('nmos', 5, 2, 1, ('y', 'x', 'f')),          # xm7
+                 ('nmos', 4, 0.13, 2, ('f', 'det_en', 'vss')),  # xmf
+                 ('nmos', 1, 0.5, 1, ('out', 'y', 'vss')),    # xm10
+                 ('ptap1', 'vss')]:
+        if item[0] == 'ptap1':
+            x = c.tap('ptap1', x, yn - 0.5, 5.0, item[1], 'C0') + GAP
+        else:
+            x = c.mos(item[0], *item[1:4], item[4], x, yn, 'C0') + GAP
+    # the s2 well of stage 2's pair, beside the NMOS row
+    c.well([('ntap', 's2'), (('da', 'd2', 's2'), 16, 2, 4),         # xm3
+            (('x', 'd1', 's2'), 16, 2, 4), ('ntap', 's2')], x + 1.5, yn, 'C0')      # xm4
 
-    # channel C1, then the PMOS row: the vdd well, and the s2 well of stage 2's pair
-    ch['C1'] = (yn + 5.5 + 1.5, ['vdd', 'pcmp', 's1', 's2', 'y', 'det_en', 'out', 'da', 'x', 'd1', 'd2'])
+    # channel C1, then the PMOS row in the vdd well
+    ch['C1'] = (yn + 5.5 + 1.5, ['s1', 'vdd', 'pcmp', 's2', 'y', 'det_en', 'out'])
     yp = ch['C1'][0] + len(ch['C1'][1]) * PITCH + 1.5
-    x = c.well([('ntap', 'vdd')]
+    c.well([('ntap', 'vdd')]
                + [(('s1', 'pcmp', 'vdd'), 4, 2, 1)] * 4          # xmt1..4, stage-1 tail
                + [('ntap', 'vdd')]                               # well ties every 20 um (LU.a)
                + [(('s2', 'pcmp', 'vdd'), 4, 2, 1)] * 4          # xmt5..8, stage-2 tail
@@ -209,23 +223,20 @@ def draw(layout):
                + [(('y', 'pcmp', 'vdd'), 4, 2, 1)] * 2           # xm8a, xm8b
                + [(('y', 'det_en', 'vdd'), 0.5, 0.13, 1),        # xmpu
                   (('out', 'y', 'vdd'), 2, 0.5, 1), ('ntap', 'vdd')], 1.0, yp, 'C1')   # xm9
-    c.well([('ntap', 's2'), (('da', 'd2', 's2'), 16, 2, 4),         # xm3
-            (('x', 'd1', 's2'), 16, 2, 4), ('ntap', 's2')], x + 4.0, yp, 'C1')      # xm4
 
     # channel C2, the input cross-quad (M2b M1b below, M1a M2a above, mirrored), C3
-    ch['C2'] = (yp + 5.5 + 1.5, ['s1', 'inp', 'inn', 'd1', 'd2'])
+    ch['C2'] = (yp + 5.5 + 1.5, ['d1', 's1', 'd2', 'inp', 'inn'])
     yq = ch['C2'][0] + len(ch['C2'][1]) * PITCH + 1.5
     yq2 = yq + 2 * 4 + 2.08 + 0.6
     m1, m2, tie = (('d1', 'inp', 's1'), 48, 2, 12), (('d2', 'inn', 's1'), 48, 2, 12), ('ntap', 's1')
     c.well([tie, m2, tie, m1, tie, ('mirror', yq2), tie, m1, tie, m2, tie],
            1.0, yq, 'C2', 'C3')
-    ch['C3'] = (yq2 + 1.0 + 1.5, ['d2', 'd1', 'inn', 'inp', 's1'])
+    ch['C3'] = (yq2 + 1.0 + 1.5, ['inn', 'inp', 'd2', 's1', 'd1'])
 
-    ys = c.route(ch, max(x for _, x, _, _ in c.stubs) + 2.0)
+    c.route(ch)
     for net, chan in (('inp', 'C2'), ('inn', 'C2'), ('out', 'C0'), ('pcmp', 'C1'),
                       ('det_en', 'C0'), ('vdd', 'C1'), ('vss', 'C0')):
-        y0, order = ch[chan]
-        c.label(net, 0.5, y0 + order.index(net) * PITCH)
+        c.label(net, ch, chan)
     return c.c
 
 
