@@ -17,6 +17,7 @@ L = {n: (a, b) for n, a, b in [
     ('salblock', 28, 0)]}
 PITCH = 0.8        # channel track pitch (Metal3 0.3 wide)
 GAP = 2.5          # between devices in a row
+DBAR = 1.5         # drain bar above the active area, 1 um clear of the gate's Metal1 (coupling)
 
 
 class Cell:
@@ -57,7 +58,7 @@ class Cell:
 
     def mos(self, kind, w, l, ng, nets, x, y, channel, mirror=False):
         """A kit MOS with its fingers strapped: gate on a poly bar above the channel, sources on
-        a Metal1 bar below, drains on a Metal2 bar above the gate's. nets = (d, g, s): the
+        a Metal1 bar below, drains on a Metal2 bar DBAR above the active area. nets = (d, g, s): the
         even Metal1 strips are s, the odd ones d. Returns the device's right edge."""
         t = db.DCplxTrans(1, 0, mirror, x, y)
         pc = self.pcell(kind, {'w': '%gu' % w, 'l': '%gu' % l, 'ng': str(ng)}, t)
@@ -83,8 +84,8 @@ class Cell:
         # drains: a via on each odd strip, Metal2 up to a bar above the gate's Metal1
         for dx in xs[1::2]:
             self.via(1, dx, wf / 2, t)
-            self.box('m2', dx - 0.145, wf / 2, dx + 0.145, wf + 1.04, t)
-        self.box('m2', xs[1] - 0.145, wf + 0.75, xs[1::2][-1] + 0.145, wf + 1.04, t)
+            self.box('m2', dx - 0.145, wf / 2, dx + 0.145, wf + DBAR + 0.29, t)
+        self.box('m2', xs[1] - 0.145, wf + DBAR, xs[1::2][-1] + 0.145, wf + DBAR + 0.29, t)
         self.box('m2', xs[1] - 0.145, -1.0, xs[1] + 0.145, wf / 2, t)  # drain stub
         for net, sx in ((g, xs[0]), (s, xs[0] - 0.8), (d, xs[1])):
             p = t * db.DPoint(sx, -1.0)
@@ -213,7 +214,7 @@ def draw(layout):
             (('x', 'd1', 's2'), 16, 2, 4), ('ntap', 's2')], x + 1.5, yn, 'C0')      # xm4
 
     # channel C1, then the PMOS row in the vdd well
-    ch['C1'] = (yn + 5.5 + 1.5, ['s1', 'vdd', 'pcmp', 's2', 'y', 'det_en', 'out'])
+    ch['C1'] = (yn + 5.0 + DBAR + 1.5, ['s1', 'vdd', 'pcmp', 's2', 'y', 'det_en', 'out'])
     yp = ch['C1'][0] + len(ch['C1'][1]) * PITCH + 1.5
     c.well([('ntap', 'vdd')]
                + [(('s1', 'pcmp', 'vdd'), 4, 2, 1)] * 4          # xmt1..4, stage-1 tail
@@ -225,9 +226,9 @@ def draw(layout):
                   (('out', 'y', 'vdd'), 2, 0.5, 1), ('ntap', 'vdd')], 1.0, yp, 'C1')   # xm9
 
     # channel C2, the input cross-quad (M2b M1b below, M1a M2a above, mirrored), C3
-    ch['C2'] = (yp + 5.5 + 1.5, ['d1', 's1', 'd2', 'inp', 'inn'])
+    ch['C2'] = (yp + 4.0 + DBAR + 1.5, ['d1', 's1', 'd2', 'inp', 'inn'])
     yq = ch['C2'][0] + len(ch['C2'][1]) * PITCH + 1.5
-    yq2 = yq + 2 * 4 + 2.08 + 0.6
+    yq2 = yq + 2 * (4 + DBAR + 0.29) + 0.6
     m1, m2, tie = (('d1', 'inp', 's1'), 48, 2, 12), (('d2', 'inn', 's1'), 48, 2, 12), ('ntap', 's1')
     c.well([tie, m2, tie, m1, tie, ('mirror', yq2), tie, m1, tie, m2, tie],
            1.0, yq, 'C2', 'C3')
