@@ -18,6 +18,7 @@ L = {n: (a, b) for n, a, b in [
 PITCH = 0.8        # channel track pitch (Metal3 0.3 wide)
 GAP = 2.5          # between devices in a row
 DBAR = 1.5         # drain bar above the active area, 1 um clear of the gate's Metal1 (coupling)
+TRUNK = 2.0        # Metal4 trunk pitch: side coupling between trunks stays small
 
 
 class Cell:
@@ -56,12 +57,16 @@ class Cell:
         li = self.ly.layer(*L[layer])
         return sorted((s.dbbox() for s in pc.shapes(li).each()), key=lambda b: (b.left, b.bottom))
 
-    def mos(self, kind, w, l, ng, nets, x, y, channel, mirror=False):
+    def mos(self, kind, w, l, ng, nets, x, y, channel, mirror=False, flip=False):
         """A kit MOS with its fingers strapped: gate on a poly bar above the channel, sources on
         a Metal1 bar below, drains on a Metal2 bar DBAR above the active area. nets = (d, g, s): the
-        even Metal1 strips are s, the odd ones d. Returns the device's right edge."""
-        t = db.DCplxTrans(1, 0, mirror, x, y)
-        pc = self.pcell(kind, {'w': '%gu' % w, 'l': '%gu' % l, 'ng': str(ng)}, t)
+        even Metal1 strips are s, the odd ones d; the stubs leave at strip 0's end. Returns the
+        device's right edge."""
+        pc = self.ly.create_cell(kind, 'SG13_dev', {'w': '%gu' % w, 'l': '%gu' % l, 'ng': str(ng)})
+        t = db.DCplxTrans(1, 0, mirror, x, y)               # mirror: about its x axis (stubs up)
+        if flip:                                            # flip: about its y axis (stubs right)
+            t = t * db.DCplxTrans(1, 180, True, pc.dbbox().right, 0)
+        self.c.insert(db.DCellInstArray(pc.cell_index(), t))
         wf = w / ng
         strips = [b for b in self.local_boxes(pc, 'm1') if b.height() > 0.9 * wf]
         xs = sorted({round(b.center().x, 3) for b in strips})
@@ -102,7 +107,7 @@ class Cell:
 
     def well(self, items, x, y, channel, channel2=None):
         """A row of PMOS sharing one n-well: ('ntap', net) draws the well's tie, (nets, w, l,
-        ng) a device, ('mirror', y) starts a second, mirrored row (to channel2) at x again."""
+        ng[, 'flip']) a device, ('mirror', y) starts a second, mirrored row (to channel2) at x again."""
         x0, boxes, mirror = x, [], False
         for it in items:
             if it[0] == 'ntap':
@@ -112,8 +117,8 @@ class Cell:
             elif it[0] == 'mirror':
                 x, y, mirror, channel = x0, it[1], True, channel2
             else:
-                nets, w, l, ng = it
-                right = self.mos('pmos', w, l, ng, nets, x, y, channel, mirror)
+                nets, w, l, ng = it[:4]
+                right = self.mos('pmos', w, l, ng, nets, x, y, channel, mirror, it[4:] == ('flip',))
                 wf = w / ng
                 boxes.append(db.DBox(x - 0.31, y - 0.31 if not mirror else y - wf - 0.31,
                                      right, y + wf + 0.31 if not mirror else y + 0.31))
@@ -126,17 +131,24 @@ class Cell:
 
     def route(self, channels):
         """Metal3 tracks in each channel (one a net, spanning its stubs there), each stub down or
-        up to its track, and a Metal4 trunk per net that meets more than one channel, at the
-        median of its stubs (0.8 um apart at least)."""
+        up to its track, and a Metal4 trunk per net that meets more than one channel, placed
+        where its tracks are shortest (TRUNK apart at least)."""
         xs, ys = {}, {}
         for net, x, y, ch in self.stubs:
             xs.setdefault(net, []).append(x)
         for name, (y0, order) in channels.items():
             for i, n in enumerate(order):
                 ys.setdefault(n, []).append(y0 + i * PITCH)
+        def length(n, xn):                      # the net's Metal3 with its trunk at xn
+            per = {}
+            for net, x, y, ch in self.stubs:
+                if net == n:
+                    per.setdefault(ch, []).append(x)
+            return sum(max(v + [xn]) - min(v + [xn]) for v in per.values())
+        best = {n: min(xs[n], key=lambda xn: length(n, xn)) for n in ys if len(ys[n]) > 1}
         xt, last = {}, -1e9
-        for n in sorted((n for n in ys if len(ys[n]) > 1), key=lambda n: sorted(xs[n])[len(xs[n]) // 2]):
-            xt[n] = last = max(sorted(xs[n])[len(xs[n]) // 2], last + 0.8)
+        for n in sorted(best, key=best.get):
+            xt[n] = last = max(best[n], last + TRUNK)
         for name, (y0, order) in channels.items():
             for i, n in enumerate(order):
                 here = [x for net, x, y, ch in self.stubs if net == n and ch == name] + ([xt[n]] if n in xt else [])
@@ -230,7 +242,8 @@ def draw(layout):
     yq = ch['C2'][0] + len(ch['C2'][1]) * PITCH + 1.5
     yq2 = yq + 2 * (4 + DBAR + 0.29) + 0.6
     m1, m2, tie = (('d1', 'inp', 's1'), 48, 2, 12), (('d2', 'inn', 's1'), 48, 2, 12), ('ntap', 's1')
-    c.well([tie, m2, tie, m1, tie, ('mirror', yq2), tie, m1, tie, m2, tie],
+    # the left column flipped, so that every stub leaves at the quad's middle
+    c.well([tie, m2 + ('flip',), tie, m1, tie, ('mirror', yq2), tie, m1 + ('flip',), tie, m2, tie],
            1.0, yq, 'C2', 'C3')
     ch['C3'] = (yq2 + 1.0 + 1.5, ['inn', 'inp', 'd2', 's1', 'd1'])
 
