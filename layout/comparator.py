@@ -5,8 +5,9 @@
 # stage-3 load, pull-up, inverter in the vdd well; stage-2 pair in the s2 well), C2, the
 # input cross-quad (M2b M1b / M1a M2a, the top row mirrored) in the s1 well, C3.
 # Every device brings its gate, source and drain down (or up, when mirrored) on Metal2 stubs
-# to its channel, where each net has a Metal3 track; Metal4 trunks at the right join a net's
-# tracks. Ports are labelled on their Metal3 tracks.
+# to its channel, where each net has a Metal3 track; a Metal4 trunk joins a net's tracks where
+# they are shortest. Ports are labelled on their Metal3 tracks. draw(layout) returns the cell;
+# run alone (klayout -zz -r), this writes build/layout/comparator.gds.
 import os
 import klayout.db as db
 
@@ -177,7 +178,7 @@ def rppd_legs(c, legs, x, y, pitch, l):
     reach channel C0 through Metal1 fingers of growing length and Metal2 stubs."""
     heads = {}
     for i, (name, ln, rn) in enumerate(legs):
-        t = db.DCplxTrans(1, 90, False, x + 87.6, y + i * pitch)   # legs along x, heads at both ends
+        t = db.DCplxTrans(1, 90, False, x + l + 0.61, y + i * pitch)   # along x, heads at both ends
         pc = c.pcell('rppd', {'w': '3u', 'l': '%gu' % l, 'b': '0'}, t)
         hb = sorted((b.transformed(t) for b in c.local_boxes(pc, 'm1')), key=lambda b: b.left)
         heads[name] = (hb[0], hb[1], ln, rn)
@@ -185,6 +186,7 @@ def rppd_legs(c, legs, x, y, pitch, l):
 
 
 def draw(layout):
+    """Draws the comparator as its own cell in `layout` (technology sg13g2) and returns it."""
     c = Cell(layout, 'comparator')
     # --- loads: four halves (w=3u, 86.915u each: one b=1 load of l=85.2u), A1 B1 B2 A2
     pitch, l = 3.6, 86.915
