@@ -7,6 +7,8 @@
 #   make crossings    outside CI: each block's shortest bench once at the four crossings of the
 #                     specification's ranges (signoff/crossings/skarn_lna.toml); the figures
 #                     and every row's verdict go to build/crossings/summary.txt
+#   make kit-rules    the project's measure of the kit rules LU.b and wide-metal spacing on the
+#                     drawn GDS (layout/kit_rules.py)
 #   make trim         the main job: the closed trim loop at typical (signoff sim, bench trim),
 #                     printing the code and the gain before and after trim
 #   make test         what CI runs: the measurement tests, the logic test, then signoff run
@@ -22,12 +24,12 @@ LOGIC_DIR := build/logic
 JOBS      ?= 2
 
 LAYOUT_DIR := build/layout
-DRAWN      := det_pair
+DRAWN      := det_pair comparator
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR)
 
-.PHONY: all rtl layout crossings logic-test clean trim test unit-test signoff
+.PHONY: all rtl layout kit-rules crossings logic-test clean trim test unit-test signoff
 
 all: rtl
 
@@ -74,6 +76,10 @@ layout:
 	$(KLAYOUT_ENV) klayout -zz -r layout/core.py
 	@for cell in $(DRAWN); do test -s $(LAYOUT_DIR)/$$cell.gds || { echo "make layout: no $(LAYOUT_DIR)/$$cell.gds"; exit 1; }; done
 
+# The project's own measure of two kit rules (LU.b, wide-metal spacing) on every drawn cell.
+kit-rules: layout
+	python3 layout/kit_rules.py $(addprefix $(LAYOUT_DIR)/,$(addsuffix .gds,$(DRAWN)))
+
 # Stages: sparam; bias: power; detectors and comparator: offset without mismatch. Every run is
 # kept, failures too; the target fails if a run could not be made.
 CROSS_CORNERS := ss_cold_hv ff_hot_lv tt_bcs tt_wcs
@@ -104,4 +110,4 @@ signoff: $(COSIM_SO) layout
 	  echo "== signoff run $$config"; signoff run $$config || rc=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
-test: unit-test logic-test signoff
+test: unit-test logic-test kit-rules signoff

@@ -4,9 +4,10 @@ import os
 import sys
 import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import comparator  # noqa: E402
 import det_pair  # noqa: E402
 
-CELLS = [('det_pair', det_pair.draw)]
+CELLS = [('det_pair', det_pair.draw), ('comparator', comparator.draw)]
 GAP = 20.0     # um between the cells in core.gds
 
 os.makedirs('build/layout', exist_ok=True)
