@@ -1,7 +1,7 @@
 * lna_stage2: trimmed transimpedance stage. Ports: c1 c2 rfout vb2 g0 g1 g2 g3 vdd vss
 .subckt lna_stage2 c1 c2 rfout vb2 g0 g1 g2 g3 vdd vss
-* Cc: 0.80 pF (23.1 um square, 1.5 fF/um^2) feeds Q2's base a current; it sets the gain's level.
-xcc c1 b cap_cmim w=23.1u l=23.1u
+* Cc: 0.42 pF (16.7 um square, 1.5 fF/um^2) feeds Q2's base a current; it sets the gain's level.
+xcc c1 b cap_cmim w=16.7u l=16.7u
 * Q2: 2 x Nx=10, 2.0 mA each at 27 C (the bias block's reference density).
 xq2a c2 b vss vss npn13G2 Nx=10
 xq2b c2 b vss vss npn13G2 Nx=10
@@ -9,24 +9,24 @@ xq2b c2 b vss vss npn13G2 Nx=10
 xrb vb2 b vss rppd w=0.5u l=3.62u
 * Cf2: 3.0 pF, DC block on the base side of the feedback (9 ohm at 5.8 GHz).
 xcf2 b f0 cap_cmim w=44.7u l=44.7u
-* Rf2 = Rb || every branch whose bit is 0: 93 ohm at code 0, 230 ohm at code 15, where the
+* Rf2 = Rb || every branch whose bit is 0: 93 ohm at code 0, 215 ohm at code 15, where the
 * stage still follows Rf2 (a sweep of an ideal Rf2 at the four corners). Gain ~ 1/conductance,
 * so the dB steps grow with the code while the loop's following falls: the two nearly cancel.
-* Rb = 230 ohm: w = 2 um, 129 ohm/um of body plus 35 ohm of heads.
-xrfb f0 c2 vss rppd w=2u l=1.513u
-* Branch i: an rppd in series with an sg13_lv PMOS, 2342/2^i ohm in all (the LSB 2342 ohm), the
+* Rb = 215 ohm: w = 2 um, 129 ohm/um of body plus 35 ohm of heads.
+xrfb f0 c2 vss rppd w=2u l=1.397u
+* Branch i: an rppd in series with an sg13_lv PMOS, 2458/2^i ohm in all (the LSB 2458 ohm), the
 * PMOS 8 % of it (Ron 2.05 kOhm*um at l = 0.13 um, |Vgs| = 1.2 V), so Ron's spread over the
 * corners (+34 % / -31 %) moves a branch by under 3 %; no switch is ever in series with Rf2.
 * g<i> = 0: branch in (less gain); g<i> = VDD: branch out.
-xrs0 f0 n0 vss rppd w=2u l=16.454u
-xrs1 f0 n1 vss rppd w=2u l=8.091u
-xrs2 f0 n2 vss rppd w=2u l=3.909u
-xrs3 f0 n3 vss rppd w=2u l=1.818u
-* Switches at the c2 end, n-well on vdd; fingers of 5.47 um, Ron 187, 94, 47, 23 ohm at tt.
-xm0 n0 gg0 c2 vdd sg13_lv_pmos w=10.94u l=0.13u ng=2 as=2.95p ad=2.95p ps=24.0u pd=24.0u
-xm1 n1 gg1 c2 vdd sg13_lv_pmos w=21.88u l=0.13u ng=4 as=5.91p ad=5.91p ps=48.1u pd=48.1u
-xm2 n2 gg2 c2 vdd sg13_lv_pmos w=43.76u l=0.13u ng=8 as=11.8p ad=11.8p ps=96.2u pd=96.2u
-xm3 n3 gg3 c2 vdd sg13_lv_pmos w=87.52u l=0.13u ng=16 as=23.6p ad=23.6p ps=192u pd=192u
+xrs0 f0 n0 vss rppd w=2u l=17.283u
+xrs1 f0 n1 vss rppd w=2u l=8.505u
+xrs2 f0 n2 vss rppd w=2u l=4.116u
+xrs3 f0 n3 vss rppd w=2u l=1.922u
+* Switches at the c2 end, n-well on vdd; fingers of 5.21 um, Ron 197, 98, 49, 25 ohm at tt.
+xm0 n0 gg0 c2 vdd sg13_lv_pmos w=10.42u l=0.13u ng=2 as=2.81p ad=2.81p ps=22.9u pd=22.9u
+xm1 n1 gg1 c2 vdd sg13_lv_pmos w=20.84u l=0.13u ng=4 as=5.63p ad=5.63p ps=45.8u pd=45.8u
+xm2 n2 gg2 c2 vdd sg13_lv_pmos w=41.68u l=0.13u ng=8 as=11.3p ad=11.3p ps=91.7u pd=91.7u
+xm3 n3 gg3 c2 vdd sg13_lv_pmos w=83.36u l=0.13u ng=16 as=22.5p ad=22.5p ps=183u pd=183u
 * Gates: fed from the code buffers through 10.4 kOhm, held at AC ground by 0.5 pF to vdd, so an
 * off switch couples its branch to c2 only through Cds (a floating gate coupled it through Cgd
 * and Cgs: 2.5 dB of the range lost at tt).

@@ -18,7 +18,7 @@
 * --- RF path -------------------------------------------------------------------------------
 xs1 RF_IN c1 vb1 VDD VSS lna_stage1
 * L1: stage 1's collector load to VDD (value set with stage 1, see lna_stage1.sp)
-xl1 VDD c1 coil l=0.456n
+xl1 VDD c1 coil l=0.7n
 xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS lna_stage2
 * L2: stage 2's collector load to VDD
 xl2 VDD c2 coil l=8.27n
