@@ -5,7 +5,8 @@ import klayout.db as db
 
 LAYERS = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'M1': (8, 0), 'V1': (19, 0),
           'M2': (10, 0), 'V2': (29, 0), 'M3': (30, 0), 'V3': (49, 0), 'M4': (50, 0),
-          'V4': (66, 0), 'M5': (67, 0), 'TV1': (125, 0), 'TM1': (126, 0)}
+          'V4': (66, 0), 'M5': (67, 0), 'TV1': (125, 0), 'TM1': (126, 0),
+          'NWell': (31, 0), 'pSD': (14, 0)}
 METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1']
 # via between METALS[k] and METALS[k+1]: layer, size, space, enclosures below and above
 VIAS = [('V1', .19, .22, .05, .05), ('V2', .19, .22, .05, .05), ('V3', .19, .22, .05, .05),
@@ -17,15 +18,29 @@ def rect(c, layer, x1, y1, x2, y2):
         db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
+ARRAY_SPACE = {'V1': .29, 'V2': .29, 'V3': .29, 'V4': .29}   # V*.b1: arrays over 3 x 3
+
+
 def cuts(c, layer, box, size, space):
-    """As many square cuts of one size as fit in box, centred."""
+    """As many square cuts of one size as fit in box, centred; returns their number. An
+    array of more than 3 x 3 vias gets the wider array space in y (V*.b1)."""
     n = [max(1, int((d + space) // (size + space))) for d in (box.width(), box.height())]
-    x0 = box.center().x - (n[0] * (size + space) - space) / 2
-    y0 = box.center().y - (n[1] * (size + space) - space) / 2
+    sy = space
+    if layer in ARRAY_SPACE and min(n) > 3:
+        sy = ARRAY_SPACE[layer]
+        n[1] = max(1, int((box.height() + sy) // (size + sy)))
+    x0 = on_grid(box.center().x - (n[0] * (size + space) - space) / 2)
+    y0 = on_grid(box.center().y - (n[1] * (size + sy) - sy) / 2)
     for i in range(n[0]):
         for j in range(n[1]):
-            x, y = x0 + i * (size + space), y0 + j * (size + space)
+            x, y = x0 + i * (size + space), y0 + j * (size + sy)
             rect(c, layer, x, y, x + size, y + size)
+    return n[0] * n[1]
+
+
+def on_grid(v, grid=0.005):
+    """v on the kit's drawing grid (5 nm)."""
+    return round(round(v / grid) * grid, 4)
 
 
 def grow(box, w):
@@ -34,16 +49,20 @@ def grow(box, w):
     return box.enlarged(dx, dy)
 
 
-def stack(c, box, lo, hi):
-    """Metal pads from lo to hi over box, and the vias between them."""
+def stack(c, box, lo, hi, inset=0):
+    """Metal pads from lo to hi over box, and the vias between them, inset from the box's edges
+    (so that stacks may abut); returns the number of cuts in each via layer, lowest first."""
     k0, k1 = METALS.index(lo), METALS.index(hi)
     for k in range(k0, k1 + 1):
         b = grow(box, MINW.get(METALS[k], 0))
         rect(c, METALS[k], b.left, b.bottom, b.right, b.top)
+    n = []
     for k in range(k0, k1):
         v, size, space, elo, ehi = VIAS[k]
         lo_, hi_ = (grow(box, MINW.get(METALS[m], 0)) for m in (k, k + 1))
-        cuts(c, v, lo_.enlarged(-elo, -elo) & hi_.enlarged(-ehi, -ehi), size, space)
+        n.append(cuts(c, v, lo_.enlarged(-elo - inset, -elo - inset)
+                      & hi_.enlarged(-ehi - inset, -ehi - inset), size, space))
+    return n
 
 
 def label(c, metal, x1, y1, x2, y2, name):
@@ -71,14 +90,35 @@ def pins(c, pc, t, layer=(8, 2)):
 
 
 def strap(name, metal, length, width):
-    """Prints the squares and resistance of a straight strap from the kit's sheet resistance;
-    returns the resistance."""
+    """Prints the squares and resistance of a straight strap from the kit's sheet resistance
+    (metal 'M1-M5': a stack whose layers carry it in parallel); returns the resistance."""
     if not RSQ:
         RSQ.update(sheet_resistances()[1])
     sq = length / width
-    print('%-32s %-3s %6.1f um x %5.2f um: %6.1f sq, %7.3f ohm' %
-          (name, metal, length, width, sq, sq * RSQ[metal]))
-    return sq * RSQ[metal]
+    if '-' in metal:                           # a stack, 'M1-M5': its layers in parallel
+        lo, hi = (METALS.index(m) for m in metal.split('-'))
+        rsq = 1 / sum(1 / RSQ[m] for m in METALS[lo:hi + 1])
+    else:
+        rsq = RSQ[metal]
+    print('%-36s %-6s %6.2f um x %5.2f um: %6.2f sq, %7.3f ohm' %
+          (name, metal, length, width, sq, sq * rsq))
+    return sq * rsq
+
+
+def via_drop(name, lo, hi, counts):
+    """Prints the resistance of a via stack from lo to hi (counts from stack(), cuts a layer)
+    from the kit's resistance a cut; returns it."""
+    if not RPV:
+        itf = sheet_resistances()[0]
+        for line in open(itf):
+            m = re.match(r'\s*VIA\s+(\w+).*RPV=([\d.]+)', line)
+            if m:
+                RPV[m.group(1)] = float(m.group(2))
+    names = ['Via1', 'Via2', 'Via3', 'Via4', 'TopVia1']
+    k0 = METALS.index(lo)
+    r = sum(RPV[names[k0 + i]] / n for i, n in enumerate(counts))
+    print('%-36s %s-%s via cuts %s: %7.3f ohm' % (name, lo, hi, '/'.join(map(str, counts)), r))
+    return r
 
 
 def sheet_resistances():
@@ -95,6 +135,7 @@ def sheet_resistances():
 
 
 RSQ = {}
+RPV = {}
 
 
 
