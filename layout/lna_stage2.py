@@ -13,7 +13,8 @@ RFB = (2.0, 1.513)                                                  # Rb, f0 to 
 RS = [(2.0, 16.454), (2.0, 8.091), (2.0, 3.909), (2.0, 1.818)]      # branch i, f0 to n<i>
 SW = [(10.94, 2), (21.88, 4), (43.76, 8), (87.52, 16)]              # switch i: w, ng (l 0.13)
 RG = (0.5, 20.0)                                                    # gate feeds g<i> to gg<i>
-RDC = (20.0, 0.5)     # the netlist's l = 0.25 um is under the kit's rppd minimum (Rppd.e)
+RDC = (29.6, 0.5)     # the netlist's w=20u l=0.25u (6.75 ohm) has l under the rppd minimum
+                      # of 0.5 um (Rppd.e); 29.6 x 0.5 um is the same 6.76 ohm
 
 QX, QY = (20.0, 45.0), 88.0          # Q2a, Q2b origins (first emitter)
 BAND = (73.6, 84.6)                  # VSS plane under the emitters (Metal2 to Metal5)
@@ -83,25 +84,22 @@ def draw(layout):
             rect(c, 'M2', x1, QY + 1.02, x2, QY + 1.46)
             cuts(c, 'V1', db.DBox(x1 + 0.05, QY + 1.075, x2 - 0.05, QY + 1.405), .19, .22)
             cuts(c, 'V2', db.DBox(x1 + 0.05, QY + 1.075, x2 - 0.05, QY + 1.405), .19, .22)
-        rect(c, 'M3', x - 0.925, QY + 1.02, x + 17.575, 95.0)
-        stack(c, db.DBox(x - 0.925, 89.8, x + 17.575, 95.0), 'M3', 'TM1')
+        rect(c, 'M3', x - 0.925, QY + 1.02, x + 17.575, 91.9)
+        stack(c, db.DBox(x - 0.925, 89.8, x + 17.575, 91.9), 'M3', 'TM1')
         # substrate ties under the unit, onto the emitter strap (LU.b)
         for k in range(7):
             xt = x - 0.8 + 3.0 * k
             place(c, 'ptap1', {}, xt, 83.75)
             cuts(c, 'V1', db.DBox(xt + 0.14, 83.84, xt + 0.64, 84.44), .19, .22)
         rect(c, 'pSD', x - 0.85, 83.7, x + 18.1, QY - 3.2)                # one p+ region
-    rect(c, 'TM1', 18.0, 88.5, XS + 16.35, 95.5)                          # c2 bus
-    label(c, 'TM1', 18.0, 88.5, 22.0, 95.5, 'c2')
+    rect(c, 'TM1', 19.0, 89.0, XS + 9.35, 92.0)                           # c2 bus
+    label(c, 'TM1', 19.0, 89.0, 23.0, 92.0, 'c2')
 
-    # --- bases: joined between the units and at both outer ends, up to Cc's bottom plate (b)
+    # --- bases: joined between the units, one narrow Metal1 strap up to Cc's bottom plate (b),
+    # 2.4 um from the collectors' strips (b to c2 coupling)
     rect(c, 'M1', 37.625, QY - 1.26, 44.025, QY - 1.02)
-    for x1, x2, xe in ((16.3, 18.85, 19.025), (37.9, 43.75, None), (62.85, 65.4, 62.625)):
-        rect(c, 'M1', x1, QY - 1.26, x2, 98.5)
-        if xe is not None:
-            rect(c, 'M1', min(x1, xe), QY - 1.26, max(x2, xe), QY - 1.02)
-        stack(c, db.DBox(x1, 96.3, x2, 98.5), 'M1', 'M5')
-    rect(c, 'M5', 16.3, 96.3, 65.4, 98.6)
+    rect(c, 'M1', 40.2, QY - 1.26, 41.7, 99.5)
+    stack(c, db.DBox(40.2, 97.8, 41.7, 99.5), 'M1', 'M5')
     ycc = 99.0
     place(c, 'cmim', {'w': '%gu' % CC, 'l': '%gu' % CC}, 29.3, ycc)
     rect(c, 'TM1', 38.0, ycc + CC - 1, 42.0, ycc + CC + 3)
@@ -124,8 +122,10 @@ def draw(layout):
     rect(c, 'TM1', 54.0, 101.0, xcf + 1.0, 110.0)
 
     # --- Rf2: rows of rppd (f0 head left, on the f0 plane) and switches (drain comb left);
-    # the f0 plane is Metal1 to Metal5, one band a row, from Cf2's bottom plate to the heads
-    XC = XS + 6.35                     # c2 column, Metal1 to TopMetal1
+    # the f0 plane is Metal3 to Metal5 (Metal2 to Metal5 in Rb's row), one band a row, from
+    # Cf2's bottom plate to a Metal1 to Metal5 pad at each head; the low metals stay off f0,
+    # whose capacitance to the substrate shunts the feedback
+    XC = XS + 6.35                     # c2 column: a stack at each row, joined on TopMetal1
     rows = []                          # (resistor, switch or None, top y, height)
     y = 103.0
     rows.append((RFB, None, y, 1.98))
@@ -136,20 +136,23 @@ def draw(layout):
             y += 1.8 + max(W, 1.98)
         rows.append((rs, sw, y, max(W, 1.98)))
     tops = []
-    ylo, clo = 96.0, 88.5              # bottoms of the next f0 band and c2 column piece
+    ylo = 97.0                         # bottom of the next f0 band
     for j, ((w, l), sw, yt, h) in enumerate(rows):
         hi = yt + 0.5 if j < len(rows) - 1 else yt + 0.5
-        chi = on_grid((yt + rows[j + 1][2] - rows[j + 1][3]) / 2) if j < len(rows) - 1 else yt + 0.5
         l = on_grid(l)                 # the kit's 5 nm grid (LVS matches within 1 %)
         px = on_grid((XS - 1.11 - l) if sw else (XC - 0.3 - 0.43 - l))
         pc, t = place(c, 'rppd', {'w': '%gu' % w, 'l': '%gu' % l}, px, yt, 270)
         hf, hn = sorted(pins(c, pc, t), key=lambda b: b.left)
-        stack(c, db.DBox(PLATE - 1.0, ylo, hf.right, hi), 'M1', 'M5', 0.15)
+        lo = 'M3' if sw else 'M2'
+        xp = hf.right - 2.5
+        stack(c, db.DBox(PLATE - 1.0, ylo, xp, hi), lo, 'M5', 0.15)
+        npad = stack(c, db.DBox(xp, yt - h, hf.right, yt), 'M1', 'M5', 0.15)
         name = 'Rb' if not sw else 'rs%d' % (j - 1)
-        out.append(('strap', 'f0 plate to %s head' % name, 'M1-M5', hf.left - PLATE, hi - ylo))
+        out.append(('strap', 'f0 plate to %s head' % name, lo + '-M5', xp - PLATE, hi - ylo))
+        out.append(('strap', 'f0 pad at %s head' % name, 'M1-M5', 2.5, h))
+        out.append(('via', 'f0 pad at %s head' % name, 'M1', lo, npad[:['M2', 'M3'].index(lo) + 1]))
         ylo = hi
-        nc = stack(c, db.DBox(XC, clo, XC + 10.0, chi), 'M1', 'TM1', 0.15)
-        clo = chi
+        nc = stack(c, db.DBox(XC, yt - h - 0.2, XC + 3.0, yt + 0.2), 'M1', 'TM1', 0.1)
         if sw:
             W = switch(c, sw[0], sw[1], yt)
             k = 'switch %d' % (j - 1)
@@ -169,6 +172,7 @@ def draw(layout):
             out.append(('strap', 'Rb head to c2 column', 'M1', XC - hn.right, h))
             out.append(('via', 'Rb c2 column piece', 'M1', 'TM1', nc))
     ytop = rows[-1][2]
+    rect(c, 'TM1', XC, 89.0, XC + 3.0, ytop + 0.2)                       # c2 spine
     # n-well of the switches with ties above and below (vdd, Metal3 line up to the gate caps)
     ybot = tops[0][0] - tops[0][1]
     rect(c, 'NWell', XS - 0.31, ybot - 3.0, XS + 6.3, ytop + 3.2)
@@ -203,9 +207,9 @@ def draw(layout):
     label(c, 'TM1', 186.0, 60.0, 190.0, 64.0, 'vdd')
 
     # --- Cout: top plate c2 from the bus, bottom plate rfout
-    xco = XS + 18.5
+    xco = XC + 4.5
     place(c, 'cmim', {'w': '%gu' % CO, 'l': '%gu' % CO}, xco, 100.0)
-    rect(c, 'TM1', XS + 15.5, 100.0, xco + 1.0, 100.0 + CO)
+    rect(c, 'TM1', XC, 100.0, xco + 1.0, 104.0)
     rect(c, 'M5', xco + 8.0, 96.0, xco + 12.0, 100.0)
     label(c, 'M5', xco + 8.0, 96.0, xco + 12.0, 97.5, 'rfout')
 

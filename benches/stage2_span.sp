@@ -1,0 +1,92 @@
+* stage2_span: lna_stage2 alone, its gain at 5.8 GHz at codes 0 and 15 and the span between them
+*
+* The stage is fed as the macro feeds it: port 1 (50 ohm, standing for stage 1's collector node)
+* on c1, through the stage's own Cc; L2 (spice/coil.sp, 8.27 nH) from vdd to c2; port 2, the 50
+* ohm mixer, on rfout. VDD through the fixture's supply path. The base voltage vb2 comes from a
+* diode-connected npn13G2 Nx=1 replica at the stage's density (0.2 mA an emitter), its base fed
+* through 20 x 2 kOhm so that its base-current drop equals the one in the stage's 2 kOhm choke
+* (the bias block's ratioed resistor, R7); vb2 is held at RF ground by 20 pF (the bias block's
+* filter cap). The gates g0..g3 are driven from the code through 1 kOhm (the kit buffers' side).
+* Prints s21_code0_db and s21_code15_db (S21 at 5.8 GHz), span_db = their difference, every
+* code's S21 (s21_codeN_db) and the steps' least and largest (step_min_db, step_max_db), and
+* Q2's collector current ic2_ma at code 0 (the bias check).
+.include fixture.sp
+.include ../spice/coil.sp
+.include ../spice/lna_stage2.sp
+
+.param code=0
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
+
+* --- supply: the chip's supply path, L2 from vdd ---
+vsup vs 0 {vdd}
+xsup vs VDD tb_supply
+vic VDD vl 0
+xl2 vl c2 coil l=8.27n
+
+* --- bias: replica unit at 0.2 mA, base-current drop matched (20 x 2 kOhm) ---
+iq VDD bn 200u
+xqr bn rbq 0 0 npn13G2 Nx=1
+rbq bn rbq 40k
+cvb bn 0 20p
+
+* --- code on the gate feeds through 1 kOhm ---
+vg0 ng0 0 {b0*vdd}
+rg0 ng0 g0 1k
+vg1 ng1 0 {b1*vdd}
+rg1 ng1 g1 1k
+vg2 ng2 0 {b2*vdd}
+rg2 ng2 g2 1k
+vg3 ng3 0 {b3*vdd}
+rg3 ng3 g3 1k
+
+* --- RF ports: c1 (the stage-1 side) and rfout (the mixer) ---
+vp1 c1 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+xdut c1 c2 rfout bn g0 g1 g2 g3 VDD 0 lna_stage2
+
+.control
+set num_threads=1
+let g = vector(16)
+let nc = 0
+while nc < 16
+  alterparam code = $&nc
+  reset
+  sp lin 5 5.725e9 5.825e9
+  if length(frequency) ne 5
+    echo error: stage2_span: the .sp analysis failed at code $&nc
+    quit 1
+  end
+  let s21c = db(S_2_1[3])
+  set s21s = "$&s21c"
+  setplot const
+  let g[nc] = $s21s
+  echo s21_code{$&nc}_db = $s21s
+  if nc = 0
+    op
+    let ic2 = 1000*(i(vic) - 200u)
+    echo ic2_ma = $&ic2
+    setplot const
+  end
+  let nc = nc + 1
+end
+let smin = 1000
+let smax = -1000
+let k = 1
+while k < 16
+  let st = g[k] - g[k - 1]
+  if st < smin
+    let smin = st
+  end
+  if st > smax
+    let smax = st
+  end
+  let k = k + 1
+end
+let span = g[15] - g[0]
+echo step_min_db = $&smin
+echo step_max_db = $&smax
+echo span_db = $&span
+.endc
+.end
