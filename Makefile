@@ -3,6 +3,12 @@
 #   make rtl          the trim controller as a Verilator shared library for ngspice's
 #                     d_cosim: build/cosim/trim_sar_cosim.so, from rtl/ (lint first)
 #   make logic-test   the controller's directed test (Icarus) and the d_cosim smoke deck
+#   make layout       the drawn core: build/layout/CELL.gds for each drawn block (layout/core.py)
+#   make crossings    outside CI: each block's shortest bench once at the four crossings of the
+#                     specification's ranges (signoff/crossings/skarn_lna.toml); the figures
+#                     and every row's verdict go to build/crossings/summary.txt
+#   make kit-rules    the project's measure of the kit rules LU.b and wide-metal spacing on the
+#                     drawn GDS (layout/kit_rules.py)
 #   make trim         the main job: the closed trim loop at typical (signoff sim, bench trim),
 #                     printing the code and the gain before and after trim
 #   make test         what CI runs: the measurement tests, the logic test, then signoff run
@@ -17,9 +23,13 @@ COSIM_SO  := $(COSIM_DIR)/trim_sar_cosim.so
 LOGIC_DIR := build/logic
 JOBS      ?= 2
 
-CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR)
+LAYOUT_DIR := build/layout
+DRAWN      := det_pair comparator
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl logic-test clean trim test unit-test signoff
+CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR)
+
+.PHONY: all rtl layout kit-rules crossings logic-test clean trim test unit-test signoff
 
 all: rtl
 
@@ -61,10 +71,33 @@ logic-test: $(LOGIC_DIR)/tb_trim_sar.vvp $(COSIM_SO)
 	if [ $$bad -ne 0 ]; then exit 1; fi; \
 	echo "logic-test: passed"
 
+# klayout runs the kit's PCells (KLAYOUT_PATH); each listed cell's GDS must then exist.
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/core.py
+	@for cell in $(DRAWN); do test -s $(LAYOUT_DIR)/$$cell.gds || { echo "make layout: no $(LAYOUT_DIR)/$$cell.gds"; exit 1; }; done
+
+# The project's own measure of two kit rules (LU.b, wide-metal spacing) on every drawn cell.
+kit-rules: layout
+	python3 layout/kit_rules.py $(addprefix $(LAYOUT_DIR)/,$(addsuffix .gds,$(DRAWN)))
+
+# Stages: sparam; bias: power; detectors and comparator: offset without mismatch. Every run is
+# kept, failures too; the target fails if a run could not be made.
+CROSS_CORNERS := ss_cold_hv ff_hot_lv tt_bcs tt_wcs
+CROSS_BENCHES := sparam power offset
+crossings: layout
+	@mkdir -p build/crossings; : > build/crossings/summary.txt; rc=0; \
+	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	  samples=; [ $$bench = offset ] && samples="--samples 0"; \
+	  echo "== $$bench at $$corner" | tee -a build/crossings/summary.txt; \
+	  signoff sim signoff/crossings/skarn_lna.toml $$bench --corner $$corner $$samples \
+	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || rc=1; \
+	  grep -E "^($$bench |row )" build/crossings/$$bench.$$corner.log | tee -a build/crossings/summary.txt; \
+	done; done; exit $$rc
+
 clean:
 	rm -rf $(CLEAN_DIRS)
 
-trim: $(COSIM_SO)
+trim: $(COSIM_SO) layout
 	signoff sim signoff/skarn_lna.toml trim --corner tt
 
 unit-test:
@@ -72,9 +105,9 @@ unit-test:
 
 # signoff run whole on each configuration; the pending list is printed whatever the verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: $(COSIM_SO)
+signoff: $(COSIM_SO) layout
 	@rc=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || rc=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
-test: unit-test logic-test signoff
+test: unit-test logic-test kit-rules signoff
