@@ -3,7 +3,8 @@ import os
 import sys
 import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import rect, cuts, stack, label, place, pins, strap, via_drop, sheet_resistances, on_grid  # noqa: E402,E501
+from kit import rect, stack, label, place, pins, strap, via_drop, sheet_resistances, on_grid  # noqa: E402,E501
+from kit import decaps, npn_pair  # noqa: E402
 
 # Device sizes, as in spice/lna_stage2.sp (um); a re-tune there is a one-line change here.
 CC, CF2, CO, CG, DC1, DC2 = 23.1, 44.7, 23.6, 18.3, 52.0, 73.0      # cap_cmim sides
@@ -16,8 +17,6 @@ RG = (0.5, 20.0)                                                    # gate feeds
 RDC = (29.6, 0.5)     # the netlist's w=20u l=0.25u (6.75 ohm) has l under the rppd minimum
                       # of 0.5 um (Rppd.e); 29.6 x 0.5 um is the same 6.76 ohm
 
-QX, QY = (20.0, 45.0), 88.0          # Q2a, Q2b origins (first emitter)
-BAND = (73.6, 84.6)                  # VSS plane under the emitters (Metal2 to Metal5)
 XS = 125.0                           # switch column: left edge of the switches' Activ
 PLATE = 104.0                        # right edge of Cf2's bottom plate (f0)
 
@@ -55,51 +54,12 @@ def draw(layout):
     c = layout.create_cell('lna_stage2')
     out = []                                       # (kind, args) of the printed paths
 
-    # --- supply decaps: dc2 (dd) and dc1 (vdd) on a common VSS bottom plate, rdc between them
-    place(c, 'cmim', {'w': '%gu' % DC2, 'l': '%gu' % DC2}, 0, 0)
-    place(c, 'cmim', {'w': '%gu' % DC1, 'l': '%gu' % DC1}, 85.0, 73.0 - DC1)
-    pc, t = place(c, 'rppd', {'w': '%gu' % RDC[0], 'l': '%gu' % RDC[1]}, 79.5, 40.0, 90)
-    hl, hr = sorted(pins(c, pc, t), key=lambda b: b.left)
-    rect(c, 'M1', 75.5, hl.bottom, hl.right, hl.top)
-    stack(c, db.DBox(75.5, hl.bottom, 78.3, hl.top), 'M1', 'TM1')
-    rect(c, 'TM1', 72.5, hl.bottom, 78.3, hl.top)                  # dd: dc2's top plate
-    rect(c, 'M1', hr.left, hr.bottom, 83.0, hr.top)
-    stack(c, db.DBox(80.2, hr.bottom, 83.0, hr.top), 'M1', 'TM1')
-    rect(c, 'TM1', 80.2, hr.bottom, 85.5, hr.top)                  # vdd: dc1's top plate
-
-    # --- VSS plane: Metal2 to Metal5 across the top of both decaps' bottom plates
-    rect(c, 'M5', -0.6, BAND[0], 137.6, BAND[1])
-    stack(c, db.DBox(-0.6, BAND[0] + 0.9, 137.6, BAND[1]), 'M2', 'M5')
-    label(c, 'M2', 0, BAND[1] - 2, 4, BAND[1], 'vss')
-
-    # --- Q2: two npn13G2 units side by side, emitters straight down onto the VSS plane
-    for i, x in enumerate(QX):
-        place(c, 'npn13G2', {'Nx': Q2_NX}, x, QY)
-        rect(c, 'M2', x - 0.925, BAND[1] - 0.5, x + 17.575, QY - 0.785)    # emitter strap
-        out.append(('strap', 'Q2%s emitter to VSS plane' % 'ab'[i], 'M2',
-                    QY - 0.785 - BAND[1], 18.5))
-        # collector: Metal1 strip up through Metal2 to the c2 bus on TopMetal1
-        # (two 9 um pieces of Metal2: M2.f wants 0.6 um beside the emitter plane over 10 um)
-        for x1, x2 in ((x - 0.925, x + 8.075), (x + 8.575, x + 17.575)):
-            rect(c, 'M2', x1, QY + 1.02, x2, QY + 1.46)
-            cuts(c, 'V1', db.DBox(x1 + 0.05, QY + 1.075, x2 - 0.05, QY + 1.405), .19, .22)
-            cuts(c, 'V2', db.DBox(x1 + 0.05, QY + 1.075, x2 - 0.05, QY + 1.405), .19, .22)
-        rect(c, 'M3', x - 0.925, QY + 1.02, x + 17.575, 91.9)
-        stack(c, db.DBox(x - 0.925, 89.8, x + 17.575, 91.9), 'M3', 'TM1')
-        # substrate ties under the unit, onto the emitter strap (LU.b)
-        for k in range(7):
-            xt = x - 0.8 + 3.0 * k
-            place(c, 'ptap1', {}, xt, 83.75)
-            cuts(c, 'V1', db.DBox(xt + 0.14, 83.84, xt + 0.64, 84.44), .19, .22)
-        rect(c, 'pSD', x - 0.85, 83.7, x + 18.1, QY - 3.2)                # one p+ region
+    # --- supply decaps on the VSS plane, Q2's two units above it (emitters down onto it)
+    decaps(c, DC1, DC2, RDC)
+    out += npn_pair(c, 'Q2', Q2_NX)
     rect(c, 'TM1', 19.0, 89.0, XS + 9.35, 92.0)                           # c2 bus
     label(c, 'TM1', 19.0, 89.0, 23.0, 92.0, 'c2')
 
-    # --- bases: joined between the units, one narrow Metal1 strap up to Cc's bottom plate (b),
-    # 2.4 um from the collectors' strips (b to c2 coupling)
-    rect(c, 'M1', 37.625, QY - 1.26, 44.025, QY - 1.02)
-    rect(c, 'M1', 40.2, QY - 1.26, 41.7, 99.5)
-    stack(c, db.DBox(40.2, 97.8, 41.7, 99.5), 'M1', 'M5')
     ycc = 99.0
     place(c, 'cmim', {'w': '%gu' % CC, 'l': '%gu' % CC}, 29.3, ycc)
     rect(c, 'TM1', 38.0, ycc + CC - 1, 42.0, ycc + CC + 3)
