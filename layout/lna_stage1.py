@@ -1,0 +1,95 @@
+# lna_stage1 drawn from the kit's PCells (klayout.db); draw(layout) returns the cell.
+import os
+import sys
+import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import rect, stack, label, place, pins, strap, via_drop, sheet_resistances, on_grid  # noqa: E402,E501
+from kit import decaps, npn_pair  # noqa: E402
+
+# Device sizes, as in spice/lna_stage1.sp (um); a re-tune there is a one-line change here.
+CIN, CF1, C1X, CL1, DC1, DC2 = 47.8, 44.7, 36.0, 44.7, 52.0, 73.0   # cap_cmim sides
+Q1_NX = 10                                                          # two npn13G2 units
+RF1 = (4.0, 3.875)                                                  # c1 to f1: w, l
+RB = (0.5, 3.62)                                                    # choke vb1 to b
+RL1 = (4.0, 0.809)                                                  # c1 to rl (70 ohm)
+RDC = (29.6, 0.5)     # the netlist's w=20u l=0.25u (6.75 ohm) has l under the rppd minimum
+                      # of 0.5 um (Rppd.e); 29.6 x 0.5 um is the same 6.76 ohm
+
+YB = 103.0            # Cin and Cf1 (bottom plates: b) above the pair
+
+
+def draw(layout):
+    itf, rsq = sheet_resistances()
+    c = layout.create_cell('lna_stage1')
+    out = []
+
+    # --- supply decaps on the VSS plane, Q1's two units above it (emitters down onto it)
+    decaps(c, DC1, DC2, RDC)
+    label(c, 'TM1', 80.2, 48.0, 83.0, 52.0, 'vdd')
+    out += npn_pair(c, 'Q1', Q1_NX, YB + 0.5)
+
+    # --- Cin and Cf1 side by side on one bottom plate (b); the base strap rises into it
+    xin = -5.0
+    place(c, 'cmim', {'w': '%gu' % CIN, 'l': '%gu' % CIN}, xin, YB)
+    xf = xin + CIN + 2.2
+    place(c, 'cmim', {'w': '%gu' % CF1, 'l': '%gu' % CF1}, xf, YB)
+    rect(c, 'M5', xin + CIN, YB + 1.0, xf, YB + CF1 - 1.0)
+    rect(c, 'TM1', 10.0, YB + CIN - 1.0, 14.0, YB + CIN + 3.0)
+    label(c, 'TM1', 10.0, YB + CIN + 1.0, 14.0, YB + CIN + 3.0, 'rfin')
+    # choke Rb from vb1, its b head onto Cin's bottom plate
+    pc, t = place(c, 'rppd', {'w': '%gu' % RB[0], 'l': '%gu' % RB[1]}, xin - 3.5, YB + 6.0)
+    hb, ht = pins(c, pc, t)
+    rect(c, 'M1', ht.left, ht.bottom, ht.right, YB + 12.0)
+    stack(c, db.DBox(xin - 4.0, YB + 10.0, xin - 2.0, YB + 12.0), 'M1', 'M5')
+    rect(c, 'M5', xin - 4.0, YB + 10.0, xin + 0.5, YB + 12.0)
+    rect(c, 'M1', hb.left, YB + 2.5, hb.right, hb.top)
+    label(c, 'M1', hb.left, YB + 2.5, hb.right, YB + 3.5, 'vb1')
+
+    # --- Rf1 over Q1b: c1 head down onto the collector's Metal3, f1 head up to Cf1's top plate
+    xr = 50.0
+    pc, t = place(c, 'rppd', {'w': '%gu' % RF1[0], 'l': '%gu' % on_grid(RF1[1])}, xr, 94.0)
+    hc, hf = pins(c, pc, t)
+    rect(c, 'M1', xr - 2.0, 90.0, xr + RF1[0] + 2.0, hc.top)
+    nc = stack(c, db.DBox(xr - 2.0, 90.0, xr + RF1[0] + 2.0, hc.top), 'M1', 'M3')
+    rect(c, 'M3', xr - 2.0, 89.5, xr + RF1[0] + 2.0, 91.0)
+    out.append(('strap', 'Rf1 c1 pad to collector', 'M1-M3', hc.top - 91.0, RF1[0] + 4.0))
+    out.append(('via', 'Rf1 c1 pad', 'M1', 'M3', nc))
+    rect(c, 'M1', xr - 2.0, hf.bottom, xr + RF1[0] + 2.0, YB - 2.5)
+    nf = stack(c, db.DBox(xr - 2.0, hf.bottom, xr + RF1[0] + 2.0, YB - 2.5), 'M1', 'TM1')
+    rect(c, 'TM1', xr - 2.0, hf.bottom, xr + RF1[0] + 2.0, YB + 2.0)     # into Cf1's top
+    out.append(('via', 'Rf1 f1 pad', 'M1', 'TM1', nf))
+    out.append(('strap', 'Rf1 f1 pad to Cf1 top plate', 'TM1', YB + 0.21 - hf.bottom,
+                RF1[0] + 4.0))
+
+    # --- c1: collector bus on TopMetal1 to C1x's top plate and RL1; C1x and CL1 on the VSS
+    # plane to the right of the decaps
+    x1x = 140.0
+    place(c, 'cmim', {'w': '%gu' % C1X, 'l': '%gu' % C1X}, x1x, 73.0 - C1X)
+    xl = x1x + C1X + 3.5
+    place(c, 'cmim', {'w': '%gu' % CL1, 'l': '%gu' % CL1}, xl, 73.0 - CL1)
+    rect(c, 'M5', 137.0, 73.6, xl + CL1 + 0.6, 84.6)
+    px = xl + 0.5
+    pc, t = place(c, 'rppd', {'w': '%gu' % RL1[0], 'l': '%gu' % on_grid(RL1[1])}, px, 93.0, 270)
+    ha, hr = sorted(pins(c, pc, t), key=lambda b: b.left)
+    rect(c, 'M1', px - 3.5, 89.0, ha.right, 93.0)
+    nl = stack(c, db.DBox(px - 3.5, 89.0, px - 0.8, 93.0), 'M1', 'TM1')
+    rect(c, 'M1', hr.left, 89.0, px + 4.5, 93.0)
+    nr = stack(c, db.DBox(px + 1.8, 89.0, px + 4.5, 93.0), 'M1', 'TM1')
+    rect(c, 'TM1', px + 1.8, 70.0, px + 4.5, 93.0)                       # rl: CL1's top
+    rect(c, 'TM1', 19.0, 89.0, px - 0.8, 93.0)                           # c1 bus
+    rect(c, 'TM1', x1x + 10.0, 72.0, x1x + 16.0, 89.0)                   # C1x's top
+    label(c, 'TM1', 19.0, 89.0, 23.0, 93.0, 'c1')
+    out.append(('via', 'RL1 c1 pad', 'M1', 'TM1', nl))
+    out.append(('via', 'RL1 rl pad', 'M1', 'TM1', nr))
+
+    # --- resistance of the paths that matter (design review D7)
+    print('lna_stage1 paths (D7), sheet resistances (ohm/sq) from %s: %s'
+          % (os.path.basename(itf), rsq))
+    for kind, *a in out:
+        (strap if kind == 'strap' else via_drop)(*a)
+    return c
+
+
+if __name__ == '__main__':
+    from kit import main
+    main('lna_stage1', draw)
