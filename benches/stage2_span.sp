@@ -3,7 +3,8 @@
 * The stage is fed as the macro feeds it: port 1 (50 ohm, standing for stage 1's collector node)
 * on c1, through the stage's own Cc; L2 (spice/coil.sp, 8.27 nH) from vdd to c2; port 2, the 50
 * ohm mixer, on rfout. VDD through the fixture's supply path. The base voltage vb2 comes from a
-* diode-connected npn13G2 Nx=1 replica at the stage's density (0.2 mA an emitter), its base fed
+* diode-connected npn13G2 Nx=1 replica at the stage's density (0.2 mA an emitter at 27 C, PTAT
+* so that gm = Ic/Vt holds, as the bias block's T1), its base fed
 * through 20 x 2 kOhm so that its base-current drop equals the one in the stage's 2 kOhm choke
 * (the bias block's ratioed resistor, R7); vb2 is held at RF ground by 20 pF (the bias block's
 * filter cap). The gates g0..g3 are driven from the code through 1 kOhm (the kit buffers' side).
@@ -24,8 +25,9 @@ xsup vs VDD tb_supply
 vic VDD vl 0
 xl2 vl c2 coil l=8.27n
 
-* --- bias: replica unit at 0.2 mA, base-current drop matched (20 x 2 kOhm) ---
-iq VDD bn 200u
+* --- bias: replica unit at 0.2 mA at 27 C, PTAT (gm held, T1), base-current drop matched ---
+biq VDD nbq I={200u*(temper+273.15)/300.15}
+vbq nbq bn 0
 xqr bn rbq 0 0 npn13G2 Nx=1
 rbq bn rbq 40k
 cvb bn 0 20p
@@ -65,7 +67,7 @@ while nc < 16
   echo s21_code{$&nc}_db = $s21s
   if nc = 0
     op
-    let ic2 = 1000*(i(vic) - 200u)
+    let ic2 = 1000*(i(vic) - i(vbq))
     echo ic2_ma = $&ic2
     setplot const
   end

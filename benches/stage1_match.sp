@@ -1,0 +1,59 @@
+* stage1_match: lna_stage1 alone, its input match over the U-NII band from a 50 ohm source
+*
+* The stage is fed as the macro feeds it: port 1 (50 ohm) on rfin; L1 (spice/coil.sp, 0.456
+* nH) from vdd to c1; VDD through the fixture's supply path. Stage 2 is stood for by its input
+* impedance at c1 at midcode, 0.98 pF in series with a 29 ohm port (stage 2's schematic, .sp
+* at 5.8 GHz, tt: 29 - j28 ohm), R9's condition for Rf1. The base voltage vb1 comes from a
+* diode-connected npn13G2 Nx=1 replica at the stage's density (0.2 mA an emitter at 27 C, PTAT
+* so that gm = Ic/Vt holds, as the bias block's T1), its base fed
+* through 20 x 2 kOhm so that its base-current drop equals the one in the stage's 2 kOhm choke
+* (the bias block's ratioed resistor, R7); vb1 is held at RF ground by 20 pF (the bias block's
+* filter cap). Prints s11_db (worst over 5.725 to 5.825 GHz), s11_5g8_db (at 5.8 GHz) and Q1's
+* collector current ic1_ma (the bias check).
+.include fixture.sp
+.include ../spice/coil.sp
+.include ../spice/lna_stage1.sp
+
+* --- supply: the chip's supply path, L1 from vdd ---
+vsup vs 0 {vdd}
+xsup vs VDD tb_supply
+vic VDD vl 0
+xl1 vl c1 coil l=0.456n
+
+* --- stage 2 as a load: its input impedance at midcode, 0.98 pF into port 2 of 29 ohm ---
+cl2 c1 nl2 0.98p
+vp2 nl2 0 dc 0 ac 1 portnum 2 z0 29
+
+* --- bias: replica unit at 0.2 mA at 27 C, PTAT (gm held, T1), base-current drop matched ---
+biq VDD nbq I={200u*(temper+273.15)/300.15}
+vbq nbq bn 0
+xqr bn rbq 0 0 npn13G2 Nx=1
+rbq bn rbq 40k
+cvb bn 0 20p
+
+* --- RF port ---
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+
+xdut rfin c1 bn VDD 0 lna_stage1
+
+.control
+set num_threads=1
+op
+let ic1 = 1000*(i(vic) - i(vbq))
+echo ic1_ma = $&ic1
+sp lin 5 5.725e9 5.825e9
+if length(frequency) ne 5
+  echo error: stage1_match: the .sp analysis failed
+  quit 1
+end
+let s11 = db(S_1_1)
+let s11w = vecmax(s11)
+let s11c = s11[3]
+let s21c = db(S_2_1[3])
+let s21w = vecmin(db(S_2_1))
+echo s11_db = $&s11w
+echo s11_5g8_db = $&s11c
+echo s21_5g8_db = $&s21c
+echo s21_min_db = $&s21w
+.endc
+.end
