@@ -106,13 +106,14 @@ def draw(layout):
         lo = 'M3' if sw else 'M2'
         xp = hf.right - 2.5
         stack(c, db.DBox(PLATE - 1.0, ylo, xp, hi), lo, 'M5', 0.15)
-        npad = stack(c, db.DBox(xp, yt - h, hf.right, yt), 'M1', 'M5', 0.15)
+        npad = stack(c, db.DBox(xp, yt - h if sw else ylo, hf.right, yt), 'M1', 'M5', 0.15)
         name = 'Rb' if not sw else 'rs%d' % (j - 1)
         out.append(('strap', 'f0 plate to %s head' % name, lo + '-M5', xp - PLATE, hi - ylo))
         out.append(('strap', 'f0 pad at %s head' % name, 'M1-M5', 2.5, h))
         out.append(('via', 'f0 pad at %s head' % name, 'M1', lo, npad[:['M2', 'M3'].index(lo) + 1]))
         ylo = hi
-        nc = stack(c, db.DBox(XC, yt - h - 0.2, XC + 3.0, yt + 0.2), 'M1', 'TM1', 0.1)
+        # (Rb's piece reaches down to the c2 bus: Rb alone is Rf2 at code 15)
+        nc = stack(c, db.DBox(XC, yt - h - 0.2 if sw else 92.0, XC + 3.0, yt + 0.2), 'M1', 'TM1', 0.1)
         if sw:
             W = switch(c, sw[0], sw[1], yt)
             k = 'switch %d' % (j - 1)
