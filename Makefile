@@ -24,7 +24,7 @@ LOGIC_DIR := build/logic
 JOBS      ?= 2
 
 LAYOUT_DIR := build/layout
-DRAWN      := det_pair comparator
+DRAWN      := lna_stage1 lna_stage2 det_pair comparator
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR)

@@ -1,9 +1,9 @@
 * stage1_match: lna_stage1 alone, its input match over the U-NII band from a 50 ohm source
 *
-* The stage is fed as the macro feeds it: port 1 (50 ohm) on rfin; L1 (spice/coil.sp, 0.456
+* The stage is fed as the macro feeds it: port 1 (50 ohm) on rfin; L1 (spice/coil.sp, 0.7
 * nH) from vdd to c1; VDD through the fixture's supply path. Stage 2 is stood for by its input
-* impedance at c1 at midcode, 0.98 pF in series with a 29 ohm port (stage 2's schematic, .sp
-* at 5.8 GHz, tt: 29 - j28 ohm), R9's condition for Rf1. The base voltage vb1 comes from a
+* impedance at c1 at midcode, 0.47 pF in series with a 29 ohm port (stage 2's schematic, .sp
+* at 5.8 GHz, tt: 29 - j59 ohm), R9's condition for Rf1. The base voltage vb1 comes from a
 * diode-connected npn13G2 Nx=1 replica at the stage's density (0.2 mA an emitter at 27 C, PTAT
 * so that gm = Ic/Vt holds, as the bias block's T1), its base fed
 * through 20 x 2 kOhm so that its base-current drop equals the one in the stage's 2 kOhm choke
@@ -18,10 +18,10 @@
 vsup vs 0 {vdd}
 xsup vs VDD tb_supply
 vic VDD vl 0
-xl1 vl c1 coil l=0.456n
+xl1 vl c1 coil l=0.7n
 
-* --- stage 2 as a load: its input impedance at midcode, 0.98 pF into port 2 of 29 ohm ---
-cl2 c1 nl2 0.98p
+* --- stage 2 as a load: its input impedance at midcode, 0.47 pF into port 2 of 29 ohm ---
+cl2 c1 nl2 0.47p
 vp2 nl2 0 dc 0 ac 1 portnum 2 z0 29
 
 * --- bias: replica unit at 0.2 mA at 27 C, PTAT (gm held, T1), base-current drop matched ---

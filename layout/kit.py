@@ -1,4 +1,5 @@
 # Drawing helpers shared by the core's cells (klayout.db, the kit's SG13_dev PCells).
+import math
 import os
 import re
 import klayout.db as db
@@ -44,9 +45,14 @@ def on_grid(v, grid=0.005):
 
 
 def grow(box, w):
-    """box widened to w in each direction where it is narrower."""
+    """box widened to w in each direction where it is narrower, its edges on the 5 nm grid."""
     dx, dy = max(0, (w - box.width()) / 2), max(0, (w - box.height()) / 2)
-    return box.enlarged(dx, dy)
+    if not dx and not dy:
+        return box
+    b = box.enlarged(dx, dy)
+    g = 0.005
+    return db.DBox(math.floor(b.left / g + 1e-6) * g, math.floor(b.bottom / g + 1e-6) * g,
+                   math.ceil(b.right / g - 1e-6) * g, math.ceil(b.top / g - 1e-6) * g)
 
 
 def stack(c, box, lo, hi, inset=0):

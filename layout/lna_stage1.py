@@ -7,13 +7,11 @@ from kit import rect, stack, label, place, pins, strap, via_drop, sheet_resistan
 from kit import decaps, npn_pair  # noqa: E402
 
 # Device sizes, as in spice/lna_stage1.sp (um); a re-tune there is a one-line change here.
-CIN, CF1, C1X, CL1, DC1, DC2 = 47.8, 44.7, 36.0, 44.7, 52.0, 73.0   # cap_cmim sides
+CIN, CF1, C1X, DC1, DC2 = 47.8, 44.7, 28.3, 52.0, 73.0             # cap_cmim sides
 Q1_NX = 10                                                          # two npn13G2 units
-RF1 = (4.0, 3.875)                                                  # c1 to f1: w, l
+RF1 = (4.0, 5.464)                                                  # c1 to f1: w, l
 RB = (0.5, 3.62)                                                    # choke vb1 to b
-RL1 = (4.0, 0.809)                                                  # c1 to rl (70 ohm)
-RDC = (29.6, 0.5)     # the netlist's w=20u l=0.25u (6.75 ohm) has l under the rppd minimum
-                      # of 0.5 um (Rppd.e); 29.6 x 0.5 um is the same 6.76 ohm
+RDC = (29.6, 0.5)     # as the netlist: l at the rppd minimum of 0.5 um (Rppd.e)
 
 YB = 103.0            # Cin and Cf1 (bottom plates: b) above the pair
 
@@ -54,33 +52,22 @@ def draw(layout):
     rect(c, 'M3', xr - 2.0, 89.5, xr + RF1[0] + 2.0, 91.0)
     out.append(('strap', 'Rf1 c1 pad to collector', 'M1-M3', hc.top - 91.0, RF1[0] + 4.0))
     out.append(('via', 'Rf1 c1 pad', 'M1', 'M3', nc))
-    rect(c, 'M1', xr - 2.0, hf.bottom, xr + RF1[0] + 2.0, YB - 2.5)
-    nf = stack(c, db.DBox(xr - 2.0, hf.bottom, xr + RF1[0] + 2.0, YB - 2.5), 'M1', 'TM1')
-    rect(c, 'TM1', xr - 2.0, hf.bottom, xr + RF1[0] + 2.0, YB + 2.0)     # into Cf1's top
+    yf = on_grid(hf.bottom)                               # the head's edge, on the 5 nm grid
+    rect(c, 'M1', xr - 2.0, yf, xr + RF1[0] + 2.0, YB - 2.5)
+    nf = stack(c, db.DBox(xr - 2.0, yf, xr + RF1[0] + 2.0, YB - 2.5), 'M1', 'TM1')
+    rect(c, 'TM1', xr - 2.0, yf, xr + RF1[0] + 2.0, YB + 2.0)            # into Cf1's top
     out.append(('via', 'Rf1 f1 pad', 'M1', 'TM1', nf))
-    out.append(('strap', 'Rf1 f1 pad to Cf1 top plate', 'TM1', YB + 0.21 - hf.bottom,
+    out.append(('strap', 'Rf1 f1 pad to Cf1 top plate', 'TM1', YB + 0.21 - yf,
                 RF1[0] + 4.0))
 
-    # --- c1: collector bus on TopMetal1 to C1x's top plate and RL1; C1x and CL1 on the VSS
-    # plane to the right of the decaps
+    # --- c1: collector bus on TopMetal1 to C1x's top plate; C1x on the VSS plane to the right
+    # of the decaps
     x1x = 140.0
     place(c, 'cmim', {'w': '%gu' % C1X, 'l': '%gu' % C1X}, x1x, 73.0 - C1X)
-    xl = x1x + C1X + 3.5
-    place(c, 'cmim', {'w': '%gu' % CL1, 'l': '%gu' % CL1}, xl, 73.0 - CL1)
-    rect(c, 'M5', 137.0, 73.6, xl + CL1 + 0.6, 84.6)
-    px = xl + 0.5
-    pc, t = place(c, 'rppd', {'w': '%gu' % RL1[0], 'l': '%gu' % on_grid(RL1[1])}, px, 93.0, 270)
-    ha, hr = sorted(pins(c, pc, t), key=lambda b: b.left)
-    rect(c, 'M1', px - 3.5, 89.0, ha.right, 93.0)
-    nl = stack(c, db.DBox(px - 3.5, 89.0, px - 0.8, 93.0), 'M1', 'TM1')
-    rect(c, 'M1', hr.left, 89.0, px + 4.5, 93.0)
-    nr = stack(c, db.DBox(px + 1.8, 89.0, px + 4.5, 93.0), 'M1', 'TM1')
-    rect(c, 'TM1', px + 1.8, 70.0, px + 4.5, 93.0)                       # rl: CL1's top
-    rect(c, 'TM1', 19.0, 89.0, px - 0.8, 93.0)                           # c1 bus
+    rect(c, 'M5', 137.0, 73.6, x1x + C1X + 0.6, 84.6)                    # bottom plate to VSS
+    rect(c, 'TM1', 19.0, 89.0, x1x + 16.0, 93.0)                         # c1 bus
     rect(c, 'TM1', x1x + 10.0, 72.0, x1x + 16.0, 89.0)                   # C1x's top
     label(c, 'TM1', 19.0, 89.0, 23.0, 93.0, 'c1')
-    out.append(('via', 'RL1 c1 pad', 'M1', 'TM1', nl))
-    out.append(('via', 'RL1 rl pad', 'M1', 'TM1', nr))
 
     # --- resistance of the paths that matter (design review D7)
     print('lna_stage1 paths (D7), sheet resistances (ohm/sq) from %s: %s'

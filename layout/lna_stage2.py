@@ -7,15 +7,14 @@ from kit import rect, stack, label, place, pins, strap, via_drop, sheet_resistan
 from kit import decaps, npn_pair  # noqa: E402
 
 # Device sizes, as in spice/lna_stage2.sp (um); a re-tune there is a one-line change here.
-CC, CF2, CO, CG, DC1, DC2 = 23.1, 44.7, 23.6, 18.3, 52.0, 73.0      # cap_cmim sides
+CC, CF2, CO, CG, DC1, DC2 = 16.7, 44.7, 23.6, 18.3, 52.0, 73.0      # cap_cmim sides
 Q2_NX = 10                                                          # two npn13G2 units
 RB = (0.5, 3.62)                                                    # choke vb2 to b: w, l
-RFB = (2.0, 1.513)                                                  # Rb, f0 to c2
-RS = [(2.0, 16.454), (2.0, 8.091), (2.0, 3.909), (2.0, 1.818)]      # branch i, f0 to n<i>
+RFB = (2.0, 1.397)                                                  # Rb, f0 to c2
+RS = [(2.0, 17.355), (2.0, 8.541), (2.0, 4.134), (2.0, 1.931)]      # branch i, f0 to n<i>
 SW = [(10.94, 2), (21.88, 4), (43.76, 8), (87.52, 16)]              # switch i: w, ng (l 0.13)
 RG = (0.5, 20.0)                                                    # gate feeds g<i> to gg<i>
-RDC = (29.6, 0.5)     # the netlist's w=20u l=0.25u (6.75 ohm) has l under the rppd minimum
-                      # of 0.5 um (Rppd.e); 29.6 x 0.5 um is the same 6.76 ohm
+RDC = (29.6, 0.5)     # as the netlist: l at the rppd minimum of 0.5 um (Rppd.e)
 
 XS = 125.0                           # switch column: left edge of the switches' Activ
 PLATE = 104.0                        # right edge of Cf2's bottom plate (f0)

@@ -19,9 +19,9 @@ xrb vb1 b vss rppd w=0.5u l=3.62u
 * (Q = 10, 255 ohm) and stage 2's input through Cc are c1's only load, so stage 1 carries
 * 9 to 10 dB of the gain (design review D4).
 xc1x c1 vss cap_cmim w=28.3u l=28.3u
-* Supply decap at L1's supply end: 4.1 pF direct, 8.1 pF through 7 ohm (damps the bond wire's
-* resonance against the decap, near sqrt(L/C)).
+* Supply decap at L1's supply end: 4.1 pF direct, 8.1 pF through 6.8 ohm (29.6 x 0.5 um, the
+* rppd's least length; damps the bond wire's resonance against the decap, near sqrt(L/C)).
 xdc1 vdd vss cap_cmim w=52u l=52u
-xrdc vdd dd vss rppd w=20u l=0.25u
+xrdc vdd dd vss rppd w=29.6u l=0.5u
 xdc2 dd vss cap_cmim w=73u l=73u
 .ends lna_stage1

@@ -18,15 +18,15 @@ xrfb f0 c2 vss rppd w=2u l=1.397u
 * PMOS 8 % of it (Ron 2.05 kOhm*um at l = 0.13 um, |Vgs| = 1.2 V), so Ron's spread over the
 * corners (+34 % / -31 %) moves a branch by under 3 %; no switch is ever in series with Rf2.
 * g<i> = 0: branch in (less gain); g<i> = VDD: branch out.
-xrs0 f0 n0 vss rppd w=2u l=17.283u
-xrs1 f0 n1 vss rppd w=2u l=8.505u
-xrs2 f0 n2 vss rppd w=2u l=4.116u
-xrs3 f0 n3 vss rppd w=2u l=1.922u
-* Switches at the c2 end, n-well on vdd; fingers of 5.21 um, Ron 197, 98, 49, 25 ohm at tt.
-xm0 n0 gg0 c2 vdd sg13_lv_pmos w=10.42u l=0.13u ng=2 as=2.81p ad=2.81p ps=22.9u pd=22.9u
-xm1 n1 gg1 c2 vdd sg13_lv_pmos w=20.84u l=0.13u ng=4 as=5.63p ad=5.63p ps=45.8u pd=45.8u
-xm2 n2 gg2 c2 vdd sg13_lv_pmos w=41.68u l=0.13u ng=8 as=11.3p ad=11.3p ps=91.7u pd=91.7u
-xm3 n3 gg3 c2 vdd sg13_lv_pmos w=83.36u l=0.13u ng=16 as=22.5p ad=22.5p ps=183u pd=183u
+xrs0 f0 n0 vss rppd w=2u l=17.355u
+xrs1 f0 n1 vss rppd w=2u l=8.541u
+xrs2 f0 n2 vss rppd w=2u l=4.134u
+xrs3 f0 n3 vss rppd w=2u l=1.931u
+* Switches at the c2 end, n-well on vdd; fingers of 5.47 um, Ron 187, 94, 47, 23 ohm at tt.
+xm0 n0 gg0 c2 vdd sg13_lv_pmos w=10.94u l=0.13u ng=2 as=2.95p ad=2.95p ps=24.0u pd=24.0u
+xm1 n1 gg1 c2 vdd sg13_lv_pmos w=21.88u l=0.13u ng=4 as=5.91p ad=5.91p ps=48.1u pd=48.1u
+xm2 n2 gg2 c2 vdd sg13_lv_pmos w=43.76u l=0.13u ng=8 as=11.8p ad=11.8p ps=96.2u pd=96.2u
+xm3 n3 gg3 c2 vdd sg13_lv_pmos w=87.52u l=0.13u ng=16 as=23.6p ad=23.6p ps=192u pd=192u
 * Gates: fed from the code buffers through 10.4 kOhm, held at AC ground by 0.5 pF to vdd, so an
 * off switch couples its branch to c2 only through Cds (a floating gate coupled it through Cgd
 * and Cgs: 2.5 dB of the range lost at tt).
@@ -40,8 +40,9 @@ xcg2 gg2 vdd cap_cmim w=18.3u l=18.3u
 xcg3 gg3 vdd cap_cmim w=18.3u l=18.3u
 * Cout: 0.83 pF in series with the 50-ohm load; with L2 the output network (R8).
 xco c2 rfout cap_cmim w=23.6u l=23.6u
-* Supply decap at L2's supply end: 4.1 pF direct, 8.1 pF through 7 ohm (damps the bond wire).
+* Supply decap at L2's supply end: 4.1 pF direct, 8.1 pF through 6.8 ohm (29.6 x 0.5 um, the rppd's
+* least length; damps the bond wire).
 xdc1 vdd vss cap_cmim w=52u l=52u
-xrdc vdd dd vss rppd w=20u l=0.25u
+xrdc vdd dd vss rppd w=29.6u l=0.5u
 xdc2 dd vss cap_cmim w=73u l=73u
 .ends lna_stage2
