@@ -23,7 +23,7 @@ xbias IREF vb1 vb2 vdet ndet pcmp den denb VDD 0 bias
 xs1 RF_IN c1 vb1 VDD 0 lna_stage1
 xl1 VDD c1 coil l=0.7n
 xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD 0 lna_stage2
-xl2 VDD c2 coil l=8.27n
+xl2 VDD c2 coil l=4n
 rsrc RF_IN 0 50
 rload RF_OUT 0 50
 * detectors off, as in mission mode; their loads on vdet, ndet, pcmp are small and held off

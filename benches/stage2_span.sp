@@ -1,7 +1,7 @@
 * stage2_span: lna_stage2 alone, its gain at 5.8 GHz at codes 0 and 15 and the span between them
 *
 * The stage is fed as the macro feeds it: port 1 (50 ohm, standing for stage 1's collector node)
-* on c1, through the stage's own Cc; L2 (spice/coil.sp, 8.27 nH) from vdd to c2; port 2, the 50
+* on c1, through the stage's own Cc; L2 (spice/coil.sp, 4 nH) from vdd to c2; port 2, the 50
 * ohm mixer, on rfout. VDD through the fixture's supply path. The base voltage vb2 comes from a
 * diode-connected npn13G2 Nx=1 replica at the stage's density (0.2 mA an emitter at 27 C, PTAT
 * so that gm = Ic/Vt holds, as the bias block's T1), its base fed
@@ -23,7 +23,7 @@
 vsup vs 0 {vdd}
 xsup vs VDD tb_supply
 vic VDD vl 0
-xl2 vl c2 coil l=8.27n
+xl2 vl c2 coil l=4n
 
 * --- bias: replica unit at 0.2 mA at 27 C, PTAT (gm held, T1), base-current drop matched ---
 biq VDD nbq I={200u*(temper+273.15)/300.15}

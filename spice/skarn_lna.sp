@@ -20,8 +20,9 @@ xs1 RF_IN c1 vb1 VDD VSS lna_stage1
 * L1: stage 1's collector load to VDD (value set with stage 1, see lna_stage1.sp)
 xl1 VDD c1 coil l=0.7n
 xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS lna_stage2
-* L2: stage 2's collector load to VDD
-xl2 VDD c2 coil l=8.27n
+* L2: stage 2's collector load to VDD; 4 nH tunes c2's capacitance (Q2, the switch column,
+* Cout's share and the drawn wiring) near 5.8 GHz and widens the trim range at ss_hot
+xl2 VDD c2 coil l=4n
 
 * --- Bias, detectors, comparator -------------------------------------------------------------
 xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
