@@ -50,6 +50,28 @@ estimated wire loads (the kit's cparasitic), since the level above is not drawn.
 lumped: the kit ships no inductor model for ngspice and Magic extracts no inductance; the
 series loss sets Q = 10 at 5.8 GHz and 20 fF a nH stands for the winding's capacitance.
 
+### Stage 1 (spice/lna_stage1.sp)
+
+Q1 (two Nx=10 units, 0.2 mA an emitter at 27 C) with Rf1 in series with Cf1 from c1 to the
+base. Rin = (Rf1 + Zc1)/(1 + gm Zc1), so Rf1 = 370 ohm matches 50 ohm with a voltage gain near 7;
+c1's only loads are L1's tank (0.7 nH with C1x 1.2 pF, Q = 10) and stage 2's input through Cc,
+so stage 1 carries 9 to 10 dB of the gain (design review D4). The first cut loaded c1 with a
+70 ohm AC resistor to match with Rf1 = 269 ohm; removing it and raising Rf1 moved the noise
+groups at ss_hot, code 0, from 1.05 (stage 1) and 0.58 (stage 2) to 0.83 and 0.35 source units.
+
+### Bias (spice/bias.sp)
+
+IREF (100 uA into the pin) goes into an NMOS diode, so the pin sits 0.47 to 0.59 V above VSS,
+well below VDD for the chip's PMOS source. The stages' current is QR's, mirrored by equal
+density: QR (one unit) carries the sum of a branch of the form 2 I exp(-k Vbe/Vt) (QA, QB and the
+rppd divider RK1/RK2, k = 0.042: QB's base sits k Vbe below QA's, and k Vbe/Vt falls with
+temperature, so the branch rises about as T) and a constant IREF slice (MPK, about 40 %) that
+flattens the cold end. IREF stays the only scale; the stage-to-QR ratio is fixed, so QR's base
+resistor, ratioed to the stages' base feed, cancels the base-current drop at every temperature.
+QR's collector drives the gate of the PMOS follower MPF, whose source is the common base node bn
+(fed from VDD through Rfeed); Cx sets the loop's dominant pole. vdet (Vbe of ten replica units
+plus 0.2 V) and the detector and comparator currents are on only while det_en = 1.
+
 ### Stage 2 and its trim (spice/lna_stage2.sp)
 
 Q2 is driven as a transimpedance stage: Cc feeds its base a current, which the shunt feedback
