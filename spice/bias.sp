@@ -29,19 +29,21 @@ xmpk x pg vdd vdd sg13_lv_pmos w=64.5u l=4u ng=13 as=16.8p ad=16.8p ps=73u pd=73
 * QR: one unit at the stages' density (Q1, Q2: 20 units each).
 xqr x rb vss vss npn13G2 Nx=1
 * Rcomp = 124 kOhm: 20.6 x the stages' 6 kOhm base feed (Rf + the stage's 2 kOhm choke), the
-* stage-to-QR current ratio at 27 C with the stages' self-heating; bypassed by 1 pF so that
-* at the loop's frequencies QR's base follows bn.
+* stage-to-QR current ratio at 27 C with the stages' self-heating. Not bypassed: a 1 pF bypass
+* made a pole-zero pair at 1.3 and 5 MHz (Rcomp against QR's r_pi, about 3:1) under the loop's
+* 16 MHz crossover, whose slow tail read as -10.7 dB of ringing at ss_hot (bias_step bench).
 xrcomp bn rb vss rppd w=0.5u l=241u
-xccomp bn rb cap_cmim w=25.8u l=25.8u
 * MPF: follower, gate x, source (and its own n-well) bn, drain vss; sinks what Rfeed gives
 * beyond the base currents.
 xmpf vss x bn bn sg13_lv_pmos w=100u l=0.5u ng=10 as=26p ad=26p ps=110u pd=110u
-* Rfeed: 3 kOhm from vdd to bn: base currents up to about 30 uA at ss_hot (4.8 mA a stage at
-* beta 330) with the follower still on at VDD = 1.08 V, and its gm kept up for the loop's phase
-* margin (4 kOhm: -11.2 dB of ringing at ss_hot, bias_step bench).
+* Rfeed: 3 kOhm from vdd to bn: base currents up to about 34 uA at ss_hot (4.4 mA a stage at
+* VDD = 1.08 V) with about 34 uA still in the follower there, and its gm kept up for the pole
+* at bn. A PMOS feed from pg (75 uA) drew 49 uA less at tt but let the supply's 1 GHz ring
+* reach bn through its drain and gate capacitance: -8.8 dB of ringing at tt (bias_step bench).
 xrfeed vdd bn vss rppd w=1u l=11.2u
-* Cx: dominant pole of the loop at x (QR's gm about 7.5 mS against 20 pF); at 10 pF the ringing
-* after a supply step was -8.5 dB at ss_hot (bias_step bench).
+* Cx: dominant pole of the loop at x: crossover 5 to 28 MHz over the corners, 76 to 86 degrees of
+* phase margin (.ac with the loop broken at MPF's gate); the next poles, at bn and QR's base
+* (Rcomp against its input capacitance), lie above 100 MHz.
 xcx x vss cap_cmim w=116u l=116u
 * --- Outputs to the stages: RC filter Rf = 4 kOhm, Cf = 20 pF (2 MHz) ----------------------
 xrf1 bn vb1 vss rppd w=0.5u l=7.55u
