@@ -17,12 +17,14 @@ xqa ba ba vss vss npn13G2 Nx=1
 * rppds of one width; RK1's 4 kOhm against QB's 0.1 uA base current is under 0.5 mV.
 xrk1 ba bk vss rppd w=0.5u l=7.55u
 xrk2 bk vss vss rppd w=0.5u l=177u
-* QB: 2 units' area, about 47 uA at 27 C into the PMOS diode MPB.
+* QB: 2 units' area, about 25 uA at tt, 27 C into the PMOS diode MPB (DC run of the block with
+* its loads).
 xqb pb bk vss vss npn13G2 Nx=2
 xmpb pb pb vdd vdd sg13_lv_pmos w=40u l=4u ng=8 as=10.4p ad=10.4p ps=48u pd=48u
-* MP1: 4.1 x MPB, about 194 uA into QR at 27 C: QR's current, and so the stages', has IREF as
-* its scale and QB's PTAT share as its temperature law. The ratio to the stages stays fixed
-* (equal density), so the base-current cancellation below holds at every temperature.
+* MP1: 4.4 x MPB, 111 uA, and MPK 80 uA: 191 uA into QR at tt, 27 C. QR's current, and so
+* the stages', has IREF as its scale and QB's PTAT share as its temperature law. The ratio to
+* the stages stays fixed (equal density), so the base-current cancellation below holds at every
+* temperature.
 xmp1 x pb vdd vdd sg13_lv_pmos w=177u l=4u ng=36 as=46.0p ad=46.0p ps=196u pd=196u
 xmpk x pg vdd vdd sg13_lv_pmos w=64.5u l=4u ng=13 as=16.8p ad=16.8p ps=73u pd=73u
 * --- Reference HBT and its PMOS-follower helper --------------------------------------------
