@@ -17,31 +17,35 @@ xqa ba ba vss vss npn13G2 Nx=1
 * rppds of one width; RK1's 4 kOhm against QB's 0.1 uA base current is under 0.5 mV.
 xrk1 ba bk vss rppd w=0.5u l=7.55u
 xrk2 bk vss vss rppd w=0.5u l=177u
-* QB: 2 units' area, about 47 uA at 27 C into the PMOS diode MPB.
+* QB: 2 units' area, about 25 uA at tt, 27 C into the PMOS diode MPB (DC run of the block with
+* its loads).
 xqb pb bk vss vss npn13G2 Nx=2
 xmpb pb pb vdd vdd sg13_lv_pmos w=40u l=4u ng=8 as=10.4p ad=10.4p ps=48u pd=48u
-* MP1: 4.1 x MPB, about 194 uA into QR at 27 C: QR's current, and so the stages', has IREF as
-* its scale and QB's PTAT share as its temperature law. The ratio to the stages stays fixed
-* (equal density), so the base-current cancellation below holds at every temperature.
+* MP1: 4.4 x MPB, 111 uA, and MPK 80 uA: 191 uA into QR at tt, 27 C. QR's current, and so
+* the stages', has IREF as its scale and QB's PTAT share as its temperature law. The ratio to
+* the stages stays fixed (equal density), so the base-current cancellation below holds at every
+* temperature.
 xmp1 x pb vdd vdd sg13_lv_pmos w=177u l=4u ng=36 as=46.0p ad=46.0p ps=196u pd=196u
 xmpk x pg vdd vdd sg13_lv_pmos w=64.5u l=4u ng=13 as=16.8p ad=16.8p ps=73u pd=73u
 * --- Reference HBT and its PMOS-follower helper --------------------------------------------
 * QR: one unit at the stages' density (Q1, Q2: 20 units each).
 xqr x rb vss vss npn13G2 Nx=1
 * Rcomp = 124 kOhm: 20.6 x the stages' 6 kOhm base feed (Rf + the stage's 2 kOhm choke), the
-* stage-to-QR current ratio at 27 C with the stages' self-heating; bypassed by 1 pF so that
-* at the loop's frequencies QR's base follows bn.
+* stage-to-QR current ratio at 27 C with the stages' self-heating. Not bypassed: a 1 pF bypass
+* made a pole-zero pair at 1.3 and 5 MHz (Rcomp against QR's r_pi, about 3:1) under the loop's
+* 16 MHz crossover, whose slow tail read as -10.7 dB of ringing at ss_hot (bias_step bench).
 xrcomp bn rb vss rppd w=0.5u l=241u
-xccomp bn rb cap_cmim w=25.8u l=25.8u
 * MPF: follower, gate x, source (and its own n-well) bn, drain vss; sinks what Rfeed gives
 * beyond the base currents.
 xmpf vss x bn bn sg13_lv_pmos w=100u l=0.5u ng=10 as=26p ad=26p ps=110u pd=110u
-* Rfeed: 3 kOhm from vdd to bn: base currents up to about 30 uA at ss_hot (4.8 mA a stage at
-* beta 330) with the follower still on at VDD = 1.08 V, and its gm kept up for the loop's phase
-* margin (4 kOhm: -11.2 dB of ringing at ss_hot, bias_step bench).
+* Rfeed: 3 kOhm from vdd to bn: base currents up to about 34 uA at ss_hot (4.4 mA a stage at
+* VDD = 1.08 V) with about 34 uA still in the follower there, and its gm kept up for the pole
+* at bn. A PMOS feed from pg (75 uA) drew 49 uA less at tt but let the supply's 1 GHz ring
+* reach bn through its drain and gate capacitance: -8.8 dB of ringing at tt (bias_step bench).
 xrfeed vdd bn vss rppd w=1u l=11.2u
-* Cx: dominant pole of the loop at x (QR's gm about 7.5 mS against 20 pF); at 10 pF the ringing
-* after a supply step was -8.5 dB at ss_hot (bias_step bench).
+* Cx: dominant pole of the loop at x: crossover 5 to 28 MHz over the corners, 76 to 86 degrees of
+* phase margin (.ac with the loop broken at MPF's gate); the next poles, at bn and QR's base
+* (Rcomp against its input capacitance), lie above 100 MHz.
 xcx x vss cap_cmim w=116u l=116u
 * --- Outputs to the stages: RC filter Rf = 4 kOhm, Cf = 20 pF (2 MHz) ----------------------
 xrf1 bn vb1 vss rppd w=0.5u l=7.55u
