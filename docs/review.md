@@ -1,30 +1,77 @@
 # skarn-lna review table
 
-Each finding of the plan's design review (R1 to R10), and each case of the second review of
-the plan (S1 to S4), with the test or run that covers it in this project, and what is not
-covered yet. "Covered" here means the bench or test exists and runs in CI (`make test`);
-where a figure misses, `signoff/pending` lists it with the figure.
+Every finding of the reviews of this design, with its fix (or the reason for none) and the test
+or run that covers it. "Covered" means the bench, row or test exists and runs in CI (`make
+test`) unless a one-off run is named; where a figure misses, `signoff/pending` lists it with the
+figure. Figures are in the README's results, which name their run.
 
-## Design review of the plan
+## Design review of the plan (R1 to R10)
 
 | finding | what it guards | covered by | not covered yet |
 |---|---|---|---|
-| R1 trim switches against small segments | steps 0.2-0.6 dB, monotonic, switch Ron and capacitance | the trim bench prints the gain at every code (`gain_code0_db` to `gain_code15_db`, `step_min_db`, `step_max_db`) at every corner; project rows `steps` and `steps_max` | the one-off stage-2 .sp at codes 0 and 15 at ss_cold and ff_cold has not been run |
-| R2 detector-pair offset with the kit's HBT mismatch | offset row at 3 sigma | the offset bench, 30 fixed-seed samples at tt (row `offset`); it prints the split `det_offset_db` and `comp_offset_db`, judged as 3-sigma stretch rows `offset_det` and `offset_comp` | common-centroid drawing (the core is not drawn yet) |
-| R3 REF_IN reference plane | gain after trim with the termination's spread | the 50-ohm rppd termination inside det_pair; the gain row from the trim bench at every corner (ss_hot, ss_cold with wcs resistors, ff_cold with bcs) | - |
-| R4 the search returns the floor | nearest code | the half-step shift by the ratio of det_pair's input caps; rows `function_tt` and `function` (code_error_lsb, counted from the code whose RF_OUT amplitude is nearest the REF_IN amplitude of the same run) at every corner | - |
-| R5 a search that cannot converge reports done | FAIL with DONE | `make logic-test`: the directed Icarus test of missing REF, missing RF, cmp stuck at 0 and at 1, each ending in FAIL with DONE | the self-checking bench around the model (row `logic_bench`) is not built |
-| R6 comparator input common mode at ss_cold | detector outputs 0.15-0.25 V | the offset bench prints `det_cm_v`, judged at every corner without mismatch by the project row `det_cm` (0.15 to 0.25 V); the function row at ss_cold and ff_cold | - |
-| R7 the bias mirror misses 4 mA | Ic1, Ic2 4.0 mA +/- 15 % with self-heating | the power bench prints `ic1_ma` and `ic2_ma`, judged at every corner by the project rows `ic1` and `ic2` (3.4 to 4.6 mA) | - |
+| R1 trim switches against small segments | steps 0.2-0.6 dB, monotonic, switch Ron and capacitance | the trim bench prints the gain at every code (`gain_code0_db` to `gain_code15_db`, `step_min_db`, `step_max_db`) at every corner; rows `steps` and `steps_max`. No switch is in series with Rf2 any more (stage 2's parallel-conductance trim). One-off run of stage 2 alone, extracted (`signoff sim signoff/lna_stage2.toml stage2_span --corner ff_cold`, and `--corner ss_hot --at temp=-40` for ss_cold): codes 0 / 15 give 3.93 / 8.82 dB at ss_cold (steps 0.30 to 0.35) and 1.79 / 8.43 dB at ff_cold (steps 0.37 to 0.51) | the switch-capacitance budget 1/(10 w Rf2) is not checked by a run (the kit's PMOS model has no well-to-substrate diode) |
+| R2 detector-pair offset with the kit's HBT mismatch | offset row at 3 sigma | the offset bench, 30 fixed-seed samples at tt (row `offset`), with the split `det_offset_db` and `comp_offset_db` (stretch rows); det_pair drawn common-centroid (ABBA rows, mirrored) and the comparator's input pair as a cross-quad, both extracted in every whole-macro bench | - |
+| R3 REF_IN reference plane | gain after trim with the termination's spread | the 50-ohm rppd termination inside det_pair; the gain row from the trim bench at every corner | - |
+| R4 the search returns the floor | nearest code | the half-step shift by the ratio of det_pair's input caps; rows `function_tt` and `function`; the trim bench prints each decision and `trip_db` (C4) | - |
+| R5 a search that cannot converge reports done | FAIL with DONE | `make logic-test`: the directed Icarus test of missing REF, missing RF, cmp stuck at 0 and at 1 | the self-checking bench around the model (row `logic_bench`) is not built |
+| R6 comparator input common mode at ss_cold | detector outputs 0.15-0.25 V | row `det_cm` (offset bench, every corner) and det_pair's own row `det_cm` (signoff/det_pair.toml, extracted) | - |
+| R7 the bias mirror misses 4 mA | the stages' bias with self-heating | rows `gm1`, `gm2` (gm = Ic/Vt at the corner's temperature, 154.7 mS +/-15 %, power bench, every corner); the power bench still prints `ic1_ma`, `ic2_ma` | - |
 | R8 supply rejection at the lowest-gain code | psrr row at the worst code | the psrr bench, worst over every code, prints `psrr_worst_code` | - |
-| R9 the input match moves with the code | s11 at codes 0 and 15 | the sparam bench, worst over every code, prints `s11_code0_db` and `s11_code15_db` | - |
-| R10 tester ratio accuracy | trim condition | the README's trim condition (one generator, splitter, fixed pad, +/-0.2 dB at the pins); the trim bench drives both tones from one generator | the model's trim statistics with +/-0.2 dB (the model is not built) |
+| R9 the input match moves with the code | s11 at codes 0 and 15 | the sparam bench, worst over every code, prints `s11_code0_db` and `s11_code15_db`; stage 1's own row `stage1_s11` (signoff/lna_stage1.toml, extracted) | the budget of -11 dB is missed at ss_hot and ss_cold (row -8 dB met) |
+| R10 tester ratio accuracy | trim condition | the README's trim condition; the trim bench drives both tones from one generator | the model's trim statistics (the model is not built) |
 
-## Second review of the plan (cases found by reading, not by simulation)
+## Second review of the plan, first round (S1 to S4)
 
 | case | what held | covered by | state |
 |---|---|---|---|
-| S1 the beta helper lifts IREF above VDD; an ideal bench source hides it | held: a helper HBT puts the pin at two Vbe, above 1.08 V at -40 C | every bench feeds IREF from a kit PMOS mirror on VDD (benches/fixture.sp, tb_iref); the power bench prints `iref_pin_v`, `iref_headroom_v` and `iref_ua`, and the project row `iref_headroom` (at least 0.35 V) judges it at every corner; the bias block keeps the pin below VDD (see spice/bias.sp) | see the result table and pending list |
-| S2 the fused code is never checked away from its trim condition | held: the trim bench searched again at every corner | the trim bench prints `held_gain_db`: the code a tester would fuse at the corner's process, 27 C and 1.2 V, held at the corner's temperature and supply; project row `gain_held` (14 to 17 dB) | bias shaped over temperature is later work; see pending |
-| S3 both stages share an undecoupled VDD, and no bench gives the supply an impedance | held: no decoupling and an ideal supply in the plan | cap_cmim decoupling at the supply ends of L1 and L2 inside the stage blocks; every bench but psrr feeds VDD through 1 nH and 0.3 ohm (tb_supply, the datasheet's maximum supply impedance); psrr drives the VDD pin itself | - |
-| S4 FAIL can reject good parts | held: two spare codes do not cover the target's own errors | the trim bench prints `fail`, judged by the project row `trim_fail` (max 0), and the spare range in dB at each end, `spare_low_db` and `spare_high_db`, judged by rows `spare_low` and `spare_high` (at least 1.8 dB: termination 0.45 + offset 0.53 + tester 0.2 + a step of 0.6) | see pending |
+| S1 the beta helper lifts IREF above VDD; an ideal bench source hides it | a helper HBT puts the pin at two Vbe | every bench feeds IREF from a kit PMOS mirror on VDD (benches/fixture.sp); row `iref_headroom` at every corner | met |
+| S2 the fused code is never checked away from its trim condition | the trim bench searched again at every corner | `held_gain_db`, row `gain_held`; the drift at codes 0, 7, 8, 15 (`drift_db`, stretch row `drift`) | see the results |
+| S3 both stages share an undecoupled VDD, and no bench gives the supply an impedance | no decoupling and an ideal supply | damped decaps at L1's and L2's supply ends; every bench but psrr feeds VDD through 1 nH and 0.3 ohm | met |
+| S4 FAIL can reject good parts | two spare codes do not cover the target's own errors | rows `trim_fail`, `spare_low`, `spare_high` (1.8 dB) | see the results |
+
+## Second review of the plan, second round (D1 to D7)
+
+| finding | fix | covered by |
+|---|---|---|
+| D1 a gm band is not a drift budget | the bias holds gain, not gm: tuned on stage runs at -40, 27 and 85 C at fixed codes (T1) | row `gain_held`; the trim bench's `drift_code0/7/8/15_db` and `drift_db` (stretch row `drift`, +/-0.33 dB) at every corner |
+| D2 the switches' Ron moves the fused gain | no switch in series with Rf2: each switch is about 9 % of its own branch, in parallel with a fixed Rb, so Ron's +34/-31 % moves code 0's Rf2 by about 1.5 % | `drift_code0_db` against `drift_code15_db` (every switch in against every switch out) at every corner |
+| D3 segments where stage 2 no longer follows Rf2 | slope measured first with an ideal Rf2 at four corners (design notes, stage 2); the range placed at 93 to 260 ohm | rows `steps`, `steps_max`; stage 2's own row `stage2_span` (extracted) |
+| D4 the noise budget as a sum | stage 1 carries more of the gain (Rf1 370 ohm, no AC load on c1) | the noise bench prints each block's share at code 0 in 290 K source units (`noise_stage1_units`, `noise_stage2_units`, and the largest devices), row `nf` at every corner |
+| D5 one decision shift cannot serve a 3:1 step band | steps 0.2 to 0.55 dB over the corners; δ sized from the loop's own trip | the trim bench prints `trip_db` (δ + e against the .sp target), `compression_db` and each decision; rows `function_tt`, `function` |
+| D6 the trim bench is twice its CPU budget | measured, not mended: 15 to 20 minutes a corner on one thread | the CI time in the README; pending row `trim_time` |
+| D7 capacitance-only extraction misses metal resistance | wide straps and emitters straight onto a VSS plane | the layout scripts print each critical path's squares and resistance (`make layout`); the figures are in the design notes |
+
+## Architecture changes T1 to T3
+
+| change | what was built | covered by |
+|---|---|---|
+| T1 gain held over temperature | the stage currents from IREF with a PTAT share (QA/QB exp(-k Vbe/Vt) branch plus a constant slice) into QR at the stages' density; no self-biased cell, so no start-up bench; the bias loop's stability shown by a supply step | rows `gm1`, `gm2`, `gain_held`, `bias_ring`; stretch row `drift` |
+| T2 a trim law linear in dB | parallel-conductance trim: gain ~ 1/conductance, whose dB steps grow with the code while the stage's following of Rf2 falls | rows `steps`, `steps_max`, `spare_low`, `spare_high` |
+| T3 the error budget after trim | systematic δ + e printed by the trim bench; random terms in the model's records (later) | `trip_db`, the gain row; the model's trim statistics are not built |
+
+## Review of the first cut (C1 to C8)
+
+| case | severity | fix | covered by |
+|---|---|---|---|
+| C1 gain drifts with temperature at a fixed code | serious | T1's bias; the fused code's drift printed at codes 0, 7, 8, 15 | rows `gain_held`, `trim_fail`, `spare_low`, `spare_high`, `gm1`, `gm2` (in place of `ic1`, `ic2`); stretch row `drift`. Drift over supply (+/-0.2 to 0.5 dB from the mirrors' drain voltages and the stages' self-heating) is not mended: pending |
+| C2 trim law | serious | slope measured first; parallel-conductance trim at 93 to 260 ohm | rows `steps`, `steps_max` |
+| C3 NF 4.76 dB at ss_hot | serious | Rf1 370 ohm, no AC load on c1, L1 0.7 nH; groups printed | row `nf`; the noise bench's groups |
+| C4 the loop's decision against the .sp target | serious | the trim bench prints every decision (code, RF_OUT and REF_IN amplitudes, deta - detb, cmp) and the trip against the .sp target | `trip_db`, `compression_db`, `decN_*`; rows `function_tt`, `function` |
+| C5 "The temperature limiting function received NaN" | moderate | none: it comes from the self-heating limiter of every npn13G2 (VBIC in this kit) at Vbe <= 0 in the first Newton iterations; two convergence paths (gmin stepping, source stepping) give the same operating point within 10 nV on bn, 0.24 mK on the thermal nodes and 2.7 ppm on the stage current (scratch decks of the bias with its loads) | the one-off comparison named here; not in CI |
+| C6 the bias loop's stability is shown by no bench | serious | bias_step bench (a 20 mV supply step); the 1 pF bypass of QR's base resistor made a pole-zero pair under the crossover and was removed | row `bias_ring` (at most -12.6 dB, a second-order loop's 45 degrees) at every corner |
+| C7 style | moderate | one harness include for seven decks (benches/harness.sp); SPICE and RTL files open with a title line, the story in the design notes | read, not tested |
+| C8 stretch rows | minor | not traded against a binding row | stretch rows `iip3`, `s22` (figures in the README) |
+
+## Review of the T1 and D2 change before it was built (F1 to F5)
+
+One reviewer, who read only the specification, the architecture and the change (the divider
+shift as the PTAT element; each stage-2 segment's switch in series with an rppd equal to the
+segment); no simulation. Neither proposal was built as reviewed.
+
+| fault | case | fix | covered by |
+|---|---|---|---|
+| F1 the series-switch segments cannot reach the range | an on-segment of 0.545 R caps Rf2's ratio at 1.83 (1.61 with R0), 2.9 to 3.7 dB of range | the trimmed element moved: a fixed Rb in parallel with switched branches, Rf2 93 to 260 ohm (2.8:1) | rows `spare_low`, `spare_high` |
+| F2 the divider shift breaks the base-current cancellation | the stage-to-QR ratio moves 8.9 to 13.7 over temperature; 10 to 20 mV residuals | the PTAT share put into QR's current instead, with QR at the stages' density, so the ratio is fixed | rows `gm1`, `gm2`; the drift figures |
+| F3 the Ron residual counted against a step, not Rf2 | +/-2.2 to 2.6 % of Rf2 at code 0 | each switch about 9 % of a branch that is itself in parallel with Rb: about 1.5 % of Rf2 at code 0 | `drift_code0_db` against `drift_code15_db` |
+| F4 equal-ohm steps break D5 | s_max/s_min 1.6 to 1.8 | conductance law against the falling slope | rows `steps`, `steps_max` (the ratio over the corners is printed in the README) |
+| F5 the ic rows replaced | "a row once met fails when missed" | not a fault of the change: ic1 and ic2 were the project's rows, not the lock's; T1 puts the gm rows in their place, and the ic figures are still printed | rows `gm1`, `gm2` |
