@@ -77,22 +77,19 @@ plus 0.2 V) and the detector and comparator currents are on only while det_en = 
 Q2 is driven as a transimpedance stage: Cc feeds its base a current, which the shunt feedback
 (Cf2 on the base side, then Rf2) turns into the output voltage, so the gain follows Rf2 while
 the stage's loop gain lasts. A sweep of an ideal Rf2 (scratch decks of the whole macro, .sp at
-5.8 GHz, first-cut bias) measured the slope d(G)/d(20 log Rf2): at ss_hot 0.99 from 100 to
+5.8 GHz, the first cut's bias) measured the slope d(G)/d(20 log Rf2): at ss_hot 0.99 from 100 to
 140 ohm, 0.82 to 200, 0.60 to 280, 0.37 to 400 ohm, and at tt 1.03, 0.91, 0.73, 0.49; the first
-cut's 140 to 305 ohm sat where the stage no longer follows Rf2 (its top steps 0.07 dB). Rf2 now
-spans 93 to 230 ohm.
+cut's 140 to 305 ohm sat where the stage no longer follows Rf2 (its top steps 0.07 dB).
 
-Trim element: Rf2 is a fixed rppd Rb = 230 ohm in parallel with four binary branches (2342,
-1171, 586, 293 ohm), each an rppd in series with an sg13_lv PMOS that is 8 % of the branch; bit
-i = 1 takes branch i out. No switch is ever in series with Rf2, so Ron's spread over the corners
-(+34 % / -31 %) moves only its branch, by under 3 %. Gain goes as 1/conductance, so the dB steps
-grow with the code (20 log(1 + Gu/G)), while the stage's following of Rf2 falls at the top: the
-two nearly cancel, where equal-ohm series segments made both shrink together. The switches sit
-at the c2 end, their n-wells on vdd, and their gates are fed through 10.4 kOhm and held at AC
-ground by 0.5 pF to vdd: with floating gates (the first cut's choice for series switches) an off
-switch still coupled its branch to c2 through Cgd and Cgs in series, and the range at tt fell
-from 5.6 dB (ideal switches) to 2.5 dB.
-
+Trim element: Rf2 is a fixed rppd Rb = 260 ohm in parallel with four binary branches (2172,
+1086, 543, 272 ohm), each an rppd in series with an sg13_lv PMOS that is about 9 % of the
+branch; bit i = 1 takes branch i out, so Rf2 runs from 93 ohm (code 0) to 260 ohm (code 15). No
+switch is ever in series with Rf2, so Ron's spread over the corners (+34 % / -31 %) moves only
+its branch, by about 3 %, and code 0's Rf2 by about 1.5 %. Gain goes as 1/conductance, so the dB
+steps grow with the code (20 log(1 + Gu/G)), while the stage's following of Rf2 falls at the top:
+the two nearly cancel, where equal-ohm series segments made both shrink together. The switches
+sit at the c2 end, their n-wells on vdd, and their gates are fed through 10.4 kOhm and held at AC
+ground by 0.5 pF to vdd. L2 (4 nH) tunes c2 with the drawn wiring; Cc (0.46 pF) sets the level.
 
 ## Trim controller and d_cosim
 
@@ -187,3 +184,97 @@ from 5.6 dB (ideal switches) to 2.5 dB.
 - **The trim bench's own log check** looked for "measure ... failed", while ngspice writes
   "meas tran NAME ... failed!". A failed measure still failed the bench (its figure printed
   empty and the reader refuses it), but the check now names it directly.
+
+## Gain over temperature, trim law and noise (second cut; schematic unless stated)
+
+- **Gain drifted -0.028 dB/K at a fixed code** (midcode 17.38 dB at ss_cold, 13.82 at ss_hot).
+  Cause: constant collector currents, so gm fell as 1/T. Fix: QR's current is an IREF-scaled
+  branch of the form exp(-k Vbe/Vt) (k = 0.042) plus a constant slice of about 40 %, with QR at
+  the stages' density, so the ratioed base-current cancellation holds at every temperature. A
+  pure exponential branch (k = 0.0255) left the gain 0.2 to 0.6 dB low at -40 C; the constant
+  slice mended it. Runs: `signoff sim ... sparam --corner tt,ss_hot,ff_cold --at temp=-40,27,85`.
+- **A divider shift of the stages' bases as the PTAT element** (the first proposal) was not
+  built: a reading review found that the stage-to-QR current ratio would move 8.9 to 13.7 over
+  temperature, which no fixed base resistor can cancel (10 to 20 mV in the stages' Vbe).
+- **The bias loop "rang" after a supply step at ss_hot (-10.7 dB).** Cause: the 1 pF bypass
+  of QR's base resistor made a pole-zero pair at 1.3 and 5 MHz under the loop's 16 MHz
+  crossover (phase margin was 99 degrees): a slow settling tail overshot its final level and the
+  bench read it as ringing; a larger Cx or a smaller Rfeed could not move it. Fix: no bypass; one
+  pole at x, crossover 5 to 28 MHz, 76 to 86 degrees (.ac with the loop broken at MPF's gate;
+  bias_step bench -19.5 to -21.6 dB).
+- **A PMOS feed into bn instead of Rfeed** drew 49 uA less at tt and did not depend on the
+  supply, but the supply's 1 GHz ring reached bn through its capacitance (bias_ring -8.8 dB at
+  tt). Not used; the bias draws 0.54 mA with IREF against the 0.4 mA budget (pending).
+- **Gain drift over supply** (+/-0.2 to 0.5 dB at a fixed code between 1.08 and 1.32 V): the
+  stage current moves -4.8 / +5.1 % at tt. Shares from a DC sweep of the bias with its loads:
+  the fixture's own source 0.5 %, MN1 against MN0 1.5 %, MPA against MP0 (near triode at
+  1.08 V) 1.5 %, QB against MPA 0.7 %, the stages' self-heating against the cool QR -1.1 / +2.5 %.
+  Self-cascodes did nothing (DIBL passes the drain's movement on); a true cascode does not fit at
+  1.08 V and -40 C (pg at 0.36 V). Not mended (pending).
+- **"The temperature limiting function received NaN"**: from the self-heating of npn13G2 (VBIC
+  in this kit) at Vbe <= 0, printed by every HBT in the first Newton iterations; .nodeset,
+  noopiter, gminsteps and srcsteps all still print it. Gmin stepping and source stepping reach
+  the same operating point within 10 nV on bn, 0.24 mK and 2.7 ppm of the stage current.
+- **Series segments with their switch in series with an rppd** (the first proposal against D2)
+  cap Rf2's ratio at 1/0.545: too little range. Fix: the parallel-conductance trim.
+- **Off switches still coupled their branches to c2.** With floating gates (10 kOhm feeds, the
+  first cut's choice) an off PMOS couples drain to source through Cgd and Cgs in series: the
+  range at tt fell from 5.6 dB (ideal switches) to 2.5 dB. Fix: each gate held at AC ground by
+  0.5 pF to vdd, the n-wells on vdd: 4.5 dB.
+- **NF 4.76 dB at ss_hot, code 0.** Groups there (noise bench, 290 K source units): stage 1 1.05
+  (Q1 0.61, Rf1 0.33), stage 2 0.58. Fix: the 70 ohm AC load on c1 removed and Rf1 raised to
+  370 ohm with L1 0.7 nH and C1x 1.2 pF, so stage 1's own gain makes the match: NF 3.41 dB, stage
+  1 0.83, stage 2 0.35 (schematic). With Rf1 400 ohm and no retune S11 fell to -6.8 dB at ss.
+- **The noise bench named one resistor (Rf1) by its schematic name**, which a drawn stage
+  renames. Fix: each block's share is summed by instance path from every device's total
+  (benches/noise_groups.py), and any poly resistor's noise shows that rppd makes noise.
+- **Stage 2's range fell on the drawn core** (tt 5.4 to 4.2 dB, ss_hot 3.9 dB, smallest step
+  0.19 dB): the drawn c2 wiring (44 fF) and f0 plane load the output and the base side. Fix: L2
+  from 8.27 to 4 nH (tunes c2 with its wiring; +0.3 dB of range at ss_hot), Rb 215 to 260 ohm
+  (+0.7 dB), Cc 0.42 to 0.46 pF (+0.4 dB of level): ss_hot 4.8 dB, steps 0.24 to 0.55 dB over
+  the corners (extracted, sparam bench).
+- **The trim bench timed out at 15 and then 25 minutes** at tt while other runs shared the
+  machine: the closed loop is 1.24 us of the whole macro at a step near 10 ps; a 150 ns piece
+  took 2.3 to 2.5 minutes of CPU with the first cut's stage 2 or this one alike, and a larger
+  maximum step saved 10 %. The bench now has 40 minutes a corner.
+
+## Drawn core (layout/, signoff/CELL.toml; figures from `signoff run signoff/CELL.toml`)
+
+Each block is drawn by its own module through the shared helpers in layout/kit.py and
+written by layout/core.py (`make layout`); each has a kind-analog configuration with one row on
+the block alone, where DRC and LVS are judged: det_pair (row det_cm), comparator (decide),
+lna_stage1 (stage1_s11), lna_stage2 (stage2_span).
+
+- det_pair: two rows of 40 units, ABBA and mirrored, point-symmetric about the centre;
+  emitter straps on Metal3 outside the rows, base straps on Metal2 between them, sinks above,
+  caps in one mirrored row below. 28,186 um^2, 724 fF of wiring (the base nets 58 and 56 fF to
+  vss against the estimate of 15 fF). Straps (layout script): emitter strap 20.1 ohm a row,
+  collector strap 10.2 ohm a half row, equal on both sides, none critical (0.4 mA at most).
+- comparator: input pair a cross-quad, loads as two b = 0 halves each drawn A B B A (a b = 1
+  PCell fills the inside of its U with SalBlock and pSD, so another leg cannot sit in it; the
+  schematic follows, xr1a/xr1b and xr2a/xr2b). 6,439 um^2, 375 fF of wiring; decide 98 / 125 /
+  84 ns at tt / ss_hot / ff_cold extracted (limit 160 ns).
+- lna_stage1 and lna_stage2: the HBT pair's emitters straight down onto a VSS plane (0.012 ohm
+  each), decaps on the plane, Rf2's rows on a stacked f0 plane, the switches on a c2 column with
+  a TopMetal1 spine. Metal straps of the paths that matter (D7) are under 0.1 ohm (Rf2 bands
+  0.004 to 0.076, source combs 0.009 to 0.058, Rf1 0.011 and 0.012 ohm) but for the LSB
+  switch's single drain finger end (0.124 ohm, 0.006 % of its 2172 ohm branch); the via stacks
+  are not (stage 2's c2 stacks 0.41 to 1.84 ohm, Rf1's f1 side 0.50 ohm), traded against
+  capacitance: a 10 um c2 column with 0.1 to 0.2 ohm of vias cost 1 dB of range. Only
+  capacitance is extracted, so none of this is simulated.
+- DRC traps met: via arrays over 3 x 3 need 0.29 um spacing one way (V*.b1); arrays of
+  abutting stacks overlapped (an inset now); rppd lengths off the 5 nm grid (drawn rounded, LVS
+  within 1 %) and pads grown to a minimum width off the grid (grow() now snaps); pSD gaps of 0.11
+  and 0.2 um (bridged); M2.f beside the wide emitter plane (the strip split in two); minimum
+  areas of via pads on rppd heads (pads grown to 0.4 um); the kit's extra rules between
+  interleaved resistor halves (one pSD/EXTBlock/SalBlock fill). The npn13G2 PCell's p+ ring has
+  no contacts (ptap1 ties placed); the nmos and pmos PCells leave gate fingers unconnected (the
+  script draws the poly bar). The rppd PCell draws 0.5 um for any shorter length (Rppd.e): the
+  decaps' damping resistors were written 20 x 0.25 um and are now 29.6 x 0.5 um (6.8 ohm).
+- LVS refused ideal elements: the blocks' estimated wire loads (cparasitic) went with their
+  layouts; the nets between blocks (c1, c2, RF pins, bias and logic nets) keep theirs in the
+  level above, which is not drawn.
+- The comparator's first routing ran every Metal3 track across the cell (648 fF): 192 ns at
+  ss_hot against 160. Fix: tracks only as long as their stubs (375 fF, 125 ns). The offset
+  bench's own settling check then tripped (27 uV against 20) from uneven coupling of the
+  big-swing nodes into d1/d2; Metal4 trunks 2 um apart brought it to 14 uV.
