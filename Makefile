@@ -7,6 +7,7 @@
 #   make crossings    outside CI: each block's shortest bench once at the four crossings of the
 #                     specification's ranges (signoff/crossings/skarn_lna.toml); the figures
 #                     and every row's verdict go to build/crossings/summary.txt
+#   make picture      docs/core_layout.png, generated from build/layout/core.gds (layout/picture.py)
 #   make kit-rules    the project's measure of the kit rules LU.b and wide-metal spacing on the
 #                     drawn GDS (layout/kit_rules.py)
 #   make trim         the main job: the closed trim loop at typical (signoff sim, bench trim),
@@ -29,7 +30,7 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR)
 
-.PHONY: all rtl layout kit-rules crossings logic-test clean trim test unit-test signoff
+.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff
 
 all: rtl
 
@@ -75,6 +76,9 @@ logic-test: $(LOGIC_DIR)/tb_trim_sar.vvp $(COSIM_SO)
 layout:
 	$(KLAYOUT_ENV) klayout -zz -r layout/core.py
 	@for cell in $(DRAWN); do test -s $(LAYOUT_DIR)/$$cell.gds || { echo "make layout: no $(LAYOUT_DIR)/$$cell.gds"; exit 1; }; done
+
+picture: layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py
 
 # The project's own measure of two kit rules (LU.b, wide-metal spacing) on every drawn cell.
 kit-rules: layout
