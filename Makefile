@@ -109,9 +109,16 @@ unit-test:
 
 # signoff run whole on each configuration; the pending list is printed whatever the verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The drawn blocks' own configurations (small: DRC, LVS, one row) run on one core each beside
+# the whole macro's, whose trim bench is the long pole; their logs follow its report.
 signoff: $(COSIM_SO) layout
-	@rc=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; signoff run $$config || rc=1; done; \
+	@mkdir -p build/ci; rc=0; bg=; \
+	for config in $(filter-out signoff/skarn_lna.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run -j 1 $$config > build/ci/$$name.log 2>&1 & bg="$$bg $$!:$$config"; done; \
+	echo "== signoff run signoff/skarn_lna.toml"; signoff run signoff/skarn_lna.toml || rc=1; \
+	for job in $$bg; do wait $${job%%:*} || rc=1; config=$${job#*:}; \
+	  echo "== signoff run $$config"; cat build/ci/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
 test: unit-test logic-test kit-rules signoff
