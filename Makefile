@@ -1,22 +1,4 @@
 # skarn-lna: top-level Makefile. Run from the repository root.
-#
-#   make rtl          the trim controller as a Verilator shared library for ngspice's
-#                     d_cosim: build/cosim/trim_sar_cosim.so, from rtl/ (lint first)
-#   make logic-test   the controller's directed test (Icarus) and the d_cosim smoke deck
-#   make layout       the drawn core: build/layout/CELL.gds for each drawn block (layout/core.py)
-#   make crossings    outside CI: each block's shortest bench once at the four crossings of the
-#                     specification's ranges (signoff/crossings/skarn_lna.toml); the figures
-#                     and every row's verdict go to build/crossings/summary.txt
-#   make picture      docs/core_layout.png, generated from build/layout/core.gds (layout/picture.py)
-#   make kit-rules    the project's measure of the kit rules LU.b and wide-metal spacing on the
-#                     drawn GDS (layout/kit_rules.py)
-#   make trim         the main job: the closed trim loop at typical (signoff sim, bench trim),
-#                     printing the code and the gain before and after trim
-#   make test         what CI runs: the measurement tests, the logic test, then signoff run
-#                     whole on each configuration in signoff/, and the pending list
-#   make clean        remove the build products in CLEAN_DIRS
-#
-# Build products go under build/ and are never committed.
 
 RTL_SRC   := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 COSIM_DIR := build/cosim

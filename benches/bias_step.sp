@@ -1,15 +1,4 @@
 * bias_step: stability of the bias block's loop (QR, follower MPF, Cx), from a supply step
-*
-* The bias block drives its two loads, stage 1 and stage 2 (code 8) with their coils, RF ports
-* on 50 ohm, detectors off (det_en = 0). VDD comes through the fixture's supply path; IREF from
-* the fixture's PMOS source. At 1 us the supply steps by +20 mV (100 ps edge): through Rfeed
-* this is a current step into bn, the node that the loop holds, and through MP1 and MPK one
-* into x. A loop with little phase margin answers with ringing; the figure is the ratio of
-* the second excursion (opposite sign) to the first, each taken from the final level (the first
-* may be the step itself), on bn and on x, worst of the two:
-*   bias_ring_db = 20 log10(|second excursion| / |first|), floored at -100 dB (no reversal)
-* For a second-order loop, 45 degrees of phase margin gives -12.6 dB (damping 0.42).
-*   bias_kick_mv  first excursion of bn (mV), to show the step reached the loop
 .include ../spice/skarn_lna.sp
 .include fixture.sp
 

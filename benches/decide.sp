@@ -1,16 +1,4 @@
 * decide: the comparator alone, time to resolve 0.2 mV beyond its trip after 20 mV the other way
-*
-* pcmp comes from a kit PMOS diode (w=4u l=2u) carrying 10 uA, as the bias block feeds it;
-* det_en is held high by a logic source through 1 kohm. The inputs sit at the detectors'
-* common mode, 0.2 V, each through 1 kohm (the detector outputs' source resistance); inn is
-* fixed, inp = Vinp + Vstep. The kit buffer after the comparator gives the threshold, as in
-* skarn_lna.sp.
-* 1. DC: Vinp sweeps inp against inn; the trip vc is inp - inn where the buffer crosses vdd/2.
-* 2. Transient from that operating point: inp - inn = vc - 20 mV until 100 ns, then vc + 0.2 mV
-*    (a 0.1 ns edge). decide_ns is the time from the edge to the buffer's output at vdd/2.
-* The budget is S = 8 clocks of 20 ns per bit (architecture, trim sequence): 160 ns.
-* Checks: the buffer is low at the sweep's low end and high at its high end, low just before
-* the edge, and every measure is preset to a mark and read back; else no figure is printed.
 .include ../spice/comparator.sp
 
 Vsup VDD 0 {vdd}

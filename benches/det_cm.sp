@@ -1,11 +1,4 @@
 * det_cm: det_pair alone, its outputs' common mode with equal 60 mV peak inputs at 5.8 GHz
-*
-* The bias comes from bench parts standing for the bias block's detector outputs (R6): vdet is
-* the Vbe of a replica npn13G2 Nx=1 unit at 5 uA plus 0.2 V, ndet the gate of an NMOS master
-* w=2u l=2u at 10 uA. REF_IN is driven from a 50 ohm source (det_pair terminates it), RF_OUT
-* from a 50 ohm source into the 50 ohm mixer, the same tone and phase: about 60 mV peak at each
-* pin, the trim condition. det_cm_v is (deta + detb)/2 over 90 to 100 ns; the deck prints it
-* only when 80 to 90 ns agree within 0.5 mV (settled), else an error and no figure.
 .include fixture.sp
 .include ../spice/det_pair.sp
 

@@ -1,10 +1,4 @@
 * Bench fixture shared by the decks: what the receiver chip and the tester put around the macro.
-* These are bench parts, not parts of the IP.
-*
-* tb_iref: the receiver's bias reference. An ideal 100 uA is mirrored 1:1 by a kit PMOS pair
-* on VDD, so the IREF pin is fed as the chip would feed it: a PMOS source that needs its own
-* headroom below VDD. At ss and -40 C it gives 97 uA at 0.6 V across it and 93 uA at 0.3 V (a
-* one-device sweep of this pair), so the pin must sit well below VDD.
 .subckt tb_iref out vdd
 I1 ng 0 100u
 XMa ng ng vdd vdd sg13_lv_pmos w=10u l=1u ng=40 as=116p ad=116p ps=420u pd=420u

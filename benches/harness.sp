@@ -1,11 +1,4 @@
 * harness: the macro in mission mode, as the decks share it.
-*
-* The deck defines the supply (node VDD), IREF, RF_IN, RF_OUT and REF_IN, and the clock
-* source vclk on node nclk; this file holds the rest. The code under test is .param code
-* (alterparam code = N, then reset, in a sweep): on the FUSE pins and on the controller's
-* outputs, as the controller holds them with TRIM_EN = 0 (L_CODE = FUSE, L_DETEN = L_DONE =
-* L_FAIL = 0). Pins from the tester come through 100 ohm, the controller's outputs through
-* 1 kOhm; the macro's logic-side outputs carry small loads.
 .param code=8
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}

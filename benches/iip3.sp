@@ -1,14 +1,4 @@
 * iip3: two-tone third-order intercept of skarn_lna at midcode, from a transient
-*
-* Two tones 10 MHz apart, 5.79 and 5.80 GHz, each -30 dBm available from RF_IN's 50-ohm source
-* (20 mV EMF each); RF_OUT loaded by 50 ohm; REF_IN idle; VDD through the fixture's supply
-* path; logic held as in mission mode at code 1000. After 20 ns of settling, 100 ns (a whole
-* number of cycles of every tone and product, all on a 10 MHz grid) are taken on a uniform
-* 4 ps grid, and each tone's amplitude is fitted by correlation with cos and sin:
-*   A(f) = 2 sqrt(mean(v cos(2 pi f t))^2 + mean(v sin(2 pi f t))^2)
-* fundamentals at 5.79 and 5.80 GHz, IM3 at 5.78 and 5.81 GHz. With P the output powers into
-* 50 ohm (dBm): iip3_dbm = Pin + (mean of the fundamentals' P - the larger IM3 P)/2.
-* Also prints gain_2t_db (fundamental output power minus Pin) and im3_dbc.
 .include ../spice/skarn_lna.sp
 .include fixture.sp
 

@@ -1,10 +1,4 @@
-"""Measurements of the trim bench, as plain functions (hand-written; tested in tests/test_measure.py).
-
-The trim bench runs ngspice and hands the numbers that ngspice printed to these functions:
-the reached code from the closed loop, the REF_IN amplitude that the same run measured, and
-S21 at 5.8 GHz for every code. Every function refuses input that it cannot read, rather than
-returning a zero or a guess.
-"""
+"""Measurements of the trim bench, as plain functions (hand-written; tested in tests/test_measure.py)."""
 import math
 import re
 

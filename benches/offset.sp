@@ -1,43 +1,11 @@
-* offset: detector pair and comparator offset referred to gain, before trim (one sample a run)
-*
-* The bias block, the detector pair, the comparator and the kit buffer after it, wired as in
-* spice/skarn_lna.sp. REF_IN is driven by the tester's reference, -14.5 dBm available from a
-* 50 ohm source (119.2 mV peak EMF, 59.6 mV at a matched pin); the RF_OUT node by the same tone
-* (same phase) through the LNA's output as the detector sees it: a 50 ohm source, and the
-* 50 ohm mixer as load.
-*
-* Gain is referred to the loop's own target, as the trim bench's code_error_lsb is: the ratio
-* of RF_OUT's to REF_IN's pin amplitude, r = 20*log10(Vrf/Vref), stands for G - 15.5 dB. The
-* designed trip point is r = shift_db = 0.15 dB: half of a 0.3 dB trim step, the shift that
-* det_pair's ratioed shunt cap on the RF side is sized for (R4). offset_db is the trip's r less
-* shift_db, so the REF termination's tolerance is not in it (it is in the gain row).
-*
-* How the trip is found, in one run and one mismatch draw:
-* 1. DC: a bench current into deta moves it against detb; the sweep finds the difference
-*    deta - detb at which the kit buffer after the comparator crosses vdd/2: the comparator's
-*    own trip (its input offset), vc. It is static; the comparator's speed is not in this row
-*    (0.2 mV past the trip reaches the buffer's threshold in 95 to 125 ns at tt, ss_cold and
-*    ff_cold on the comparator alone).
-* 2. Transient: RF at r near shift_db - 0.2 dB until 30 ns, then near shift_db + 0.2 dB. Each
-*    level's last 10 ns (58 carrier cycles) give deta - detb, the common mode and both pin
-*    amplitudes (rms): the detector pair's transfer around the trip, and its slope in mV/dB.
-* 3. The trip is where the detector's transfer meets the comparator's trip:
-*      r_trip = rm + (vc - vdm)/slope   (rm, vdm: the midpoint of the two levels)
-*    offset_db = r_trip - shift_db = det_offset_db + comp_offset_db, with
-*      det_offset_db  = rm - vdm/slope - shift_db  (the RF level where deta = detb)
-*      comp_offset_db = vc/slope.
-*    det_cm_v is the outputs' common mode at r_trip, det_slope_mv_db the slope; det_offset_mv
-*    and comp_offset_mv are the two parts in mV at the comparator's inputs.
-* Checks: every measure is preset to a mark and read back; the buffer must be low at the
-* sweep's low end and high at its high end (the decision's sign); the levels must lie 0.4 dB apart
-* at the pins (within 0.05 dB), the first one settled (two windows within 0.02 mV), and the
-* slope between 2 and 10 mV/dB. On any failure the deck prints an error and no figure.
+* offset: detector pair and comparator offset referred to gain, before trim; one sample a run (method: design notes, Offset bench)
 .include fixture.sp
 .include ../spice/bias.sp
 .include ../spice/det_pair.sp
 .include ../spice/comparator.sp
 
-.param shift_db = 0.15
+.param shift_db = -0.12
+* shift_db: the designed trip, det_pair's REF-side shunt (delta); half_db: the two RF levels' spacing
 .param half_db = 0.2
 .param eref = 119.2m
 

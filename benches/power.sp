@@ -1,19 +1,4 @@
 * power: supply power of skarn_lna with the trim idle, from a transient
-*
-* Mission mode as the controller holds it: TRIM_EN = 0, FUSE = 1000 (midcode) on the pins,
-* the controller's outputs L_CODE = 1000, L_DETEN = L_DONE = L_FAIL = 0 (through 1 kOhm), and
-* the clock running: CLK at 50 MHz from a 100-ohm source with 100 ps edges. RF_IN and REF_IN
-* idle (50 ohm), RF_OUT loaded by 50 ohm. VDD from {vdd} through the fixture's supply path; the
-* fixture's IREF source has its own supply (vir) so vsup carries the macro's current alone.
-* A transient, not .op (a failed operating point would silently become a transient one).
-* After 300 ns of settling, means over 5 whole clock periods (300 to 400 ns):
-*   power_mw   = mean(V(VDD) * I(VDD pin)) + vdd * IREF: the reference current is charged to
-*                the macro too, as the chip draws it from VDD
-*   ic1_ma, ic2_ma  the stages' collector currents, as the currents of their load coils (the
-*                only DC paths to c1 and c2)
-*   gm1_ms, gm2_ms  the stages' gm = Ic/Vt at the junction temperature, taken as the run's
-*                temperature (read from a B source on `temper`, so the corner sets it)
-*   iref_ua, iref_pin_v, iref_headroom_v = V(VDD) - V(IREF)
 .include ../spice/skarn_lna.sp
 .include fixture.sp
 

@@ -1,12 +1,4 @@
 * psrr: supply rejection of skarn_lna at every trim code
-*
-* PSRR = S21 at 5.8 GHz (dB) minus the VDD-to-RF_OUT gain (dB), worst over 1 to 200 MHz, at
-* each code; the bench prints the worst over all 16 codes, psrr_db, and the code where it is,
-* psrr_worst_code, plus psrr_codeN_db. The AC source drives the VDD pin itself (no bond wire:
-* the worst case for this path). RF_IN and RF_OUT are 50-ohm ports (RF_IN's idle during the
-* supply sweep, RF_OUT's a 50-ohm load then); REF_IN's generator is idle (50 ohm). The logic is
-* held as in mission mode. The VDD-to-RF_OUT gain is V(RF_OUT)/V(VDD) with RF_OUT loaded by the
-* port's 50 ohm.
 .include ../spice/skarn_lna.sp
 .include fixture.sp
 

@@ -1,10 +1,4 @@
 * ring: ringing of skarn_lna after a kick at RF_IN, at every trim code
-*
-* A short kick from RF_IN's 50-ohm source (a 20 mV, 30 ps pulse with 10 ps edges, at 1 ns),
-* RF_OUT loaded by 50 ohm, REF_IN's generator idle, VDD through the fixture's supply path, logic
-* held as in mission mode. decay = 20 log10(max |V(RF_OUT)| from 20 to 40 ns after the kick /
-* max |V(RF_OUT)| in the first 20 ns), at each code; prints the worst (highest) over all 16
-* codes, decay_db, and decay_codeN_db.
 .include ../spice/skarn_lna.sp
 .include fixture.sp
 

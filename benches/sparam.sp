@@ -1,13 +1,4 @@
 * sparam: S-parameters of skarn_lna over the U-NII band at every trim code
-*
-* The whole macro from spice/skarn_lna.sp. RF_IN and RF_OUT are the two 50-ohm ports of the .sp
-* analysis; REF_IN's generator is idle (50 ohm to ground; the pin is terminated inside).
-* The logic side is held as the controller holds it in mission mode: L_CODE = the code under
-* test (also on FUSE), L_DETEN = L_DONE = L_FAIL = 0, each driven through 1 kOhm. CLK and
-* TRIM_EN are held low through 100 ohm. VDD comes through the fixture's supply path.
-* Prints (worst = highest over 5.725 to 5.825 GHz and over all 16 codes):
-*   s11_db, s22_db, s11_code0_db, s11_code15_db (worst over the band at that code),
-*   s21_codeN_db (S21 at 5.8 GHz, for each code N).
 .include ../spice/skarn_lna.sp
 .include fixture.sp
 

@@ -1,12 +1,4 @@
 * stab: stability of skarn_lna from 0.1 to 20 GHz at every trim code
-*
-* The whole macro from spice/skarn_lna.sp, set up as in the sparam bench (50-ohm ports on RF_IN
-* and RF_OUT, REF_IN's generator idle, logic held as in mission mode, VDD through the fixture's
-* supply path, whose 1 nH bond wire is part of what must stay stable). From the two-port
-* S-parameters, 40 points a decade from 0.1 to 20 GHz:
-*   K  = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|),  D = S11 S22 - S12 S21
-*   mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|)   (mu > 1 alone is unconditional)
-* Prints k_min and mu_min (lowest over the sweep and over all 16 codes) and k_codeN.
 .include ../spice/skarn_lna.sp
 .include fixture.sp
 

@@ -1,15 +1,4 @@
 * stage1_match: lna_stage1 alone, its input match over the U-NII band from a 50 ohm source
-*
-* The stage is fed as the macro feeds it: port 1 (50 ohm) on rfin; L1 (spice/coil.sp, 0.7
-* nH) from vdd to c1; VDD through the fixture's supply path. Stage 2 is stood for by its input
-* impedance at c1 at midcode, 0.47 pF in series with a 29 ohm port (stage 2's schematic, .sp
-* at 5.8 GHz, tt: 29 - j59 ohm), R9's condition for Rf1. The base voltage vb1 comes from a
-* diode-connected npn13G2 Nx=1 replica at the stage's density (0.2 mA an emitter at 27 C, PTAT
-* so that gm = Ic/Vt holds, as the bias block's T1), its base fed
-* through 20 x 2 kOhm so that its base-current drop equals the one in the stage's 2 kOhm choke
-* (the bias block's ratioed resistor, R7); vb1 is held at RF ground by 20 pF (the bias block's
-* filter cap). Prints s11_db (worst over 5.725 to 5.825 GHz), s11_5g8_db (at 5.8 GHz) and Q1's
-* collector current ic1_ma (the bias check).
 .include fixture.sp
 .include ../spice/coil.sp
 .include ../spice/lna_stage1.sp

@@ -1,16 +1,4 @@
 * stage2_span: lna_stage2 alone, its gain at 5.8 GHz at codes 0 and 15 and the span between them
-*
-* The stage is fed as the macro feeds it: port 1 (50 ohm, standing for stage 1's collector node)
-* on c1, through the stage's own Cc; L2 (spice/coil.sp, 4 nH) from vdd to c2; port 2, the 50
-* ohm mixer, on rfout. VDD through the fixture's supply path. The base voltage vb2 comes from a
-* diode-connected npn13G2 Nx=1 replica at the stage's density (0.2 mA an emitter at 27 C, PTAT
-* so that gm = Ic/Vt holds, as the bias block's T1), its base fed
-* through 20 x 2 kOhm so that its base-current drop equals the one in the stage's 2 kOhm choke
-* (the bias block's ratioed resistor, R7); vb2 is held at RF ground by 20 pF (the bias block's
-* filter cap). The gates g0..g3 are driven from the code through 1 kOhm (the kit buffers' side).
-* Prints s21_code0_db and s21_code15_db (S21 at 5.8 GHz), span_db = their difference, every
-* code's S21 (s21_codeN_db) and the steps' least and largest (step_min_db, step_max_db), and
-* Q2's collector current ic2_ma at code 0 (the bias check).
 .include fixture.sp
 .include ../spice/coil.sp
 .include ../spice/lna_stage2.sp

@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""Trim bench (a signoff command bench; hand-written).
-
-At one corner (and, under signoff, one mismatch sample) it runs:
-  1. the closed trim loop: the whole macro (spice/skarn_lna.sp on the cells that signoff
-     netlists) in a transient, with the controller rtl/trim_sar.sv through d_cosim
-     (Verilator, built by `make rtl`), the tester's tones on RF_IN (-30 dBm) and REF_IN
-     (15.5 dB higher, one generator), CLK at 50 MHz with real edges, TRIM_EN rising;
-     it reads the code reached, DONE, FAIL, the time to DONE and the REF_IN amplitude;
-  2. .sp at 5.8 GHz at every code in the trim condition (detectors on, REF generator on
-     its port), for the loop's own target: the code whose RF_OUT amplitude is nearest the
-     REF_IN amplitude that the loop run measured;
-  3. .sp at every code in mission mode (detectors off, REF_IN open): the gain per code, the
-     gain at the reached code and at midcode (gain before trim);
-  4. the fused code held away from the trim condition: .sp in the trim condition at this
-     corner's process with 27 C and 1.2 V gives the code a tester would fuse there; the gain
-     at this corner with that code is held_gain_db.
-It prints NAME = NUMBER lines and exits non-zero when any simulation or measure fails.
-Run by hand: `make trim` (the closed loop at typical through signoff sim).
-"""
+"""Trim bench (a signoff command bench; hand-written)."""
 import os
 import re
 import subprocess
@@ -42,6 +24,9 @@ CLOCK_NS = 20.0
 # the bench clock's rise N + 1 (its first rise, at 5 ns, comes before TRIM_EN).
 DECISION_EDGES = [27, 35, 43, 51, 59]
 DONE_EDGE = 59
+# det_en rises on edge 3 and falls with DONE: the bench clock's rises 4 and 60 (5 ns + 20 ns each)
+DETEN_ON_NS = 5.0 + CLOCK_NS * 3
+DETEN_OFF_NS = 5.0 + CLOCK_NS * DONE_EDGE
 WINDOW_NS = 60.0             # amplitudes over the last 60 ns before each sample (the code
                              # changed 120 ns before it)
 DRIFT_CODES = [0, 7, 8, 15]
@@ -134,14 +119,25 @@ adac [d_c0 d_c1 d_c2 d_c3 d_den d_done d_fail] [l_code0 l_code1 l_code2 l_code3 
 .model toana dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p)
 * ngspice's default reltol here (the project's 1e-4 serves the small-signal benches): about
 * 1.3 ms a Newton iteration for the whole macro, most of it the PSP MOS models, and the
-* truncation error keeps the step near 10 ps at 5.8 GHz anyway.
-.option reltol=1e-3
+* truncation error keeps the step near 10 ps at 5.8 GHz anyway. chgtol 1e-16 (default 1e-14)
+* around the edges that switch det_en (on at the third clock, off with DONE): with the default
+* the step collapsed at det_en's rising edge (tt and ss_hot, "timestep too small" at the
+* reference HBT QR); held over the whole run the tighter tolerance took 70 to 90 % longer.
+.option reltol=1e-3 chgtol=1e-16
 .tran 8p {STOP_NS:g}n 0 8p
 .save v(REF_IN) v(RF_OUT) v(xdut.deta) v(xdut.detb) v(l_cmp) v(l_clk) v(l_done) v(l_fail)
 + v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_deten) v(vddp)
 .control
 set num_threads=1
+stop when time > {DETEN_ON_NS + 25:g}n
 run
+option chgtol=1e-14
+delete all
+stop when time > {DETEN_OFF_NS - 15:g}n
+resume
+option chgtol=1e-16
+delete all
+resume
 write loop.raw
 meas tran t_done when v(l_done)={vdd / 2:g} rise=1
 let t2 = t_done - 20n

@@ -1,13 +1,4 @@
 # comparator: the trim loop's comparator (spice/comparator.sp) drawn from the kit's PCells.
-#
-# Floorplan, bottom to top: the four rppd halves of the loads (legs A1 B1 B2 A2, each load
-# two series halves, common centroid), channel C0, the NMOS row, C1, the PMOS row (tails,
-# stage-3 load, pull-up, inverter in the vdd well; stage-2 pair in the s2 well), C2, the
-# input cross-quad (M2b M1b / M1a M2a, the top row mirrored) in the s1 well, C3.
-# Every device brings its gate, source and drain down (or up, when mirrored) on Metal2 stubs
-# to its channel, where each net has a Metal3 track; a Metal4 trunk joins a net's tracks where
-# they are shortest. Ports are labelled on their Metal3 tracks. draw(layout) returns the cell;
-# run alone (klayout -zz -r), this writes build/layout/comparator.gds.
 import os
 import klayout.db as db
 

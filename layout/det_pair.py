@@ -87,7 +87,7 @@ def draw(layout):
     def vss_tab(x):                                            # bottom plate (M5) up to vss
         rect(c, 'M5', x - 1, ytop + .5, x + 1, -13.0)
         stack(c, db.DBox(x - 1, -14.0, x + 1, -13.0), 'M1', 'M5')
-    CIN, CH, CF, CSH = 44.7, 36.5, 18.3, 6.4
+    CIN, CH, CF, CSH = 44.7, 36.5, 18.3, 5.3
     xs = {'cin': 18.85 + 2 + CIN / 2 + .6, 'cf': 18.85 + 2 + CIN + 1.2 + 2 + CF / 2 + .6}
     xs['ch'] = xs['cf'] + CF / 2 + .6 + 2 + CH / 2 + .6
     cap(CH, 0)                                                 # ccol: top plate vcol
@@ -139,13 +139,15 @@ def draw(layout):
         rect(c, 'M4', xj - 1, ph[1].bottom, xj + 1, 11.0 if sx < 0 else 12.6)
         rect(c, 'M4', min(xj, ph[1].center().x), ph[1].bottom, max(xj, ph[1].center().x), ph[1].top)
         rect(c, 'M1', ph[0].left, yb, ph[0].right, ph[0].top)
-    # RF side: its ratioed shunt cap (top plate bA) beside the base tab; RF pin on the input cap
-    xc = -xs['cin']
-    cap(CSH, -60.8, -64.6)
-    rect(c, 'TM1', -58.5, -68.7, -44.5, -66.9)
-    stack(c, db.DBox(-47.0, -68.7, -44.5, -66.9), 'M5', 'TM1')
-    rect(c, 'M5', -61.8, yb, -59.8, -64.6 - CSH)
-    stack(c, db.DBox(-61.8, yb, -59.8, yb + 1), 'M1', 'M5')
+    # REF side: its ratioed shunt cap (top plate bB) under the base feed, left of the base tab
+    # (the termination and the REF pin hold the mirrored place); bottom plate down to vss
+    xsh, ysh = 38.65, -66.5
+    cap(CSH, xsh, ysh)
+    rect(c, 'TM1', xsh + CSH / 2 - .9, -68.7, 47.0, -66.9)
+    stack(c, db.DBox(44.5, -68.7, 47.0, -66.9), 'M5', 'TM1')
+    rect(c, 'M5', xsh - 1, yb, xsh + 1, ysh - CSH)
+    stack(c, db.DBox(xsh - 1, yb, xsh + 1, yb + 1), 'M1', 'M5')
+    # RF side: RF pin on the input cap
     rect(c, 'TM1', -31, -68, -29, ytop - CIN + 1)
     label(c, 'TM1', -31, -68, -29, -66, 'rfout')
     # REF side: the 50 ohm termination under the input cap; REF pin on its head

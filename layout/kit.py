@@ -144,6 +144,15 @@ RSQ = {}
 RPV = {}
 
 
+def report_paths(cell, out):
+    """Prints the squares and resistance of each path whose resistance matters (design review
+    D7): out holds ('strap', name, metal, length, width) and ('via', name, lo, hi, counts)."""
+    itf, rsq = sheet_resistances()
+    print('%s paths (D7), sheet resistances (ohm/sq) from %s: %s' % (cell, os.path.basename(itf), rsq))
+    for kind, *a in out:
+        (strap if kind == 'strap' else via_drop)(*a)
+
+
 
 
 # --- The two stages' common lower half: supply decaps on a VSS plane and an npn13G2 pair

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
 # kit_rules: two SG13G2 kit rules measured on each top cell of the GDS files given.
-#
-# LU.b (latch-up): every part of an N+ active area outside an n-well lies within 20 um of a
-#   substrate tie. As the kit's deck derives them: N+ area = Activ not covered by pSD or
-#   nSD:block, in the p-well (outside NWell and PWell:block); substrate tie = Activ under pSD
-#   in the same p-well. The figure is the farthest distance of any N+ point from a tie.
-#   (The deck itself passes an N+ polygon when any part of it is near a tie; this is stricter.)
-# Wide-metal spacing (M1.e, M1.f, Mn.e, Mn.f, TM2.bR): the space beside a line wider than W
-#   over a parallel run above R; the wide parts are found as the deck does (shrink by W/2,
-#   grow back). The figure is the number of violations and the worst space.
-#
-# Usage: kit_rules.py FILE.gds ...   Exit 0 when every rule holds on every top cell; 1 on a
-# violation, a missing or unreadable file, or a file with no top cell.
 import math
 import sys
 

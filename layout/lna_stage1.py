@@ -3,7 +3,7 @@ import os
 import sys
 import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import rect, stack, label, place, pins, strap, via_drop, sheet_resistances, on_grid  # noqa: E402,E501
+from kit import rect, stack, label, place, pins, on_grid, report_paths  # noqa: E402
 from kit import decaps, npn_pair  # noqa: E402
 
 # Device sizes, as in spice/lna_stage1.sp (um); a re-tune there is a one-line change here.
@@ -17,7 +17,6 @@ YB = 103.0            # Cin and Cf1 (bottom plates: b) above the pair
 
 
 def draw(layout):
-    itf, rsq = sheet_resistances()
     c = layout.create_cell('lna_stage1')
     out = []
 
@@ -69,11 +68,7 @@ def draw(layout):
     rect(c, 'TM1', x1x + 10.0, 72.0, x1x + 16.0, 89.0)                   # C1x's top
     label(c, 'TM1', 19.0, 89.0, 23.0, 93.0, 'c1')
 
-    # --- resistance of the paths that matter (design review D7)
-    print('lna_stage1 paths (D7), sheet resistances (ohm/sq) from %s: %s'
-          % (os.path.basename(itf), rsq))
-    for kind, *a in out:
-        (strap if kind == 'strap' else via_drop)(*a)
+    report_paths('lna_stage1', out)           # the paths whose resistance matters (D7)
     return c
 
 

@@ -3,11 +3,11 @@ import os
 import sys
 import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import rect, stack, label, place, pins, strap, via_drop, sheet_resistances, on_grid  # noqa: E402,E501
+from kit import rect, stack, label, place, pins, on_grid, report_paths  # noqa: E402
 from kit import decaps, npn_pair  # noqa: E402
 
 # Device sizes, as in spice/lna_stage2.sp (um); a re-tune there is a one-line change here.
-CC, CF2, CO, CG, DC1, DC2 = 17.5, 44.7, 23.6, 18.3, 52.0, 73.0      # cap_cmim sides
+CC, CF2, CO, CG, DC1, DC2 = 17.3, 44.7, 23.6, 18.3, 52.0, 73.0      # cap_cmim sides
 Q2_NX = 10                                                          # two npn13G2 units
 RB = (0.5, 3.62)                                                    # choke vb2 to b: w, l
 RFB = (2.0, 1.746)                                                  # Rb, f0 to c2
@@ -49,7 +49,6 @@ def switch(c, w, ng, y):
 
 
 def draw(layout):
-    itf, rsq = sheet_resistances()
     c = layout.create_cell('lna_stage2')
     out = []                                       # (kind, args) of the printed paths
 
@@ -173,11 +172,7 @@ def draw(layout):
     rect(c, 'M5', xco + 8.0, 96.0, xco + 12.0, 100.0)
     label(c, 'M5', xco + 8.0, 96.0, xco + 12.0, 97.5, 'rfout')
 
-    # --- resistance of the paths that matter (design review D7)
-    print('lna_stage2 paths (D7), sheet resistances (ohm/sq) from %s: %s'
-          % (os.path.basename(itf), rsq))
-    for kind, *a in out:
-        (strap if kind == 'strap' else via_drop)(*a)
+    report_paths('lna_stage2', out)           # the paths whose resistance matters (D7)
     return c
 
 

@@ -1,34 +1,4 @@
-* comparator: the trim loop's decision, RF_OUT's detector (inp) against REF_IN's (inn).
-*
-* Ports: inp inn out pcmp det_en vdd vss
-*   inp, inn  detector outputs deta (RF) and detb (REF), common mode 0.05 to 0.3 V (R6)
-*   out       VDD when inp is above inn, else 0; held at 0 while det_en = 0
-*   pcmp      gate of the bias block's PMOS master diode (w=4u l=2u, 10 uA from vdd); vdd when off
-*   det_en    VDD CMOS enable from the kit buffer
-*
-* Stage 1: sg13_lv PMOS pair (inputs near ground, so PMOS; n-well on the common source) in
-*   weak inversion, with rppd loads. A load resistor adds only (dR/R)/(gm/I) of offset, where
-*   an NMOS mirror that fits under the pair's 0.3 V of drain headroom would add its own Vt
-*   mismatch times gm_n/gm_p (about 0.8, measured on a first cut: 0.75 mV of the offset).
-*   Gain gm*R, about 4.6 at tt; its pole, R times stage 2's gates, about 10 ns.
-* Stage 2: PMOS pair (its input sits at 0.3 V) into an NMOS mirror; its offset is divided by
-*   stage 1's gain.
-* Stage 3: NMOS common source at the mirror's W/L (so the mirror's drains balance and the
-*   systematic offset stays under 0.15 mV at tt, ss_cold and ff_cold), a pcmp slave load, a
-*   footer, then an inverter to the rail.
-* Polarity: inp up -> d1 down, d2 up -> x up -> y down -> out up.
-* Offset: each stage-1 device is two separately instanced halves (a cross-quad when drawn),
-*   2 x 48u x 2u = 192 um^2: 2.2 mV*um/sqrt(192) = 0.16 mV a device, 0.22 mV for the pair;
-*   loads, stage 2 and the rest bring the whole to 0.40 mV sigma (a 100-sample DC mismatch
-*   run of this block alone at tt, inputs at 0.22 V).
-* Speed: 0.2 mV beyond the trip, after 20 mV the other way, reaches the kit buffer's
-*   threshold in 95 to 125 ns at tt, ss_cold, ff_cold (inputs through 2 kohm), inside the
-*   8 clocks of 20 ns that the controller waits a bit.
-* Current while on: 40 + 40 + 20 uA of tails and stage-3 load, plus the inverter near balance.
-* det_en = 0: the bias block pulls pcmp to vdd (tails and stage-3 load off), the footer mf
-*   opens stage 3, and mpu pulls y to vdd, so out is held at 0 and no static current flows.
-* Junction areas and perimeters (as, ad, ps, pd) are estimates for the drawn fingers. Drawn by
-*   layout/comparator.py; wire loads come from its extraction.
+* comparator: the trim loop's decision, RF_OUT's detector (inp) against REF_IN's (inn). Ports: inp inn out pcmp det_en vdd vss
 .subckt comparator inp inn out pcmp det_en vdd vss
 
 * --- Stage 1 tail: four slaves of the PMOS master, 40 uA

@@ -1,7 +1,8 @@
 * lna_stage2: trimmed transimpedance stage. Ports: c1 c2 rfout vb2 g0 g1 g2 g3 vdd vss
 .subckt lna_stage2 c1 c2 rfout vb2 g0 g1 g2 g3 vdd vss
-* Cc: 0.46 pF (17.5 um square, 1.5 fF/um^2) feeds Q2's base a current; it sets the gain's level.
-xcc c1 b cap_cmim w=17.5u l=17.5u
+* Cc: 0.45 pF (17.3 um square, 1.5 fF/um^2) feeds Q2's base a current; it sets the gain's level,
+* placed so the target sits at least 1.8 dB inside both ends of the range at every corner.
+xcc c1 b cap_cmim w=17.3u l=17.3u
 * Q2: 2 x Nx=10, 2.0 mA each at 27 C (the bias block's reference density).
 xq2a c2 b vss vss npn13G2 Nx=10
 xq2b c2 b vss vss npn13G2 Nx=10

@@ -1,11 +1,4 @@
 * smoke_cosim: the Verilated trim controller (build/cosim/trim_sar_cosim.so) inside ngspice
-* through d_cosim, between adc_bridge and dac_bridge. Run from the repository root
-* (`make logic-test`, after `make rtl`).
-*
-* CLK 50 MHz, FUSE = 0101, TRIM_EN rising at 30 ns, cmp = 1 throughout (as with REF_IN
-* missing). Checks: code = FUSE = 0101 and det_en = done = fail = 0 before TRIM_EN rises;
-* det_en = 1 mid-search; at the end code = 0000, fail = done = 1, det_en = 0; DONE rises on
-* the 59th clock edge after TRIM_EN (the edge at 1205 ns). Exits non-zero on any miss.
 
 .param vdd=1.2
 

@@ -1,14 +1,4 @@
 // tb_trim_sar: directed, self-checking test of rtl/trim_sar.sv (Icarus, iverilog -g2012).
-//
-// The comparator is modelled from a stated gain-per-code table: cmp = 1 when the gain at
-// the present code is above the target plus half a step (the decision the detectors' input
-// caps move up, so the search lands on the nearest code). The model answers wrongly (the
-// inverse decision) until det_en has been high for T_START and for T_SETTLE after each code
-// change, and gives 0 while det_en is low (comparator tail off): a controller that samples
-// one clock early ends on a wrong code. T_START and T_SETTLE sit 10 ns inside the windows
-// that W = 16, S = 8 and the two-flop cmp synchroniser leave at 50 MHz (440 ns, 120 ns).
-//
-// Prints one line per case and `failures = N`; exits non-zero on any failure.
 `timescale 1ns / 1ps
 
 module tb_trim_sar;

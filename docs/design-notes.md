@@ -89,7 +89,373 @@ its branch, by about 3 %, and code 0's Rf2 by about 1.5 %. Gain goes as 1/conduc
 steps grow with the code (20 log(1 + Gu/G)), while the stage's following of Rf2 falls at the top:
 the two nearly cancel, where equal-ohm series segments made both shrink together. The switches
 sit at the c2 end, their n-wells on vdd, and their gates are fed through 10.4 kOhm and held at AC
-ground by 0.5 pF to vdd. L2 (4 nH) tunes c2 with the drawn wiring; Cc (0.46 pF) sets the level.
+ground by 0.5 pF to vdd. L2 (4 nH) tunes c2 with the drawn wiring; Cc (0.45 pF) sets the level.
+
+### Detector pair (spice/det_pair.sp, typed out by spice/gen_det_pair.sh)
+
+DET_A senses RF_OUT (after Cout, loaded by the 50-ohm mixer), DET_B the REF_IN pin, whose
+50-ohm rppd termination sits in this block (R3). Each side is an emitter follower of 40
+separately instanced npn13G2 Nx=1 units at 5 uA each, so the outputs sit at vdet - Vbe(5 uA) =
+0.2 V at every corner (R6); vdet is a replica unit's Vbe plus 0.2 V from the bias block. The kit
+draws 10 % emitter area a unit whatever its Nx (3.7 mV sigma of Vbe for a one-unit pair), so the
+pair's offset is 3.7/sqrt(40) = 0.58 mV; with the MOS sinks, 0.64 mV sigma in 30-sample runs.
+The base is AC-coupled through cin and fed from vdet through an rppd. With the emitter held by a
+cap at 5.8 GHz, the junction sees the carrier while the mean emitter current stays the sink
+current, so the output rises by Vt ln(I0(A/Vt)): about 14 mV, and 4.0 mV/dB, at the 58 mV peak
+that the pins carry at the trim condition (tt).
+
+Input networks (R4): the same series cap cin on both sides, 3 pF, about 16 times the units' base
+capacitance (about 4.5 fF a unit), so the divider ratio is 0.94 and moves little with the HBT
+corner. One side alone carries a small MIM shunt from its base to vss, so the decision is shifted
+by the ratio of two MIM caps: delta = 20 log((cin + Cb + Csh)/(cin + Cb)), about 0.0028 dB a fF.
+The first cut put 62 fF on the RF side (delta = +0.17 dB, RF_OUT above REF_IN at the trip); the
+closed loop's own trip then lay 0.51 dB above the .sp target at tt (e = +0.34 dB, trim bench),
+so the shunt moved to the REF side, 43 fF (delta = -0.12 dB), for delta + e = 0.22 dB, half of
+tt's largest step (0.44 dB): see the design failures below (C4).
+
+Hold: chold (2 pF) at the emitters, charged by the follower in C Vt/I = 0.3 ns and discharged by
+the sinks at I/C = 100 mV/ns when it cuts off; then rflt (1 kohm) and cflt (0.5 pF) against the
+carrier ripple. For 2 dB steps of RF_OUT, deta - detb settles to 63 % in 2.3 ns (attack) and
+2.4 ns (decay), and within 0.2 mV (0.05 dB) in 8 to 9 ns: a trim bit has 8 clocks of 20 ns.
+Sinks: 20 slaves a side of the bias block's NMOS master, 10 uA each (MOS, so no HBT mismatch
+beyond the units'). A 200 kohm bleed at each emitter keeps the followers defined while ndet is
+0 V. The collectors sit on a local 100 ohm / 2 pF node, so the supply pin sees an eighth of
+their carrier-rate pulses. Drawn common-centroid by layout/det_pair.py.
+
+### Comparator (spice/comparator.sp)
+
+Stage 1: an sg13_lv PMOS pair (inputs near ground) in weak inversion with rppd loads. A load
+resistor adds only (dR/R)/(gm/I) of offset, where an NMOS mirror that fits under the pair's 0.3 V
+of drain headroom would add its own Vt mismatch times gm_n/gm_p (about 0.8: 0.75 mV of offset
+on a first cut). Gain gm R about 4.6 at tt; its pole, R against stage 2's gates, about 10 ns.
+Stage 2: a PMOS pair (its input sits at 0.3 V) into an NMOS mirror; its offset is divided by
+stage 1's gain. Stage 3: an NMOS common source at the mirror's W/L (so the mirror's drains
+balance and the systematic offset stays under 0.15 mV at tt, ss_cold and ff_cold), a pcmp slave
+load, a footer, then an inverter to the rail. Polarity: inp up, d1 down, d2 up, x up, y down,
+out up. Offset: each stage-1 device is two separately instanced halves (a cross-quad when drawn),
+2 x 48u x 2u = 192 um^2: 2.2 mV um/sqrt(192) = 0.16 mV a device, 0.22 mV for the pair; with the
+loads, stage 2 and the rest, 0.40 mV sigma (100-sample DC mismatch run of the block alone at tt,
+inputs at 0.22 V). Speed: 0.2 mV beyond the trip, after 20 mV the other way, reaches the kit
+buffer's threshold in 95 to 125 ns at tt, ss_cold and ff_cold (inputs through 2 kohm), inside
+the 8 clocks of 20 ns that the controller waits a bit. Current while on: 40 + 40 + 20 uA of
+tails and stage-3 load. With det_en = 0 the bias block pulls pcmp to vdd (tails and stage-3 load
+off), the footer opens stage 3 and a PMOS pulls y to vdd, so out is held at 0 and no static
+current flows. Drawn by layout/comparator.py (input pair a cross-quad).
+
+### Offset bench (benches/offset.sp)
+
+The bias block, the detector pair, the comparator and the kit buffer after it, wired as in
+spice/skarn_lna.sp. REF_IN is driven by the tester's reference, -14.5 dBm available from a 50 ohm
+source (119.2 mV peak EMF, 59.6 mV at a matched pin); the RF_OUT node by the same tone (same
+phase) through a 50 ohm source with the 50 ohm mixer as load. Gain is referred to the loop's own
+target, as the trim bench's code_error_lsb is: the ratio of RF_OUT's to REF_IN's pin amplitude,
+r = 20 log(Vrf/Vref), stands for G - 15.5 dB. The designed trip is r = shift_db, det_pair's
+delta (-0.12 dB); offset_db is the trip's r less shift_db, so the REF termination's tolerance is
+not in it (it is in the gain row). In one run and one mismatch draw:
+
+1. DC: a bench current into deta moves it against detb; the sweep finds the difference deta -
+   detb at which the kit buffer after the comparator crosses vdd/2: the comparator's own trip,
+   vc (static; its speed is not in this row).
+2. Transient: RF at r near shift_db - 0.2 dB until 30 ns, then near shift_db + 0.2 dB. Each
+   level's last 10 ns (58 carrier cycles) give deta - detb, the common mode and both pin
+   amplitudes: the detector pair's transfer around the trip, and its slope in mV/dB.
+3. The trip is where the detector's transfer meets the comparator's trip: r_trip = rm + (vc -
+   vdm)/slope (rm, vdm: the midpoint of the two levels); offset_db = r_trip - shift_db =
+   det_offset_db + comp_offset_db, with det_offset_db = rm - vdm/slope - shift_db and
+   comp_offset_db = vc/slope. det_cm_v is the outputs' common mode at r_trip.
+
+Checks: every measure is preset to a mark and read back; the buffer must be low at the sweep's
+low end and high at its high end; the levels must lie 0.4 dB apart at the pins (within 0.05 dB),
+the first one settled (two windows within 0.02 mV), and the slope between 2 and 10 mV/dB. On
+any failure the deck prints an error and no figure. With pure tones at the pins this bench reads
+the trip within 0.05 dB of delta; the closed loop's trip lies 0.3 to 0.4 dB higher (the trim
+bench's trip_db), which is why delta was sized on the loop and not on this bench.
+
+## Benches and tools
+
+What each bench, script and test does, as its file's title line leaves out (moved from the files' openings).
+
+### skarn-lna: top-level Makefile. Run from the repository root. (Makefile)
+
+```
+  make rtl          the trim controller as a Verilator shared library for ngspice's
+                    d_cosim: build/cosim/trim_sar_cosim.so, from rtl/ (lint first)
+  make logic-test   the controller's directed test (Icarus) and the d_cosim smoke deck
+  make layout       the drawn core: build/layout/CELL.gds for each drawn block (layout/core.py)
+  make crossings    outside CI: each block's shortest bench once at the four crossings of the
+                    specification's ranges (signoff/crossings/skarn_lna.toml); the figures
+                    and every row's verdict go to build/crossings/summary.txt
+  make picture      docs/core_layout.png, generated from build/layout/core.gds (layout/picture.py)
+  make kit-rules    the project's measure of the kit rules LU.b and wide-metal spacing on the
+                    drawn GDS (layout/kit_rules.py)
+  make trim         the main job: the closed trim loop at typical (signoff sim, bench trim),
+                    printing the code and the gain before and after trim
+  make test         what CI runs: the measurement tests, the logic test, then signoff run
+                    whole on each configuration in signoff/, and the pending list
+  make clean        remove the build products in CLEAN_DIRS
+
+Build products go under build/ and are never committed.
+```
+
+### power: supply power of skarn_lna with the trim idle, from a transient (benches/power.sp)
+
+```
+Mission mode as the controller holds it: TRIM_EN = 0, FUSE = 1000 (midcode) on the pins,
+the controller's outputs L_CODE = 1000, L_DETEN = L_DONE = L_FAIL = 0 (through 1 kOhm), and
+the clock running: CLK at 50 MHz from a 100-ohm source with 100 ps edges. RF_IN and REF_IN
+idle (50 ohm), RF_OUT loaded by 50 ohm. VDD from {vdd} through the fixture's supply path; the
+fixture's IREF source has its own supply (vir) so vsup carries the macro's current alone.
+A transient, not .op (a failed operating point would silently become a transient one).
+After 300 ns of settling, means over 5 whole clock periods (300 to 400 ns):
+  power_mw   = mean(V(VDD) * I(VDD pin)) + vdd * IREF: the reference current is charged to
+               the macro too, as the chip draws it from VDD
+  ic1_ma, ic2_ma  the stages' collector currents, as the currents of their load coils (the
+               only DC paths to c1 and c2)
+  gm1_ms, gm2_ms  the stages' gm = Ic/Vt at the junction temperature, taken as the run's
+               temperature (read from a B source on `temper`, so the corner sets it)
+  iref_ua, iref_pin_v, iref_headroom_v = V(VDD) - V(IREF)
+```
+
+### kit_rules: two SG13G2 kit rules measured on each top cell of the GDS files given. (layout/kit_rules.py)
+
+```
+LU.b (latch-up): every part of an N+ active area outside an n-well lies within 20 um of a
+  substrate tie. As the kit's deck derives them: N+ area = Activ not covered by pSD or
+  nSD:block, in the p-well (outside NWell and PWell:block); substrate tie = Activ under pSD
+  in the same p-well. The figure is the farthest distance of any N+ point from a tie.
+  (The deck itself passes an N+ polygon when any part of it is near a tie; this is stricter.)
+Wide-metal spacing (M1.e, M1.f, Mn.e, Mn.f, TM2.bR): the space beside a line wider than W
+  over a parallel run above R; the wide parts are found as the deck does (shrink by W/2,
+  grow back). The figure is the number of violations and the worst space.
+
+Usage: kit_rules.py FILE.gds ...   Exit 0 when every rule holds on every top cell; 1 on a
+violation, a missing or unreadable file, or a file with no top cell.
+```
+
+### stage2_span: lna_stage2 alone, its gain at 5.8 GHz at codes 0 and 15 and the span between them (benches/stage2_span.sp)
+
+```
+The stage is fed as the macro feeds it: port 1 (50 ohm, standing for stage 1's collector node)
+on c1, through the stage's own Cc; L2 (spice/coil.sp, 4 nH) from vdd to c2; port 2, the 50
+ohm mixer, on rfout. VDD through the fixture's supply path. The base voltage vb2 comes from a
+diode-connected npn13G2 Nx=1 replica at the stage's density (0.2 mA an emitter at 27 C, PTAT
+so that gm = Ic/Vt holds, as the bias block's T1), its base fed
+through 20 x 2 kOhm so that its base-current drop equals the one in the stage's 2 kOhm choke
+(the bias block's ratioed resistor, R7); vb2 is held at RF ground by 20 pF (the bias block's
+filter cap). The gates g0..g3 are driven from the code through 1 kOhm (the kit buffers' side).
+Prints s21_code0_db and s21_code15_db (S21 at 5.8 GHz), span_db = their difference, every
+code's S21 (s21_codeN_db) and the steps' least and largest (step_min_db, step_max_db), and
+Q2's collector current ic2_ma at code 0 (the bias check).
+```
+
+### decide: the comparator alone, time to resolve 0.2 mV beyond its trip after 20 mV the other way (benches/decide.sp)
+
+```
+pcmp comes from a kit PMOS diode (w=4u l=2u) carrying 10 uA, as the bias block feeds it;
+det_en is held high by a logic source through 1 kohm. The inputs sit at the detectors'
+common mode, 0.2 V, each through 1 kohm (the detector outputs' source resistance); inn is
+fixed, inp = Vinp + Vstep. The kit buffer after the comparator gives the threshold, as in
+skarn_lna.sp.
+1. DC: Vinp sweeps inp against inn; the trip vc is inp - inn where the buffer crosses vdd/2.
+2. Transient from that operating point: inp - inn = vc - 20 mV until 100 ns, then vc + 0.2 mV
+   (a 0.1 ns edge). decide_ns is the time from the edge to the buffer's output at vdd/2.
+The budget is S = 8 clocks of 20 ns per bit (architecture, trim sequence): 160 ns.
+Checks: the buffer is low at the sweep's low end and high at its high end, low just before
+the edge, and every measure is preset to a mark and read back; else no figure is printed.
+```
+
+### stage1_match: lna_stage1 alone, its input match over the U-NII band from a 50 ohm source (benches/stage1_match.sp)
+
+```
+The stage is fed as the macro feeds it: port 1 (50 ohm) on rfin; L1 (spice/coil.sp, 0.7
+nH) from vdd to c1; VDD through the fixture's supply path. Stage 2 is stood for by its input
+impedance at c1 at midcode, 0.47 pF in series with a 29 ohm port (stage 2's schematic, .sp
+at 5.8 GHz, tt: 29 - j59 ohm), R9's condition for Rf1. The base voltage vb1 comes from a
+diode-connected npn13G2 Nx=1 replica at the stage's density (0.2 mA an emitter at 27 C, PTAT
+so that gm = Ic/Vt holds, as the bias block's T1), its base fed
+through 20 x 2 kOhm so that its base-current drop equals the one in the stage's 2 kOhm choke
+(the bias block's ratioed resistor, R7); vb1 is held at RF ground by 20 pF (the bias block's
+filter cap). Prints s11_db (worst over 5.725 to 5.825 GHz), s11_5g8_db (at 5.8 GHz) and Q1's
+collector current ic1_ma (the bias check).
+```
+
+### bias_step: stability of the bias block's loop (QR, follower MPF, Cx), from a supply step (benches/bias_step.sp)
+
+```
+The bias block drives its two loads, stage 1 and stage 2 (code 8) with their coils, RF ports
+on 50 ohm, detectors off (det_en = 0). VDD comes through the fixture's supply path; IREF from
+the fixture's PMOS source. At 1 us the supply steps by +20 mV (100 ps edge): through Rfeed
+this is a current step into bn, the node that the loop holds, and through MP1 and MPK one
+into x. A loop with little phase margin answers with ringing; the figure is the ratio of
+the second excursion (opposite sign) to the first, each taken from the final level (the first
+may be the step itself), on bn and on x, worst of the two:
+  bias_ring_db = 20 log10(|second excursion| / |first|), floored at -100 dB (no reversal)
+For a second-order loop, 45 degrees of phase margin gives -12.6 dB (damping 0.42).
+  bias_kick_mv  first excursion of bn (mV), to show the step reached the loop
+```
+
+### tb_trim_sar: directed, self-checking test of rtl/trim_sar.sv (Icarus, iverilog -g2012). (tests/logic/tb_trim_sar.sv)
+
+```
+The comparator is modelled from a stated gain-per-code table: cmp = 1 when the gain at
+the present code is above the target plus half a step (the decision the detectors' input
+caps move up, so the search lands on the nearest code). The model answers wrongly (the
+inverse decision) until det_en has been high for T_START and for T_SETTLE after each code
+change, and gives 0 while det_en is low (comparator tail off): a controller that samples
+one clock early ends on a wrong code. T_START and T_SETTLE sit 10 ns inside the windows
+that W = 16, S = 8 and the two-flop cmp synchroniser leave at 50 MHz (440 ns, 120 ns).
+
+Prints one line per case and `failures = N`; exits non-zero on any failure.
+```
+
+### iip3: two-tone third-order intercept of skarn_lna at midcode, from a transient (benches/iip3.sp)
+
+```
+Two tones 10 MHz apart, 5.79 and 5.80 GHz, each -30 dBm available from RF_IN's 50-ohm source
+(20 mV EMF each); RF_OUT loaded by 50 ohm; REF_IN idle; VDD through the fixture's supply
+path; logic held as in mission mode at code 1000. After 20 ns of settling, 100 ns (a whole
+number of cycles of every tone and product, all on a 10 MHz grid) are taken on a uniform
+4 ps grid, and each tone's amplitude is fitted by correlation with cos and sin:
+  A(f) = 2 sqrt(mean(v cos(2 pi f t))^2 + mean(v sin(2 pi f t))^2)
+fundamentals at 5.79 and 5.80 GHz, IM3 at 5.78 and 5.81 GHz. With P the output powers into
+50 ohm (dBm): iip3_dbm = Pin + (mean of the fundamentals' P - the larger IM3 P)/2.
+Also prints gain_2t_db (fundamental output power minus Pin) and im3_dbc.
+```
+
+### comparator: the trim loop's comparator (spice/comparator.sp) drawn from the kit's PCells. (layout/comparator.py)
+
+```
+Floorplan, bottom to top: the four rppd halves of the loads (legs A1 B1 B2 A2, each load
+two series halves, common centroid), channel C0, the NMOS row, C1, the PMOS row (tails,
+stage-3 load, pull-up, inverter in the vdd well; stage-2 pair in the s2 well), C2, the
+input cross-quad (M2b M1b / M1a M2a, the top row mirrored) in the s1 well, C3.
+Every device brings its gate, source and drain down (or up, when mirrored) on Metal2 stubs
+to its channel, where each net has a Metal3 track; a Metal4 trunk joins a net's tracks where
+they are shortest. Ports are labelled on their Metal3 tracks. draw(layout) returns the cell;
+run alone (klayout -zz -r), this writes build/layout/comparator.gds.
+```
+
+### sparam: S-parameters of skarn_lna over the U-NII band at every trim code (benches/sparam.sp)
+
+```
+The whole macro from spice/skarn_lna.sp. RF_IN and RF_OUT are the two 50-ohm ports of the .sp
+analysis; REF_IN's generator is idle (50 ohm to ground; the pin is terminated inside).
+The logic side is held as the controller holds it in mission mode: L_CODE = the code under
+test (also on FUSE), L_DETEN = L_DONE = L_FAIL = 0, each driven through 1 kOhm. CLK and
+TRIM_EN are held low through 100 ohm. VDD comes through the fixture's supply path.
+Prints (worst = highest over 5.725 to 5.825 GHz and over all 16 codes):
+  s11_db, s22_db, s11_code0_db, s11_code15_db (worst over the band at that code),
+  s21_codeN_db (S21 at 5.8 GHz, for each code N).
+```
+
+### stab: stability of skarn_lna from 0.1 to 20 GHz at every trim code (benches/stab.sp)
+
+```
+The whole macro from spice/skarn_lna.sp, set up as in the sparam bench (50-ohm ports on RF_IN
+and RF_OUT, REF_IN's generator idle, logic held as in mission mode, VDD through the fixture's
+supply path, whose 1 nH bond wire is part of what must stay stable). From the two-port
+S-parameters, 40 points a decade from 0.1 to 20 GHz:
+  K  = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|),  D = S11 S22 - S12 S21
+  mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|)   (mu > 1 alone is unconditional)
+Prints k_min and mu_min (lowest over the sweep and over all 16 codes) and k_codeN.
+```
+
+### psrr: supply rejection of skarn_lna at every trim code (benches/psrr.sp)
+
+```
+PSRR = S21 at 5.8 GHz (dB) minus the VDD-to-RF_OUT gain (dB), worst over 1 to 200 MHz, at
+each code; the bench prints the worst over all 16 codes, psrr_db, and the code where it is,
+psrr_worst_code, plus psrr_codeN_db. The AC source drives the VDD pin itself (no bond wire:
+the worst case for this path). RF_IN and RF_OUT are 50-ohm ports (RF_IN's idle during the
+supply sweep, RF_OUT's a 50-ohm load then); REF_IN's generator is idle (50 ohm). The logic is
+held as in mission mode. The VDD-to-RF_OUT gain is V(RF_OUT)/V(VDD) with RF_OUT loaded by the
+port's 50 ohm.
+```
+
+### smoke_cosim: the Verilated trim controller (build/cosim/trim_sar_cosim.so) inside ngspice (tests/logic/smoke_cosim.sp)
+
+```
+through d_cosim, between adc_bridge and dac_bridge. Run from the repository root
+(`make logic-test`, after `make rtl`).
+
+CLK 50 MHz, FUSE = 0101, TRIM_EN rising at 30 ns, cmp = 1 throughout (as with REF_IN
+missing). Checks: code = FUSE = 0101 and det_en = done = fail = 0 before TRIM_EN rises;
+det_en = 1 mid-search; at the end code = 0000, fail = done = 1, det_en = 0; DONE rises on
+the 59th clock edge after TRIM_EN (the edge at 1205 ns). Exits non-zero on any miss.
+```
+
+### harness: the macro in mission mode, as the decks share it. (benches/harness.sp)
+
+```
+The deck defines the supply (node VDD), IREF, RF_IN, RF_OUT and REF_IN, and the clock
+source vclk on node nclk; this file holds the rest. The code under test is .param code
+(alterparam code = N, then reset, in a sweep): on the FUSE pins and on the controller's
+outputs, as the controller holds them with TRIM_EN = 0 (L_CODE = FUSE, L_DETEN = L_DONE =
+L_FAIL = 0). Pins from the tester come through 100 ohm, the controller's outputs through
+1 kOhm; the macro's logic-side outputs carry small loads.
+```
+
+### det_cm: det_pair alone, its outputs' common mode with equal 60 mV peak inputs at 5.8 GHz (benches/det_cm.sp)
+
+```
+The bias comes from bench parts standing for the bias block's detector outputs (R6): vdet is
+the Vbe of a replica npn13G2 Nx=1 unit at 5 uA plus 0.2 V, ndet the gate of an NMOS master
+w=2u l=2u at 10 uA. REF_IN is driven from a 50 ohm source (det_pair terminates it), RF_OUT
+from a 50 ohm source into the 50 ohm mixer, the same tone and phase: about 60 mV peak at each
+pin, the trim condition. det_cm_v is (deta + detb)/2 over 90 to 100 ns; the deck prints it
+only when 80 to 90 ns agree within 0.5 mV (settled), else an error and no figure.
+```
+
+### ring: ringing of skarn_lna after a kick at RF_IN, at every trim code (benches/ring.sp)
+
+```
+A short kick from RF_IN's 50-ohm source (a 20 mV, 30 ps pulse with 10 ps edges, at 1 ns),
+RF_OUT loaded by 50 ohm, REF_IN's generator idle, VDD through the fixture's supply path, logic
+held as in mission mode. decay = 20 log10(max |V(RF_OUT)| from 20 to 40 ns after the kick /
+max |V(RF_OUT)| in the first 20 ns), at each code; prints the worst (highest) over all 16
+codes, decay_db, and decay_codeN_db.
+```
+
+### Bench fixture shared by the decks: what the receiver chip and the tester put around the macro. (benches/fixture.sp)
+
+```
+These are bench parts, not parts of the IP.
+
+tb_iref: the receiver's bias reference. An ideal 100 uA is mirrored 1:1 by a kit PMOS pair
+on VDD, so the IREF pin is fed as the chip would feed it: a PMOS source that needs its own
+headroom below VDD. At ss and -40 C it gives 97 uA at 0.6 V across it and 93 uA at 0.3 V (a
+one-device sweep of this pair), so the pin must sit well below VDD.
+```
+
+### Trim bench (a signoff command bench; hand-written). (benches/trim.py)
+
+```
+At one corner (and, under signoff, one mismatch sample) it runs:
+ 1. the closed trim loop: the whole macro (spice/skarn_lna.sp on the cells that signoff
+    netlists) in a transient, with the controller rtl/trim_sar.sv through d_cosim
+    (Verilator, built by `make rtl`), the tester's tones on RF_IN (-30 dBm) and REF_IN
+    (15.5 dB higher, one generator), CLK at 50 MHz with real edges, TRIM_EN rising;
+    it reads the code reached, DONE, FAIL, the time to DONE and the REF_IN amplitude;
+ 2. .sp at 5.8 GHz at every code in the trim condition (detectors on, REF generator on
+    its port), for the loop's own target: the code whose RF_OUT amplitude is nearest the
+    REF_IN amplitude that the loop run measured;
+ 3. .sp at every code in mission mode (detectors off, REF_IN open): the gain per code, the
+    gain at the reached code and at midcode (gain before trim);
+ 4. the fused code held away from the trim condition: .sp in the trim condition at this
+    corner's process with 27 C and 1.2 V gives the code a tester would fuse there; the gain
+    at this corner with that code is held_gain_db.
+It prints NAME = NUMBER lines and exits non-zero when any simulation or measure fails.
+Run by hand: `make trim` (the closed loop at typical through signoff sim).
+```
+
+### Measurements of the trim bench, as plain functions (hand-written; tested in tests/test_measure.py). (benches/measure.py)
+
+```
+The trim bench runs ngspice and hands the numbers that ngspice printed to these functions:
+the reached code from the closed loop, the REF_IN amplitude that the same run measured, and
+S21 at 5.8 GHz for every code. Every function refuses input that it cannot read, rather than
+returning a zero or a guess.
+```
 
 ## Trim controller and d_cosim
 
@@ -278,3 +644,60 @@ lna_stage1 (stage1_s11), lna_stage2 (stage2_span).
   ss_hot against 160. Fix: tracks only as long as their stubs (375 fF, 125 ns). The offset
   bench's own settling check then tripped (27 uV against 20) from uneven coupling of the
   big-swing nodes into d1/d2; Metal4 trunks 2 um apart brought it to 14 uV.
+
+## Crossings (`make crossings`, outside CI)
+
+Each block's shortest bench once at each crossing of the specification's ranges, on the drawn
+blocks' extracted netlists (bias, coils and kit buffers from their SPICE netlists): the stages
+by the sparam bench, the bias by the power bench, the detector pair and comparator by the
+offset bench without mismatch (`--samples 0`). Corners are in signoff/crossings/skarn_lna.toml.
+Figures from `make crossings` on 2026-12-24 (build/crossings/summary.txt), the second cut with
+the drawn core; every run gave its figures.
+
+| corner | gain code 0 / 8 / 15 (dB) | steps (dB) | S11 (dB) | S22 (dB) | power (mW) | gm1 / gm2 (mS) | IREF headroom (V) | offset, no mismatch (dB) | det_cm (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv (ss, 1.32 V, -40 C, wcs passives and HBT) | 13.50 / 16.45 / 18.92 | 0.30 to 0.40 | -9.88 | -3.68 | 9.08 | 159.6 / 158.5 | 0.776 | +0.040 | 0.245 |
+| ff_hot_lv (ff, 1.08 V, 85 C, bcs passives and HBT) | 12.17 / 15.55 / 18.92 | 0.38 to 0.50 | -20.32 | -2.78 | 10.69 | 152.0 / 151.4 | 0.564 | -0.004 | 0.208 |
+| tt_bcs (tt, 1.2 V, 27 C, bcs passives) | 11.67 / 15.01 / 18.29 | 0.38 to 0.49 | -18.84 | -2.83 | 10.11 | 153.0 / 152.3 | 0.669 | +0.016 | 0.205 |
+| tt_wcs (tt, 1.2 V, 27 C, wcs passives) | 14.11 / 17.10 / 19.62 | 0.31 to 0.43 | -10.08 | -3.62 | 10.35 | 157.2 / 156.4 | 0.669 | +0.026 | 0.246 |
+
+Every row that these benches judge is met at every crossing (s11 at most -8 dB, power at most 16
+mW, gm1 and gm2 131.5 to 177.9 mS, iref_headroom at least 0.35 V, det_cm 0.15 to 0.25 V); the
+stretch row s22 (at most -10 dB) is missed at each, as at the four corners. Nothing was mended.
+The trim loop itself (15 to 20 minutes a corner) was not run at the crossings.
+
+## The closed loop on the drawn core (C4; trim bench, `signoff sim ... trim` and `signoff run`)
+
+- **The trim bench's transient stopped at the edge that sets det_en and the first code** (tt
+  and ss_hot, "timestep too small" at 65 ns, trouble at the reference HBT QR's internal
+  collector node) in the first whole run on the drawn core, 2026-12-24; ss_cold and ff_cold
+  ran. A 100 ns piece of the same deck passed with method gear, with reltol 1e-4, with a 5 ps
+  maximum step, or with chgtol 1e-16; not with itl4 = 100 alone nor with xmu 0.45. Gear damps
+  the 5.8 GHz tanks (it would bias RF_OUT against REF_IN), reltol 1e-4 took 56 % more points.
+  chgtol 1e-16 over the whole run made the loop 70 to 90 % slower (23 to 32 minutes a corner,
+  attempts 2 and 3 below); the bench now holds it only around det_en's two edges (to 25 ns
+  after the rise, from 15 ns before the fall, with ngspice's stop and resume), at the default
+  elsewhere. QR runs at
+  Vce near 0.38 V (its collector is the follower's gate, one PMOS Vgs below bn), near
+  quasi-saturation; not changed.
+- **The loop's systematic error e against the .sp target.** Attempt 1 (that first run, and
+  `signoff sim ... trim` at tt and ss_hot; shift delta = +0.17 dB from a 62 fF shunt on the RF
+  side): trip_db 0.51 (tt), 0.58 (ss_hot), 0.93 (ss_cold), 0.49 dB (ff_cold); code error 0, 2, 2
+  and 1 LSB (row function missed at ss_hot and ss_cold). compression_db (the .sp level less the
+  transient's, at each decision) was 0.07, 0.22, 0.38 and -0.02 dB; the rest of e, about 0.32
+  to 0.41 dB, is the detectors' zero against a pure tone (the offset bench reads the trip within
+  0.05 dB of delta with pure tones at the pins). Scratch transients at ss_cold, code 10:
+  RF_OUT against REF_IN falls 0.23 dB from -40 to -30 dBm with the detectors off too, and at
+  1.2 V as at 1.08 V; a coil with a tenth of the series resistance changed it by 0.02 dB; Q2's
+  base swings +/-24 mV (about 1.2 Vt at -40 C) at the trim level. So the compression is stage
+  2's own junction, where its loop gain is lowest (the wcs HBT), not the supply headroom.
+- Attempt 2 (`signoff sim ... trim` at the four corners): the shunt moved to the REF side,
+  43 fF, delta = -0.12 dB, so that delta + e at tt is 0.21 dB, half of tt's largest step
+  (0.44). trip_db 0.21, 0.25, 0.55 and 0.14 dB; code error 0, 0, 1 and 0 LSB: row function met.
+  ss_cold stays the narrow case: its trip lies above one step (0.27 to 0.38 dB), so 1 or 2 LSB
+  depends on where its codes fall against the target. Removing the RF side's shunt unloaded
+  RF_OUT: every code's gain rose 0.2 dB and spare_low fell to 1.785 dB at ff_cold (row 1.8).
+- Attempt 3 (`make signoff`, 2026-12-24): Cc from 0.46 to 0.45 pF (17.5 to 17.3 um), about
+  -0.1 dB at every code, for spare_low at ff_cold. trip_db 0.21, 0.27, 0.55 and 0.15 dB; code
+  error 0, 0, 1 and 1 LSB; spare_low 1.92, 2.53, 2.42 and 1.89 dB; spare_high 4.09, 2.23, 2.62
+  and 5.20 dB (tt, ss_hot, ss_cold, ff_cold): every row of the trim bench met.

@@ -12,7 +12,7 @@ figure. Figures are in the README's results, which name their run.
 | R1 trim switches against small segments | steps 0.2-0.6 dB, monotonic, switch Ron and capacitance | the trim bench prints the gain at every code (`gain_code0_db` to `gain_code15_db`, `step_min_db`, `step_max_db`) at every corner; rows `steps` and `steps_max`. No switch is in series with Rf2 any more (stage 2's parallel-conductance trim). One-off run of stage 2 alone, extracted (`signoff sim signoff/lna_stage2.toml stage2_span --corner ff_cold`, and `--corner ss_hot --at temp=-40` for ss_cold): codes 0 / 15 give 3.93 / 8.82 dB at ss_cold (steps 0.30 to 0.35) and 1.79 / 8.43 dB at ff_cold (steps 0.37 to 0.51) | the switch-capacitance budget 1/(10 w Rf2) is not checked by a run (the kit's PMOS model has no well-to-substrate diode) |
 | R2 detector-pair offset with the kit's HBT mismatch | offset row at 3 sigma | the offset bench, 30 fixed-seed samples at tt (row `offset`), with the split `det_offset_db` and `comp_offset_db` (stretch rows); det_pair drawn common-centroid (ABBA rows, mirrored) and the comparator's input pair as a cross-quad, both extracted in every whole-macro bench | - |
 | R3 REF_IN reference plane | gain after trim with the termination's spread | the 50-ohm rppd termination inside det_pair; the gain row from the trim bench at every corner | - |
-| R4 the search returns the floor | nearest code | the half-step shift by the ratio of det_pair's input caps; rows `function_tt` and `function`; the trim bench prints each decision and `trip_db` (C4) | - |
+| R4 the search returns the floor | nearest code | the decision shift δ by a ratio of two MIM caps at det_pair's inputs, sized on the closed loop's own trip (C4): δ = -0.12 dB (a 43 fF shunt on the REF side); rows `function_tt` and `function`; the trim bench prints each decision and `trip_db` | - |
 | R5 a search that cannot converge reports done | FAIL with DONE | `make logic-test`: the directed Icarus test of missing REF, missing RF, cmp stuck at 0 and at 1 | the self-checking bench around the model (row `logic_bench`) is not built |
 | R6 comparator input common mode at ss_cold | detector outputs 0.15-0.25 V | row `det_cm` (offset bench, every corner) and det_pair's own row `det_cm` (signoff/det_pair.toml, extracted) | - |
 | R7 the bias mirror misses 4 mA | the stages' bias with self-heating | rows `gm1`, `gm2` (gm = Ic/Vt at the corner's temperature, 154.7 mS +/-15 %, power bench, every corner); the power bench still prints `ic1_ma`, `ic2_ma` | - |
@@ -37,7 +37,7 @@ figure. Figures are in the README's results, which name their run.
 | D2 the switches' Ron moves the fused gain | no switch in series with Rf2: each switch is about 9 % of its own branch, in parallel with a fixed Rb, so Ron's +34/-31 % moves code 0's Rf2 by about 1.5 % | `drift_code0_db` against `drift_code15_db` (every switch in against every switch out) at every corner |
 | D3 segments where stage 2 no longer follows Rf2 | slope measured first with an ideal Rf2 at four corners (design notes, stage 2); the range placed at 93 to 260 ohm | rows `steps`, `steps_max`; stage 2's own row `stage2_span` (extracted) |
 | D4 the noise budget as a sum | stage 1 carries more of the gain (Rf1 370 ohm, no AC load on c1) | the noise bench prints each block's share at code 0 in 290 K source units (`noise_stage1_units`, `noise_stage2_units`, and the largest devices), row `nf` at every corner |
-| D5 one decision shift cannot serve a 3:1 step band | steps 0.2 to 0.55 dB over the corners; δ sized from the loop's own trip | the trim bench prints `trip_db` (δ + e against the .sp target), `compression_db` and each decision; rows `function_tt`, `function` |
+| D5 one decision shift cannot serve a 3:1 step band | steps 0.24 to 0.54 dB over the corners (s_max/s_min at most 1.65, at ss_hot); δ sized from the loop's own trip at tt so δ + e is half of tt's largest step | the trim bench prints `trip_db` (δ + e against the .sp target), `compression_db` and each decision; rows `function_tt`, `function`. ss_cold's trip (0.55 dB, 0.33 of it compression) lies above one of its steps, so its code error of 1 LSB is narrow; the step budget (0.3 to 0.45 dB) is pending |
 | D6 the trim bench is twice its CPU budget | measured, not mended: 15 to 20 minutes a corner on one thread | the CI time in the README; pending row `trim_time` |
 | D7 capacitance-only extraction misses metal resistance | wide straps and emitters straight onto a VSS plane | the layout scripts print each critical path's squares and resistance (`make layout`); the figures are in the design notes |
 
@@ -47,7 +47,7 @@ figure. Figures are in the README's results, which name their run.
 |---|---|---|
 | T1 gain held over temperature | the stage currents from IREF with a PTAT share (QA/QB exp(-k Vbe/Vt) branch plus a constant slice) into QR at the stages' density; no self-biased cell, so no start-up bench; the bias loop's stability shown by a supply step | rows `gm1`, `gm2`, `gain_held`, `bias_ring`; stretch row `drift` |
 | T2 a trim law linear in dB | parallel-conductance trim: gain ~ 1/conductance, whose dB steps grow with the code while the stage's following of Rf2 falls | rows `steps`, `steps_max`, `spare_low`, `spare_high` |
-| T3 the error budget after trim | systematic δ + e printed by the trim bench; random terms in the model's records (later) | `trip_db`, the gain row; the model's trim statistics are not built |
+| T3 the error budget after trim | δ sized from the closed loop's trip at tt (δ + e = 0.21 dB against half of 0.44); e, compression included, printed at every corner | `trip_db`, `compression_db`, the gain row; the model's trim statistics are not built (pending) |
 
 ## Review of the first cut (C1 to C8)
 
@@ -56,10 +56,10 @@ figure. Figures are in the README's results, which name their run.
 | C1 gain drifts with temperature at a fixed code | serious | T1's bias; the fused code's drift printed at codes 0, 7, 8, 15 | rows `gain_held`, `trim_fail`, `spare_low`, `spare_high`, `gm1`, `gm2` (in place of `ic1`, `ic2`); stretch row `drift`. Drift over supply (+/-0.2 to 0.5 dB from the mirrors' drain voltages and the stages' self-heating) is not mended: pending |
 | C2 trim law | serious | slope measured first; parallel-conductance trim at 93 to 260 ohm | rows `steps`, `steps_max` |
 | C3 NF 4.76 dB at ss_hot | serious | Rf1 370 ohm, no AC load on c1, L1 0.7 nH; groups printed | row `nf`; the noise bench's groups |
-| C4 the loop's decision against the .sp target | serious | the trim bench prints every decision (code, RF_OUT and REF_IN amplitudes, deta - detb, cmp) and the trip against the .sp target | `trip_db`, `compression_db`, `decN_*`; rows `function_tt`, `function` |
+| C4 the loop's decision against the .sp target | serious | the trim bench prints every decision (code, RF_OUT and REF_IN amplitudes, deta - detb, cmp), the trip against the .sp target (`trip_db`) and the compression; δ moved from +0.17 dB (RF side) to -0.12 dB (REF side) from tt's trip of 0.51 dB; three recorded attempts in the design notes (the closed loop on the drawn core) | `trip_db`, `compression_db`, `decN_*`; rows `function_tt`, `function` at every corner |
 | C5 "The temperature limiting function received NaN" | moderate | none: it comes from the self-heating limiter of every npn13G2 (VBIC in this kit) at Vbe <= 0 in the first Newton iterations; two convergence paths (gmin stepping, source stepping) give the same operating point within 10 nV on bn, 0.24 mK on the thermal nodes and 2.7 ppm on the stage current (scratch decks of the bias with its loads) | the one-off comparison named here; not in CI |
 | C6 the bias loop's stability is shown by no bench | serious | bias_step bench (a 20 mV supply step); the 1 pF bypass of QR's base resistor made a pole-zero pair under the crossover and was removed | row `bias_ring` (at most -12.6 dB, a second-order loop's 45 degrees) at every corner |
-| C7 style | moderate | one harness include for seven decks (benches/harness.sp); SPICE and RTL files open with a title line, the story in the design notes | read, not tested |
+| C7 style | moderate | one harness include for seven decks (benches/harness.sp); every SPICE, RTL, bench, layout and test file opens with a title line (the generated det_pair.sp with its generator's line too), the reasons for sizes beside the devices, the story of each block and bench in the design notes (Blocks; Benches and tools) | read, not tested |
 | C8 stretch rows | minor | not traded against a binding row | stretch rows `iip3`, `s22` (figures in the README) |
 
 ## Review of the T1 and D2 change before it was built (F1 to F5)
