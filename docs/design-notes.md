@@ -168,8 +168,11 @@ Checks: every measure is preset to a mark and read back; the buffer must be low 
 low end and high at its high end; the levels must lie 0.4 dB apart at the pins (within 0.05 dB),
 the first one settled (two windows within 0.02 mV), and the slope between 2 and 10 mV/dB. On
 any failure the deck prints an error and no figure. With pure tones at the pins this bench reads
-the trip within 0.05 dB of delta; the closed loop's trip lies 0.3 to 0.4 dB higher (the trim
-bench's trip_db), which is why delta was sized on the loop and not on this bench.
+the trip within 0.05 dB of delta (the crossings and the four corners, no mismatch); the closed
+loop's trip lies 0.27 to 0.41 dB higher at tt, ss_hot and ff_cold and 0.67 to 0.76 dB higher
+at ss_cold, where stage 2 compresses (the trim bench's trip_db less delta, attempts 1 to 3 in
+the design failures below), which is why delta was sized on
+the loop and not on this bench.
 
 ## Benches and tools
 
@@ -651,20 +654,20 @@ Each block's shortest bench once at each crossing of the specification's ranges,
 blocks' extracted netlists (bias, coils and kit buffers from their SPICE netlists): the stages
 by the sparam bench, the bias by the power bench, the detector pair and comparator by the
 offset bench without mismatch (`--samples 0`). Corners are in signoff/crossings/skarn_lna.toml.
-Figures from `make crossings` on 2026-12-24 (build/crossings/summary.txt), the second cut with
-the drawn core; every run gave its figures.
+Figures from `make crossings` on 2026-12-24 (build/crossings/summary.txt), with the REF-side
+shunt (delta -0.12 dB) and Cc 0.45 pF; every run gave its figures.
 
 | corner | gain code 0 / 8 / 15 (dB) | steps (dB) | S11 (dB) | S22 (dB) | power (mW) | gm1 / gm2 (mS) | IREF headroom (V) | offset, no mismatch (dB) | det_cm (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv (ss, 1.32 V, -40 C, wcs passives and HBT) | 13.50 / 16.45 / 18.92 | 0.30 to 0.40 | -9.88 | -3.68 | 9.08 | 159.6 / 158.5 | 0.776 | +0.040 | 0.245 |
-| ff_hot_lv (ff, 1.08 V, 85 C, bcs passives and HBT) | 12.17 / 15.55 / 18.92 | 0.38 to 0.50 | -20.32 | -2.78 | 10.69 | 152.0 / 151.4 | 0.564 | -0.004 | 0.208 |
-| tt_bcs (tt, 1.2 V, 27 C, bcs passives) | 11.67 / 15.01 / 18.29 | 0.38 to 0.49 | -18.84 | -2.83 | 10.11 | 153.0 / 152.3 | 0.669 | +0.016 | 0.205 |
-| tt_wcs (tt, 1.2 V, 27 C, wcs passives) | 14.11 / 17.10 / 19.62 | 0.31 to 0.43 | -10.08 | -3.62 | 10.35 | 157.2 / 156.4 | 0.669 | +0.026 | 0.246 |
+| ss_cold_hv (ss, 1.32 V, -40 C, wcs passives and HBT) | 13.61 / 16.54 / 19.00 | 0.30 to 0.40 | -10.08 | -3.94 | 9.08 | 159.6 / 158.5 | 0.776 | +0.017 | 0.244 |
+| ff_hot_lv (ff, 1.08 V, 85 C, bcs passives and HBT) | 12.27 / 15.63 / 18.98 | 0.38 to 0.50 | -20.45 | -2.96 | 10.69 | 152.0 / 151.4 | 0.564 | -0.028 | 0.207 |
+| tt_bcs (tt, 1.2 V, 27 C, bcs passives) | 11.77 / 15.09 / 18.35 | 0.38 to 0.48 | -19.02 | -3.01 | 10.11 | 153.0 / 152.3 | 0.669 | -0.006 | 0.205 |
+| tt_wcs (tt, 1.2 V, 27 C, wcs passives) | 14.21 / 17.18 / 19.70 | 0.31 to 0.43 | -10.28 | -3.87 | 10.35 | 157.2 / 156.4 | 0.669 | +0.002 | 0.245 |
 
 Every row that these benches judge is met at every crossing (s11 at most -8 dB, power at most 16
 mW, gm1 and gm2 131.5 to 177.9 mS, iref_headroom at least 0.35 V, det_cm 0.15 to 0.25 V); the
 stretch row s22 (at most -10 dB) is missed at each, as at the four corners. Nothing was mended.
-The trim loop itself (15 to 20 minutes a corner) was not run at the crossings.
+The trim loop itself (13 to 15 minutes a corner) was not run at the crossings.
 
 ## The closed loop on the drawn core (C4; trim bench, `signoff sim ... trim` and `signoff run`)
 
@@ -677,7 +680,7 @@ The trim loop itself (15 to 20 minutes a corner) was not run at the crossings.
   chgtol 1e-16 over the whole run made the loop 70 to 90 % slower (23 to 32 minutes a corner,
   attempts 2 and 3 below); the bench now holds it only around det_en's two edges (to 25 ns
   after the rise, from 15 ns before the fall, with ngspice's stop and resume), at the default
-  elsewhere. QR runs at
+  elsewhere: 13.4 to 15.1 minutes a corner in CI. QR runs at
   Vce near 0.38 V (its collector is the follower's gate, one PMOS Vgs below bn), near
   quasi-saturation; not changed.
 - **The loop's systematic error e against the .sp target.** Attempt 1 (that first run, and
