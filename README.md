@@ -104,7 +104,7 @@ DONE rises 1165 ns after TRIM_EN at every corner, FAIL = 0. ss_cold is the narro
 lies above one of its steps (stage 2 compresses at the trim level there), so its 1 LSB depends
 on where its codes fall against the target (design notes, the closed loop on the drawn core).
 Every row that is built is met; the verdict is SIGNOFF OPEN because the model, the controller's
-benches and the flow (issue 7) are not built: `signoff/pending` lists them, with every budget
+benches and the flow are not built yet: `signoff/pending` lists them, with every budget
 of the architecture that is not met (NF 3.53 dB against 3.5 at ss_hot, S11 -9.3 against -11
 at ss_cold, the bias current, the trim bench's time, via stacks, drift over supply). The four
 drawn blocks' own configurations (DRC, LVS, one row each) end SIGNOFF PASS; the crossings

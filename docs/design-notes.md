@@ -168,7 +168,7 @@ Checks: every measure is preset to a mark and read back; the buffer must be low 
 low end and high at its high end; the levels must lie 0.4 dB apart at the pins (within 0.05 dB),
 the first one settled (two windows within 0.02 mV), and the slope between 2 and 10 mV/dB. On
 any failure the deck prints an error and no figure. With pure tones at the pins this bench reads
-the trip within 0.05 dB of delta (the crossings and the four corners, no mismatch); the closed
+the trip within 0.06 dB of delta (the crossings and the four corners, no mismatch: -0.03 to +0.06 dB); the closed
 loop's trip lies 0.27 to 0.41 dB higher at tt, ss_hot and ff_cold and 0.67 to 0.76 dB higher
 at ss_cold, where stage 2 compresses (the trim bench's trip_db less delta, attempts 1 to 3 in
 the design failures below), which is why delta was sized on
@@ -689,9 +689,9 @@ The trim loop itself (13 to 15 minutes a corner) was not run at the crossings.
   and 1 LSB (row function missed at ss_hot and ss_cold). compression_db (the .sp level less the
   transient's, at each decision) was 0.07, 0.22, 0.38 and -0.02 dB; the rest of e, about 0.32
   to 0.41 dB, is the detectors' zero against a pure tone (the offset bench reads the trip within
-  0.05 dB of delta with pure tones at the pins). Scratch transients at ss_cold, code 10:
+  0.06 dB of delta with pure tones at the pins). Scratch transients at ss_cold, code 10:
   RF_OUT against REF_IN falls 0.23 dB from -40 to -30 dBm with the detectors off too, and at
-  1.2 V as at 1.08 V; a coil with a tenth of the series resistance changed it by 0.02 dB; Q2's
+  1.2 V as at 1.08 V; L2 with a tenth of its series resistance (the rest of its loss in parallel, Q still 10) changed it by 0.02 dB; Q2's
   base swings +/-24 mV (about 1.2 Vt at -40 C) at the trim level. So the compression is stage
   2's own junction, where its loop gain is lowest (the wcs HBT), not the supply headroom.
 - Attempt 2 (`signoff sim ... trim` at the four corners): the shunt moved to the REF side,
