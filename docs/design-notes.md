@@ -10,8 +10,9 @@ made them and say whether they come from the schematic or an extracted layout.
 
 A 4-bit successive-approximation search on stage 2's feedback. The comparator says whether
 RF_OUT is above the reference tone (cmp = 1: above, so the bit is cleared); gain rises with
-code, and the detectors move the decision up by half a step, so the floor that the search
-returns is the code nearest the target.
+code, and the decision lies about half a step above the target (delta + e: det_pair's shift
+and the loop's own systematic error, 0.21 dB at tt), so the floor that the search returns is
+the code nearest the target.
 
 Sequence, in clock edges counted from the first edge after TRIM_EN rises:
 
@@ -301,8 +302,8 @@ For a second-order loop, 45 degrees of phase margin gives -12.6 dB (damping 0.42
 
 ```
 The comparator is modelled from a stated gain-per-code table: cmp = 1 when the gain at
-the present code is above the target plus half a step (the decision the detectors' input
-caps move up, so the search lands on the nearest code). The model answers wrongly (the
+the present code is above the target plus half a step (where delta + e puts the closed
+loop's decision, so the search lands on the nearest code). The model answers wrongly (the
 inverse decision) until det_en has been high for T_START and for T_SETTLE after each code
 change, and gives 0 while det_en is low (comparator tail off): a controller that samples
 one clock early ends on a wrong code. T_START and T_SETTLE sit 10 ns inside the windows
