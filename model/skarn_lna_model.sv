@@ -33,6 +33,7 @@ module skarn_lna_model (
   real term_error = 0.0;     // relative error of r_term (0.1 = +10 %)
   real det_offset_v = 0.0;   // signed offset of the pair, referred to DET_A's output (V)
   real cmp_offset_v = 0.0;   // signed offset of the comparator, at its inputs (V)
+  event conditions_changed;  // a bench triggers it after changing any of the above
 
   // ---- Complex arithmetic
   function automatic real cabs(input real re, input real im);
@@ -90,7 +91,7 @@ module skarn_lna_model (
   endfunction
 
   // ---- Decision: off (0) with det_en low; the detectors settle after each change
-  always @(code or det_en) begin
+  always @(code or det_en or conditions_changed) begin
     cmp <= #(det_settle_ns) (det_en === 1'b1) && (det_diff_v(code) > 0.0);
   end
 
