@@ -12,7 +12,7 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR)
 
-.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff
+.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff plots
 
 all: rtl
 
@@ -79,6 +79,11 @@ crossings: layout
 	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || rc=1; \
 	  grep -E "^($$bench |row )" build/crossings/$$bench.$$corner.log | tee -a build/crossings/summary.txt; \
 	done; done; exit $$rc
+
+# The datasheet's plots (docs/plot_*.png) from the last `make signoff` (build/signoff/skarn_lna);
+# ImageMagick's convert draws them. Outside CI.
+plots:
+	python3 docs/plots.py build/signoff/skarn_lna --out docs
 
 clean:
 	rm -rf $(CLEAN_DIRS)

@@ -38,6 +38,16 @@ while nc < 16
   let vsrc2 = inoise_spectrum^2*(onoise_rs/onoise_spectrum)^2
   let fct = 1 + (inoise_spectrum^2 - vsrc2)/(4*kb*290*50)
   let nfc = vecmax(10*log10(fct))
+  * NF at each of the five frequencies at codes 0, 8 and 15, for the datasheet's plot
+  if (nc = 0) or (nc = 8) or (nc = 15)
+    let nff = 10*log10(fct)
+    let nf = 0
+    while nf < 5
+      let v1 = nff[nf]
+      echo nf_code{$&nc}_f{$&nf}_db = $&v1
+      let nf = nf + 1
+    end
+  end
   echo nf_code{$&nc}_db = $&nfc
   * every device's output noise at code 0 (the worst code) for the groups
   if nc = 0

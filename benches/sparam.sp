@@ -34,6 +34,16 @@ while nc < 16
   let s11 = vecmax(db(S_1_1))
   let s22 = vecmax(db(S_2_2))
   let s21c = db(S_2_1[2])
+  * S11 at each of the five frequencies at codes 0, 8 and 15, for the datasheet's plot
+  if (nc = 0) or (nc = 8) or (nc = 15)
+    let s11f = db(S_1_1)
+    let nf = 0
+    while nf < 5
+      let v1 = s11f[nf]
+      echo s11_code{$&nc}_f{$&nf}_db = $&v1
+      let nf = nf + 1
+    end
+  end
   set s11s = "$&s11"
   set s22s = "$&s22"
   echo s21_code{$&nc}_db = $&s21c
