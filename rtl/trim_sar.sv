@@ -120,9 +120,11 @@ module trim_sar #(
     end
   end
 
-  assign code   = run_q ? code_q : fuse;
-  assign det_en = det_en_q;
-  assign done   = done_q;
-  assign fail   = fail_q;
+  // TRIM_EN low also forces the outputs here, so they hold FUSE and 0 whatever the flops hold
+  // (a TRIM_EN tied low from power-up never gives the flops' reset an edge in simulation).
+  assign code   = (trim_en && run_q) ? code_q : fuse;
+  assign det_en = trim_en && det_en_q;
+  assign done   = trim_en && done_q;
+  assign fail   = trim_en && fail_q;
 
 endmodule
