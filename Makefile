@@ -51,6 +51,12 @@ logic-test: $(LOGIC_DIR)/tb_trim_sar.vvp $(COSIM_SO)
 	  $(LOGIC_DIR)/smoke_cosim.log; \
 	if [ $$rc -ne 0 ] || ! grep -q '^smoke failures = 0$$' $(LOGIC_DIR)/smoke_cosim.log; then \
 	  echo "logic-test: smoke deck FAILED (exit $$rc; log $(LOGIC_DIR)/smoke_cosim.log)"; bad=1; fi; \
+	echo "== controller benches: tests/logic/run_logic.sh (Icarus: around the model, reset test)"; \
+	SIGNOFF_DIR=$(LOGIC_DIR) sh tests/logic/run_logic.sh > $(LOGIC_DIR)/run_logic.out 2>&1; rc=$$?; \
+	cat $(LOGIC_DIR)/run_logic.out; \
+	if [ $$rc -ne 0 ] || ! grep -q '^failures = 0$$' $(LOGIC_DIR)/run_logic.out \
+	  || ! grep -q '^unknown_outputs = 0$$' $(LOGIC_DIR)/run_logic.out; then \
+	  echo "logic-test: controller benches FAILED (exit $$rc)"; bad=1; fi; \
 	if [ $$bad -ne 0 ]; then exit 1; fi; \
 	echo "logic-test: passed"
 
