@@ -31,7 +31,23 @@ value used on edge N is the comparator's output at edge N - 2: the analog path (
 switches, RF, detector hold, comparator) has S - 2 periods, 120 ns, to settle. det_en falls with
 DONE, so from DONE on the macro draws its mission-mode current and the gain a tester measures
 is the gain the fused code gives. TRIM_EN low resets asynchronously: det_en = 0, DONE = FAIL = 0
-and code = FUSE (through the output multiplexer, so no flop needs a variable reset value).
+and code = FUSE (through the output multiplexer, so no flop needs a variable reset value). The
+outputs are also gated by TRIM_EN itself, so with TRIM_EN low they are FUSE and 0 whatever the
+flops hold (see the failure below: a TRIM_EN tied low gives the reset no edge in simulation).
+Code stays FUSE until the start edge (edge 3); FUSE passes bit for bit, an X too.
+
+FAIL's window: the search returns the floor of the trip (the highest code whose comparator
+says "below"), so with a steady comparator code 1111 is reached only with cmp = 0 there and
+always ends with FAIL; FAIL is set exactly when the trip lies below code 0's gain or at or
+above code 15's. With the trip half a step above the target, a target nearest code 15 ends in
+FAIL while one within half a step below code 0 passes at code 0. The spare rows (1.8 dB at
+each end) keep production targets far from both ends.
+
+Power-up: the controller has no reset but TRIM_EN. Powered up with TRIM_EN high, its flops
+start at random (X in Icarus): it may show DONE = 1 with a random code, or sit in STEP with no
+bit under trial and never end. The integration rule is TRIM_EN low at power-up (mission mode
+ties it low; the tester powers up with its drivers low) and a low pulse before each trim; DONE
+counts only after a TRIM_EN rising edge. No logic without a reset input could do better.
 
 trim_sar_cosim puts the controller behind one input and one output vector for ngspice's
 d_cosim (vlnggen reorders a module's ports): din = {cmp, fuse[3:0], trim_en, clk}, dout =
@@ -184,7 +200,8 @@ What each bench, script and test does, as its file's title line leaves out (move
 ```
   make rtl          the trim controller as a Verilator shared library for ngspice's
                     d_cosim: build/cosim/trim_sar_cosim.so, from rtl/ (lint first)
-  make logic-test   the controller's directed test (Icarus) and the d_cosim smoke deck
+  make logic-test   the controller's directed test (Icarus), the d_cosim smoke deck, and the
+                    controller benches (tests/logic/run_logic.sh: around the model, reset test)
   make layout       the drawn core: build/layout/CELL.gds for each drawn block (layout/core.py)
   make crossings    outside CI: each block's shortest bench once at the four crossings of the
                     specification's ranges (signoff/crossings/skarn_lna.toml); the figures
@@ -310,6 +327,54 @@ one clock early ends on a wrong code. T_START and T_SETTLE sit 10 ns inside the 
 that W = 16, S = 8 and the two-flop cmp synchroniser leave at 50 MHz (440 ns, 120 ns).
 
 Prints one line per case and `failures = N`; exits non-zero on any failure.
+```
+
+### Controller bench (tests/logic/tb_trim_model.sv, tests/logic/tb_trim_reset.sv, tests/logic/run_logic.sh)
+
+```
+Signoff bench `logic` (rows logic_bench and logic_reset at tt): run_logic.sh compiles both
+with iverilog -g2012 -Wall (a warning fails), runs them, and prints failures (the model
+bench's failed checks plus the reset test's wrong known values) and unknown_outputs. It
+exits non-zero on a failed compile or run and on a missing, repeated or unknown log line.
+
+tb_trim_model: rtl/trim_sar.sv as it is (W = 16, S = 8) at 50 MHz, its code and det_en into
+the real-number model, the model's cmp back (det_settle_ns after each change). The model's
+parameters come from +params=FILE (tests/cases/model_tt.params); no plusarg, an unopened
+file or the model's own load failure ends the run non-zero. Cases (130 searches):
+  - the tester's condition (-30 and -14.5 dBm);
+  - the trip placed (REF_IN's level, by bisection on the model's det_diff) 0.01 dB above and
+    below every code and at 1/4, 1/2 and 3/4 of every step; 0.3 and 3 dB outside each end;
+  - R5: REF missing (cmp 1 throughout), RF missing (cmp 0), cmp stuck at 0 and at 1;
+  - TRIM_EN falling at 8 points (SETTLE, each bit, CHECK, after DONE) and after DONE with
+    FAIL: outputs clear with no clock edge, code follows FUSE while low, a fresh search
+    gives the same result; the clock stopped for 2 us at 8 points, high and low: no output
+    moves, and the search ends right on its edge count;
+  - FUSE through all 16 values in mission mode, clock running and stopped: code = FUSE at
+    once, det_en, DONE and FAIL low, no search;
+  - a chattering comparator (fixed seed): cmp random while |det_diff| < 0.2 mV, trip at each
+    code k from 1 to 14, twice: the end code is k or k - 1, FAIL low, both ends occur.
+Each search checks DONE on the 59th edge after TRIM_EN's release (in that edge's time step),
+det_en from edge 3 to DONE, FAIL only with DONE, the end code and FAIL, the codes it passes
+through, and the outputs held 20 clocks after DONE.
+
+Nearest-code rule: the target T is the model's own trip, the gain at which det_diff crosses
+zero. The search must return r, the highest code whose det_diff is at or below zero (0000
+when none), with FAIL when det_diff > 0 at 0000 or <= 0 at 1111; that is checked exactly,
+with the SAR path of the model's decisions. Also checked: gain(r) <= T < gain(r + 1), so r is
+the code nearest T when T lies in the lower half of r's step, the next one below it in the
+upper half, and the lower code at exactly half a step. Where a pad puts T is the model's
+business, not this bench's.
+
+tb_trim_reset: five power-ups (TRIM_EN low from X with the clock stopped and running, tied
+low from time 0, high from X with the clock running and stopped), each followed by mission
+mode with every FUSE value and X, Z and a mix against cmp 0, 1, X and Z, the clock stopped and
+running; searches with cmp at each level; TRIM_EN falling in each phase with cmp X; FUSE X
+and Z during searches. Outputs are sampled 0.1 ns after each input change, at each falling
+clock edge and 1 ps after each output change; every X or Z bit counts, except code passing
+an X FUSE (while TRIM_EN is low and until the start edge, where code must equal FUSE bit for
+bit: a fuse bank's output is a level in silicon, and an X there is an integration error the
+integrator must see) and code and FAIL after a decision on an X cmp. After power-up with
+TRIM_EN high nothing counts until TRIM_EN first falls (no reset; the count is printed).
 ```
 
 ### iip3: two-tone third-order intercept of skarn_lna at midcode, from a transient (benches/iip3.sp)
@@ -474,6 +539,14 @@ returning a zero or a guess.
   compared with `1'bx`.
 - **A failed `meas` went unnoticed** in the first smoke deck (`length()` does not show it).
   Fix: every measure starts from a sentinel and the deck checks for it.
+- **The outputs stayed X with TRIM_EN tied low** (Icarus): a TRIM_EN that is 0 from time 0
+  never makes a falling edge, so the flops kept X until the first clock edge, and with the
+  clock stopped code, det_en, DONE and FAIL stayed X (reset test: 513 unknown output bits, all
+  in that power-up). In silicon the asynchronous reset is a level and the function was right.
+  Fix: the outputs are gated by TRIM_EN as well (code = FUSE and the rest 0 while it is low).
+- **Icarus 13.0 failed an assertion in elaboration** (elaborate.cc) on a queue passed as a task's
+  output argument, and printed "function argument t type=8?!" for a queue passed as a function's
+  input while exiting 0. Fix: the controller bench keeps its queues in module scope.
 - **d_cosim's node lists are most significant bit first.** The trim bench's first draft listed
   the nodes bit 0 first; with that order the clock landed on the cmp bit, DONE never rose and
   the smoke deck showed det_en and fail set at reset. Fix: both lists are written MSB first
