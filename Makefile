@@ -10,9 +10,12 @@ LAYOUT_DIR := build/layout
 DRAWN      := lna_stage1 lna_stage2 det_pair comparator
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR)
+FLOW_DIR   := build/flow
+FLOW_GDS   := $(FLOW_DIR)/results/ihp-sg13g2/trim_sar/base/6_final.gds
 
-.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff
+CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR) $(FLOW_DIR)
+
+.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff flow flow-picture
 
 all: rtl
 
@@ -61,6 +64,14 @@ layout:
 
 picture: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py
+
+# The controller through the kit's stock OpenROAD flow in $(FLOW_DIR) (flow/run.sh, as the
+# signoff bench flow runs it): prints route_violations, setup_slack_ns and hold_slack_ns.
+flow:
+	FLOW_WORK=$(FLOW_DIR) flow/run.sh
+
+flow-picture: flow
+	$(KLAYOUT_ENV) FLOW_GDS=$(FLOW_GDS) klayout -zz -r flow/picture.py
 
 # The project's own measure of two kit rules (LU.b, wide-metal spacing) on every drawn cell.
 kit-rules: layout
