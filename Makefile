@@ -70,8 +70,9 @@ picture: layout
 flow:
 	FLOW_WORK=$(FLOW_DIR) flow/run.sh
 
+# The kit's PCell libraries load with KLAYOUT_PATH: no bytecode written into the kit.
 flow-picture: flow
-	$(KLAYOUT_ENV) FLOW_GDS=$(FLOW_GDS) klayout -zz -r flow/picture.py
+	$(KLAYOUT_ENV) PYTHONDONTWRITEBYTECODE=1 FLOW_GDS=$(FLOW_GDS) klayout -zz -r flow/picture.py
 
 # The project's own measure of two kit rules (LU.b, wide-metal spacing) on every drawn cell.
 kit-rules: layout

@@ -192,6 +192,11 @@ What each bench, script and test does, as its file's title line leaves out (move
   make picture      docs/core_layout.png, generated from build/layout/core.gds (layout/picture.py)
   make kit-rules    the project's measure of the kit rules LU.b and wide-metal spacing on the
                     drawn GDS (layout/kit_rules.py)
+  make flow         the trim controller through the kit's stock OpenROAD flow in build/flow
+                    (flow/run.sh, as the signoff bench flow runs it), printing
+                    route_violations, setup_slack_ns and hold_slack_ns
+  make flow-picture docs/controller_layout.png, generated from the flow's 6_final.gds
+                    (flow/picture.py; runs make flow first)
   make trim         the main job: the closed trim loop at typical (signoff sim, bench trim),
                     printing the code and the gain before and after trim
   make test         what CI runs: the measurement tests, the logic test, then signoff run
@@ -705,3 +710,57 @@ The trim loop itself (13 to 15 minutes a corner) was not run at the crossings.
   -0.1 dB at every code, for spare_low at ff_cold. trip_db 0.21, 0.27, 0.55 and 0.15 dB; code
   error 0, 0, 1 and 1 LSB; spare_low 1.92, 2.53, 2.42 and 1.89 dB; spare_high 4.09, 2.23, 2.62
   and 5.20 dB (tt, ss_hot, ss_cold, ff_cold): every row of the trim bench met.
+
+## Controller flow (flow/; `make flow`, the signoff bench flow)
+
+flow/run.sh takes rtl/trim_sar.sv as it stands (W = 16, S = 8; Yosys' read_slang) through the
+kit's stock OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2, `make finish` and `make drc`)
+in a build folder (build/flow, or $SIGNOFF_DIR/orfs under signoff; nothing under /opt), then
+times the routed design in openroad with one Liberty corner loaded at a time (flow/report.tcl:
+6_final.odb, the flow's 6_final.spef from OpenRCX, the SDC read with the tree built, 5 % derate
+early and late on cells and nets). What flow/config.mk and the run-time hooks set, after `signoff
+help closing`:
+
+- Clock 10 ns (twice the 50 MHz in use); CORNERS = slow fast with SLOW_LIB_FILES and
+  FAST_LIB_FILES taken from $PDK_ROOT's sg13g2_stdcell (1.08 V 125 C, 1.32 V -40 C), the views
+  that the timing reads: the platform's own copies are an older release (0.1.3 against 0.1.4,
+  other capacitance ranges and footprints).
+- SETUP_SLACK_MARGIN and HOLD_SLACK_MARGIN 0.1 ns; SKIP_CTS_REPAIR_TIMING = 1 with a POST_CTS_TCL
+  that sets ::clock_tree_built, sources the SDC again (under TRIM_SAR_SDC, as SDC_FILE is unset
+  by then), repairs and legalises, so that the port delays count from the built tree.
+- CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100 (Liberty's fanout limit of 8 binds the tree);
+  MAKE_TRACKS at 0.48 um x 0.42 um on Metal1 to Metal5; FASTROUTE_TCL with a 0.3 layer
+  adjustment; FILL_CELLS sg13g2_fill_1 and _2, no decaps; NUM_CORES = 2 for CI.
+- Not used, as they don't apply to a block without macros, generated clocks, scan or SRAM:
+  the macro, generated-clock, scan, antenna-diode and SRAM items.
+- flow/trim_sar.sdc: cmp and trim_en are asynchronous (cmp passes the two-flop synchroniser,
+  trim_en resets asynchronously and is released through the reset synchroniser), so each keeps
+  only a 2 ns bound to its first flop (set_max_delay -ignore_clock_latency, no hold check);
+  fuse is static in mission mode and is timed as an ordinary input (2 ns outside), which bounds
+  the fuse-to-code multiplexer; the outputs go to the analog side, which samples nothing on clk,
+  with a 2 ns budget outside. Port delays come from /opt/signoff/sdc.tcl's at_mean_arrival.
+  Drivers sg13g2_buf_4, 10 fF loads, uncertainty 0.2 ns setup and 0.05 ns hold.
+- route_violations sums detailed routing's DRC count (5_2_route.json), the kit's KLayout deck
+  (sg13g2_minimal.lydrc) on 6_final.gds less its density and coverage rules, and check_antennas
+  and wireless signal nets on 6_final.odb. The deck's 15 density items (Metal1 to 5, TopMetal,
+  Activ and GatPoly over a 109 um die with no fill) are logged, not counted: the chip around the
+  macro is filled. `make lvs` is not used (it fails as installed).
+
+Figures from `signoff sim signoff/skarn_lna.toml flow --corner tt` on a clean clone of commit
+ca6f1c1 with an empty HOME (2026-12-24; `make flow-picture` there gave the same figures and a
+byte-identical picture): 127 instances (24 flops, 5 clock buffers), die 109 x 109 um;
+route_violations 0 (detailed route 0, KLayout 0, antenna 0, unrouted 0); setup slack 1.281 ns at
+slow and 1.699 at fast (the 2 ns bound on trim_en to the reset synchroniser; the clocked paths
+have 4.7 ns or more, fuse to code with 2 ns outside at each end the least), hold slack 0.310 ns at slow and 0.098 at fast (fuse to code, the combinational
+path through the output multiplexer); the flow's own multi-corner figures were 1.280 and 0.096
+ns. The flow takes 74 to 77 s on two threads (whole script, DRC and timing included: 75 to 78 s).
+docs/controller_layout.png is generated by flow/picture.py (`make flow-picture`); don't edit it.
+
+- **The first timing script printed no slack**: OpenSTA's with_output_to_variable runs its
+  body in its own scope and swallows errors, so `report_worst_slack -$side` inside a braced
+  body failed silently and the parse stopped the script. Fix: the body is built with list, and
+  a returned value is taken from the command's result (check_antennas).
+- **The picture wrote Python bytecode into the kit**: with KLAYOUT_PATH, klayout loads the
+  kit's PCell libraries, and in an empty environment (no PYTHONDONTWRITEBYTECODE) they left
+  __pycache__ folders under $PDK_ROOT (removed). Fix: `make flow-picture` sets
+  PYTHONDONTWRITEBYTECODE=1. `make picture` has the same exposure.
