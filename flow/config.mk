@@ -1,6 +1,4 @@
-# trim_sar through the kit's stock OpenROAD-flow-scripts (flow/run.sh sets FLOW_PROJECT and the
-# hook scripts' folder FLOW_HOOKS, and runs make in a build folder; nothing is written under
-# $(FLOW_HOME)). Settings after `signoff help closing`, "Every kit" and "ihp-sg13g2".
+# trim_sar: settings of the stock OpenROAD flow (flow/run.sh)
 export DESIGN_NAME     = trim_sar
 export DESIGN_NICKNAME = trim_sar
 export PLATFORM        = ihp-sg13g2

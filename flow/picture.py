@@ -1,6 +1,4 @@
-# Renders the routed controller, build/flow/results/ihp-sg13g2/trim_sar/base/6_final.gds from
-# flow/run.sh, to docs/controller_layout.png (make flow-picture; klayout -zz -r, KLAYOUT_PATH on
-# the kit's klayout folder). The PNG is generated: never edit it by hand.
+# The routed controller's picture, docs/controller_layout.png (generated; make flow-picture)
 import os
 import klayout.db as db
 import klayout.lay as lay

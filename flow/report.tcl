@@ -1,9 +1,4 @@
-# flow/report.tcl: times the routed trim_sar at ONE Liberty corner (openroad -exit), from the
-# flow's 6_final.odb and 6_final.spef and flow/trim_sar.sdc, with the 5 % derate, and counts
-# antenna violations and unrouted nets on the same database. flow/run.sh runs it once for each
-# corner. Environment: REPORT_LIB, REPORT_ODB, REPORT_SPEF, REPORT_SDC, REPORT_OUT (report
-# file). Prints setup_slack_ns, hold_slack_ns, antenna_nets and unrouted_nets as "name = value";
-# any error ends openroad with a non-zero status before they are printed.
+# Slack, antenna and unrouted nets of the routed trim_sar at one Liberty corner (flow/run.sh)
 foreach name {REPORT_LIB REPORT_ODB REPORT_SPEF REPORT_SDC REPORT_OUT} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "report.tcl: $name is not set" }
   if {$name ne "REPORT_OUT" && ![file readable $::env($name)]} { error "report.tcl: no file $::env($name)" }

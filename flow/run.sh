@@ -1,13 +1,5 @@
 #!/usr/bin/env bash
-# flow/run.sh: trim_sar through the kit's stock OpenROAD-flow-scripts ($FLOW_HOME, ihp-sg13g2),
-# then times the routed design at each Liberty corner alone (flow/report.tcl) and prints
-#   route_violations = N
-#   setup_slack_ns = X
-#   hold_slack_ns = Y
-# worst over the corners, and nothing else on stdout. Any failed step, missing report or line
-# that doesn't parse exits non-zero before a figure is printed. Run from anywhere (make flow; the
-# signoff bench flow). The build folder is $FLOW_WORK, else $SIGNOFF_DIR/orfs under signoff,
-# else build/flow; it is emptied first. Nothing is written under $FLOW_HOME.
+# trim_sar through the kit's stock OpenROAD flow, timed at each Liberty corner alone
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

@@ -1,5 +1,4 @@
-# trim_sar: constraints for the stock OpenROAD flow (flow/run.sh) and for flow/report.tcl.
-# Times in ns, capacitance in pF (sg13g2_stdcell's units).
+# trim_sar: constraints for the stock OpenROAD flow and flow/report.tcl (ns, pF)
 current_design trim_sar
 
 # 100 MHz, twice the 50 MHz in use.
