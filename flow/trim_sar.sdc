@@ -33,6 +33,9 @@ set static_inputs [get_ports {fuse[*]}]
 set_input_delay {*}$outside 0.0 $async_inputs
 set_max_delay 2.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
+# trim_en low also forces the outputs (code = fuse, the rest 0) through gates, not flops: that
+# path gets the outputs' own bound, settled within a period less the 2 ns outside.
+set_max_delay $clk_period -ignore_clock_latency -from [get_ports trim_en] -to [all_outputs]
 
 # fuse is static in mission mode (it reaches code only through the output multiplexer, while
 # TRIM_EN is low). It is timed as an ordinary input, 2 ns outside, so that the fuse-to-code
