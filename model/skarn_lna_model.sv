@@ -22,10 +22,11 @@ module skarn_lna_model (
   real det_v0;             // detector output at no signal (V)
   real det_k;              // detector: output per squared input amplitude (V/V^2)
   real det_asat;           // detector: amplitude where the square law has halved (V)
-  real ref_shift_db;       // the REF side's shunt: the REF detector sees this much less (dB)
+  real ref_shift_db;       // the REF side's shunt: the REF detector sees its pin times this (dB; negative)
   real r_term;             // REF_IN termination (ohm)
   real c_ref;              // REF_IN pin's capacitance besides the termination (F)
   real det_settle_ns;      // detector outputs' settling after a code change or det_en
+  real rf_trim_db;         // RF_OUT's level in the trim (detectors on, -30 dBm) against gain_db
 
   // ---- Conditions set by a bench
   real rf_in_dbm  = -30.0;   // tone available at RF_IN
@@ -84,9 +85,14 @@ module skarn_lna_model (
     return det_v0 + det_k * a * a / (1.0 + (a / det_asat) * (a / det_asat));
   endfunction
 
-  // The comparator's input difference: DET_A (RF_OUT) minus DET_B (REF_IN, after the shift)
+  // The detector's slope at amplitude a (V per dB of amplitude), for offsets given in dB
+  function automatic real det_v_per_db(input real a);
+    return (det_v(a * $pow(10.0, 0.05 / 20.0)) - det_v(a * $pow(10.0, -0.05 / 20.0))) / 0.1;
+  endfunction
+
+  // The comparator's input difference: DET_A (RF_OUT in the trim) minus DET_B (REF_IN, after the shift)
   function automatic real det_diff_v(input int k);
-    return det_v(rf_out_v(k)) + det_offset_v
+    return det_v(rf_out_v(k) * $pow(10.0, rf_trim_db / 20.0)) + det_offset_v
          - det_v(ref_pin_v() * $pow(10.0, ref_shift_db / 20.0)) + cmp_offset_v;
   endfunction
 
@@ -102,7 +108,7 @@ module skarn_lna_model (
     a1_re = nan; a1_im = nan; z1_re = nan; z1_im = nan;
     f1 = nan; ga1 = nan; hs_re = nan; hs_im = nan;
     det_v0 = nan; det_k = nan; det_asat = nan; ref_shift_db = nan;
-    r_term = nan; c_ref = nan; det_settle_ns = nan;
+    r_term = nan; c_ref = nan; det_settle_ns = nan; rf_trim_db = nan;
     for (int k = 0; k < 16; k++) begin
       y2_re[k] = nan; y2_im[k] = nan; t2_re[k] = nan; t2_im[k] = nan; f2[k] = nan;
     end
@@ -110,7 +116,7 @@ module skarn_lna_model (
 
   // ---- Parameters from a file of "name = value" lines ('#' opens a comment line); an
   // unknown, repeated or missing name, or an unreadable line, is fatal
-  localparam int NPARAM = 15 + 5 * 16;  // 15 scalars and 5 for each code
+  localparam int NPARAM = 16 + 5 * 16;  // 16 scalars and 5 for each code
   int nread;
   task automatic load(input string path);
     int fd, k, n;
@@ -145,6 +151,7 @@ module skarn_lna_model (
       else if (name == "r_term") r_term = v;
       else if (name == "c_ref") c_ref = v;
       else if (name == "det_settle_ns") det_settle_ns = v;
+      else if (name == "rf_trim_db") rf_trim_db = v;
       else $fatal(1, "skarn_lna_model: %s: unknown parameter %s", path, name);
     end
     $fclose(fd);
@@ -160,7 +167,7 @@ module skarn_lna_model (
       && (f1 == f1) && (ga1 == ga1) && (hs_re == hs_re) && (hs_im == hs_im)
       && (det_v0 == det_v0) && (det_k == det_k) && (det_asat == det_asat)
       && (ref_shift_db == ref_shift_db) && (r_term == r_term) && (c_ref == c_ref)
-      && (det_settle_ns == det_settle_ns);
+      && (det_settle_ns == det_settle_ns) && (rf_trim_db == rf_trim_db);
     for (int k = 0; k < 16; k++)
       ok = ok && (y2_re[k] == y2_re[k]) && (y2_im[k] == y2_im[k]) && (t2_re[k] == t2_re[k])
         && (t2_im[k] == t2_im[k]) && (f2[k] == f2[k]);
