@@ -34,13 +34,31 @@ SETTLE_TOL_V = 0.2e-3            # 0.05 dB at the detector's slope near the trip
 GRID_PS = 10
 
 
+def from_macro(body):
+    """Each line '@NAME [net=rename ...]' of body becomes spice/skarn_lna.sp's line NAME (a coil or
+    an estimated wire load), VSS as 0 and nets renamed, so the block runs use the macro's values."""
+    macro = {}
+    for line in trim.top_netlist().splitlines():
+        tokens = line.split()
+        if tokens and not tokens[0].startswith("*"):
+            macro[tokens[0].lower()] = tokens
+
+    def line_for(match):
+        name = match[1].lower()
+        if name not in macro:
+            raise fit.FitError(f"spice/skarn_lna.sp has no line {name}")
+        renames = dict(pair.split("=", 1) for pair in (match[2] or "").split())
+        return " ".join("0" if t == "VSS" else renames.get(t, t) for t in macro[name])
+    return re.sub(r"(?m)^@(\w+)((?: \S+=\S+)*)$", line_for, body)
+
+
 def deck(title, body, cond):
     temp, vdd = cond
     return f"""* {title}
 {trim.header(temp, vdd)}
 .include "{os.environ['SIGNOFF_NETLIST']}"
 {trim.fixture()}
-{body}
+{from_macro(body)}
 .end
 """
 
@@ -56,13 +74,13 @@ xbde det_en ldeten VDD 0 sg13g2_buf_1
 xide det_enb det_en VDD 0 sg13g2_inv_1
 Vden lden 0 {'{vdd}' if det_en else 0}
 Rden lden ldeten 1k
-xwv1 vb1 0 cparasitic c=4f
-xwv2 vb2 0 cparasitic c=4f
-xwvd vdet 0 cparasitic c=4f
-xwnd ndet 0 cparasitic c=4f
-xwpc pcmp 0 cparasitic c=4f
-xwde det_en 0 cparasitic c=5f
-xwdeb det_enb 0 cparasitic c=5f
+@xwv1
+@xwv2
+@xwvd
+@xwnd
+@xwpc
+@xwde
+@xwdb
 """
 
 
@@ -82,10 +100,10 @@ xbg0 g0 l0 VDD 0 sg13g2_buf_1
 xbg1 g1 l1 VDD 0 sg13g2_buf_1
 xbg2 g2 l2 VDD 0 sg13g2_buf_1
 xbg3 g3 l3 VDD 0 sg13g2_buf_1
-xwg0 g0 0 cparasitic c=5f
-xwg1 g1 0 cparasitic c=5f
-xwg2 g2 0 cparasitic c=5f
-xwg3 g3 0 cparasitic c=5f
+@xwg0
+@xwg1
+@xwg2
+@xwg3
 """
 
 # The other stage as the macro puts it on the supply and the bias, off the signal path: L1
@@ -94,11 +112,11 @@ xwg3 g3 0 cparasitic c=5f
 OTHER2 = """* stage 2 on the supply and the bias, its input c1 held at AC ground
 Vc1q c1q 0 0
 xs2 c1q c2 RF_OUT vb2 g0 g1 g2 g3 VDD 0 lna_stage2
-xl2 VDD c2 coil l=4n
+@xl2
 xdet RF_OUT REF_IN deta detb vdet ndet VDD 0 det_pair
-xwc2 c2 0 cparasitic c=10f
-xwro RF_OUT 0 cparasitic c=10f
-xwrf REF_IN 0 cparasitic c=10f
+@xwc2
+@xwro
+@xwrf
 Rload RF_OUT 0 50 noisy=0
 Rref REF_IN 0 50
 """
@@ -106,19 +124,19 @@ Rref REF_IN 0 50
 OTHER1 = """* stage 1 on the supply and the bias, RF_IN on 50 ohm, its output c1q off the signal path
 Rsq RF_IN 0 50
 xs1 RF_IN c1q vb1 VDD 0 lna_stage1
-xl1 VDD c1q coil l=0.7n
-xwc1 c1q 0 cparasitic c=10f
-xwri RF_IN 0 cparasitic c=10f
+@xl1 c1=c1q
+@xwc1 c1=c1q
+@xwri
 """
 
 STAGE2 = """xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD 0 lna_stage2
-xl2 VDD c2 coil l=4n
+@xl2
 xdet RF_OUT REF_IN deta detb vdet ndet VDD 0 det_pair
-xwc2 c2 0 cparasitic c=10f
-xwro RF_OUT 0 cparasitic c=10f
-xwrf REF_IN 0 cparasitic c=10f
-xwda deta 0 cparasitic c=4f
-xwdb2 detb 0 cparasitic c=4f
+@xwc2
+@xwro
+@xwrf
+@xwda
+@xwdb2
 """
 
 
@@ -143,10 +161,10 @@ def stage1_deck(cond):
 Vin nin 0 dc 0 ac 1
 Rs nin RF_IN 50 noisy=0
 xs1 RF_IN c1 vb1 VDD 0 lna_stage1
-xl1 VDD c1 coil l=0.7n
+@xl1
 Iinj 0 c1 dc 0 ac 0
-xwc1 c1 0 cparasitic c=10f
-xwri RF_IN 0 cparasitic c=10f
+@xwc1
+@xwri
 .control
 set num_threads=1
 ac lin 1 {F0:g} {F0:g}
@@ -239,7 +257,7 @@ Rden 0 ldeten 1k
 {GATES}
 Rsrc RF_IN 0 50
 xs1 RF_IN c1 vb1 VDD 0 lna_stage1
-xl1 VDD c1 coil l=0.7n
+@xl1
 {STAGE2}
 Rload RF_OUT 0 50
 Rref REF_IN 0 50
@@ -293,11 +311,11 @@ def det_deck(cond):
 xdet rfout refin deta detb vdet ndet VDD 0 det_pair
 xcmp deta detb cmp pcmp det_en VDD 0 comparator
 xbcm lcmp cmp VDD 0 sg13g2_buf_1
-xwro rfout 0 cparasitic c=10f
-xwrf refin 0 cparasitic c=10f
-xwda deta 0 cparasitic c=4f
-xwdb2 detb 0 cparasitic c=4f
-xwcm cmp 0 cparasitic c=5f
+@xwro RF_OUT=rfout
+@xwrf REF_IN=refin
+@xwda
+@xwdb2
+@xwcm
 xwlc lcmp 0 cparasitic c=5f
 Vamp amp 0 pwl({' '.join(pwl)})
 Bref gref 0 V = 2*V(amp)*sin(2*pi*{F0:g}*time)
