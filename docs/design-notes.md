@@ -705,3 +705,80 @@ The trim loop itself (13 to 15 minutes a corner) was not run at the crossings.
   -0.1 dB at every code, for spare_low at ff_cold. trip_db 0.21, 0.27, 0.55 and 0.15 dB; code
   error 0, 0, 1 and 1 LSB; spare_low 1.92, 2.53, 2.42 and 1.89 dB; spare_high 4.09, 2.23, 2.62
   and 5.20 dB (tt, ss_hot, ss_cold, ff_cold): every row of the trim bench met.
+
+## Real-number model (model/skarn_lna_model.sv; model bench, benches/model.py)
+
+The model is the macro at 5.8 GHz as a few equations whose parameters come from block runs
+at the same corner; it holds no whole-macro result. model/model_run.sv is its Icarus top in
+the model bench (the model's figures at a corner, and trims around rtl/trim_sar.sv).
+
+Gain: stage 1 is a Thevenin source at c1 (open-circuit voltage A1 per source EMF behind
+50 ohm, output impedance Z1); stage 2 at code k is an input admittance Y2(k) at c1 and a
+transfer T2(k) = V(RF_OUT)/V(c1) into the 50 ohm mixer and det_pair's RF input (det_en low):
+
+    S21(k) = 2 A1 T2(k) / (1 + Z1 Y2(k))
+
+Noise (Friis): F(k) = F1 + (F2(k) - 1)/Ga1, with Ga1 = |A1|^2 50 / Re(Z1) the available gain of
+stage 1, F1 its noise factor from 50 ohm and F2(k) stage 2's from Z1 (T0 = 290 K, noiseless
+source and mixer in the runs). Supply: V(RF_OUT) = Hs V(VDD pin). Detectors: each side's output
+is det_v(a) = v0 + k a^2 / (1 + (a/asat)^2) of its pin amplitude a; RF_OUT's amplitude in the
+trim is the mission-mode one times 10^(rf_trim_db/20); REF_IN's pin amplitude is the tester's
+EMF over |1 + 50 (1/(r_term (1 + term_error)) + j w c_ref)|, and its detector sees it times
+10^(ref_shift_db/20). cmp = det_en and det_v(RF) + det_offset_v - det_v(REF shifted) +
+cmp_offset_v > 0, det_settle_ns after each change.
+
+| parameter | block run (one ngspice run each, `set num_threads=1`) |
+|---|---|
+| a1, z1, f1, ga1 | stage 1 with L1, bias, supply through tb_supply: AC at 5.8 GHz with 1 V EMF behind 50 ohm and c1 open (A1), then 1 A into c1 with the EMF off (Z1); .noise at c1 (F1); Ga1 from A1 and Z1 |
+| y2, t2, f2 per code | stage 2 with L2, det_pair on RF_OUT (det_en low), REF_IN on 50 ohm, fed at c1 from a source behind Z1 (a noiseless resistor and a reactance): Y2 = I/V(c1), T2; .noise at RF_OUT (F2) |
+| hs | the RF path's blocks (both stages, coils, bias, det_pair) at code 8, VDD pin to RF_OUT, 1 to 200 MHz as psrr.sp sweeps; the largest coupling is kept (at 200 MHz at every corner) |
+| det_v0, det_k, det_asat, ref_shift_db, r_term, c_ref, det_settle_ns | det_pair with the bias, comparator and kit buffer as in offset.sp, det_en high; both pins step together through 50, 55, 60, 65, 70 mV peak (REF_IN from the tester's 50 ohm source, the RF node through 50 ohm into the mixer); each level's last 10 ns gives the pin phasors and the outputs' means: the law fitted on DET_A, the shift as the mean dB offset of DET_B's points against it, the REF pin's admittance from EMF and pin phasors at 60 mV, the settling to 0.2 mV after each step |
+| rf_trim_db | stage 2 at the code nearest the target, det_en high, fed from stage 1's Thevenin source for -30 dBm at RF_IN, REF_IN fed by the tester's tone: RF_OUT's amplitude (40 to 60 ns, two windows within 0.02 dB) against the cascade's mission-mode amplitude at that code. It is the detector's large-signal load and stage 2's compression: the loop's systematic error e of the trim bench |
+
+Each stage's run has the other stage on the supply and the bias, off the signal path (stage 2's
+input c1 held at AC ground; stage 1's output on a node of its own): see the design failure below.
+The coils and wire loads are spice/skarn_lna.sp's own lines. At a corner other than tt the
+blocks run twice: at the corner, and at its process with 27 C and 1.2 V (the tester).
+
+The bench compares the model's gain at every code with the whole macro's (.sp at 5.8 GHz in
+mission mode, as sparam.sp, on the extracted drawn blocks) and prints gain_error_db, the worst
+|model - macro|. Its trim records: 1,000 fixed-seed trims (seed 1) of the model around
+rtl/trim_sar.sv (W = 16, S = 8, 50 MHz) with the tester's parameters, the fused code's gain then
+taken from the corner's: REF termination +/-10 % (uniform), the detector pair and comparator's
+offset normal with sigma 0.19 dB referred to gain (the offset bench, 30 mismatch samples at tt,
+in CI on commit 1bf2883: mean +/- 3 sigma -0.576 .. +0.536 dB), the tester's REF-to-RF ratio
++/-0.2 dB (uniform), and the drift from 27 C, 1.2 V to the corner at the fused code. A trim
+that ends with FAIL counts as outside 14 to 17 dB.
+
+Figures (`signoff sim signoff/skarn_lna.toml model --corner C` on commit b104f9c, whose decks
+are the same as the later ones', drawn blocks extracted, bias, coils and kit buffers from SPICE;
+2026-12-24; run time on one thread, two corners at a time):
+
+| corner | gain_error_db (code) | model gain code 0 / 15 (macro) | NF code 0, model / macro | rf_trim_db | ref_shift_db | r_term | trims: least .. greatest, sigma | outside 14 to 17 dB | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.030 (12) | 13.14 / 19.13 (13.13 / 19.15) | 2.81 / 2.81 | -0.32 | -0.104 | 48.7 ohm | 14.24 .. 15.83, 0.35 dB | 0 | 1.8 min |
+| ss_hot | 0.039 (15) | 12.93 / 17.75 (12.95 / 17.71) | 3.52 / 3.52 | -0.31 (tester -0.34) | -0.112 | 52.8 ohm | 13.89 .. 15.63, 0.31 dB | 1 | 3.1 min |
+| ss_cold | 0.033 (15) | 13.00 / 18.09 (13.01 / 18.05) | 2.56 / 2.56 | -0.37 (tester -0.34) | -0.113 | 52.7 ohm | 14.00 .. 15.79, 0.33 dB | 0 | 3.1 min |
+| ff_cold | 0.070 (15) | 12.80 / 19.82 (12.79 / 19.89) | 2.15 / 2.15 | -0.32 (tester -0.30) | -0.097 | 44.7 ohm | 14.02 .. 16.23, 0.37 dB | 0 | 2.9 min |
+
+The model meets its row (0.5 dB) and the architecture's budget (0.25 dB) at every corner. The
+trim records miss their row at ss_hot by one trim of 1,000 (13.89 dB): the drift from 27 C,
+1.2 V to ss_hot at the fused code (the stretch row drift, -0.69 dB there) on top of a low draw
+of the termination, offset and tester together. Not mended. The model's trip (delta plus
+-rf_trim_db: 0.21 to 0.23 dB at the tester's condition) agrees with the trim bench's trip_db at
+tt (0.21 dB).
+
+- **The cascade read 0.30 to 0.42 dB low at tt** (codes 0 to 15) in the first model bench, with
+  stage 1's run alone on the supply. The joined RF path (both stages, coils, bias, det_pair;
+  scratch deck, .sp) matched the macro within 0.002 dB, and the cascade of the same runs with
+  stage 2 on the supply beside stage 1 came within 0.02 dB: Z1 moved from 36.1 - j6.9 to
+  38.9 - j12.8 ohm. L1 returns stage 1's RF current through VDD, whose impedance at 5.8 GHz is
+  the bond wire against both stages' decaps; with one stage's decaps the node differs. Fix: each
+  stage's run has the other stage on the supply and the bias, off the signal path.
+
+The planted fault of the model (tests/faults/det_pair_rterm_double_length.patch): det_pair's
+REF termination drawn at twice its length, layout and netlist together, since the extracted
+det_pair is what is simulated. On a patched copy with det_pair's layout rebuilt, `signoff sim
+... model --corner tt`: r_term 88.3 ohm, the target 16.98 dB (14.99 unpatched), the trims 16.26
+to 17.94 dB, trim_outside 785; gain_error_db stays 0.030 dB, as the model and the macro carry the
+same slip.
