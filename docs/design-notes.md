@@ -781,4 +781,7 @@ REF termination drawn at twice its length, layout and netlist together, since th
 det_pair is what is simulated. On a patched copy with det_pair's layout rebuilt, `signoff sim
 ... model --corner tt`: r_term 88.3 ohm, the target 16.98 dB (14.99 unpatched), the trims 16.26
 to 17.94 dB, trim_outside 785; gain_error_db stays 0.030 dB, as the model and the macro carry the
-same slip.
+same slip. In signoff's own copy of the fault (`signoff run ... --only faults`, det_pair's
+layout rebuilt by the fault's build), trim_outside read 785 (tt), 105 (ss_hot), 443 (ss_cold)
+and 811 (ff_cold); that run was stopped during its clean-copy reference runs (the whole
+specification, trim bench included), so signoff's verdict on the fault was not read.
