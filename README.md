@@ -68,12 +68,12 @@ at tt. Rows gain_held to det_cm are the project's own (second review of the plan
 | offset, mean +/- 3 sigma, 30 samples at tt | at least -0.8, at most 0.8 dB | -0.57598 | tt, 3sigma of 30 samples | -0.57598 .. 0.53639 | met |
 | power, tt, trim idle | at most 16 mW | 10.24 | tt | 10.24 .. 10.24 | met |
 | ringing 20 to 40 ns after a kick | at most -40 dB | -135.98 | ff_cold | -152.07 .. -135.98 | met |
-| model against the transistors | at most 0.5 dB | - | - | - | not measured (pending) |
-| logic bench failures | at most 0  | - | - | - | not measured (pending) |
-| reset test: unknown outputs | at most 0  | - | - | - | not measured (pending) |
-| flow: route violations | at most 0  | - | - | - | not measured (pending) |
-| flow: setup slack | at least 0 ns | - | - | - | not measured (pending) |
-| flow: hold slack | at least 0 ns | - | - | - | not measured (pending) |
+| model against the transistors | at most 0.5 dB | 0.070 | ff_cold | 0.030 .. 0.070 | met (model bench, `signoff sim` at each corner, commit b104f9c) |
+| logic bench failures | at most 0  | 0 | tt | 0 .. 0 | met (`signoff sim ... logic`, commit facb65b) |
+| reset test: unknown outputs | at most 0  | 0 | tt | 0 .. 0 | met (same run) |
+| flow: route violations | at most 0  | 0 | tt | 0 .. 0 | met (`signoff sim ... flow`, commit a5a42e3) |
+| flow: setup slack | at least 0 ns | 1.176 | slow Liberty | 1.176 .. 1.658 | met (same run) |
+| flow: hold slack | at least 0 ns | 0.095 | fast Liberty | 0.095 .. 0.302 | met (same run) |
 | IIP3 at tt (stretch) | at least -10 dBm | -11.964 | tt | -11.964 .. -11.964 | missed (stretch) |
 | S22 over the band (stretch) | at most -10 dB | -2.6636 | ff_cold | -4.4536 .. -2.6636 | missed (stretch) |
 | gain_held: code fused at 27 C, 1.2 V | at least 14, at most 17 dB | 14.924 | ss_hot | 14.924 .. 15.348 | met |
@@ -90,6 +90,7 @@ at tt. Rows gain_held to det_cm are the project's own (second review of the plan
 | det_cm: detector common mode | at least 0.15, at most 0.25 V | 0.23156 | ss_hot | 0.21404 .. 0.23156 | met |
 | offset_det (stretch) | at least -0.8, at most 0.8 dB | -0.52866 | tt, 3sigma of 30 samples | -0.52866 .. 0.49996 | met (stretch) |
 | offset_comp (stretch) | at least -0.8, at most 0.8 dB | -0.23992 | tt, 3sigma of 30 samples | -0.23992 .. 0.22902 | met (stretch) |
+| trim_spread: model trims outside 14 to 17 dB, of 1,000 (from the model) | at most 0 | 1 | ss_hot | 0 .. 1 | missed (pending; model bench, commit b104f9c) |
 
 The closed loop at each corner (trim bench, same run):
 
@@ -103,8 +104,10 @@ The closed loop at each corner (trim bench, same run):
 DONE rises 1165 ns after TRIM_EN at every corner, FAIL = 0. ss_cold is the narrow case: its trip
 lies above one of its steps (stage 2 compresses at the trim level there), so its 1 LSB depends
 on where its codes fall against the target (design notes, the closed loop on the drawn core).
-Every row that is built is met; the verdict is SIGNOFF OPEN because the model, the controller's
-benches and the flow are not built yet: `signoff/pending` lists them, with every budget
+The rows model, logic_bench, logic_reset, flow_* and trim_spread came after that CI run; their
+figures are from the single-bench runs named in the table (the model's from the extracted drawn
+blocks; the logic's from the model's tt parameters; the flow's from sg13g2_stdcell's slow and fast
+Liberty). trim_spread misses at ss_hot by one model trim of 1,000; `signoff/pending` lists it, with every budget
 of the architecture that is not met (NF 3.53 dB against 3.5 at ss_hot, S11 -9.3 against -11
 at ss_cold, the bias current, the trim bench's time, via stacks, drift over supply). The four
 drawn blocks' own configurations (DRC, LVS, one row each) end SIGNOFF PASS; the crossings
@@ -117,7 +120,10 @@ drawn blocks' own configurations (DRC, LVS, one row each) end SIGNOFF PASS; the 
     make test    # what CI runs (.ci/run): the unit tests, the logic test, the kit-rule script,
                  # then `signoff run` whole on each configuration, and the pending list
 
-Both build what they need (the controller's library, the layout) themselves.
+Both build what they need (the controller's library, the layout) themselves. Others:
+`make flow` (the controller through the kit's stock OpenROAD flow), `make flow-picture`,
+`make model-params` (tests/cases/model_tt.params from the model bench at tt), `make plots`
+(the datasheet's plots from the last `make signoff`; ImageMagick).
 
 ## Sign-off
 
@@ -141,7 +147,8 @@ unless FAIL is set with DONE. Supply: the VDD pin is fed through at most 1 nH an
 
 ## Layout of the project
 
-`spice/` one block a file; `rtl/` the controller; `layout/` the core's klayout.db scripts (one
+`spice/` one block a file; `rtl/` the controller; `model/` the real-number model
+(model/skarn_lna_model.sv) and its Icarus top; `flow/` the controller's OpenROAD script; `layout/` the core's klayout.db scripts (one
 module a block, `core.py` writes them all, `kit_rules.py` the project's measure of two kit
 rules); `benches/` decks and the trim command bench (with `measure.py`, its measurements, and
 `fixture.sp` and `harness.sp`, the chip and tester around the macro); `signoff/` the

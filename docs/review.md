@@ -13,12 +13,12 @@ figure. Figures are in the README's results, which name their run.
 | R2 detector-pair offset with the kit's HBT mismatch | offset row at 3 sigma | the offset bench, 30 fixed-seed samples at tt (row `offset`), with the split `det_offset_db` and `comp_offset_db` (stretch rows); det_pair drawn common-centroid (ABBA rows, mirrored) and the comparator's input pair as a cross-quad, both extracted in every whole-macro bench | - |
 | R3 REF_IN reference plane | gain after trim with the termination's spread | the 50-ohm rppd termination inside det_pair; the gain row from the trim bench at every corner | - |
 | R4 the search returns the floor | nearest code | the decision shift δ by a ratio of two MIM caps at det_pair's inputs, sized on the closed loop's own trip (C4): δ = -0.12 dB (a 43 fF shunt on the REF side); rows `function_tt` and `function`; the trim bench prints each decision and `trip_db` | - |
-| R5 a search that cannot converge reports done | FAIL with DONE | `make logic-test`: the directed Icarus test of missing REF, missing RF, cmp stuck at 0 and at 1 | the self-checking bench around the model (row `logic_bench`) is not built |
+| R5 a search that cannot converge reports done | FAIL with DONE | the logic bench (tests/logic/tb_trim_model.sv around the real-number model; row `logic_bench`): missing REF, missing RF, cmp stuck at 0 and at 1, targets outside the range at both ends; the directed Icarus test (`make logic-test`) too. Planted fault tests/faults/sar_fail_ends_swapped.patch (FAIL's ends swapped) fails `logic_bench` | - |
 | R6 comparator input common mode at ss_cold | detector outputs 0.15-0.25 V | row `det_cm` (offset bench, every corner) and det_pair's own row `det_cm` (signoff/det_pair.toml, extracted) | - |
 | R7 the bias mirror misses 4 mA | the stages' bias with self-heating | rows `gm1`, `gm2` (gm = Ic/Vt at the corner's temperature, 154.7 mS +/-15 %, power bench, every corner); the power bench still prints `ic1_ma`, `ic2_ma` | - |
 | R8 supply rejection at the lowest-gain code | psrr row at the worst code | the psrr bench, worst over every code, prints `psrr_worst_code` | - |
 | R9 the input match moves with the code | s11 at codes 0 and 15 | the sparam bench, worst over every code, prints `s11_code0_db` and `s11_code15_db`; stage 1's own row `stage1_s11` (signoff/lna_stage1.toml, extracted) | the budget of -11 dB is missed at ss_hot and ss_cold (row -8 dB met) |
-| R10 tester ratio accuracy | trim condition | the README's trim condition; the trim bench drives both tones from one generator | the model's trim statistics (the model is not built) |
+| R10 tester ratio accuracy | trim condition | the README's trim condition; the trim bench drives both tones from one generator; the model's 1,000 trims with the tester's ratio +/-0.2 dB (row `trim_spread`, from the model) | `trim_spread` misses at ss_hot by one trim of 1,000 (pending) |
 
 ## Second review of the plan, first round (S1 to S4)
 
@@ -47,7 +47,7 @@ figure. Figures are in the README's results, which name their run.
 |---|---|---|
 | T1 gain held over temperature | the stage currents from IREF with a PTAT share (QA/QB exp(-k Vbe/Vt) branch plus a constant slice) into QR at the stages' density; no self-biased cell, so no start-up bench; the bias loop's stability shown by a supply step | rows `gm1`, `gm2`, `gain_held`, `bias_ring`; stretch row `drift` |
 | T2 a trim law linear in dB | parallel-conductance trim: gain ~ 1/conductance, whose dB steps grow with the code while the stage's following of Rf2 falls | rows `steps`, `steps_max`, `spare_low`, `spare_high` |
-| T3 the error budget after trim | δ sized from the closed loop's trip at tt (δ + e = 0.21 dB against half of 0.44); e, compression included, printed at every corner | `trip_db`, `compression_db`, the gain row; the model's trim statistics are not built (pending) |
+| T3 the error budget after trim | δ sized from the closed loop's trip at tt (δ + e = 0.21 dB against half of 0.44); e, compression included, printed at every corner | `trip_db`, `compression_db`, the gain row; the model's trim records over the budget's spreads (row `trim_spread`; the model's rf_trim_db is the loop's e) |
 
 ## Review of the first cut (C1 to C8)
 
@@ -75,3 +75,13 @@ segment); no simulation. Neither proposal was built as reviewed.
 | F3 the Ron residual counted against a step, not Rf2 | +/-2.2 to 2.6 % of Rf2 at code 0 | each switch about 9 % of a branch that is itself in parallel with Rb: about 1.5 % of Rf2 at code 0 | `drift_code0_db` against `drift_code15_db` |
 | F4 equal-ohm steps break D5 | s_max/s_min 1.6 to 1.8 | conductance law against the falling slope | rows `steps`, `steps_max` (the ratio over the corners is printed in the README) |
 | F5 the ic rows replaced | "a row once met fails when missed" | not a fault of the change: ic1 and ic2 were the project's rows, not the lock's; T1 puts the gm rows in their place, and the ic figures are still printed | rows `gm1`, `gm2` |
+
+## Findings of the controller bench and the model bench
+
+| finding | fix | covered by |
+|---|---|---|
+| L1 with TRIM_EN tied low from power-up the controller's outputs stayed X in Icarus (no falling edge for the asynchronous reset) | the outputs are gated by TRIM_EN itself (code = FUSE, the rest 0 while it is low); the SDC bounds trim_en's path to the outputs as the outputs are | row `logic_reset` (tests/logic/tb_trim_reset.sv, five power-ups); rows `flow_setup`, `flow_hold` |
+| L2 powered up with TRIM_EN high the flops start at random | none in logic without a reset input: the integration rule is TRIM_EN low at power-up and a low pulse before each trim (design notes, Trim controller) | the reset test prints those samples without counting them |
+| L3 a target within half a step above code 15 ends with FAIL | kept: the spare rows (1.8 dB at each end) keep production targets from the ends | rows `spare_low`, `spare_high`; the logic bench's targets outside the range |
+| M1 the model read 0.30 to 0.42 dB low with each stage alone on the supply | each stage's block run has the other stage on the supply and bias, off the signal path | row `model` (0.03 to 0.07 dB over the corners, model bench) |
+| M2 the REF termination drawn at twice its length (planted) | - | tests/faults/det_pair_rterm_double_length.patch fails `trim_spread` (785 of 1,000 trims outside at tt) |
