@@ -105,7 +105,8 @@ DONE rises 1165 ns after TRIM_EN at every corner, FAIL = 0. ss_cold is the narro
 lies above one of its steps (stage 2 compresses at the trim level there), so its 1 LSB depends
 on where its codes fall against the target (design notes, the closed loop on the drawn core).
 The rows model, logic_bench, logic_reset, flow_* and trim_spread came after that CI run; their
-figures are from the single-bench runs named in the table (the model's from the extracted drawn
+figures are from the single-bench runs named in the table, and `.ci/run` on a clean clone of
+commit facb65b gave the same figures for every row of the table (the model's from the extracted drawn
 blocks; the logic's from the model's tt parameters; the flow's from sg13g2_stdcell's slow and fast
 Liberty). trim_spread misses at ss_hot by one model trim of 1,000; `signoff/pending` lists it, with every budget
 of the architecture that is not met (NF 3.53 dB against 3.5 at ss_hot, S11 -9.3 against -11
