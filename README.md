@@ -160,6 +160,7 @@ and the layout picture.
 ## CI
 
 `.ci/run` installs the Debian packages it calls, checks that the machine's tools are there,
-and runs `make test`. The whole run took 18.1 minutes (1085 s) on 8 cores, in a clean clone
-with an empty HOME on 2026-12-24; the trim bench took 13.4 to 15.1 minutes a corner, the corners
-in parallel.
+and runs `make test`. The whole run took 23.6 minutes (1418 s) on 8 cores, in a clean clone of
+commit 374e4c2 with an empty HOME on 2026-12-24 (SIGNOFF OPEN for skarn_lna, every open item on
+the pending list; SIGNOFF PASS for the four drawn blocks' own configurations); the trim bench's
+four corners, in parallel, are the long pole.
