@@ -63,6 +63,19 @@ def deck(title, body, cond):
 """
 
 
+def one_point(run, what, indent=""):
+    """An analysis at F0 alone, then the deck's exit with an error when it gave not one point."""
+    lines = [run, "if length(frequency) ne 1", f"  echo Error: model: {what} failed", "  quit 1", "end"]
+    return "\n".join(indent + line for line in lines)
+
+
+def print_complex(var, label, expr, indent=""):
+    """Lines that print LABEL_re and LABEL_im of the one-point complex vector EXPR."""
+    lines = [f"let {var}r = real({expr})", f"let {var}i = imag({expr})",
+             f'echo "{label}_re = $&{var}r"', f'echo "{label}_im = $&{var}i"']
+    return "\n".join(indent + line for line in lines)
+
+
 def chip(det_en):
     """Supply, IREF and the bias block as the macro has them; det_en from the controller's side
     through the kit buffer and inverter. Wire loads as in skarn_lna.sp."""
@@ -167,33 +180,15 @@ Iinj 0 c1 dc 0 ac 0
 @xwri
 .control
 set num_threads=1
-ac lin 1 {F0:g} {F0:g}
-if length(frequency) ne 1
-  echo Error: model: stage 1 ac run failed
-  quit 1
-end
-let ar = real(v(c1))
-let ai = imag(v(c1))
-echo "a1_re = $&ar"
-echo "a1_im = $&ai"
+{one_point(f"ac lin 1 {F0:g} {F0:g}", "stage 1 ac run")}
+{print_complex("a", "a1", "v(c1)")}
 alter vin acmag = 0
 alter iinj acmag = 1
-ac lin 1 {F0:g} {F0:g}
-if length(frequency) ne 1
-  echo Error: model: stage 1 ac run failed
-  quit 1
-end
-let zr = real(v(c1))
-let zi = imag(v(c1))
-echo "z1_re = $&zr"
-echo "z1_im = $&zi"
+{one_point(f"ac lin 1 {F0:g} {F0:g}", "stage 1 ac run")}
+{print_complex("z", "z1", "v(c1)")}
 alter vin acmag = 1
 alter iinj acmag = 0
-noise v(c1) vin lin 1 {F0:g} {F0:g}
-if length(frequency) ne 1
-  echo Error: model: stage 1 noise run failed
-  quit 1
-end
+{one_point(f"noise v(c1) vin lin 1 {F0:g} {F0:g}", "stage 1 noise run")}
 let vn = inoise_spectrum
 echo "s1_vn_in = $&vn"
 .endc""", cond)
@@ -217,26 +212,12 @@ let nc = 0
 while nc < {CODES}
   alterparam code = $&nc
   reset
-  ac lin 1 {F0:g} {F0:g}
-  if length(frequency) ne 1
-    echo Error: model: stage 2 ac run failed at code $&nc
-    quit 1
-  end
+{one_point(f"ac lin 1 {F0:g} {F0:g}", "stage 2 ac run at code $&nc", "  ")}
   let y = -i(vn)/v(c1)
   let t = v(RF_OUT)/v(c1)
-  let yr = real(y)
-  let yi = imag(y)
-  let tr = real(t)
-  let ti = imag(t)
-  echo "c{{$&nc}}_y2_re = $&yr"
-  echo "c{{$&nc}}_y2_im = $&yi"
-  echo "c{{$&nc}}_t2_re = $&tr"
-  echo "c{{$&nc}}_t2_im = $&ti"
-  noise v(RF_OUT) vn lin 1 {F0:g} {F0:g}
-  if length(frequency) ne 1
-    echo Error: model: stage 2 noise run failed at code $&nc
-    quit 1
-  end
+{print_complex("y", "c{$&nc}_y2", "y", "  ")}
+{print_complex("t", "c{$&nc}_t2", "t", "  ")}
+{one_point(f"noise v(RF_OUT) vn lin 1 {F0:g} {F0:g}", "stage 2 noise run at code $&nc", "  ")}
   let vni = inoise_spectrum
   echo "c{{$&nc}}_vn_in = $&vni"
   setplot const
@@ -279,11 +260,8 @@ while i < n
   end
   let i = i + 1
 end
-let hr = real(h[$&ib])
-let hi = imag(h[$&ib])
+{print_complex("h", "hs", "h[$&ib]")}
 let hf = real(frequency[$&ib])
-echo "hs_re = $&hr"
-echo "hs_im = $&hi"
 echo "hs_freq = $&hf"
 .endc""", cond)
 
@@ -383,11 +361,7 @@ let nc = 0
 while nc < {CODES}
   alterparam code = $&nc
   reset
-  sp lin 1 {F0:g} {F0:g}
-  if length(frequency) ne 1
-    echo Error: model: the macro's .sp failed at code $&nc
-    quit 1
-  end
+{one_point(f"sp lin 1 {F0:g} {F0:g}", "the macro's .sp at code $&nc", "  ")}
   let g = db(S_2_1)
   echo "c{{$&nc}}_macro_db = $&g"
   setplot const
@@ -402,11 +376,7 @@ def macro_noise_deck():
     for code in (0, 15):
         runs.append(f"""alterparam code = {code}
 reset
-noise v(RF_OUT) vin lin 1 {F0:g} {F0:g}
-if length(frequency) ne 1
-  echo Error: model: the macro's noise run failed at code {code}
-  quit 1
-end
+{one_point(f"noise v(RF_OUT) vin lin 1 {F0:g} {F0:g}", f"the macro's noise run at code {code}")}
 let vn = inoise_spectrum
 echo "macro_vn_code{code} = $&vn"
 setplot const""")

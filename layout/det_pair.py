@@ -150,8 +150,8 @@ def draw(layout):
     # RF side: RF pin on the input cap
     rect(c, 'TM1', -31, -68, -29, ytop - CIN + 1)
     label(c, 'TM1', -31, -68, -29, -66, 'rfout')
-    # REF side: the 50 ohm termination under the input cap; REF pin on its head
-    pc, t = place(c, 'rppd', {'w': '10u', 'l': '1.65u'}, 52.0, -69.5)
+    # REF side: the REF termination under the input cap; REF pin on its head
+    pc, t = place(c, 'rppd', {'w': '10u', 'l': '1.85u'}, 52.0, -69.5)
     ph = pins(c, pc, t)
     stack(c, ph[1], 'M1', 'TM1')
     rect(c, 'TM1', 56.1, ph[1].bottom - .75, 57.9, ytop - CIN + 1)

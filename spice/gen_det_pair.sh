@@ -10,9 +10,11 @@ cat <<HDR
 * det_pair: matched detectors, DET_A on RF_OUT, DET_B on the terminated REF_IN. Ports: rfout refin deta detb vdet ndet vdd vss
 .subckt det_pair rfout refin deta detb vdet ndet vdd vss
 
-* --- REF termination at the REF_IN pin (R3): 50 ohm rppd, w=10u l=1.65u (0.165 square at
-* 260 ohm/sq plus its heads, checked by a DC sweep); AC path to vss, no DC flows.
-xrterm refin vss vss rppd w=10u l=1.65u
+* --- REF termination at the REF_IN pin (R3): rppd, w=10u l=1.85u, 55 ohm at DC (0.185 square
+* at 260 ohm/sq plus its heads, DC sweep): with the detector's 0.29 pF at REF_IN beside it, the
+* pin then carries the tester's available amplitude, as a matched 50 ohm load would (a 50 ohm
+* rppd left it 0.43 dB low). AC path to vss, no DC flows.
+xrterm refin vss vss rppd w=10u l=1.85u
 
 * --- Collector supply: the units' carrier-rate collector pulses (about 0.6 mA at 5.8 GHz for
 * both sides) stay local: 100 ohm rppd from vdd (40 mV at 400 uA; Vce stays above 0.8 V at

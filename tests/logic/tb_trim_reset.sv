@@ -40,16 +40,7 @@ module trim_reset_case #(
   logic [3:0] code;
   logic det_en, done, fail;
 
-  trim_sar dut (
-      .clk(clk),
-      .trim_en(trim_en),
-      .fuse(fuse),
-      .cmp(cmp),
-      .code(code),
-      .det_en(det_en),
-      .done(done),
-      .fail(fail)
-  );
+  trim_sar dut (.*);  // every port on the bench's signal of its name
 
   initial begin
     #1;

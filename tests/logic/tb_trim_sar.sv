@@ -30,19 +30,7 @@ module tb_trim_sar;
   logic [3:0] code;
   logic       det_en, done, fail;
 
-  trim_sar #(
-      .W(W),
-      .S(S)
-  ) dut (
-      .clk(clk),
-      .trim_en(trim_en),
-      .fuse(fuse),
-      .cmp(cmp),
-      .code(code),
-      .det_en(det_en),
-      .done(done),
-      .fail(fail)
-  );
+  trim_sar #(.W(W), .S(S)) dut (.*);  // every port on the bench's signal of its name
 
   always #(T_CLK / 2) clk = ~clk;  // rising edges at 10, 30, 50 ... ns
 
