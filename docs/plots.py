@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a signoff run of signoff/skarn_lna.toml (generator of docs/plot_*.png)."""
+"""Datasheet plots from a signoff run of signoff/skarn_lna.toml (generator of docs/plot_*.png);
+with --tables, the datasheet's gain-per-code and band tables from the same run, as Markdown."""
 import argparse
 import re
 import struct
@@ -129,8 +130,14 @@ class Plot:
 
     def series(self, xs, ys, colour, label=None, width=2.0, marks=True):
         pts = [(self.x(a), self.y(b)) for a, b in zip(xs, ys)]
-        for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
-            self.line(x1, y1, x2, y2, colour, width)
+        # One polyline; inside a run of equal ordinates only the run's ends are kept, so a
+        # logic waveform of thousands of samples stays a short drawing command.
+        kept = [p for i, p in enumerate(pts)
+                if i in (0, len(pts) - 1) or not (pts[i - 1][1] == p[1] == pts[i + 1][1])]
+        if len(kept) > 1:
+            path = " ".join(f"{px:.1f},{py:.1f}" for px, py in kept)
+            self.items.append(f"push graphic-context stroke '{colour}' stroke-width {width} fill none "
+                              f"polyline {path} pop graphic-context")
         if marks:
             for px, py in pts:
                 self.items.append(f"push graphic-context fill '{colour}' stroke none "
@@ -169,9 +176,9 @@ def gain_per_code(run, out, work):
 
 
 def band(run, out, work):
-    plot = Plot("S11 and NF over the band, code 0", "frequency (GHz)", "dB", (5.725, 5.825), (-20, 6),
+    plot = Plot("S11 and NF over the band, code 0", "frequency (GHz)", "dB", (5.725, 5.825), (-36, 6),
                 height=420)
-    plot.axes(BAND_GHZ, range(-20, 7, 4), xfmt="{:.3f}")
+    plot.axes(BAND_GHZ, range(-36, 7, 6), xfmt="{:.3f}")
     plot.hline(-8, "#888888", "S11 row: at most -8 dB")
     plot.hline(4.5, "#888888", "NF row: at most 4.5 dB")
     for corner in CORNERS:
@@ -207,13 +214,45 @@ def trim_sequence(run, out, work, corner="tt"):
     plot.save(work / "trim_sequence.mvg", out / "plot_trim_sequence.png")
 
 
+def gain_table(run):
+    """Markdown: the gain at 5.8 GHz at every code (rows) and corner (columns), trim bench."""
+    gains = {}
+    for corner in CORNERS:
+        found = figures(bench_log(run, "trim", corner))
+        gains[corner] = [need(found, f"gain_code{k}_db", f"trim at {corner}") for k in range(16)]
+    lines = ["| code | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for k in range(16):
+        lines.append(f"| {k} | " + " | ".join(f"{gains[c][k]:.2f}" for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def band_table(run, codes=(0, 8, 15)):
+    """Markdown: S11 and NF at each of the benches' band points, codes 0, 8 and 15, every corner."""
+    head = " | ".join(f"{f:.3f} GHz" for f in BAND_GHZ)
+    lines = [f"| corner | code | dB | {head} |", "|---|---|---|" + "---|" * len(BAND_GHZ)]
+    for corner in CORNERS:
+        sp = figures(bench_log(run, "sparam", corner))
+        nf = figures(bench_log(run, "noise", corner))
+        for code in codes:
+            s11 = [need(sp, f"s11_code{code}_f{k}_db", f"sparam at {corner}") for k in range(5)]
+            nfs = [need(nf, f"nf_code{code}_f{k}_db", f"noise at {corner}") for k in range(5)]
+            lines.append(f"| {corner} | {code} | S11 | " + " | ".join(f"{v:.2f}" for v in s11) + " |")
+            lines.append(f"| {corner} | {code} | NF | " + " | ".join(f"{v:.2f}" for v in nfs) + " |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/skarn_lna",
                         help="folder of a signoff run of signoff/skarn_lna.toml")
     parser.add_argument("--out", default="docs")
+    parser.add_argument("--tables", action="store_true",
+                        help="print the gain-per-code and band tables instead of drawing")
     args = parser.parse_args()
     run, out = Path(args.run), Path(args.out)
+    if args.tables:
+        print(gain_table(run) + "\n\n" + band_table(run))
+        return
     work = Path("build/plots")
     work.mkdir(parents=True, exist_ok=True)
     gain_per_code(run, out, work)

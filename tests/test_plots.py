@@ -61,5 +61,36 @@ class Figures(unittest.TestCase):
             plots.figures(Path("/nonexistent/command.log"))
 
 
+class Tables(unittest.TestCase):
+    def run_dir(self, drop=None):
+        run = Path(tempfile.mkdtemp())
+        for corner in plots.CORNERS:
+            for bench, lines in (("trim", [f"gain_code{k}_db = {13 + 0.4 * k}" for k in range(16)]),
+                                 ("sparam", [f"s11_code{c}_f{k}_db = {-10 - k}" for c in (0, 8, 15) for k in range(5)]),
+                                 ("noise", [f"nf_code{c}_f{k}_db = {2 + 0.1 * k}" for c in (0, 8, 15) for k in range(5)])):
+                folder = run / "spec" / bench / corner
+                folder.mkdir(parents=True)
+                (folder / "command.log").write_text("\n".join(l for l in lines if l.split()[0] != drop) + "\n")
+        return run
+
+    def test_gain_table(self):
+        rows = plots.gain_table(self.run_dir()).splitlines()
+        self.assertEqual(len(rows), 18)
+        self.assertEqual(rows[2], "| 0 | 13.00 | 13.00 | 13.00 | 13.00 |")
+        self.assertEqual(rows[17], "| 15 | 19.00 | 19.00 | 19.00 | 19.00 |")
+
+    def test_band_table(self):
+        rows = plots.band_table(self.run_dir()).splitlines()
+        self.assertEqual(len(rows), 2 + 4 * 3 * 2)
+        self.assertEqual(rows[2], "| tt | 0 | S11 | -10.00 | -11.00 | -12.00 | -13.00 | -14.00 |")
+        self.assertEqual(rows[3], "| tt | 0 | NF | 2.00 | 2.10 | 2.20 | 2.30 | 2.40 |")
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(plots.PlotError):
+            plots.gain_table(self.run_dir(drop="gain_code7_db"))
+        with self.assertRaises(plots.PlotError):
+            plots.band_table(self.run_dir(drop="nf_code15_f4_db"))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -111,7 +111,8 @@ ground by 0.5 pF to vdd. L2 (4 nH) tunes c2 with the drawn wiring; Cc (0.45 pF) 
 ### Detector pair (spice/det_pair.sp, typed out by spice/gen_det_pair.sh)
 
 DET_A senses RF_OUT (after Cout, loaded by the 50-ohm mixer), DET_B the REF_IN pin, whose
-50-ohm rppd termination sits in this block (R3). Each side is an emitter follower of 40
+rppd termination sits in this block (R3; sized with the detector's input beside it, see the
+Real-number model). Each side is an emitter follower of 40
 separately instanced npn13G2 Nx=1 units at 5 uA each, so the outputs sit at vdet - Vbe(5 uA) =
 0.2 V at every corner (R6); vdet is a replica unit's Vbe plus 0.2 V from the bias block. The kit
 draws 10 % emitter area a unit whatever its Nx (3.7 mV sigma of Vbe for a one-unit pair), so the
@@ -898,9 +899,41 @@ are the same as the later ones', drawn blocks extracted, bias, coils and kit buf
 The model meets its row (0.5 dB) and the architecture's budget (0.25 dB) at every corner. The
 trim records miss their row at ss_hot by one trim of 1,000 (13.89 dB): the drift from 27 C,
 1.2 V to ss_hot at the fused code (the stretch row drift, -0.69 dB there) on top of a low draw
-of the termination, offset and tester together. Not mended. The model's trip (delta plus
--rf_trim_db: 0.21 to 0.23 dB at the tester's condition) agrees with the trim bench's trip_db at
-tt (0.21 dB).
+of the termination, offset and tester together (attempt 1: recorded, not mended). The model's
+trip (delta plus -rf_trim_db: 0.21 to 0.23 dB at the tester's condition) agrees with the trim
+bench's trip_db at tt (0.21 dB).
+
+- **The trims sat 0.45 dB below the window's centre** (trim_spread, attempt 2). The 1,000 trims
+  spanned 14.24 to 15.83 dB at tt: 0.24 dB of margin below, 1.17 dB above. The target that the
+  loop trims to was 15.07 dB at tt, not the plan's 15.5: REF_IN's pin carried 56.7 mV peak
+  (trim bench at tt, ref_amp_mv, `.ci/run` of commit 7099a56) where a matched 50 ohm load
+  takes 59.6 mV of the tester's -14.5 dBm,
+  0.43 dB low. The model's fit of the REF pin gives the cause: the 50 ohm rppd (48.7 ohm at tt)
+  has the detector's input beside it, c_ref = 0.29 pF through the 3 pF input cap into DET_B's
+  bases, 94 ohm of reactance at 5.8 GHz; the pin's amplitude, the EMF times 2 |Z / (50 + Z)|,
+  is then 0.954 of a matched load's. Fix: the termination resistor sized so that |2 Z / (50 +
+  Z)| = 1 with that capacitance, that is |1 + 50 Y| = 2, or 2500 (G^2 + B^2) + 100 G = 3 for
+  the pin's admittance Y = G + jB, which gives 1/G = 53.9 ohm with the fit's c_ref; rppd w = 10 um, l = 1.85 um (55.0 ohm at DC in a sweep at
+  res_typ, 49.8 ohm at 1.65 um), drawn and netlisted together; REF_IN's return loss stays
+  near -11 dB. The decision shift delta stays as it was: it acts on the detectors, not on the
+  pin. det_pair's own configuration ends SIGNOFF PASS with it (DRC, LVS).
+  Figures (`signoff sim signoff/skarn_lna.toml model --corner C` on the change before its
+  commit, and the same figures in `.ci/run` on a clean clone of commit 2799dd4; drawn blocks
+  extracted):
+
+  | corner | r_term (fit) | target at the tester | trims: least .. greatest, sigma | codes | outside 14 to 17 dB | gain_error_db |
+  |---|---|---|---|---|---|---|
+  | tt | 53.6 ohm | 15.36 dB | 14.64 .. 16.26, 0.34 dB | 4 .. 8 | 0 | 0.030 |
+  | ss_hot | 58.2 ohm | 15.59 dB | 14.57 .. 15.94, 0.31 dB | 5 .. 9 | 0 | 0.039 |
+  | ss_cold | 58.0 ohm | 15.59 dB | 14.71 .. 16.13, 0.31 dB | 5 .. 9 | 0 | 0.033 |
+  | ff_cold | 49.1 ohm | 15.07 dB | 14.45 .. 16.23, 0.36 dB | 4 .. 8 | 0 | 0.070 |
+
+  The closed loop (`signoff sim ... trim` before the commit, and that CI run): tt reaches code
+  6 (nearest 6), 15.44 dB against a target of 15.46 dB, REF_IN at 59.3 mV peak; ff_cold reaches
+  5 (nearest 6), 14.88 dB against 15.07 dB. The least margin of the trims is now 0.45 dB
+  (ff_cold, below) and 0.74 dB (tt, above); what is left off-centre is the termination's process
+  spread (target 15.07 to 15.59 dB), not mended. trim_spread is met. The raised target costs
+  spare_high at ss_hot: 1.87 dB (row 1.8; 2.25 dB before).
 
 - **The cascade read 0.30 to 0.42 dB low at tt** (codes 0 to 15) in the first model bench, with
   stage 1's run alone on the supply. The joined RF path (both stages, coils, bias, det_pair;
@@ -912,10 +945,12 @@ tt (0.21 dB).
 
 The planted fault of the model (tests/faults/det_pair_rterm_double_length.patch): det_pair's
 REF termination drawn at twice its length, layout and netlist together, since the extracted
-det_pair is what is simulated. On a patched copy with det_pair's layout rebuilt, `signoff sim
-... model --corner tt`: r_term 88.3 ohm, the target 16.98 dB (14.99 unpatched), the trims 16.26
-to 17.94 dB, trim_outside 785; gain_error_db stays 0.030 dB, as the model and the macro carry the
-same slip. In signoff's own copy of the fault (`signoff run ... --only faults`, det_pair's
-layout rebuilt by the fault's build), trim_outside read 785 (tt), 105 (ss_hot), 443 (ss_cold)
-and 811 (ff_cold); that run was stopped during its clean-copy reference runs (the whole
-specification, trim bench included), so signoff's verdict on the fault was not read.
+det_pair is what is simulated. Before the termination was resized (1.65 um drawn as 3.3 um), on
+a patched copy with det_pair's layout rebuilt, `signoff sim ... model --corner tt` gave r_term
+88.3 ohm, the target 16.98 dB (14.99 unpatched), the trims 16.26 to 17.94 dB, trim_outside 785;
+gain_error_db stayed 0.030 dB, as the model and the macro carry the same slip. With the
+termination at 1.85 um (drawn as 3.7 um), in signoff's own fault copy in `.ci/run` on commit
+2799dd4 (det_pair's layout rebuilt by the fault's build, only trim_spread run): r_term 97.7 /
+106.5 / 105.4 / 88.8 ohm and trim_outside 967 / 345 / 784 / 977 of 1,000 at tt / ss_hot /
+ss_cold / ff_cold (the trims 16.3 to 18.3 dB); signoff counts the fault caught. It was listed
+as open while trim_spread failed without it (attempt 1 above).

@@ -11,14 +11,14 @@ figure. Figures are in the README's results, which name their run.
 |---|---|---|---|
 | R1 trim switches against small segments | steps 0.2-0.6 dB, monotonic, switch Ron and capacitance | the trim bench prints the gain at every code (`gain_code0_db` to `gain_code15_db`, `step_min_db`, `step_max_db`) at every corner; rows `steps` and `steps_max`. No switch is in series with Rf2 any more (stage 2's parallel-conductance trim). One-off run of stage 2 alone, extracted (`signoff sim signoff/lna_stage2.toml stage2_span --corner ff_cold`, and `--corner ss_hot --at temp=-40` for ss_cold): codes 0 / 15 give 3.93 / 8.82 dB at ss_cold (steps 0.30 to 0.35) and 1.79 / 8.43 dB at ff_cold (steps 0.37 to 0.51) | the switch-capacitance budget 1/(10 w Rf2) is not checked by a run (the kit's PMOS model has no well-to-substrate diode) |
 | R2 detector-pair offset with the kit's HBT mismatch | offset row at 3 sigma | the offset bench, 30 fixed-seed samples at tt (row `offset`), with the split `det_offset_db` and `comp_offset_db` (stretch rows); det_pair drawn common-centroid (ABBA rows, mirrored) and the comparator's input pair as a cross-quad, both extracted in every whole-macro bench | - |
-| R3 REF_IN reference plane | gain after trim with the termination's spread | the 50-ohm rppd termination inside det_pair; the gain row from the trim bench at every corner | - |
+| R3 REF_IN reference plane | gain after trim with the termination's spread | the REF termination inside det_pair at REF_IN: an rppd sized (55 ohm at DC) so that with the detector's 0.29 pF beside it the pin carries the tester's available amplitude, as a matched 50 ohm load would (a 50 ohm rppd left it 0.43 dB low, design notes, Real-number model); the gain row from the trim bench at every corner; the model's trims with the termination's ±10 % (row `trim_spread`) | - |
 | R4 the search returns the floor | nearest code | the decision shift δ by a ratio of two MIM caps at det_pair's inputs, sized on the closed loop's own trip (C4): δ = -0.12 dB (a 43 fF shunt on the REF side); rows `function_tt` and `function`; the trim bench prints each decision and `trip_db` | - |
 | R5 a search that cannot converge reports done | FAIL with DONE | the logic bench (tests/logic/tb_trim_model.sv around the real-number model; row `logic_bench`): missing REF, missing RF, cmp stuck at 0 and at 1, targets outside the range at both ends; the directed Icarus test (`make logic-test`) too. Planted fault tests/faults/sar_fail_ends_swapped.patch (FAIL's ends swapped) fails `logic_bench` | - |
 | R6 comparator input common mode at ss_cold | detector outputs 0.15-0.25 V | row `det_cm` (offset bench, every corner) and det_pair's own row `det_cm` (signoff/det_pair.toml, extracted) | - |
 | R7 the bias mirror misses 4 mA | the stages' bias with self-heating | rows `gm1`, `gm2` (gm = Ic/Vt at the corner's temperature, 154.7 mS +/-15 %, power bench, every corner); the power bench still prints `ic1_ma`, `ic2_ma` | - |
 | R8 supply rejection at the lowest-gain code | psrr row at the worst code | the psrr bench, worst over every code, prints `psrr_worst_code` | - |
 | R9 the input match moves with the code | s11 at codes 0 and 15 | the sparam bench, worst over every code, prints `s11_code0_db` and `s11_code15_db`; stage 1's own row `stage1_s11` (signoff/lna_stage1.toml, extracted) | the budget of -11 dB is missed at ss_hot and ss_cold (row -8 dB met) |
-| R10 tester ratio accuracy | trim condition | the README's trim condition; the trim bench drives both tones from one generator; the model's 1,000 trims with the tester's ratio +/-0.2 dB (row `trim_spread`, from the model) | `trim_spread` misses at ss_hot by one trim of 1,000 (pending) |
+| R10 tester ratio accuracy | trim condition | the README's trim condition; the trim bench drives both tones from one generator; the model's 1,000 trims with the tester's ratio +/-0.2 dB (row `trim_spread`, from the model) | - |
 
 ## Second review of the plan, first round (S1 to S4)
 
@@ -84,4 +84,4 @@ segment); no simulation. Neither proposal was built as reviewed.
 | L2 powered up with TRIM_EN high the flops start at random | none in logic without a reset input: the integration rule is TRIM_EN low at power-up and a low pulse before each trim (design notes, Trim controller) | the reset test prints those samples without counting them |
 | L3 a target within half a step above code 15 ends with FAIL | kept: the spare rows (1.8 dB at each end) keep production targets from the ends | rows `spare_low`, `spare_high`; the logic bench's targets outside the range |
 | M1 the model read 0.30 to 0.42 dB low with each stage alone on the supply | each stage's block run has the other stage on the supply and bias, off the signal path | row `model` (0.03 to 0.07 dB over the corners, model bench) |
-| M2 the REF termination drawn at twice its length (planted) | - | tests/faults/det_pair_rterm_double_length.patch fails `trim_spread` (785 of 1,000 trims outside at tt) |
+| M2 the REF termination drawn at twice its length (planted) | - | tests/faults/det_pair_rterm_double_length.patch fails `trim_spread` in signoff's fault copy (967 of 1,000 trims outside at tt, 345 to 977 over the corners; CI of commit 2799dd4) |
