@@ -144,7 +144,8 @@ bench logs; the plot is drawn by `make plots` (docs/plots.py) from the same logs
 
 S11 and NF at the benches' five points over the band, codes 0, 8 and 15 (sparam and noise
 benches, extracted; the noise bench's source and load are noiseless resistors). Printed by the
-same `--tables` run; the plot shows code 0, where both are worst.
+same `--tables` run; the plot shows code 0, where NF is worst at every corner and S11 at all
+but ff_cold (worst there at code 15, -20.8 dB).
 
 | corner | code | dB | 5.725 GHz | 5.750 GHz | 5.775 GHz | 5.800 GHz | 5.825 GHz |
 |---|---|---|---|---|---|---|---|
