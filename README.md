@@ -167,8 +167,8 @@ configurations, the locked limits and `pending`; `tests/` the unit tests, the lo
 ## CI
 
 `.ci/run` installs the Debian packages it calls, checks that the machine's tools are there,
-and runs `make test`. The whole run took 27.1 minutes (1624 s) on 8 cores, in a clean clone of
-commit e26f563 with an empty HOME on 2026-12-24 (SIGNOFF PASS for skarn_lna and for the four
-drawn blocks' own configurations, every planted fault caught; the pending list holds only the
-architecture's budgets), with the same figures as the run of 2799dd4 that the results and the
-datasheet cite (24.5 minutes); the trim bench's four corners, in parallel, are the long pole.
+and runs `make test`. The whole run took 24.8 minutes (1488 s) on 8 cores, in a clean clone of
+commit 7d1a401 with an empty HOME on 2026-12-24 (SIGNOFF PASS for skarn_lna, 28 of 28 spec items, and
+for the four drawn blocks' own configurations; the four planted faults caught; the pending list
+holds only the architecture's budgets), with the same figures as the run of 2799dd4 that the
+results and the datasheet cite; the trim bench's four corners, in parallel, are the long pole.
