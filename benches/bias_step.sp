@@ -8,13 +8,16 @@ xsup vs VDD tb_supply
 xiref IREF VDD tb_iref
 
 * --- the bias block and its loads ---
-xbias IREF vb1 vb2 vdet ndet pcmp den denb VDD 0 bias
-xs1 RF_IN c1 vb1 VDD 0 lna_stage1
-xl1 VDD c1 coil l=0.7n
-xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD 0 lna_stage2
-xl2 VDD c2 coil l=4n
+xbias IREF vb1 vb2 vdet ndet pcmp den denb VDD VSS bias
+xs1 RF_IN c1 vb1 VDD VSS1 VSS lna_stage1
+xl1 VDD c1 VSS coil l=0.7n
+xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS2 VSS lna_stage2
+xl2 VDD c2 VSS coil l=4n
 rsrc RF_IN 0 50
-rload RF_OUT 0 50
+rload RF_OUT VSS2 50
+* the chip's ground paths and pads (fixture.sp)
+xchip RF_IN RF_OUT REF_IN VSS1 VSS2 VSSR VSS 0 tb_chip l={lgnd}
+rref REF_IN VSSR 50
 * detectors off, as in mission mode; their loads on vdet, ndet, pcmp are small and held off
 rden den 0 1k
 rdenb denb VDD 1k

@@ -1,7 +1,10 @@
 * decide: the comparator alone, time to resolve 0.2 mV beyond its trip after 20 mV the other way
+.include fixture.sp
 .include ../spice/comparator.sp
 
-Vsup VDD 0 {vdd}
+* --- supply through the chip's supply path
+Vsup vsrc 0 {vdd}
+xsup vsrc VDD tb_supply
 * --- pcmp: the bias block's master diode, 10 uA
 Ipc pcmp 0 10u
 XMpc pcmp pcmp VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -15,8 +18,10 @@ Vinp ginp mid 0.2
 Vstep mid 0 pwl(0 -20m 100n -20m 100.1n 0.2m)
 Rinp ginp inp 1k
 
-xcmp inp inn cmp pcmp det_en VDD 0 comparator
-xbuf lcmp cmp VDD 0 sg13g2_buf_1
+* the comparator's ground pin through the chip's ground path
+xg0 VSS 0 tb_ground l={lgnd}
+xcmp inp inn cmp pcmp det_en VDD VSS comparator
+xbuf lcmp cmp VDD VSS sg13g2_buf_1
 * the controller's input on L_CMP: about 5 fF of gate and wire
 xwlc lcmp 0 cparasitic c=5f
 

@@ -7,19 +7,26 @@ xsup vsrc VDD tb_supply
 
 * --- bias: replica unit diode at 5 uA, 0.2 V above it; NMOS master diode at 10 uA
 Iq VDD qb 5u
-xqr qb qb 0 0 npn13G2 Nx=1
+xqr qb qb VSS VSS npn13G2 Nx=1
 Vdo vdet qb 0.2
 In VDD ndet 10u
-xmn ndet ndet 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn ndet ndet VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-xdet rfout refin deta detb vdet ndet VDD 0 det_pair
+* --- the chip's ground paths and the pads at RF_OUT and REF_IN ---
+xg2 VSS2 0 tb_ground l={lgnd}
+xgr VSSR 0 tb_ground l={lgnd}
+xg0 VSS 0 tb_ground l={lgnd}
+cpo rfout VSS2 60f
+cpr refin VSSR 60f
+
+xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
 
 * --- equal inputs: 120 mV peak EMF, 50 ohm sources; the mixer's 50 ohm on RF_OUT
 Vref gref 0 sin(0 120m 5.8g)
 Rref gref refin 50
 Vrf grf 0 sin(0 120m 5.8g)
 Rrf grf rfout 50
-Rmix rfout 0 50
+Rmix rfout VSS2 50
 
 .options method=gear
 .control

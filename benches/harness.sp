@@ -47,7 +47,10 @@ ct3 TRIM3 0 2f
 ctd DONE 0 2f
 ctf FAIL 0 2f
 
+* --- the chip's ground paths and pads (fixture.sp); RF_OUT's load returns to VSS2 ---
+xchip RF_IN RF_OUT REF_IN VSS1 VSS2 VSSR VSS 0 tb_chip l={lgnd}
+
 xdut RF_IN RF_OUT REF_IN IREF CLK TRIM_EN FUSE0 FUSE1 FUSE2 FUSE3
-+ TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL VDD 0
++ TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL VDD VSS1 VSS2 VSSR VSS
 + L_CLK L_TRIM_EN L_FUSE0 L_FUSE1 L_FUSE2 L_FUSE3 L_CMP
 + L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_DETEN L_DONE L_FAIL skarn_lna

@@ -12,7 +12,7 @@ xiref IREF vsi tb_iref
 vt1 nt1 0 dc 0 sin(0 20m 5.79e9 0 0 0)
 vt2 nt2 nt1 dc 0 sin(0 20m 5.80e9 0 0 0)
 rs nt2 RF_IN 50
-rload RF_OUT 0 50
+rload RF_OUT VSS2 50
 rref REF_IN 0 50
 
 * --- clock (the rest of the tester and the controller's side: harness.sp) ---
@@ -21,14 +21,14 @@ vclk nclk 0 0
 
 .control
 set num_threads=1
-save RF_OUT
+save RF_OUT VSS2
 tran 4p 120n 20n 4p
 if length(time) < 1000
   echo iip3: the transient failed
   quit 1
 end
-linearize v(RF_OUT)
-let vo = v(RF_OUT)
+linearize v(RF_OUT) v(VSS2)
+let vo = v(RF_OUT)-v(VSS2)
 let tt = time
 let c1 = mean(vo*cos(2*pi*5.79e9*tt))
 let s1 = mean(vo*sin(2*pi*5.79e9*tt))

@@ -36,7 +36,7 @@ GRID_PS = 10
 
 def from_macro(body):
     """Each line '@NAME [net=rename ...]' of body becomes spice/skarn_lna.sp's line NAME (a coil or
-    an estimated wire load), VSS as 0 and nets renamed, so the block runs use the macro's values."""
+    an estimated wire load), nets renamed, so the block runs use the macro's values."""
     macro = {}
     for line in trim.top_netlist().splitlines():
         tokens = line.split()
@@ -48,16 +48,20 @@ def from_macro(body):
         if name not in macro:
             raise fit.FitError(f"spice/skarn_lna.sp has no line {name}")
         renames = dict(pair.split("=", 1) for pair in (match[2] or "").split())
-        return " ".join("0" if t == "VSS" else renames.get(t, t) for t in macro[name])
+        return " ".join(renames.get(t, t) for t in macro[name])
     return re.sub(r"(?m)^@(\w+)((?: \S+=\S+)*)$", line_for, body)
 
 
-def deck(title, body, cond):
+def deck(title, body, cond, pins="RF_IN RF_OUT REF_IN"):
+    """A block run: the chip's ground paths and pads (benches/fixture.sp) at the RF pins' nodes
+    `pins`, unless None (the macro's runs take them from benches/harness.sp)."""
     temp, vdd = cond
+    chip_line = "" if pins is None else f"xchip {pins} VSS1 VSS2 VSSR VSS 0 tb_chip l={{lgnd}}"
     return f"""* {title}
 {trim.header(temp, vdd)}
 .include "{os.environ['SIGNOFF_NETLIST']}"
 {trim.fixture()}
+{chip_line}
 {from_macro(body)}
 .end
 """
@@ -82,9 +86,9 @@ def chip(det_en):
     return f"""Vsup vsrc 0 {{vdd}}
 xsup vsrc VDD tb_supply
 xiref IREF VDD tb_iref
-xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD 0 bias
-xbde det_en ldeten VDD 0 sg13g2_buf_1
-xide det_enb det_en VDD 0 sg13g2_inv_1
+xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
+xbde det_en ldeten VDD VSS sg13g2_buf_1
+xide det_enb det_en VDD VSS sg13g2_inv_1
 Vden lden 0 {'{vdd}' if det_en else 0}
 Rden lden ldeten 1k
 @xwv1
@@ -109,10 +113,10 @@ Rl0 nl0 l0 1k
 Rl1 nl1 l1 1k
 Rl2 nl2 l2 1k
 Rl3 nl3 l3 1k
-xbg0 g0 l0 VDD 0 sg13g2_buf_1
-xbg1 g1 l1 VDD 0 sg13g2_buf_1
-xbg2 g2 l2 VDD 0 sg13g2_buf_1
-xbg3 g3 l3 VDD 0 sg13g2_buf_1
+xbg0 g0 l0 VDD VSS sg13g2_buf_1
+xbg1 g1 l1 VDD VSS sg13g2_buf_1
+xbg2 g2 l2 VDD VSS sg13g2_buf_1
+xbg3 g3 l3 VDD VSS sg13g2_buf_1
 @xwg0
 @xwg1
 @xwg2
@@ -124,27 +128,27 @@ xbg3 g3 l3 VDD 0 sg13g2_buf_1
 # decaps) moves Z1 by several ohms (design notes, Real-number model).
 OTHER2 = """* stage 2 on the supply and the bias, its input c1 held at AC ground
 Vc1q c1q 0 0
-xs2 c1q c2 RF_OUT vb2 g0 g1 g2 g3 VDD 0 lna_stage2
+xs2 c1q c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS2 VSS lna_stage2
 @xl2
-xdet RF_OUT REF_IN deta detb vdet ndet VDD 0 det_pair
+xdet RF_OUT REF_IN deta detb vdet ndet VDD VSSR VSS det_pair
 @xwc2
 @xwro
 @xwrf
-Rload RF_OUT 0 50 noisy=0
+Rload RF_OUT VSS2 50 noisy=0
 Rref REF_IN 0 50
 """
 
 OTHER1 = """* stage 1 on the supply and the bias, RF_IN on 50 ohm, its output c1q off the signal path
 Rsq RF_IN 0 50
-xs1 RF_IN c1q vb1 VDD 0 lna_stage1
+xs1 RF_IN c1q vb1 VDD VSS1 VSS lna_stage1
 @xl1 c1=c1q
 @xwc1 c1=c1q
 @xwri
 """
 
-STAGE2 = """xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD 0 lna_stage2
+STAGE2 = """xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS2 VSS lna_stage2
 @xl2
-xdet RF_OUT REF_IN deta detb vdet ndet VDD 0 det_pair
+xdet RF_OUT REF_IN deta detb vdet ndet VDD VSSR VSS det_pair
 @xwc2
 @xwro
 @xwrf
@@ -173,7 +177,7 @@ def stage1_deck(cond):
 {OTHER2}
 Vin nin 0 dc 0 ac 1
 Rs nin RF_IN 50 noisy=0
-xs1 RF_IN c1 vb1 VDD 0 lna_stage1
+xs1 RF_IN c1 vb1 VDD VSS1 VSS lna_stage1
 @xl1
 Iinj 0 c1 dc 0 ac 0
 @xwc1
@@ -204,7 +208,7 @@ def stage2_deck(cond, z1):
 Vn nn 0 dc {{vdd}} ac 1
 {source_z('nn', 'c1', z1)}
 {STAGE2}
-Rload RF_OUT 0 50 noisy=0
+Rload RF_OUT VSS2 50 noisy=0
 Rref REF_IN 0 50
 .control
 set num_threads=1
@@ -214,10 +218,10 @@ while nc < {CODES}
   reset
 {one_point(f"ac lin 1 {F0:g} {F0:g}", "stage 2 ac run at code $&nc", "  ")}
   let y = -i(vn)/v(c1)
-  let t = v(RF_OUT)/v(c1)
+  let t = (v(RF_OUT)-v(VSS2))/v(c1)
 {print_complex("y", "c{$&nc}_y2", "y", "  ")}
 {print_complex("t", "c{$&nc}_t2", "t", "  ")}
-{one_point(f"noise v(RF_OUT) vn lin 1 {F0:g} {F0:g}", "stage 2 noise run at code $&nc", "  ")}
+{one_point(f"noise v(RF_OUT,VSS2) vn lin 1 {F0:g} {F0:g}", "stage 2 noise run at code $&nc", "  ")}
   let vni = inoise_spectrum
   echo "c{{$&nc}}_vn_in = $&vni"
   setplot const
@@ -231,16 +235,16 @@ def supply_deck(cond):
     coils, the bias, det_pair), code 8, over psrr.sp's range; the largest coupling is kept."""
     return deck("model: supply path", f"""Vsup VDD 0 dc {{vdd}} ac 1
 xiref IREF VDD tb_iref
-xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD 0 bias
-xbde det_en ldeten VDD 0 sg13g2_buf_1
-xide det_enb det_en VDD 0 sg13g2_inv_1
+xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
+xbde det_en ldeten VDD VSS sg13g2_buf_1
+xide det_enb det_en VDD VSS sg13g2_inv_1
 Rden 0 ldeten 1k
 {GATES}
 Rsrc RF_IN 0 50
-xs1 RF_IN c1 vb1 VDD 0 lna_stage1
+xs1 RF_IN c1 vb1 VDD VSS1 VSS lna_stage1
 @xl1
 {STAGE2}
-Rload RF_OUT 0 50
+Rload RF_OUT VSS2 50
 Rref REF_IN 0 50
 .control
 set num_threads=1
@@ -249,7 +253,7 @@ if length(frequency) < 40
   echo Error: model: supply run failed
   quit 1
 end
-let h = v(RF_OUT)/v(VDD)
+let h = (v(RF_OUT)-v(VSS2))/v(VDD)
 let m = abs(h)
 let n = length(m)
 let i = 0
@@ -286,21 +290,23 @@ def det_deck(cond):
         pwl += [f"{t0 + (0.2 if i else 0):g}n {DET_LEVELS[i]:g}", f"{t1:g}n {DET_LEVELS[i]:g}"]
     stop = spans[-1][1]
     return deck("model: detector pair's transfer", f"""{chip(True)}
-xdet rfout refin deta detb vdet ndet VDD 0 det_pair
-xcmp deta detb cmp pcmp det_en VDD 0 comparator
-xbcm lcmp cmp VDD 0 sg13g2_buf_1
+xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
+xcmp deta detb cmp pcmp det_en VDD VSS comparator
+xbcm lcmp cmp VDD VSS sg13g2_buf_1
 @xwro RF_OUT=rfout
 @xwrf REF_IN=refin
 @xwda
 @xwdb2
 @xwcm
-xwlc lcmp 0 cparasitic c=5f
+xwlc lcmp VSS cparasitic c=5f
 Vamp amp 0 pwl({' '.join(pwl)})
 Bref gref 0 V = 2*V(amp)*sin(2*pi*{F0:g}*time)
 Rref gref refin 50
 Brf grf 0 V = {RF_DRIVE:g}*V(amp)*sin(2*pi*{F0:g}*time)
 Rrf grf rfout 50
-Rmix rfout 0 50
+Rmix rfout VSS2 50
+* RF_IN's pin at rest on the source's 50 ohm
+Rsi nrfin 0 50
 .options method=gear
 .control
 set num_threads=1
@@ -310,7 +316,7 @@ linearize v(grf) v(gref) v(rfout) v(refin) v(deta) v(detb)
 set filetype=ascii
 write det.raw v(grf) v(gref) v(rfout) v(refin) v(deta) v(detb)
 echo "det_run_done = 1"
-.endc""", cond)
+.endc""", cond, pins="nrfin rfout refin")
 
 
 def trim_level_deck(cond, code, a1, z1):
@@ -330,16 +336,16 @@ def trim_level_deck(cond, code, a1, z1):
 Vth nth 0 dc {{vdd}} sin({{vdd}} {amp:.6g} {F0:g})
 {source_z('nth', 'c1', z1)}
 {STAGE2}
-Rload RF_OUT 0 50
+Rload RF_OUT VSS2 50
 Vref gref 0 sin(0 {REF_EMF_V:.6g} {F0:g})
 Rref gref REF_IN 50
 .control
 set num_threads=1
-save v(RF_OUT)
+save v(RF_OUT) v(VSS2)
 tran 8p 60n 0 8p
 let wt = 2*pi*{F0:g}*time
-let out_s = v(RF_OUT)*sin(wt)
-let out_c = v(RF_OUT)*cos(wt)
+let out_s = (v(RF_OUT)-v(VSS2))*sin(wt)
+let out_c = (v(RF_OUT)-v(VSS2))*cos(wt)
 {body}
 .endc""", cond)
 
@@ -351,7 +357,7 @@ vsup vs 0 {{vdd}}
 xsup vs VDD tb_supply
 xiref IREF vs tb_iref
 vp1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
-vp2 RF_OUT 0 dc 0 ac 1 portnum 2 z0 50
+vp2 RF_OUT VSS2 dc 0 ac 1 portnum 2 z0 50
 rref REF_IN 0 50
 vclk nclk 0 0
 {(ROOT / 'benches/harness.sp').read_text()}
@@ -367,7 +373,7 @@ while nc < {CODES}
   setplot const
   let nc = nc + 1
 end
-.endc""", (None, None))
+.endc""", (None, None), pins=None)
 
 
 def macro_noise_deck():
@@ -376,7 +382,7 @@ def macro_noise_deck():
     for code in (0, 15):
         runs.append(f"""alterparam code = {code}
 reset
-{one_point(f"noise v(RF_OUT) vin lin 1 {F0:g} {F0:g}", f"the macro's noise run at code {code}")}
+{one_point(f"noise v(RF_OUT,VSS2) vin lin 1 {F0:g} {F0:g}", f"the macro's noise run at code {code}")}
 let vn = inoise_spectrum
 echo "macro_vn_code{code} = $&vn"
 setplot const""")
@@ -386,14 +392,14 @@ xsup vs VDD tb_supply
 xiref IREF vs tb_iref
 vin nin 0 dc 0 ac 1
 rs nin RF_IN 50 noisy=0
-rload RF_OUT 0 50 noisy=0
+rload RF_OUT VSS2 50 noisy=0
 rref REF_IN 0 50
 vclk nclk 0 0
 {(ROOT / 'benches/harness.sp').read_text()}
 .control
 set num_threads=1
 {chr(10).join(runs)}
-.endc""", (None, None))
+.endc""", (None, None), pins=None)
 
 
 def cplx(got, name):

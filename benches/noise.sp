@@ -11,7 +11,7 @@ xiref IREF vs tb_iref
 vin nin 0 dc 0 ac 1
 rs nin RF_IN 50
 * the mixer's 50 ohm, noiseless: its own noise is not charged to the LNA
-rload RF_OUT 0 50 noisy=0
+rload RF_OUT VSS2 50 noisy=0
 rref REF_IN 0 50
 
 * --- clock (the rest of the tester and the controller's side: harness.sp) ---
@@ -27,7 +27,7 @@ let nc = 0
 while nc < 16
   alterparam code = $&nc
   reset
-  noise v(RF_OUT) vin lin 5 5.725e9 5.825e9 1
+  noise v(RF_OUT,VSS2) vin lin 5 5.725e9 5.825e9 1
   setplot previous
   if length(frequency) ne 5
     echo noise: the .noise analysis failed at code $&nc

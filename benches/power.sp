@@ -11,7 +11,7 @@ vmi irx IREF 0
 
 * --- RF ports idle ---
 rsrc RF_IN 0 50
-rload RF_OUT 0 50
+rload RF_OUT VSS2 50
 rref REF_IN 0 50
 
 * --- clock (the rest of the tester and the controller's side: harness.sp) ---

@@ -8,7 +8,7 @@ xiref IREF VDD tb_iref
 
 * --- RF ports ---
 vp1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
-vp2 RF_OUT 0 dc 0 ac 1 portnum 2 z0 50
+vp2 RF_OUT VSS2 dc 0 ac 1 portnum 2 z0 50
 rref REF_IN 0 50
 
 * --- clock (the rest of the tester and the controller's side: harness.sp) ---
@@ -41,7 +41,7 @@ while nc < 16
     echo psrr: the .ac analysis failed at code $&nc
     quit 1
   end
-  let hs = vecmax(db(v(RF_OUT)/v(VDD)))
+  let hs = vecmax(db((v(RF_OUT)-v(VSS2))/v(VDD)))
   set hss = "$&hs"
   setplot const
   let pc = $gs - $hss

@@ -10,7 +10,7 @@ xiref IREF vs tb_iref
 * --- kick source and load ---
 vkick nk 0 dc 0 pulse(0 20m 1n 10p 10p 30p 1)
 rs nk RF_IN 50
-rload RF_OUT 0 50
+rload RF_OUT VSS2 50
 rref REF_IN 0 50
 
 * --- clock (the rest of the tester and the controller's side: harness.sp) ---
@@ -19,7 +19,7 @@ vclk nclk 0 0
 
 .control
 set num_threads=1
-save RF_OUT
+save RF_OUT VSS2
 let dw = -1000
 let nc = 0
 while nc < 16
@@ -30,7 +30,7 @@ while nc < 16
     echo ring: the transient failed at code $&nc
     quit 1
   end
-  let av = abs(v(RF_OUT))
+  let av = abs(v(RF_OUT)-v(VSS2))
   meas tran pk max av from=1n to=21n
   meas tran rg max av from=21n to=41n
   if pk <= 0

@@ -9,7 +9,7 @@ xiref IREF vs tb_iref
 
 * --- RF ports ---
 vp1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
-vp2 RF_OUT 0 dc 0 ac 1 portnum 2 z0 50
+vp2 RF_OUT VSS2 dc 0 ac 1 portnum 2 z0 50
 rref REF_IN 0 50
 
 * --- clock (the rest of the tester and the controller's side: harness.sp) ---

@@ -7,23 +7,29 @@
 vsup vs 0 {vdd}
 xsup vs VDD tb_supply
 vic VDD vl 0
-xl1 vl c1 coil l=0.7n
+xl1 vl c1 VSS coil l=0.7n
 
 * --- stage 2 as a load: its input impedance at midcode, 0.47 pF into port 2 of 29 ohm ---
 cl2 c1 nl2 0.47p
-vp2 nl2 0 dc 0 ac 1 portnum 2 z0 29
+vp2 nl2 VSS2 dc 0 ac 1 portnum 2 z0 29
 
 * --- bias: replica unit at 0.2 mA at 27 C, PTAT (gm held, T1), base-current drop matched ---
 biq VDD nbq I={200u*(temper+273.15)/300.15}
 vbq nbq bn 0
-xqr bn rbq 0 0 npn13G2 Nx=1
+xqr bn rbq VSS VSS npn13G2 Nx=1
 rbq bn rbq 40k
-cvb bn 0 20p
+cvb bn VSS 20p
 
 * --- RF port ---
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 
-xdut rfin c1 bn VDD 0 lna_stage1
+* --- the chip's ground paths (stage 2's emitters return to VSS2) and the pad at RF_IN ---
+xg1 VSS1 0 tb_ground l={lgnd}
+xg2 VSS2 0 tb_ground l={lgnd}
+xg0 VSS 0 tb_ground l={lgnd}
+cpi rfin VSS1 60f
+
+xdut rfin c1 bn VDD VSS1 VSS lna_stage1
 
 .control
 set num_threads=1

@@ -11,14 +11,14 @@
 vsup vs 0 {vdd}
 xsup vs VDD tb_supply
 vic VDD vl 0
-xl2 vl c2 coil l=4n
+xl2 vl c2 VSS coil l=4n
 
 * --- bias: replica unit at 0.2 mA at 27 C, PTAT (gm held, T1), base-current drop matched ---
 biq VDD nbq I={200u*(temper+273.15)/300.15}
 vbq nbq bn 0
-xqr bn rbq 0 0 npn13G2 Nx=1
+xqr bn rbq VSS VSS npn13G2 Nx=1
 rbq bn rbq 40k
-cvb bn 0 20p
+cvb bn VSS 20p
 
 * --- code on the gate feeds through 1 kOhm ---
 vg0 ng0 0 {b0*vdd}
@@ -32,9 +32,14 @@ rg3 ng3 g3 1k
 
 * --- RF ports: c1 (the stage-1 side) and rfout (the mixer) ---
 vp1 c1 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+vp2 rfout VSS2 dc 0 ac 1 portnum 2 z0 50
 
-xdut c1 c2 rfout bn g0 g1 g2 g3 VDD 0 lna_stage2
+* --- the chip's ground paths and the pad at RF_OUT; the mixer returns to VSS2 ---
+xg2 VSS2 0 tb_ground l={lgnd}
+xg0 VSS 0 tb_ground l={lgnd}
+cpo rfout VSS2 60f
+
+xdut c1 c2 rfout bn g0 g1 g2 g3 VDD VSS2 VSS lna_stage2
 
 .control
 set num_threads=1

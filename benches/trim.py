@@ -57,11 +57,14 @@ def header(temp=None, vdd=None):
 
 
 MACRO = """
-* The chip around the macro: supply through the bond wire, IREF from a PMOS mirror on VDD.
+* The chip around the macro: supply through the bond wire, IREF from a PMOS mirror on VDD,
+* each ground pin through its own path to the board's ground, the pads beside the RF pins.
+xchip RF_IN RF_OUT REF_IN VSS1 VSS2 VSSR VSS 0 tb_chip l={lgnd}
 Vsup vsrc 0 {vdd}
 xsup vsrc vddp tb_supply
 xiref iref vddp tb_iref
-xdut RF_IN RF_OUT REF_IN iref CLK TRIM_EN FUSE0 FUSE1 FUSE2 FUSE3 TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL vddp 0
+xdut RF_IN RF_OUT REF_IN iref CLK TRIM_EN FUSE0 FUSE1 FUSE2 FUSE3 TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL vddp
++ VSS1 VSS2 VSSR VSS
 + l_clk l_trim_en l_fuse0 l_fuse1 l_fuse2 l_fuse3 l_cmp l_code0 l_code1 l_code2 l_code3 l_deten l_done l_fail skarn_lna
 * The tester's loads on the logic pins.
 Ct0 TRIM0 0 1p
@@ -102,7 +105,7 @@ Vrf grf 0 dc 0 sin(0 20m 5.8g)
 Rrf grf RF_IN 50
 Vref gref 0 dc 0 sin(0 {{20m*10**({REF_OVER_RF_DB}/20)}} 5.8g)
 Rref gref REF_IN 50
-Rload RF_OUT 0 50
+Rload RF_OUT VSS2 50
 * CLK: 50 MHz, 100 ps edges, through 100 ohm. TRIM_EN rises at {TRIM_EN_RISE_NS:g} ns.
 Vclk gclk 0 pulse(0 {{vdd}} 5n 100p 100p {period / 2 - 100e-12:.4g} {period:.4g})
 Rclk gclk CLK 100
@@ -125,7 +128,7 @@ adac [d_c0 d_c1 d_c2 d_c3 d_den d_done d_fail] [l_code0 l_code1 l_code2 l_code3 
 * reference HBT QR); held over the whole run the tighter tolerance took 70 to 90 % longer.
 .option reltol=1e-3 chgtol=1e-16
 .tran 8p {STOP_NS:g}n 0 8p
-.save v(REF_IN) v(RF_OUT) v(xdut.deta) v(xdut.detb) v(l_cmp) v(l_clk) v(l_done) v(l_fail)
+.save v(REF_IN) v(RF_OUT) v(VSS2) v(xdut.deta) v(xdut.detb) v(l_cmp) v(l_clk) v(l_done) v(l_fail)
 + v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_deten) v(vddp)
 .control
 set num_threads=1
@@ -173,7 +176,7 @@ def decisions(vdd):
     """Control lines that print, for each decision, the instant the comparator was sampled, the
     code under trial, RF_OUT's and REF_IN's amplitudes over the window before it, deta - detb
     (mean over the last 10 ns) and the comparator's output at that instant."""
-    lines = ["let wt = 2*pi*5.8e9*time", "let out_s = v(RF_OUT)*sin(wt)", "let out_c = v(RF_OUT)*cos(wt)",
+    lines = ["let wt = 2*pi*5.8e9*time", "let out_s = (v(RF_OUT)-v(VSS2))*sin(wt)", "let out_c = (v(RF_OUT)-v(VSS2))*cos(wt)",
              "let ddet = v(xdut.deta) - v(xdut.detb)",
              f"meas tran te_done when v(l_clk)={vdd / 2:g} rise={DONE_EDGE + 1}",
              'echo "edge_done = $&te_done"']
@@ -225,7 +228,7 @@ def sp_deck(condition, temp=None, vdd=None):
 {MACRO}
 {LOGIC_PINS}
 Vp1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
-Vp2 RF_OUT 0 dc 0 ac 0 portnum 2 z0 50
+Vp2 RF_OUT VSS2 dc 0 ac 0 portnum 2 z0 50
 {ref}
 * The controller's outputs held as it holds them: the code, det_en, done and fail.
 Vc0 lc0 0 {{b0*vdd}}

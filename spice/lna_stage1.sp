@@ -1,11 +1,12 @@
-* lna_stage1: input stage, npn13G2 common emitter with shunt feedback. Ports: rfin c1 vb1 vdd vss
-.subckt lna_stage1 rfin c1 vb1 vdd vss
+* lna_stage1: input stage, npn13G2 common emitter with shunt feedback. Ports: rfin c1 vb1 vdd vss1 vss
+* vss1 (pin VSS1): emitters, C1x and the decaps' bottom plates; vss: the substrate (taps, device substrate pins).
+.subckt lna_stage1 rfin c1 vb1 vdd vss1 vss
 * Cin: 3.43 pF (1.5 fF/um^2), 8 ohm at 5.8 GHz.
 xcin rfin b cap_cmim w=47.8u l=47.8u
 * Q1: 2 x Nx=10, 2.0 mA each at 27 C (0.2 mA an emitter, the bias block's reference density;
 * two units halve each one's self-heating against one Nx=20).
-xq1a c1 b vss vss npn13G2 Nx=10
-xq1b c1 b vss vss npn13G2 Nx=10
+xq1a c1 b vss1 vss npn13G2 Nx=10
+xq1b c1 b vss1 vss npn13G2 Nx=10
 * Rf1 = 370 ohm (w = 4 um: 64.6 ohm/um plus 17.5 ohm of heads): Rin = Rf1/(1 + |Av1|) is 50 ohm
 * with stage 1's voltage gain near 7 and stage 2 at midcode (R9); its current noise, 4kT/Rf1,
 * is 0.14 of the source's (noise bench groups at ss_hot).
@@ -18,10 +19,10 @@ xrb vb1 b vss rppd w=0.5u l=3.62u
 * C1x: 1.2 pF to VSS, tunes c1 with L1 (0.7 nH, in skarn_lna.sp) at 5.8 GHz; the tank's loss
 * (Q = 10, 255 ohm) and stage 2's input through Cc are c1's only load, so stage 1 carries
 * 9 to 10 dB of the gain (design review D4).
-xc1x c1 vss cap_cmim w=28.3u l=28.3u
+xc1x c1 vss1 cap_cmim w=28.3u l=28.3u
 * Supply decap at L1's supply end: 4.1 pF direct, 8.1 pF through 6.8 ohm (29.6 x 0.5 um, the
 * rppd's least length; damps the bond wire's resonance against the decap, near sqrt(L/C)).
-xdc1 vdd vss cap_cmim w=52u l=52u
+xdc1 vdd vss1 cap_cmim w=52u l=52u
 xrdc vdd dd vss rppd w=29.6u l=0.5u
-xdc2 dd vss cap_cmim w=73u l=73u
+xdc2 dd vss1 cap_cmim w=73u l=73u
 .ends lna_stage1

@@ -1,11 +1,12 @@
-* lna_stage2: trimmed transimpedance stage. Ports: c1 c2 rfout vb2 g0 g1 g2 g3 vdd vss
-.subckt lna_stage2 c1 c2 rfout vb2 g0 g1 g2 g3 vdd vss
+* lna_stage2: trimmed transimpedance stage. Ports: c1 c2 rfout vb2 g0 g1 g2 g3 vdd vss2 vss
+* vss2 (pin VSS2): emitters and the decaps' bottom plates; vss: the substrate (taps, device substrate pins).
+.subckt lna_stage2 c1 c2 rfout vb2 g0 g1 g2 g3 vdd vss2 vss
 * Cc: 0.45 pF (17.3 um square, 1.5 fF/um^2) feeds Q2's base a current; it sets the gain's level,
 * placed so the target sits at least 1.8 dB inside both ends of the range at every corner.
 xcc c1 b cap_cmim w=17.3u l=17.3u
 * Q2: 2 x Nx=10, 2.0 mA each at 27 C (the bias block's reference density).
-xq2a c2 b vss vss npn13G2 Nx=10
-xq2b c2 b vss vss npn13G2 Nx=10
+xq2a c2 b vss2 vss npn13G2 Nx=10
+xq2b c2 b vss2 vss npn13G2 Nx=10
 * Base feed: 2 kOhm choke from vb2, base current only.
 xrb vb2 b vss rppd w=0.5u l=3.62u
 * Cf2: 3.0 pF, DC block on the base side of the feedback (9 ohm at 5.8 GHz).
@@ -43,7 +44,7 @@ xcg3 gg3 vdd cap_cmim w=18.3u l=18.3u
 xco c2 rfout cap_cmim w=23.6u l=23.6u
 * Supply decap at L2's supply end: 4.1 pF direct, 8.1 pF through 6.8 ohm (29.6 x 0.5 um, the rppd's
 * least length; damps the bond wire).
-xdc1 vdd vss cap_cmim w=52u l=52u
+xdc1 vdd vss2 cap_cmim w=52u l=52u
 xrdc vdd dd vss rppd w=29.6u l=0.5u
-xdc2 dd vss cap_cmim w=73u l=73u
+xdc2 dd vss2 cap_cmim w=73u l=73u
 .ends lna_stage2

@@ -11,22 +11,25 @@
 * Macro pins, then the logic side: buffered pins and the comparator's decision into the
 * controller (L_CLK .. L_CMP), the controller's outputs into this netlist (L_CODE0 .. L_FAIL).
 .subckt skarn_lna RF_IN RF_OUT REF_IN IREF CLK TRIM_EN FUSE0 FUSE1 FUSE2 FUSE3
-+ TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL VDD VSS
++ TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL VDD VSS1 VSS2 VSSR VSS
 + L_CLK L_TRIM_EN L_FUSE0 L_FUSE1 L_FUSE2 L_FUSE3 L_CMP
 + L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_DETEN L_DONE L_FAIL
+* Ground pins: VSS1 stage 1's emitters and decaps; VSS2 stage 2's, and the return of RF_OUT's
+* load; VSSR the REF termination's return; VSS the one substrate net (every tap and device
+* substrate pin), the bias, detectors, comparator and kit buffers.
 
 * --- RF path -------------------------------------------------------------------------------
-xs1 RF_IN c1 vb1 VDD VSS lna_stage1
+xs1 RF_IN c1 vb1 VDD VSS1 VSS lna_stage1
 * L1: stage 1's collector load to VDD (value set with stage 1, see lna_stage1.sp)
-xl1 VDD c1 coil l=0.7n
-xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS lna_stage2
+xl1 VDD c1 VSS coil l=0.7n
+xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS2 VSS lna_stage2
 * L2: stage 2's collector load to VDD; 4 nH tunes c2's capacitance (Q2, the switch column,
 * Cout's share and the drawn wiring) near 5.8 GHz and widens the trim range at ss_hot
-xl2 VDD c2 coil l=4n
+xl2 VDD c2 VSS coil l=4n
 
 * --- Bias, detectors, comparator -------------------------------------------------------------
 xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
-xdet RF_OUT REF_IN deta detb vdet ndet VDD VSS det_pair
+xdet RF_OUT REF_IN deta detb vdet ndet VDD VSSR VSS det_pair
 xcmp deta detb cmp pcmp det_en VDD VSS comparator
 
 * --- Kit buffers between logic and the analog blocks -------------------------------------------
