@@ -156,7 +156,11 @@ def draw(layout):
     stack(c, ph[1], 'M1', 'TM1')
     rect(c, 'TM1', 56.1, ph[1].bottom - .75, 57.9, ytop - CIN + 1)
     label(c, 'TM1', 56.1, ph[1].bottom - .75, 57.9, ph[1].top + .75, 'refin')
-    rect(c, 'M1', 56.0, yb, 58.0, ph[0].top)
+    # its return on its own pin, vssr, below the REF pin: Metal1 as wide as the head, clear of
+    # the vss strip (the tone's return current stays off the detectors' ground)
+    ret = db.DBox(ph[0].left, yb + 2.5, ph[0].right, ph[0].top)
+    stack(c, ret, 'M1', 'M2')
+    label(c, 'M1', 56.0, yb + 2.5, 58.0, yb + 3.5, 'vssr')
     # collector supply: 100 ohm rppd from vdd under the collector cap
     pc, t = place(c, 'rppd', {'w': '8u', 'l': '2.81u'}, -4.0, -58.0)
     ph = pins(c, pc, t)
@@ -166,12 +170,14 @@ def draw(layout):
     label(c, 'M1', -1, -63.5, 1, -62.5, 'vdd')
 
     # --- resistance of the straps, from the kit's sheet resistances
-    print('det_pair straps (none critical; each carries at most 0.4 mA), sheet resistances'
+    print('det_pair straps (none critical but the REF return, in series with 55 ohm; the others'
+          ' carry at most 0.4 mA), sheet resistances'
           ' (ohm/sq) from %s: %s' % (os.path.basename(itf), rsq))
     for s in 'AB':
         strap('e%s strap, each row' % s, 'M3', 2 * xe + 5, 1.2)
         strap('e%s row joint' % s, 'M4', 23.6, 2.0)
         strap('vcol strap, each row (%s side)' % s, 'M1', xe, 1.45)
+    strap('REF termination head to vssr pin', 'M1-M2', ret.height(), ret.width())
     return c
 
 

@@ -155,15 +155,17 @@ def report_paths(cell, out):
 
 
 
-# --- The two stages' common lower half: supply decaps on a VSS plane and an npn13G2 pair
+# --- The two stages' common lower half: supply decaps on an emitter plane and an npn13G2 pair
 QX, QY = (20.0, 45.0), 88.0          # the pair's origins (first emitter of each unit)
-BAND = (73.6, 84.6)                  # VSS plane under the emitters (Metal2 to Metal5)
+BAND = (73.6, 84.6)                  # emitter plane under the emitters (Metal2 to Metal5)
+TAPS = (83.8, 84.5)                  # Metal1 strip over the substrate ties, under the plane
 
 
-def decaps(c, dc1, dc2, rdc):
+def decaps(c, dc1, dc2, rdc, gnd):
     """Supply decap at a coil's supply end: dc2 (vdd through rdc to dd, its top plate) at the
-    origin, dc1 (vdd) to its right, tops at y = 73, on a common VSS bottom plate that the VSS
-    plane (Metal2 to Metal5, y in BAND, labelled vss) joins; rdc turned between them."""
+    origin, dc1 (vdd) to its right, tops at y = 73, on a common bottom plate that the emitter
+    plane (Metal2 to Metal5, y in BAND, labelled gnd: the stage's own ground) joins; rdc turned
+    between them."""
     place(c, 'cmim', {'w': '%gu' % dc2, 'l': '%gu' % dc2}, 0, 73.0 - dc2)
     place(c, 'cmim', {'w': '%gu' % dc1, 'l': '%gu' % dc1}, 85.0, 73.0 - dc1)
     pc, t = place(c, 'rppd', {'w': '%gu' % rdc[0], 'l': '%gu' % rdc[1]}, 79.5, 40.0, 90)
@@ -176,23 +178,25 @@ def decaps(c, dc1, dc2, rdc):
     rect(c, 'TM1', 80.2, hr.bottom, 85.5, hr.top)                  # vdd: dc1's top plate
     rect(c, 'M5', -0.6, BAND[0], 137.6, BAND[1])
     stack(c, db.DBox(-0.6, BAND[0] + 0.9, 137.6, BAND[1]), 'M2', 'M5')
-    label(c, 'M2', 0, BAND[1] - 2, 4, BAND[1], 'vss')
+    label(c, 'M2', 0, BAND[1] - 2, 4, BAND[1], gnd)
 
 
 def npn_pair(c, name, nx, ytop=99.5):
     """Two npn13G2 units side by side at QX, QY: each emitter bar straight down on a Metal2
-    strap as wide as the unit onto the VSS plane; each collector strip up through Metal2 (two
-    9 um pieces: M2.f wants 0.6 um beside the wide emitter plane over 10 um) to a Metal3 to
+    strap as wide as the unit onto the emitter plane; each collector strip up through Metal2
+    (two 9 um pieces: M2.f wants 0.6 um beside the wide emitter plane over 10 um) to a Metal3 to
     TopMetal1 stack (y 89.8 to 91.9) under the collector bus; substrate ties under each unit
-    (LU.b); the bases joined between the units and taken up by one narrow Metal1 strap at
-    x 40.2 to 41.7 to ytop (a Metal1 to Metal5 stack in its last 1.7 um), 2.4 um from the
-    collectors.
+    (LU.b), joined by a Metal1 strip (y in TAPS) out to the left edge and labelled vss there:
+    the substrate's own net, with no via up to the emitter plane above it (two grounds that
+    both tap the substrate extract as one); the bases joined between the units and taken up
+    by one narrow Metal1 strap at x 40.2 to 41.7 to ytop (a Metal1 to Metal5 stack in its last
+    1.7 um), 2.4 um from the collectors.
     Returns the emitter straps, as ('strap', name, metal, length, width) for strap()."""
     out = []
     for i, x in enumerate(QX):
         place(c, 'npn13G2', {'Nx': nx}, x, QY)
         rect(c, 'M2', x - 0.925, BAND[1] - 0.5, x + 17.575, QY - 0.785)    # emitter strap
-        out.append(('strap', '%s%s emitter to VSS plane' % (name, 'ab'[i]), 'M2',
+        out.append(('strap', '%s%s emitter to emitter plane' % (name, 'ab'[i]), 'M2',
                     QY - 0.785 - BAND[1], 18.5))
         for x1, x2 in ((x - 0.925, x + 8.075), (x + 8.575, x + 17.575)):
             rect(c, 'M2', x1, QY + 1.02, x2, QY + 1.46)
@@ -203,8 +207,9 @@ def npn_pair(c, name, nx, ytop=99.5):
         for k in range(7):
             xt = x - 0.8 + 3.0 * k
             place(c, 'ptap1', {}, xt, 83.75)
-            cuts(c, 'V1', db.DBox(xt + 0.14, 83.84, xt + 0.64, 84.44), .19, .22)
         rect(c, 'pSD', x - 0.85, 83.7, x + 18.1, QY - 3.2)                # one p+ region
+    rect(c, 'M1', 0.0, TAPS[0], QX[1] + 17.9, TAPS[1])                 # the ties: vss
+    label(c, 'M1', 0.0, TAPS[0], 4.0, TAPS[1], 'vss')
     rect(c, 'M1', 37.625, QY - 1.26, 44.025, QY - 1.02)
     rect(c, 'M1', 40.2, QY - 1.26, 41.7, ytop)
     stack(c, db.DBox(40.2, ytop - 1.7, 41.7, ytop), 'M1', 'M5')

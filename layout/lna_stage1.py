@@ -20,8 +20,9 @@ def draw(layout):
     c = layout.create_cell('lna_stage1')
     out = []
 
-    # --- supply decaps on the VSS plane, Q1's two units above it (emitters down onto it)
-    decaps(c, DC1, DC2, RDC)
+    # --- supply decaps on the emitter plane (vss1), Q1's two units above it (emitters down onto
+    # it); the substrate ties under the units on their own net, vss
+    decaps(c, DC1, DC2, RDC, 'vss1')
     label(c, 'TM1', 80.2, 48.0, 83.0, 52.0, 'vdd')
     out += npn_pair(c, 'Q1', Q1_NX, YB + 0.5)
 
@@ -59,11 +60,11 @@ def draw(layout):
     out.append(('strap', 'Rf1 f1 pad to Cf1 top plate', 'TM1', YB + 0.21 - yf,
                 RF1[0] + 4.0))
 
-    # --- c1: collector bus on TopMetal1 to C1x's top plate; C1x on the VSS plane to the right
+    # --- c1: collector bus on TopMetal1 to C1x's top plate; C1x on the emitter plane to the right
     # of the decaps
     x1x = 140.0
     place(c, 'cmim', {'w': '%gu' % C1X, 'l': '%gu' % C1X}, x1x, 73.0 - C1X)
-    rect(c, 'M5', 137.0, 73.6, x1x + C1X + 0.6, 84.6)                    # bottom plate to VSS
+    rect(c, 'M5', 137.0, 73.6, x1x + C1X + 0.6, 84.6)                    # bottom plate to vss1
     rect(c, 'TM1', 19.0, 89.0, x1x + 16.0, 93.0)                         # c1 bus
     rect(c, 'TM1', x1x + 10.0, 72.0, x1x + 16.0, 89.0)                   # C1x's top
     label(c, 'TM1', 19.0, 89.0, 23.0, 93.0, 'c1')

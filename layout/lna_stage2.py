@@ -52,8 +52,9 @@ def draw(layout):
     c = layout.create_cell('lna_stage2')
     out = []                                       # (kind, args) of the printed paths
 
-    # --- supply decaps on the VSS plane, Q2's two units above it (emitters down onto it)
-    decaps(c, DC1, DC2, RDC)
+    # --- supply decaps on the emitter plane (vss2), Q2's two units above it (emitters down onto
+    # it); the substrate ties under the units on their own net, vss
+    decaps(c, DC1, DC2, RDC, 'vss2')
     out += npn_pair(c, 'Q2', Q2_NX)
     rect(c, 'TM1', 19.0, 89.0, XS + 9.35, 92.0)                           # c2 bus
     label(c, 'TM1', 19.0, 89.0, 23.0, 92.0, 'c2')
