@@ -703,14 +703,33 @@ lna_stage1 (stage1_s11), lna_stage2 (stage2_span).
   PCell fills the inside of its U with SalBlock and pSD, so another leg cannot sit in it; the
   schematic follows, xr1a/xr1b and xr2a/xr2b). 6,439 um^2, 375 fF of wiring; decide 98 / 125 /
   84 ns at tt / ss_hot / ff_cold extracted (limit 160 ns).
-- lna_stage1 and lna_stage2: the HBT pair's emitters straight down onto a VSS plane (0.012 ohm
-  each), decaps on the plane, Rf2's rows on a stacked f0 plane, the switches on a c2 column with
-  a TopMetal1 spine. Metal straps of the paths that matter (D7) are under 0.1 ohm (Rf2 bands
+- lna_stage1 and lna_stage2: the HBT pair's emitters straight down onto an emitter plane (vss1,
+  vss2; 0.012 ohm each), decaps and C1x on the plane, Rf2's rows on a stacked f0 plane, the
+  switches on a c2 column with a TopMetal1 spine. Metal straps of the paths that matter (D7) are under 0.1 ohm (Rf2 bands
   0.004 to 0.076, source combs 0.009 to 0.058, Rf1 0.011 and 0.012 ohm) but for the LSB
   switch's single drain finger end (0.124 ohm, 0.006 % of its 2172 ohm branch); the via stacks
   are not (stage 2's c2 stacks 0.41 to 1.84 ohm, Rf1's f1 side 0.50 ohm), traded against
   capacitance: a 10 um c2 column with 0.1 to 0.2 ohm of vias cost 1 dB of range. Only
   capacitance is extracted, so none of this is simulated.
+- Split grounds drawn (design review G1, P1): signoff's extraction shorts any two grounds that
+  both tap the substrate, and the stages' ptap1 ties had vias up to the emitter plane. Now the
+  ties under each stage's pair are joined by their own Metal1 strip under the plane, with no
+  via to it, and labelled vss at the cell's left edge (the substrate: ties and every device's
+  substrate pin); the emitter plane, the decaps' and C1x's bottom plates are vss1 (lna_stage1)
+  and vss2 (lna_stage2). det_pair's REF termination returns on its own pin, vssr, a Metal1 and
+  Metal2 strip as wide as its head, 8.9 um long (0.044 ohm, printed by the script) and clear of
+  the vss strip; everything else in det_pair stays on vss; the comparator is unchanged. The
+  ties did not move: LU.b 2.10 um in each stage, 5.13 um in det_pair, 11.56 um in the
+  comparator (`make kit-rules`, all rules pass). Extracted by Magic in the runs below, the
+  stages' HBTs read `c1 b vss1 vss` and `c2 b vss2 vss`, xrterm `refin vssr vss`.
+  Runs on the extracted layouts, 2026-12-24, `signoff run -j 1 signoff/CELL.toml`, each
+  SIGNOFF PASS (DRC zero, LVS matched): lna_stage1 stage1_s11 -10.77 dB worst (ss_hot; -15.82 at
+  best), 27,468 um^2, 336 fF of wiring; lna_stage2 stage2_span 4.74 to 6.82 dB (worst ss_hot),
+  33,967 um^2, 484 fF; det_pair det_cm 0.206 to 0.215 V (worst ff_cold), 28,186 um^2, 730 fF,
+  its planted layout fault (tests/faults/det_pair_cin_swapped.patch) failing LVS as it should;
+  comparator decide 83.8 to 124.9 ns (worst ss_hot), 6,439 um^2, 375 fF.
+  `signoff extract signoff/skarn_lna.toml lna_stage1 lna_stage2 det_pair comparator` wrote the
+  four netlists with the new ports.
 - DRC traps met: via arrays over 3 x 3 need 0.29 um spacing one way (V*.b1); arrays of
   abutting stacks overlapped (an inset now); rppd lengths off the 5 nm grid (drawn rounded, LVS
   within 1 %) and pads grown to a minimum width off the grid (grow() now snaps); pSD gaps of 0.11

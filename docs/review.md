@@ -39,7 +39,7 @@ figure. Figures are in the README's results, which name their run.
 | D4 the noise budget as a sum | stage 1 carries more of the gain (Rf1 370 ohm, no AC load on c1) | the noise bench prints each block's share at code 0 in 290 K source units (`noise_stage1_units`, `noise_stage2_units`, and the largest devices), row `nf` at every corner |
 | D5 one decision shift cannot serve a 3:1 step band | steps 0.24 to 0.54 dB over the corners (s_max/s_min at most 1.65, at ss_hot); δ sized from the loop's own trip at tt so δ + e is half of tt's largest step | the trim bench prints `trip_db` (δ + e against the .sp target), `compression_db` and each decision; rows `function_tt`, `function`. ss_cold's trip (0.55 dB, 0.33 of it compression) lies above one of its steps, so its code error of 1 LSB is narrow; the step budget (0.3 to 0.45 dB) is pending |
 | D6 the trim bench is twice its CPU budget | measured, not mended: 13.4 to 15.1 minutes a corner on one thread in CI (chgtol 1e-16 only around det_en's edges; over the whole run it took 23 to 32) | the CI time in the README; pending row `trim_time` |
-| D7 capacitance-only extraction misses metal resistance | wide straps and emitters straight onto a VSS plane | the layout scripts print each critical path's squares and resistance (`make layout`); the figures are in the design notes |
+| D7 capacitance-only extraction misses metal resistance | wide straps and emitters straight onto an emitter plane (vss1, vss2) | the layout scripts print each critical path's squares and resistance (`make layout`); the figures are in the design notes |
 
 ## Architecture changes T1 to T3
 
