@@ -18,37 +18,66 @@ vclk nclk 0 0
 
 .control
 set num_threads=1
+* pass 0: the fixture's ground path (lgnd, 50 pH: the datasheet's condition): k_min, mu_min;
+* pass 1: 0.1 nH on each ground pin, the stability margin only: k_ground_min, mu_ground_min
 let kw = 1e9
 let muw = 1e9
-let nc = 0
-while nc < 16
-  alterparam code = $&nc
-  reset
-  sp dec 40 1e8 2e10
-  if length(frequency) < 90
-    echo stab: the .sp analysis failed at code $&nc
-    quit 1
+let kgw = 1e9
+let mugw = 1e9
+let pass = 0
+while pass < 2
+  if pass = 1
+    alterparam lgnd = 100p
   end
-  let dlt = S_1_1*S_2_2 - S_1_2*S_2_1
-  let kf = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(dlt)^2)/(2*mag(S_1_2*S_2_1))
-  let muf = (1 - mag(S_1_1)^2)/(mag(S_2_2 - dlt*conj(S_1_1)) + mag(S_1_2*S_2_1))
-  let kc = vecmin(kf)
-  let muc = vecmin(muf)
-  echo k_code{$&nc} = $&kc
-  set ks = "$&kc"
-  set mus = "$&muc"
-  setplot const
-  let cur = $ks
-  if cur < kw
-    let kw = cur
+  let nc = 0
+  while nc < 16
+    alterparam code = $&nc
+    reset
+    sp dec 40 1e8 2e10
+    if length(frequency) < 90
+      echo stab: the .sp analysis failed at code $&nc, pass $&pass
+      quit 1
+    end
+    let dlt = S_1_1*S_2_2 - S_1_2*S_2_1
+    let kf = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(dlt)^2)/(2*mag(S_1_2*S_2_1))
+    let muf = (1 - mag(S_1_1)^2)/(mag(S_2_2 - dlt*conj(S_1_1)) + mag(S_1_2*S_2_1))
+    let kc = vecmin(kf)
+    let muc = vecmin(muf)
+    if pass = 0
+      echo k_code{$&nc} = $&kc
+    else
+      echo k_ground_code{$&nc} = $&kc
+    end
+    set ks = "$&kc"
+    set mus = "$&muc"
+    setplot const
+    let cur = $ks
+    if pass = 0
+      if cur < kw
+        let kw = cur
+      end
+    else
+      if cur < kgw
+        let kgw = cur
+      end
+    end
+    let cur = $mus
+    if pass = 0
+      if cur < muw
+        let muw = cur
+      end
+    else
+      if cur < mugw
+        let mugw = cur
+      end
+    end
+    let nc = nc + 1
   end
-  let cur = $mus
-  if cur < muw
-    let muw = cur
-  end
-  let nc = nc + 1
+  let pass = pass + 1
 end
 echo k_min = $&kw
 echo mu_min = $&muw
+echo k_ground_min = $&kgw
+echo mu_ground_min = $&mugw
 .endc
 .end
