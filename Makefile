@@ -16,7 +16,7 @@ FLOW_GDS   := $(FLOW_DIR)/results/ihp-sg13g2/trim_sar/base/6_final.gds
 
 CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR) $(FLOW_DIR) build/model-params
 
-.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff plots flow flow-picture model-params
+.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff plots flow flow-picture model-params phase
 
 all: rtl
 
@@ -97,6 +97,19 @@ crossings: layout
 	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || rc=1; \
 	  grep -E "^($$bench |row )" build/crossings/$$bench.$$corner.log | tee -a build/crossings/summary.txt; \
 	done; done; exit $$rc
+
+# The comparator's trip at 0, 90, 180 and 270 degrees between the RF and REF tones (benches/phase.sp,
+# signoff/ground/phase.toml), outside CI; on the schematic until the leaves' split layouts land.
+# Every corner's run is kept; the target fails if a run fails or misses its row.
+PHASE_CORNERS ?= tt ss_cold
+phase:
+	@mkdir -p build/phase; rc=0; \
+	for corner in $(PHASE_CORNERS); do \
+	  echo "== phase at $$corner"; \
+	  signoff sim signoff/ground/phase.toml phase --corner $$corner --schematic \
+	    --out build/phase/$$corner > build/phase/$$corner.log 2>&1 || rc=1; \
+	  cat build/phase/$$corner.log; \
+	done; exit $$rc
 
 # The datasheet's plots (docs/plot_*.png) from the last `make signoff` (build/signoff/skarn_lna);
 # ImageMagick's convert draws them. Outside CI.

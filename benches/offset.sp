@@ -1,46 +1,11 @@
 * offset: detector pair and comparator offset referred to gain, before trim; one sample a run (method: design notes, Offset bench)
 .include fixture.sp
-.include ../spice/bias.sp
-.include ../spice/det_pair.sp
-.include ../spice/comparator.sp
+.include detect.sp
 
 .param shift_db = -0.12
 * shift_db: the designed trip, det_pair's REF-side shunt (delta); half_db: the two RF levels' spacing
 .param half_db = 0.2
 .param eref = 119.2m
-
-* --- Supply and reference current, as the chip gives them
-Vsup vsrc 0 {vdd}
-xsup vsrc VDD tb_supply
-xiref IREF VDD tb_iref
-
-* --- The blocks, wired as in skarn_lna.sp
-xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
-xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
-xcmp deta detb cmp pcmp det_en VDD VSS comparator
-xbcm lcmp cmp VDD VSS sg13g2_buf_1
-xbde det_en ldeten VDD VSS sg13g2_buf_1
-xide det_enb det_en VDD VSS sg13g2_inv_1
-* the controller holds det_en high: a logic source through 1 kohm
-Vden lden_s 0 {vdd}
-Rden lden_s ldeten 1k
-
-* --- Estimated wire loads, as in skarn_lna.sp (vb1, vb2 feed the LNA stages there; here only
-* their wires load them)
-xwv1 vb1 VSS cparasitic c=4f
-xwv2 vb2 VSS cparasitic c=4f
-xwro rfout VSS cparasitic c=10f
-xwrf refin VSS cparasitic c=10f
-xwvd vdet VSS cparasitic c=4f
-xwnd ndet VSS cparasitic c=4f
-xwpc pcmp VSS cparasitic c=4f
-xwda deta VSS cparasitic c=4f
-xwdb detb VSS cparasitic c=4f
-xwde det_en VSS cparasitic c=5f
-xwdb2 det_enb VSS cparasitic c=5f
-xwcm cmp VSS cparasitic c=5f
-* the controller's input on L_CMP: about 5 fF of gate and wire
-xwlc lcmp VSS cparasitic c=5f
 
 * --- One generator, same phase: REF through 50 ohm; RF through 50 ohm into the 50 ohm mixer.
 * The RF source's EMF follows the REF pin's voltage: twice it (the 50/50 divider), times the
@@ -49,19 +14,9 @@ xwlc lcmp VSS cparasitic c=5f
 * figures use the pin amplitudes that the run measures. The level steps at 30 ns (174
 * carrier cycles) over 0.2 ns.
 Vref gref 0 sin(0 {eref} 5.8g)
-Rref gref refin 50
 .param g0 = {2*1.035*pow(10, (shift_db - half_db)/20)}
 .param g1 = {2*1.035*pow(10, (shift_db + half_db)/20)}
 Brf grf 0 V = V(refin)*({g0} + ({g1} - {g0})*min(max((time - 30n)/0.2n, 0), 1))
-Rrf grf rfout 50
-Rmix rfout VSS2 50
-
-* --- The chip's ground paths and pads (fixture.sp); RF_IN's pin at rest on its 50 ohm source
-xchip nrfin rfout refin VSS1 VSS2 VSSR VSS 0 tb_chip l={lgnd}
-rsi nrfin 0 50
-
-* --- Bench current into deta for the comparator's DC trip (0 in the transient)
-Iinj 0 deta dc 0
 
 .options method=gear
 .csparam vddc = {vdd}

@@ -1,0 +1,50 @@
+* detect: the decision path as skarn_lna.sp wires it, shared by the offset and phase decks
+.include ../spice/bias.sp
+.include ../spice/det_pair.sp
+.include ../spice/comparator.sp
+
+* --- Supply and reference current, as the chip gives them
+Vsup vsrc 0 {vdd}
+xsup vsrc VDD tb_supply
+xiref IREF VDD tb_iref
+
+* --- The blocks, wired as in skarn_lna.sp
+xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
+xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
+xcmp deta detb cmp pcmp det_en VDD VSS comparator
+xbcm lcmp cmp VDD VSS sg13g2_buf_1
+xbde det_en ldeten VDD VSS sg13g2_buf_1
+xide det_enb det_en VDD VSS sg13g2_inv_1
+* the controller holds det_en high: a logic source through 1 kohm
+Vden lden_s 0 {vdd}
+Rden lden_s ldeten 1k
+
+* --- Estimated wire loads, as in skarn_lna.sp (vb1, vb2 feed the LNA stages there; here only
+* their wires load them)
+xwv1 vb1 VSS cparasitic c=4f
+xwv2 vb2 VSS cparasitic c=4f
+xwro rfout VSS cparasitic c=10f
+xwrf refin VSS cparasitic c=10f
+xwvd vdet VSS cparasitic c=4f
+xwnd ndet VSS cparasitic c=4f
+xwpc pcmp VSS cparasitic c=4f
+xwda deta VSS cparasitic c=4f
+xwdb detb VSS cparasitic c=4f
+xwde det_en VSS cparasitic c=5f
+xwdb2 det_enb VSS cparasitic c=5f
+xwcm cmp VSS cparasitic c=5f
+* the controller's input on L_CMP: about 5 fF of gate and wire
+xwlc lcmp VSS cparasitic c=5f
+
+* --- The tester's REF source (EMF at gref, the deck's) through 50 ohm, returning to the board's
+* ground; the RF node (EMF at grf, the deck's) through 50 ohm into the 50 ohm mixer on VSS2
+Rref gref refin 50
+Rrf grf rfout 50
+Rmix rfout VSS2 50
+
+* --- The chip's ground paths and pads (fixture.sp); RF_IN's pin at rest on its 50 ohm source
+xchip nrfin rfout refin VSS1 VSS2 VSSR VSS 0 tb_chip l={lgnd}
+rsi nrfin 0 50
+
+* --- Bench current into deta for the comparator's DC trip (0 in the transient)
+Iinj 0 deta dc 0

@@ -192,6 +192,46 @@ at ss_cold, where stage 2 compresses (the trim bench's trip_db less delta, attem
 the design failures below), which is why delta was sized on
 the loop and not on this bench.
 
+### Phase run (benches/phase.sp; `make phase`, outside CI)
+
+Does the trim's decision depend on the two tones' relative phase, now that the detectors measure
+against VSS while the REF termination returns to VSSR and RF_OUT's load to VSS2?
+
+Circuit: the offset bench's (benches/detect.sp, shared by both decks): bias, det_pair,
+comparator and the kit buffer as spice/skarn_lna.sp wires them, with the chip's four ground paths
+(tb_ground, 50 pH and 0.02 ohm each) and 60 fF pads; REF_IN from the tester's 50 ohm source on the
+board's ground; the RF_OUT node from a 50 ohm source into the 50 ohm mixer on VSS2. Stage 2 is
+left out: the detectors see RF_OUT and REF_IN against VSS only, and VSS2 reaches VSS only at the
+board, so what the mixer's return does to VSS2 enters only as RF_OUT's pin voltage, which the
+run measures. Stage 2 puts RF-phase current into VSS only through Q2's collector-substrate
+junction (2 x 9.5 fF at zero bias, the kit's cjcp for Nx = 10) and its feedback rppd's body,
+beside the 10 fF wire estimate already on RF_OUT and DET_A's own 3 pF input path.
+
+Method: both tones pure and rising over 2 ns (raised cosine); the RF level 0.4 dB apart about
+the designed trip (shift_db -/+ 0.2 dB), moving at 30 to 32 ns on a raised cosine. A first run
+sets the RF EMF's amplitude and phase so that the pins see the wanted ratio and phase; then four
+runs at 0, 90, 180 and 270 degrees between the tones at the pins (fundamental phasors of both
+pins against the board's ground over each level's last 10 ns, 58 cycles). Each run's trip is
+found as in the offset bench (the comparator's DC trip from the bench current sweep, the
+detector pair's transfer between the two levels): the RF_OUT-to-REF_IN pin ratio in dB at which
+the comparator flips. Checks as the offset bench's (levels 0.4 dB apart within 0.05 dB, first
+level settled within 0.02 mV, slope 2 to 10 mV/dB); on any failure no figure is printed.
+trip_spread_db is the largest less the smallest trip, row phase_spread (at most 0.1 dB) in
+signoff/ground/phase.toml.
+
+Results (schematic, no mismatch; `make phase`, i.e. `signoff sim signoff/ground/phase.toml phase
+--corner CORNER --schematic`, run on the commit that adds this bench; 4.0 minutes a corner on one
+thread):
+
+  | corner | pin phase (deg) | trip (dB) at 0 / 90 / 180 / 270 | spread (dB) |
+  |---|---|---|---|
+  | tt | 359.95, 90.35, 179.97, 269.56 | -0.142 / -0.154 / -0.087 / -0.085 | 0.069 |
+  | ss_cold | 359.95, 90.37, 179.98, 269.57 | -0.111 / -0.109 / -0.051 / -0.063 | 0.061 |
+
+Both meet 0.1 dB, with little to spare. The four points fit a + b cos(phi) + c sin(phi) (the sums
+of opposite phases agree within 0.01 dB), whose peak to peak over every phase is 0.088 dB at tt
+and 0.076 dB at ss_cold: the four points read up to 0.02 dB less than the worst pair of phases.
+
 ## Benches and tools
 
 What each bench, script and test does, as its file's title line leaves out (moved from the files' openings).
@@ -215,6 +255,9 @@ What each bench, script and test does, as its file's title line leaves out (move
                     route_violations, setup_slack_ns and hold_slack_ns
   make flow-picture docs/controller_layout.png, generated from the flow's 6_final.gds
                     (flow/picture.py; runs make flow first)
+  make phase        outside CI: the comparator's trip with the RF tone at 0, 90, 180 and 270
+                    degrees against REF_IN's (benches/phase.sp, signoff/ground/phase.toml), on
+                    the schematic, at PHASE_CORNERS (tt ss_cold); logs in build/phase/
   make trim         the main job: the closed trim loop at typical (signoff sim, bench trim),
                     printing the code and the gain before and after trim
   make test         what CI runs: the measurement tests, the logic test, then signoff run
@@ -432,7 +475,10 @@ supply path, whose 1 nH bond wire is part of what must stay stable). From the tw
 S-parameters, 40 points a decade from 0.1 to 20 GHz:
   K  = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|),  D = S11 S22 - S12 S21
   mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|)   (mu > 1 alone is unconditional)
-Prints k_min and mu_min (lowest over the sweep and over all 16 codes) and k_codeN.
+Prints k_min and mu_min (lowest over the sweep and over all 16 codes) and k_codeN at the
+fixture's ground path (lgnd, 50 pH on each ground pin); then the same sweep with
+`alterparam lgnd = 100p` (0.1 nH on each ground pin, the stability margin): k_ground_min,
+mu_ground_min and k_ground_codeN.
 ```
 
 ### psrr: supply rejection of skarn_lna at every trim code (benches/psrr.sp)
@@ -607,6 +653,12 @@ returning a zero or a guess.
 - **Slow common-mode drift** with a 40 ns time constant from 20 kohm base feeds. Fix: 5 kohm.
 - **Offset bench windows off the trip** by up to 0.45 dB at the slow and fast corners (the
   termination's spread) with a fixed RF level. Fix: the RF source follows the REF pin.
+- **Phase bench, first cut: the first level never settled** (deta - detb drifting 0.4 mV in
+  10 ns, slope 2.7 mV/dB against 4.2). Cause: the RF tone started (and changed level) at a phase
+  other than its zero crossing, a step on DET_A's 3 pF input cap that decays with the 5 kohm feed
+  (16 ns); the offset bench escapes it because both tones start together at zero and its level
+  moves at a zero crossing (30 ns, 174 cycles). Fix: both tones rise over 2 ns and the level moves
+  over 2 ns, on raised cosines.
 - **Offset bench, ngspice**: in `let` lines `>` is a redirect and wrote stray files (fix: `gt`,
   `lt`); a DC sweep after the transient failed its operating point (fix: the sweep runs first
   and is read by its plot's name).
