@@ -231,6 +231,10 @@ thread):
 Both meet 0.1 dB, with little to spare. The four points fit a + b cos(phi) + c sin(phi) (the sums
 of opposite phases agree within 0.01 dB), whose peak to peak over every phase is 0.088 dB at tt
 and 0.076 dB at ss_cold: the four points read up to 0.02 dB less than the worst pair of phases.
+With the ground paths at 1 fH (a scratch copy of the tt run's deck with `alterparam lgnd =
+1e-15` before the four runs; the pads stay) the trips are -0.139 / -0.174 / -0.138 / -0.121 dB,
+spread 0.052 dB: most of the phase dependence is the detector pair's own (both sides share vcol,
+vdet and ndet), a sine term of 0.026 dB; the 50 pH ground paths add a cosine term of 0.028 dB.
 
 ## Benches and tools
 
@@ -653,6 +657,12 @@ returning a zero or a guess.
 - **Slow common-mode drift** with a 40 ns time constant from 20 kohm base feeds. Fix: 5 kohm.
 - **Offset bench windows off the trip** by up to 0.45 dB at the slow and fast corners (the
   termination's spread) with a fixed RF level. Fix: the RF source follows the REF pin.
+- **K below 1 at code 15 with the split ground** (stab bench, schematic, on commit 97c0731):
+  k_min 1.104 at tt and 0.951 at ff_cold at the fixture's 50 pH; k_ground_min (0.1 nH on each
+  ground pin) 0.972 at tt and 0.905 at ff_cold, K falling with the code at both (mu_ground_min
+  0.991 at tt). Cause: not yet found; code 15 is the highest gain, and each ground pin's
+  inductance adds to it. Fix: open, with stage 2's trim law, which is being re-sized for the
+  split ground.
 - **Phase bench, first cut: the first level never settled** (deta - detb drifting 0.4 mV in
   10 ns, slope 2.7 mV/dB against 4.2). Cause: the RF tone started (and changed level) at a phase
   other than its zero crossing, a step on DET_A's 3 pF input cap that decays with the 5 kohm feed
