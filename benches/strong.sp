@@ -1,0 +1,107 @@
+* strong: -10 dBm at 5.8 GHz into RF_IN; base currents, peak Vcb and Vce, and the gain's recovery
+.include ../spice/skarn_lna.sp
+.include fixture.sp
+* Code 15 (Rf2 = 260 ohm, the most gain): a .ac of this netlist at 5.8 GHz gives c2's swing per
+* volt of EMF 5.16 at code 15 against 2.85 at code 0 (ss_cold; 6.36 and 2.88 at ff_cold), and
+* Q2's Vcb swing 6.16 against 3.66; c1's moves under 5 % over the codes (Q2's input is
+* Rf2/(1 + loop gain), so the code hardly loads c1).
+.param code=15
+.include stages.sp
+
+* --- RF_IN: a 50-ohm source. The probe, 5 mV peak EMF (-42 dBm), is on throughout; the strong
+* tone, 200 mV peak EMF (-10 dBm available), from 60 ns for 300 ns (1740 periods): the bias RC
+* (4 kOhm, 20 pF, 80 ns) settles to 2 % within it. vtb cancels vta exactly from 360 ns on. ---
+.param f0=5.8e9 ap=5m at=0.2 ton=60n tlen=300n
+vpr src n1 sin(0 {ap} {f0})
+vta n1 n2 sin(0 {at} {f0} {ton})
+vtb n2 0 sin(0 {-at} {f0} {ton+tlen})
+rsrc src RF_IN 50
+
+.control
+set num_threads=1
+let f0 = 5.8e9
+let ton = 60n
+let toff = 360n
+* windows of 116 periods (20 ns): before the tone, the tone's last 100 ns, 1 us after the tone
+let tb1 = 30n
+let tb2 = 50n
+let tt1 = toff - 100n
+let ta1 = toff + 1u
+let ta2 = ta1 + 20n
+let tstop = ta2 + 0.1n
+save v(c1) v(c2) v(xs1.b) v(xs2.b) v(VSS1) v(VSS2) v(RF_OUT) i(vib1) i(vib2)
+tran 8p $&tstop 0 8p
+if length(time) < 10000
+  echo strong: the transient failed
+  quit 1
+end
+if time[length(time)-1] < tstop - 1p
+  echo strong: the transient stopped early
+  quit 1
+end
+let vcb1 = v(c1) - v(xs1.b)
+let vcb2 = v(c2) - v(xs2.b)
+let vce1 = v(c1) - v(VSS1)
+let vce2 = v(c2) - v(VSS2)
+let vo = v(RF_OUT) - v(VSS2)
+let wt = 2*pi*f0*time
+let os = vo*sin(wt)
+let oc = vo*cos(wt)
+* every measure starts from a sentinel that it must overwrite; one left means the measure failed
+let ib1d = -1e30
+let ib2d = -1e30
+let ib1t = -1e30
+let ib2t = -1e30
+let pcb1 = -1e30
+let pcb2 = -1e30
+let pce1 = -1e30
+let pce2 = -1e30
+let qbs = -1e30
+let qbc = -1e30
+let qas = -1e30
+let qac = -1e30
+meas tran ib1d avg i(vib1) from=$&tb1 to=$&tb2
+meas tran ib2d avg i(vib2) from=$&tb1 to=$&tb2
+meas tran ib1t avg i(vib1) from=$&tt1 to=$&toff
+meas tran ib2t avg i(vib2) from=$&tt1 to=$&toff
+meas tran pcb1 max vcb1 from=0 to=$&tstop
+meas tran pcb2 max vcb2 from=0 to=$&tstop
+meas tran pce1 max vce1 from=0 to=$&tstop
+meas tran pce2 max vce2 from=0 to=$&tstop
+meas tran qbs integ os from=$&tb1 to=$&tb2
+meas tran qbc integ oc from=$&tb1 to=$&tb2
+meas tran qas integ os from=$&ta1 to=$&ta2
+meas tran qac integ oc from=$&ta1 to=$&ta2
+foreach m ib1d ib2d ib1t ib2t pcb1 pcb2 pce1 pce2 qbs qbc qas qac
+  if $m < -1e29
+    echo strong: the measure $m failed
+    quit 1
+  end
+end
+let abefore = sqrt(qbs^2 + qbc^2)
+let aafter = sqrt(qas^2 + qac^2)
+if abefore < 1e-15
+  echo strong: no probe tone at the output
+  quit 1
+end
+* mean base currents (uA): before the tone, and over the tone's last 100 ns (past the coupling
+* caps' 13 ns and the bias RC's 80 ns, so the feed carries the base's own mean current)
+let ib1_dc_ua = ib1d*1e6
+let ib2_dc_ua = ib2d*1e6
+let ib1_ua = ib1t*1e6
+let ib2_ua = ib2t*1e6
+let rec = 20*log10(aafter/abefore)
+* the probe's gain before the tone: 2 |V(RF_OUT)| / EMF, S21 at the probe's level
+let gpb = 20*log10(2*(2*abefore/20n)/5m)
+echo ib1_dc_ua = $&ib1_dc_ua
+echo ib2_dc_ua = $&ib2_dc_ua
+echo ib1_ua = $&ib1_ua
+echo ib2_ua = $&ib2_ua
+echo vcb1_peak_v = $&pcb1
+echo vcb2_peak_v = $&pcb2
+echo vce1_peak_v = $&pce1
+echo vce2_peak_v = $&pce2
+echo gain_probe_db = $&gpb
+echo gain_recovery_db = $&rec
+.endc
+.end

@@ -445,6 +445,49 @@ the worst case for this path). RF_IN and RF_OUT are 50-ohm ports (RF_IN's idle d
 supply sweep, RF_OUT's a 50-ohm load then); REF_IN's generator is idle (50 ohm). The logic is
 held as in mission mode. The VDD-to-RF_OUT gain is V(RF_OUT)/V(VDD) with RF_OUT loaded by the
 port's 50 ohm.
+Into a high-impedance load: the same deck then opens the 50-ohm port (a bench resistor of
+1e12 ohm in series with it) and puts RF_OUT on 500 ohm || 0.2 pF to VSS2, and prints
+psrr_hiz_db (worst over codes and 1 to 200 MHz, psrr_hiz_worst_code, psrr_hiz_codeN_db):
+the 5.8 GHz gain into that load, 20 log(|V(RF_OUT)| / (EMF/2)) from the 50-ohm source
+(gain_hiz_codeN_db; S21 itself when the load is 50 ohm), minus the VDD-to-RF_OUT gain into
+the same load. The signal and the supply's leak are compared at the one load they share. In
+the 50-ohm state the switch is 1 uohm in series with the port: psrr_db is unchanged (43.9737 dB
+at ss_cold before and after).
+```
+
+### strong: -10 dBm at 5.8 GHz into RF_IN, base currents, peak Vcb and Vce, gain recovery (benches/strong.sp)
+
+```
+The stages, bias and coils (benches/stages.sp: supply through the fixture's path, the four
+ground paths and pads of tb_chip, RF_OUT on 50 ohm to VSS2, detectors off), code 15. A 50-ohm
+source carries a 5 mV peak probe (-42 dBm) throughout and a 200 mV peak tone (-10 dBm
+available) from 60 to 360 ns; a second source of opposite sign starting 300 ns (1740 periods)
+later cancels the tone exactly. 0 V sources between the bias block's vb1/vb2 and the stages'
+base feeds carry only the base currents. Transient at 8 ps to 1.38 us. Prints:
+  ib1_ua, ib2_ua      mean base currents over the tone's last 100 ns (after the coupling
+                      caps' 13 ns and the bias RC's 80 ns); ib1_dc_ua, ib2_dc_ua before it
+  vcb1_peak_v, ...    peak of c1 - xs1.b and c2 - xs2.b over the run
+  vce1_peak_v, ...    peak of c1 - VSS1 and c2 - VSS2
+  gain_recovery_db    20 log of the probe's output amplitude (I/Q integrals over 116
+                      periods) from 1.36 to 1.38 us against 30 to 50 ns
+  gain_probe_db       the probe's gain before the tone
+Each measure starts from a sentinel that it must overwrite; a failed one, or a transient that
+stops short, ends the deck with exit 1.
+Code 15: .ac of this netlist at 5.8 GHz, c2's swing per volt of EMF 5.16 at code 15 against
+2.85 at code 0 (ss_cold; 6.36 and 2.88 at ff_cold), Q2's Vcb 6.16 against 3.66; c1's within
+5 % over the codes.
+```
+
+### p1db: input 1 dB compression point at 5.8 GHz (benches/p1db.sp; `make p1db`, outside CI)
+
+```
+The netlist of the strong bench (benches/stages.sp) at code 8; one transient at 8 ps with the
+available power stepped every 200 ns (1160 periods, the phase kept): -40, -30, -25, -22, -20,
+-18, -16, -14, -12, -10 dBm. The gain at each step, 2 |V(RF_OUT)| / |EMF| at the fundamental
+over the step's last 20 ns, is printed as gain_at_<P>dbm_db; p1db_in_dbm is the input power,
+interpolated between the two steps that straddle it, where the gain is 1 dB below the gain
+at -40 dBm (gain_small_db). Run by signoff/extra/skarn_lna.toml (the project's configuration
+with this bench), which CI does not run.
 ```
 
 ### smoke_cosim: the Verilated trim controller (build/cosim/trim_sar_cosim.so) inside ngspice (tests/logic/smoke_cosim.sp)
@@ -954,3 +997,44 @@ termination at 1.85 um (drawn as 3.7 um), in signoff's own fault copy in `.ci/ru
 106.5 / 105.4 / 88.8 ohm and trim_outside 967 / 345 / 784 / 977 of 1,000 at tt / ss_hot /
 ss_cold / ff_cold (the trims 16.3 to 18.3 dB); signoff counts the fault caught. It was listed
 as open while trim_spread failed without it (attempt 1 above).
+
+## Supply rejection into a high impedance, strong input, P1dB (schematic; `signoff sim ... --schematic`)
+
+Runs of `signoff sim signoff/skarn_lna.toml psrr|strong --corner X --schematic` on the
+commit after dc212d3 (every leaf from its SPICE netlist: the drawn leaves' layouts were not yet
+split into the new ground pins, so no extracted run was made).
+
+Supply rejection (psrr bench), worst over the codes (code 0 at every corner) and 1 to 200 MHz:
+
+| corner | psrr_db, 50 ohm | psrr_hiz_db, 500 ohm ∥ 0.2 pF | gain into 500 ohm ∥ 0.2 pF, code 0 | psrr_hiz at code 15 |
+|---|---|---|---|---|
+| tt | 45.21 | 28.75 | 13.55 dB | 36.31 |
+| ss_hot | 43.67 | 27.75 | 13.87 dB | 34.12 |
+| ss_cold | 43.97 | 28.01 | 13.85 dB | 34.78 |
+| ff_cold | 46.17 | 29.24 | 12.69 dB | 37.64 |
+
+Into the high impedance the supply's path to RF_OUT rises by 16 to 17 dB (c2 follows VDD
+through L2, and Cout into 500 ohm no longer divides it down as into 50 ohm) while the 5.8 GHz
+gain rises by about 1 dB (code 0, tt: S21 12.51 dB, 13.55 dB into the high impedance). The
+stretch row psrr_hiz (30 dB) is missed by up to 2.2 dB at code 0 (ss_hot); open, with no fix
+made here (the stages' supply decoupling and c2's bias path are the circuit worker's).
+
+Strong input (strong bench), -10 dBm available at 5.8 GHz for 300 ns, code 15:
+
+| figure | ss_cold | ff_cold |
+|---|---|---|
+| Q1 mean base current, before / over the tone's last 100 ns | 3.44 / 8.10 uA | 1.06 / 2.50 uA |
+| Q2 mean base current, before / over the tone's last 100 ns | 3.44 / 12.72 uA | 1.10 / 11.95 uA |
+| peak Vcb, Q1 / Q2 | 0.71 / 0.98 V | 1.06 / 1.38 V |
+| peak Vce, Q1 / Q2 | 1.51 / 1.53 V | 1.84 / 2.01 V |
+| gain 1 us after the tone against before it | -0.005 dB | +0.001 dB |
+| probe gain before the tone | 18.60 dB | 19.92 dB |
+| run time, one thread (the machine shared) | 4.5 min | 6.0 min |
+
+The base currents rise under drive (the junctions rectify; no reversal), so the bases stay fed
+from the bias block; the peaks of Vcb and Vce fall at the tone's abrupt start (61 ns at
+ss_cold), before the coupling caps settle. Peak Vcb is far below 5.1 V, the kit's vbc_max for
+npn13G2 (models/sg13g2_hbt_mod.lib; the kit's process specification, a PDF, could not be read
+here, so no BVcbo from it). Peak Vce reaches 2.0 V at ff_cold, above the model card's vce_max
+(1.6 V) and BVceo-like figures for an open base: printed, not judged, as the bases return
+through 6 kOhm and their mean current stays positive.
