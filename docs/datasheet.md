@@ -89,6 +89,7 @@ pin.
 | supply rejection into 500 ohm ∥ 0.2 pF | the 5.8 GHz gain into that load minus VDD-to-RF_OUT gain, 1 to 200 MHz, every code | at least 27.75 dB (ss_hot, code 0) | stretch: at least 30 dB (missed) | schematic, psrr bench |
 | strong input, -10 dBm at 5.8 GHz for 300 ns | code 15, ss_cold and ff_cold | mean base currents 2.50 to 12.72 uA (positive); peak Vcb 1.38 V, peak Vce 2.01 V (ff_cold); gain 1 us after within 0.005 dB | base currents above 0, Vcb below 5.1 V, recovery within 0.1 dB | schematic (stages, bias, coils), strong bench |
 | ringing after a kick at RF_IN | 20 to 40 ns after it, every code | at most -136 dB | at most -40 dB | extracted, ring bench |
+| input P1dB | 5.8 GHz, tt, code 8, against the gain at -40 dBm | -21.3 dBm | - | schematic (stages, bias, coils), p1db bench (make p1db, outside CI) |
 | IIP3 | two tones near 5.8 GHz, tt, midcode | -11.96 dBm | stretch: at least -10 dBm (missed) | extracted, iip3 bench |
 | detector and comparator offset, referred to gain | before trim, mean +/- 3 sigma, 30 samples at tt | -0.53 to +0.50 dB | within +/-0.8 dB | extracted, offset bench |
 | power from VDD | tt, trim idle | 10.24 mW | at most 16 mW | extracted, power bench |

@@ -1032,9 +1032,19 @@ Strong input (strong bench), -10 dBm available at 5.8 GHz for 300 ns, code 15:
 | run time, one thread (the machine shared) | 4.5 min | 6.0 min |
 
 The base currents rise under drive (the junctions rectify; no reversal), so the bases stay fed
-from the bias block; the peaks of Vcb and Vce fall at the tone's abrupt start (61 ns at
-ss_cold), before the coupling caps settle. Peak Vcb is far below 5.1 V, the kit's vbc_max for
+from the bias block; the peaks of Vcb and Vce fall within 15 ns of the tone's abrupt start
+(61 to 74 ns at ss_cold, 65 to 71 ns at ff_cold), before the coupling caps settle. Peak Vcb is far below 5.1 V, the kit's vbc_max for
 npn13G2 (models/sg13g2_hbt_mod.lib; the kit's process specification, a PDF, could not be read
 here, so no BVcbo from it). Peak Vce reaches 2.0 V at ff_cold, above the model card's vce_max
 (1.6 V) and BVceo-like figures for an open base: printed, not judged, as the bases return
 through 6 kOhm and their mean current stays positive.
+
+Input P1dB (`make p1db`: `signoff sim signoff/extra/skarn_lna.toml p1db --corner tt
+--schematic`, 10.1 minutes on one thread), tt, code 8, the stages, bias and coils without the
+detectors and kit buffers: gain 16.55 dB at -40 dBm, 16.41 at -30, 16.07 at -25, 15.68 at -22,
+15.31 at -20, 14.86 at -18, 14.35 at -16, 13.81 at -14, 13.28 at -12 and 12.74 dB at -10 dBm;
+**input P1dB -21.3 dBm**. The compression is gradual (0.14 dB already at -30 dBm), so the figure
+moves with the small-signal reference: against the gain at -30 dBm it would be -20.5 dBm.
+The first run of this deck printed its gains and then failed: `compose pin values -40 -30 ...`
+read the list as one expression (-40 - 30 ...), a scalar, so indexing pin failed and no P1dB
+was printed; fix: the steps' powers set element by element after the transient.
