@@ -7,10 +7,10 @@
 vsup vs 0 {vdd}
 xsup vs VDD tb_supply
 vic VDD vl 0
-xl1 vl c1 VSS coil l=0.7n
+xl1 vl c1 VSS coil l=0.9n
 
-* --- stage 2 as a load: its input impedance at midcode, 0.47 pF into port 2 of 29 ohm ---
-cl2 c1 nl2 0.47p
+* --- stage 2 as a load: its input impedance at midcode, 0.52 pF into port 2 of 29 ohm ---
+cl2 c1 nl2 0.52p
 vp2 nl2 VSS2 dc 0 ac 1 portnum 2 z0 29
 
 * --- bias: replica unit at 0.2 mA at 27 C, PTAT (gm held, T1), base-current drop matched ---

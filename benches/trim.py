@@ -253,14 +253,21 @@ set num_threads=1
 """
 
 
+def log_errors(log):
+    """The lines of an ngspice log that void its figures: errors, aborts, failed measures and
+    failed operating points (after which an analysis leaves the previous plot's vectors)."""
+    return [line for line in log.splitlines()
+            if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|meas\w* .*failed"
+                         r"|no such vector|operating point failed", line)]
+
+
 def run(name, deck, folder):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|meas\w* .*failed|no such vector", line)]
+    bad = log_errors(log)
     if done.returncode != 0 or bad:
         raise measure.MeasureError(f"ngspice {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
     return log

@@ -7,9 +7,9 @@ from kit import rect, stack, label, place, pins, on_grid, report_paths  # noqa: 
 from kit import decaps, npn_pair  # noqa: E402
 
 # Device sizes, as in spice/lna_stage1.sp (um); a re-tune there is a one-line change here.
-CIN, CF1, C1X, DC1, DC2 = 47.8, 44.7, 28.3, 52.0, 73.0             # cap_cmim sides
+CIN, CF1, C1X, DC1, DC2 = 47.8, 44.7, 24.1, 52.0, 73.0             # cap_cmim sides
 Q1_NX = 10                                                          # two npn13G2 units
-RF1 = (4.0, 5.464)                                                  # c1 to f1: w, l
+RF1 = (4.0, 4.218)                                                  # c1 to f1: w, l
 RB = (0.5, 3.62)                                                    # choke vb1 to b
 RDC = (29.6, 0.5)     # as the netlist: l at the rppd minimum of 0.5 um (Rppd.e)
 

@@ -7,7 +7,7 @@ from kit import rect, stack, label, place, pins, on_grid, report_paths  # noqa: 
 from kit import decaps, npn_pair  # noqa: E402
 
 # Device sizes, as in spice/lna_stage2.sp (um); a re-tune there is a one-line change here.
-CC, CF2, CO, CG, DC1, DC2 = 18.8, 44.7, 23.6, 18.3, 52.0, 73.0      # cap_cmim sides
+CC, CF2, CO, CG, DC1, DC2 = 18.3, 44.7, 23.6, 18.3, 52.0, 73.0      # cap_cmim sides
 Q2_NX = 10                                                          # two npn13G2 units
 RB = (0.5, 3.62)                                                    # choke vb2 to b: w, l
 RFB = (2.0, 2.132)                                                  # Rb, f0 to c2

@@ -7,19 +7,21 @@ xcin rfin b cap_cmim w=47.8u l=47.8u
 * two units halve each one's self-heating against one Nx=20).
 xq1a c1 b vss1 vss npn13G2 Nx=10
 xq1b c1 b vss1 vss npn13G2 Nx=10
-* Rf1 = 370 ohm (w = 4 um: 64.6 ohm/um plus 17.5 ohm of heads): Rin = Rf1/(1 + |Av1|) is 50 ohm
-* with stage 1's voltage gain near 7 and stage 2 at midcode (R9); its current noise, 4kT/Rf1,
-* is 0.14 of the source's (noise bench groups at ss_hot).
-xrf1 c1 f1 vss rppd w=4u l=5.464u
+* Rf1 = 290 ohm (w = 4 um: 64.6 ohm/um plus 17.5 ohm of heads): Rin = Rf1/(1 + |Av1|) plus
+* wT Le, the real part that the 50 pH of the VSS1 pin adds under Q1's emitter (Zin 72 - j46 ohm
+* at ss_hot, code 0, with 370 ohm: S11 -7.95 dB); its current noise, 4kT/Rf1, is 0.17 of the
+* source's.
+xrf1 c1 f1 vss rppd w=4u l=4.218u
 * Cf1: 3.0 pF, blocks DC (9 ohm at 5.8 GHz).
 xcf1 f1 b cap_cmim w=44.7u l=44.7u
 * Base feed: 2 kOhm choke from vb1 (40 x Z0); carries only the base current, whose drop the bias
 * block cancels with a ratioed resistor in its reference.
 xrb vb1 b vss rppd w=0.5u l=3.62u
-* C1x: 1.2 pF to VSS, tunes c1 with L1 (0.7 nH, in skarn_lna.sp) at 5.8 GHz; the tank's loss
-* (Q = 10, 255 ohm) and stage 2's input through Cc are c1's only load, so stage 1 carries
-* 9 to 10 dB of the gain (design review D4).
-xc1x c1 vss1 cap_cmim w=28.3u l=28.3u
+* C1x: 0.87 pF to VSS1, tunes c1 with L1 (0.9 nH, in skarn_lna.sp) at 5.8 GHz (L1 C1x as with
+* 0.7 nH and 1.2 pF, less c1's own 0.27 pF); the tank's loss (Q = 10, 328 ohm) and stage 2's input
+* through Cc are c1's only load, so stage 1 carries 9 to 10 dB of the gain, and the higher tank
+* impedance lowers Rin = (Rf1 + ZL)/(1 + gm ZL) while it raises the gain (design review D4).
+xc1x c1 vss1 cap_cmim w=24.1u l=24.1u
 * Supply decap at L1's supply end: 4.1 pF direct, 8.1 pF through 6.8 ohm (29.6 x 0.5 um, the
 * rppd's least length; damps the bond wire's resonance against the decap, near sqrt(L/C)).
 xdc1 vdd vss1 cap_cmim w=52u l=52u

@@ -1,10 +1,10 @@
 * lna_stage2: trimmed transimpedance stage. Ports: c1 c2 rfout vb2 g0 g1 g2 g3 vdd vss2 vss
 * vss2 (pin VSS2): emitters and the decaps' bottom plates; vss: the substrate (taps, device substrate pins).
 .subckt lna_stage2 c1 c2 rfout vb2 g0 g1 g2 g3 vdd vss2 vss
-* Cc: 0.53 pF (18.8 um square, 1.5 fF/um^2) feeds Q2's base a current; it sets the gain's level,
+* Cc: 0.50 pF (18.3 um square, 1.5 fF/um^2) feeds Q2's base a current; it sets the gain's level,
 * placed with the chip's ground path (50 pH a pin) so the target sits at least 1.8 dB inside
 * both ends of the range at every corner (ff_cold's low end against ss_hot's high end).
-xcc c1 b cap_cmim w=18.8u l=18.8u
+xcc c1 b cap_cmim w=18.3u l=18.3u
 * Q2: 2 x Nx=10, 2.0 mA each at 27 C (the bias block's reference density).
 xq2a c2 b vss2 vss npn13G2 Nx=10
 xq2b c2 b vss2 vss npn13G2 Nx=10

@@ -21,7 +21,7 @@
 * --- RF path -------------------------------------------------------------------------------
 xs1 RF_IN c1 vb1 VDD VSS1 VSS lna_stage1
 * L1: stage 1's collector load to VDD (value set with stage 1, see lna_stage1.sp)
-xl1 VDD c1 VSS coil l=0.7n
+xl1 VDD c1 VSS coil l=0.9n
 xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS2 VSS lna_stage2
 * L2: stage 2's collector load to VDD; 4 nH tunes c2's capacitance (Q2, the switch column,
 * Cout's share and the drawn wiring) near 5.8 GHz and widens the trim range at ss_hot
