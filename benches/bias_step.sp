@@ -2,33 +2,12 @@
 .include ../spice/skarn_lna.sp
 .include fixture.sp
 
-* --- supply with its step, and the reference ---
+* --- supply with its step; the stages, bias and coils (stages.sp) at code 8 ---
 vsup vs 0 pwl(0 {vdd} 1u {vdd} 1.0001u {vdd+0.02})
-xsup vs VDD tb_supply
-xiref IREF VDD tb_iref
-
-* --- the bias block and its loads ---
-xbias IREF vb1 vb2 vdet ndet pcmp den denb VDD VSS bias
-xs1 RF_IN c1 vb1 VDD VSS1 VSS lna_stage1
-xl1 VDD c1 VSS coil l=0.7n
-xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS2 VSS lna_stage2
-xl2 VDD c2 VSS coil l=4n
+.param code=8
+.include stages.sp
+* RF_IN at rest on its 50-ohm source
 rsrc RF_IN 0 50
-rload RF_OUT VSS2 50
-* the chip's ground paths and pads (fixture.sp)
-xchip RF_IN RF_OUT REF_IN VSS1 VSS2 VSSR VSS 0 tb_chip l={lgnd}
-rref REF_IN VSSR 50
-* detectors off, as in mission mode; their loads on vdet, ndet, pcmp are small and held off
-rden den 0 1k
-rdenb denb VDD 1k
-cvd vdet 0 0.1p
-cnd ndet 0 0.1p
-cpc pcmp 0 0.1p
-* code 8 on the switch gates, through 1 kOhm as from the kit buffers
-rg0 g0 0 1k
-rg1 g1 0 1k
-rg2 g2 0 1k
-rg3 g3 VDD 1k
 
 .control
 set num_threads=1

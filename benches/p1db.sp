@@ -2,6 +2,7 @@
 .include ../spice/skarn_lna.sp
 .include fixture.sp
 .param code=8
+vsup vs 0 {vdd}
 .include stages.sp
 
 * --- RF_IN: a 50-ohm source; the tone steps up every 200 ns (1160 periods, so every step keeps the

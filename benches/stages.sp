@@ -1,7 +1,7 @@
 * stages: the two stages, the bias block and the coils around the fixture, for the large-signal decks
-* The deck sets .param code and drives RF_IN (a 50-ohm source returning to the board's ground, 0).
+* The deck sets .param code, gives the supply's source (vsup, from vs to 0) and drives RF_IN (a
+* 50-ohm source returning to the board's ground, 0). The coils' values are spice/skarn_lna.sp's.
 * --- supply through the chip's path (fixture.sp), and the reference ---
-vsup vs 0 {vdd}
 xsup vs VDD tb_supply
 xiref IREF VDD tb_iref
 
@@ -11,7 +11,7 @@ xbias IREF vb1o vb2o vdet ndet pcmp den denb VDD VSS bias
 vib1 vb1o vb1 0
 vib2 vb2o vb2 0
 xs1 RF_IN c1 vb1 VDD VSS1 VSS lna_stage1
-xl1 VDD c1 VSS coil l=0.7n
+xl1 VDD c1 VSS coil l=0.9n
 xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS2 VSS lna_stage2
 xl2 VDD c2 VSS coil l=4n
 rload RF_OUT VSS2 50

@@ -6,6 +6,7 @@
 * Q2's Vcb swing 6.16 against 3.66; c1's moves under 5 % over the codes (Q2's input is
 * Rf2/(1 + loop gain), so the code hardly loads c1).
 .param code=15
+vsup vs 0 {vdd}
 .include stages.sp
 
 * --- RF_IN: a 50-ohm source. The probe, 5 mV peak EMF (-42 dBm), is on throughout; the strong

@@ -1,0 +1,46 @@
+"""The coils in every deck that writes them out match the level above (spice/skarn_lna.sp). Hand-written.
+
+A deck that instantiates the stages by itself (stages.sp, stage1_match.sp, stage2_span.sp) must
+load them with the macro's L1 and L2; a stale value there moves every figure of that deck.
+Run: python3 -m unittest discover -s tests -p 'test_*.py'
+"""
+import re
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COIL = re.compile(r"(?im)^\s*x\S*\s+\S+\s+(c1|c2)\s+\S+\s+coil\s+l=(\S+)\s*$")
+
+
+def coils(text):
+    """{node: value} of each coil line that loads c1 or c2; a node written twice must agree."""
+    found = {}
+    for node, value in COIL.findall(text):
+        node = node.lower()
+        if found.get(node, value) != value:
+            raise ValueError(f"two values for the coil at {node}: {found[node]}, {value}")
+        found[node] = value
+    return found
+
+
+class Coils(unittest.TestCase):
+    def test_reader_finds_both_and_refuses_two_values(self):
+        text = "xl1 VDD c1 VSS coil l=0.9n\nxl2 VDD c2 VSS coil l=4n\n"
+        self.assertEqual(coils(text), {"c1": "0.9n", "c2": "4n"})
+        with self.assertRaises(ValueError):
+            coils(text + "xl3 vl c1 VSS coil l=0.7n\n")
+
+    def test_decks_use_the_macros_coils(self):
+        macro = coils((ROOT / "spice/skarn_lna.sp").read_text())
+        self.assertEqual(set(macro), {"c1", "c2"})
+        checked = 0
+        for deck in sorted((ROOT / "benches").glob("*.sp")):
+            for node, value in coils(deck.read_text()).items():
+                with self.subTest(deck=deck.name, node=node):
+                    self.assertEqual(value, macro[node])
+                checked += 1
+        self.assertGreaterEqual(checked, 4)   # stages.sp (2), stage1_match.sp, stage2_span.sp
+
+
+if __name__ == "__main__":
+    unittest.main()
