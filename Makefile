@@ -99,14 +99,14 @@ crossings: layout
 	done; done; exit $$rc
 
 # The comparator's trip at 0, 90, 180 and 270 degrees between the RF and REF tones (benches/phase.sp,
-# signoff/ground/phase.toml), outside CI; on the schematic until the leaves' split layouts land.
+# signoff/ground/phase.toml), outside CI, on the drawn leaves' extracted netlists.
 # Every corner's run is kept; the target fails if a run fails or misses its row.
 PHASE_CORNERS ?= tt ss_cold
-phase:
+phase: layout
 	@mkdir -p build/phase; rc=0; \
 	for corner in $(PHASE_CORNERS); do \
 	  echo "== phase at $$corner"; \
-	  signoff sim signoff/ground/phase.toml phase --corner $$corner --schematic \
+	  signoff sim signoff/ground/phase.toml phase --corner $$corner \
 	    --out build/phase/$$corner > build/phase/$$corner.log 2>&1 || rc=1; \
 	  cat build/phase/$$corner.log; \
 	done; exit $$rc
@@ -131,9 +131,9 @@ model-params: layout
 	@echo "wrote tests/cases/model_tt.params"
 
 # The input P1dB at tt, code 8, for the datasheet (signoff/extra, outside CI): the stages, bias and
-# coils on their schematics, a staircase of input power at 5.8 GHz (benches/p1db.sp).
-p1db:
-	signoff sim signoff/extra/skarn_lna.toml p1db --corner tt --schematic --out build/p1db
+# coils (the stages extracted), a staircase of input power at 5.8 GHz (benches/p1db.sp).
+p1db: layout
+	signoff sim signoff/extra/skarn_lna.toml p1db --corner tt --out build/p1db
 
 trim: $(COSIM_SO) layout
 	signoff sim signoff/skarn_lna.toml trim --corner tt

@@ -89,6 +89,7 @@ xiref IREF VDD tb_iref
 xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
 xbde det_en ldeten VDD VSS sg13g2_buf_1
 xide det_enb det_en VDD VSS sg13g2_inv_1
+@xdcv
 Vden lden 0 {'{vdd}' if det_en else 0}
 Rden lden ldeten 1k
 @xwv1
@@ -128,7 +129,8 @@ xbg3 g3 l3 VDD VSS sg13g2_buf_1
 # decaps) moves Z1 by several ohms (design notes, Real-number model).
 OTHER2 = """* stage 2 on the supply and the bias, its input c1 held at AC ground
 Vc1q c1q 0 0
-xs2 c1q c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS2 VSS lna_stage2
+xs2 c1q c2 RF_OUT vb2 g0 g1 g2 g3 vl2 VSS2 VSS lna_stage2
+@xri2
 @xl2
 xdet RF_OUT REF_IN deta detb vdet ndet VDD VSSR VSS det_pair
 @xwc2
@@ -140,13 +142,15 @@ Rref REF_IN 0 50
 
 OTHER1 = """* stage 1 on the supply and the bias, RF_IN on 50 ohm, its output c1q off the signal path
 Rsq RF_IN 0 50
-xs1 RF_IN c1q vb1 VDD VSS1 VSS lna_stage1
+xs1 RF_IN c1q vb1 vl1 VSS1 VSS lna_stage1
+@xri1
 @xl1 c1=c1q
 @xwc1 c1=c1q
 @xwri
 """
 
-STAGE2 = """xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS2 VSS lna_stage2
+STAGE2 = """xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 vl2 VSS2 VSS lna_stage2
+@xri2
 @xl2
 xdet RF_OUT REF_IN deta detb vdet ndet VDD VSSR VSS det_pair
 @xwc2
@@ -177,7 +181,8 @@ def stage1_deck(cond):
 {OTHER2}
 Vin nin 0 dc 0 ac 1
 Rs nin RF_IN 50 noisy=0
-xs1 RF_IN c1 vb1 VDD VSS1 VSS lna_stage1
+xs1 RF_IN c1 vb1 vl1 VSS1 VSS lna_stage1
+@xri1
 @xl1
 Iinj 0 c1 dc 0 ac 0
 @xwc1
@@ -238,10 +243,12 @@ xiref IREF VDD tb_iref
 xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
 xbde det_en ldeten VDD VSS sg13g2_buf_1
 xide det_enb det_en VDD VSS sg13g2_inv_1
+@xdcv
 Rden 0 ldeten 1k
 {GATES}
 Rsrc RF_IN 0 50
-xs1 RF_IN c1 vb1 VDD VSS1 VSS lna_stage1
+xs1 RF_IN c1 vb1 vl1 VSS1 VSS lna_stage1
+@xri1
 @xl1
 {STAGE2}
 Rload RF_OUT VSS2 50

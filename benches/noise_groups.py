@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-GROUPS = (("stage1", (".xdut.xs1.", ".xdut.xl1.")), ("stage2", (".xdut.xs2.", ".xdut.xl2.")))
+GROUPS = (("stage1", (".xdut.xs1.", ".xdut.xl1.", ".xdut.xri1.")),
+          ("stage2", (".xdut.xs2.", ".xdut.xl2.", ".xdut.xri2.")))
 SOURCE = "onoise_rs"
 
 
@@ -65,7 +66,9 @@ def groups(vectors, temp_c):
         group = next((g for g, keys in GROUPS if any(k in n for k in keys)), "rest")
         out[group] += p * scale
         if group != "rest":
-            key = group + "_" + re.split(r"\.xdut\.x[sl][12]\.", n, 1)[1].split(".")[0]
+            # a device inside a stage or coil by its own name; a supply isolator by its name
+            m = re.search(r"\.xdut\.(?:x[sl][12]\.([^.]+)|(xri[12]))", n)
+            key = group + "_" + (m[1] or m[2])
             devices[key] = devices.get(key, 0.0) + p * scale
     return out, devices
 

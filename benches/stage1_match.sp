@@ -3,14 +3,15 @@
 .include ../spice/coil.sp
 .include ../spice/lna_stage1.sp
 
-* --- supply: the chip's supply path, L1 from vdd ---
+* --- supply: the chip's supply path, the stage's local supply vl1 (as in skarn_lna.sp), L1 from it ---
 vsup vs 0 {vdd}
 xsup vs VDD tb_supply
-vic VDD vl 0
+xri1 VDD vl1 VSS rppd w=29.6u l=0.5u
+vic vl1 vl 0
 xl1 vl c1 VSS coil l=0.9n
 
-* --- stage 2 as a load: its input impedance at midcode, 0.52 pF into port 2 of 29 ohm ---
-cl2 c1 nl2 0.52p
+* --- stage 2 as a load: its input impedance at midcode, 0.47 pF into port 2 of 29 ohm ---
+cl2 c1 nl2 0.47p
 vp2 nl2 VSS2 dc 0 ac 1 portnum 2 z0 29
 
 * --- bias: replica unit at 0.2 mA at 27 C, PTAT (gm held, T1), base-current drop matched ---
@@ -29,7 +30,7 @@ xg2 VSS2 0 tb_ground l={lgnd}
 xg0 VSS 0 tb_ground l={lgnd}
 cpi rfin VSS1 60f
 
-xdut rfin c1 bn VDD VSS1 VSS lna_stage1
+xdut rfin c1 bn vl1 VSS1 VSS lna_stage1
 
 .control
 set num_threads=1

@@ -7,10 +7,11 @@
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 
-* --- supply: the chip's supply path, L2 from vdd ---
+* --- supply: the chip's supply path, the stage's local supply vl2 (as in skarn_lna.sp), L2 from it ---
 vsup vs 0 {vdd}
 xsup vs VDD tb_supply
-vic VDD vl 0
+xri2 VDD vl2 VSS rppd w=29.6u l=0.5u
+vic vl2 vl 0
 xl2 vl c2 VSS coil l=4n
 
 * --- bias: replica unit at 0.2 mA at 27 C, PTAT (gm held, T1), base-current drop matched ---
@@ -39,7 +40,7 @@ xg2 VSS2 0 tb_ground l={lgnd}
 xg0 VSS 0 tb_ground l={lgnd}
 cpo rfout VSS2 60f
 
-xdut c1 c2 rfout bn g0 g1 g2 g3 VDD VSS2 VSS lna_stage2
+xdut c1 c2 rfout bn g0 g1 g2 g3 vl2 VSS2 VSS lna_stage2
 
 .control
 set num_threads=1

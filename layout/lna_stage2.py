@@ -7,11 +7,11 @@ from kit import rect, stack, label, place, pins, on_grid, report_paths  # noqa: 
 from kit import decaps, npn_pair  # noqa: E402
 
 # Device sizes, as in spice/lna_stage2.sp (um); a re-tune there is a one-line change here.
-CC, CF2, CO, CG, DC1, DC2 = 18.3, 44.7, 23.6, 18.3, 52.0, 73.0      # cap_cmim sides
+CC, CF2, CO, CG, DC1, DC2 = 17.3, 44.7, 23.6, 18.3, 52.0, 73.0      # cap_cmim sides
 Q2_NX = 10                                                          # two npn13G2 units
 RB = (0.5, 3.62)                                                    # choke vb2 to b: w, l
 RFB = (2.0, 2.132)                                                  # Rb, f0 to c2
-RS = [(2.0, 13.302), (2.0, 6.512), (2.0, 3.12), (2.0, 1.428)]      # branch i, f0 to n<i>
+RS = [(2.0, 14.558), (2.0, 7.14), (2.0, 3.434), (2.0, 1.585)]      # branch i, f0 to n<i>
 SW = [(10.94, 2), (21.88, 4), (43.76, 8), (87.52, 16)]              # switch i: w, ng (l 0.13)
 RG = (0.5, 20.0)                                                    # gate feeds g<i> to gg<i>
 RDC = (29.6, 0.5)     # as the netlist: l at the rppd minimum of 0.5 um (Rppd.e)

@@ -23,7 +23,8 @@ xrb vb1 b vss rppd w=0.5u l=3.62u
 * impedance lowers Rin = (Rf1 + ZL)/(1 + gm ZL) while it raises the gain (design review D4).
 xc1x c1 vss1 cap_cmim w=24.1u l=24.1u
 * Supply decap at L1's supply end: 4.1 pF direct, 8.1 pF through 6.8 ohm (29.6 x 0.5 um, the
-* rppd's least length; damps the bond wire's resonance against the decap, near sqrt(L/C)).
+* rppd's least length; damps the supply path's resonance (bond wire and the level above's 6.8 ohm
+* feed) against the decap, near sqrt(L/C)).
 xdc1 vdd vss1 cap_cmim w=52u l=52u
 xrdc vdd dd vss rppd w=29.6u l=0.5u
 xdc2 dd vss1 cap_cmim w=73u l=73u

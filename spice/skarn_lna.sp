@@ -19,13 +19,23 @@
 * substrate pin), the bias, detectors, comparator and kit buffers.
 
 * --- RF path -------------------------------------------------------------------------------
-xs1 RF_IN c1 vb1 VDD VSS1 VSS lna_stage1
-* L1: stage 1's collector load to VDD (value set with stage 1, see lna_stage1.sp)
-xl1 VDD c1 VSS coil l=0.9n
-xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 VDD VSS2 VSS lna_stage2
-* L2: stage 2's collector load to VDD; 4 nH tunes c2's capacitance (Q2, the switch column,
+* Each stage's local supply, vl1 and vl2 (its coil's supply end, its decaps; stage 2's switch
+* wells and gate-hold caps too), fed from VDD through 6.8 ohm (rppd 29.6 x 0.5 um, the least
+* length; 27 mV at 4 mA): against each local decap's 4 ohm at 5.8 GHz, it keeps each tank's
+* current on its own decap and ground pin, out of the other stage's.
+xri1 VDD vl1 VSS rppd w=29.6u l=0.5u
+xri2 VDD vl2 VSS rppd w=29.6u l=0.5u
+xs1 RF_IN c1 vb1 vl1 VSS1 VSS lna_stage1
+* L1: stage 1's collector load from vl1 (value set with stage 1, see lna_stage1.sp)
+xl1 vl1 c1 VSS coil l=0.9n
+xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 vl2 VSS2 VSS lna_stage2
+* L2: stage 2's collector load from vl2; 4 nH tunes c2's capacitance (Q2, the switch column,
 * Cout's share and the drawn wiring) near 5.8 GHz and widens the trim range at ss_hot
-xl2 VDD c2 VSS coil l=4n
+xl2 vl2 c2 VSS coil l=4n
+* The VDD pin's own decap for the bias, detectors, comparator and kit buffers, which reach the
+* stages' decaps only through 3.4 ohm: 4.1 pF (52 um square, 6.7 ohm at 5.8 GHz) to VSS, their
+* ground.
+xdcv VDD VSS cap_cmim w=52u l=52u
 
 * --- Bias, detectors, comparator -------------------------------------------------------------
 xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
@@ -71,6 +81,10 @@ xwcm cmp VSS cparasitic c=5f
 * RF nets between blocks: about 30 um of wide TopMetal each, 10 fF.
 xwc1 c1 VSS cparasitic c=10f
 xwc2 c2 VSS cparasitic c=10f
+* Local supplies from the isolating rppds to the coils' supply ends and the stages' vdd ports:
+* about 30 um of wide TopMetal each, 10 fF.
+xwvl1 vl1 VSS cparasitic c=10f
+xwvl2 vl2 VSS cparasitic c=10f
 xwro RF_OUT VSS cparasitic c=10f
 xwri RF_IN VSS cparasitic c=10f
 xwrf REF_IN VSS cparasitic c=10f

@@ -1,7 +1,9 @@
-"""The coils in every deck that writes them out match the level above (spice/skarn_lna.sp). Hand-written.
+"""The coils and the stages' supply-isolating resistors in every deck that writes them out match
+the level above (spice/skarn_lna.sp). Hand-written.
 
 A deck that instantiates the stages by itself (stages.sp, stage1_match.sp, stage2_span.sp) must
-load them with the macro's L1 and L2; a stale value there moves every figure of that deck.
+load them with the macro's L1 and L2 and feed them through its xri1 and xri2; a stale value there
+moves every figure of that deck.
 Run: python3 -m unittest discover -s tests -p 'test_*.py'
 """
 import re
@@ -9,6 +11,7 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+ISO = re.compile(r"(?im)^\s*(xri[12]|xdcv)\s+(.*\S)\s*$")
 COIL = re.compile(r"(?im)^\s*x\S*\s+\S+\s+(c1|c2)\s+\S+\s+coil\s+l=(\S+)\s*$")
 
 
@@ -21,6 +24,12 @@ def coils(text):
             raise ValueError(f"two values for the coil at {node}: {found[node]}, {value}")
         found[node] = value
     return found
+
+
+def isolators(text):
+    """{name: rest of the line} of the stages' supply-isolating resistors xri1 and xri2 and the
+    VDD pin's decap xdcv."""
+    return {name.lower(): " ".join(rest.split()) for name, rest in ISO.findall(text)}
 
 
 class Coils(unittest.TestCase):
@@ -38,6 +47,17 @@ class Coils(unittest.TestCase):
             for node, value in coils(deck.read_text()).items():
                 with self.subTest(deck=deck.name, node=node):
                     self.assertEqual(value, macro[node])
+                checked += 1
+        self.assertGreaterEqual(checked, 4)   # stages.sp (2), stage1_match.sp, stage2_span.sp
+
+    def test_decks_use_the_macros_isolators(self):
+        macro = isolators((ROOT / "spice/skarn_lna.sp").read_text())
+        self.assertEqual(set(macro), {"xri1", "xri2", "xdcv"})
+        checked = 0
+        for deck in sorted((ROOT / "benches").glob("*.sp")):
+            for name, line in isolators(deck.read_text()).items():
+                with self.subTest(deck=deck.name, name=name):
+                    self.assertEqual(line, macro[name])
                 checked += 1
         self.assertGreaterEqual(checked, 4)   # stages.sp (2), stage1_match.sp, stage2_span.sp
 

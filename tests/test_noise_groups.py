@@ -39,6 +39,16 @@ class Groups(unittest.TestCase):
         self.assertAlmostEqual(devices["stage1_xq1a"], 0.5, places=6)
         self.assertAlmostEqual(devices["stage1_xrf1"], 0.25, places=6)
 
+    def test_supply_isolators_count_with_their_stages(self):
+        v = dict(V, **{"onoise_n.xdut.xri1.nr1": 0.1 ** 0.5, "onoise_n.xdut.xri2.nr1": 0.04 ** 0.5})
+        v["onoise_spectrum"] = (1.0 + 0.5 + 0.25 + 0.2 + 0.05 + 0.1 + 0.04) ** 0.5
+        out, devices = ng.groups(ng.read_ascii_raw(raw(v)), 290 - 273.15)
+        self.assertAlmostEqual(out["stage1"], 0.85, places=6)
+        self.assertAlmostEqual(out["stage2"], 0.24, places=6)
+        self.assertAlmostEqual(out["rest"], 0.05, places=6)
+        self.assertAlmostEqual(devices["stage1_xri1"], 0.1, places=6)
+        self.assertAlmostEqual(devices["stage1_xq1a"], 0.5, places=6)
+
     def test_hot_run_scales_to_a_290_k_source(self):
         out, _ = ng.groups(ng.read_ascii_raw(raw(V)), 580 - 273.15)
         self.assertAlmostEqual(out["stage1"], 1.5, places=6)
