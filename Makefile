@@ -16,7 +16,7 @@ FLOW_GDS   := $(FLOW_DIR)/results/ihp-sg13g2/trim_sar/base/6_final.gds
 
 CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR) $(FLOW_DIR) build/model-params
 
-.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff plots flow flow-picture model-params phase p1db
+.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff plots flow flow-picture model-params phase p1db ground-range
 
 all: rtl
 
@@ -97,6 +97,17 @@ crossings: layout
 	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || rc=1; \
 	  grep -E "^($$bench |row )" build/crossings/$$bench.$$corner.log | tee -a build/crossings/summary.txt; \
 	done; done; exit $$rc
+
+# The gain at every code with each ground pin's path at 0, 50 and 100 pH (benches/range.sp,
+# signoff/ground/skarn_lna.toml), at the four corners, outside CI; every run is kept.
+RANGE_CORNERS ?= tt ss_hot ss_cold ff_cold
+ground-range: layout
+	@mkdir -p build/ground-range; rc=0; \
+	for corner in $(RANGE_CORNERS); do \
+	  signoff sim signoff/ground/skarn_lna.toml range --corner $$corner \
+	    --out build/ground-range/$$corner > build/ground-range/$$corner.log 2>&1 || rc=1; \
+	  grep -E "^(range |Not a sign-off|.*[Ee]rror)" build/ground-range/$$corner.log; \
+	done; exit $$rc
 
 # The comparator's trip at 0, 90, 180 and 270 degrees between the RF and REF tones (benches/phase.sp,
 # signoff/ground/phase.toml), outside CI, on the drawn leaves' extracted netlists.

@@ -7,6 +7,18 @@
 Vsup vsrc 0 {vdd}
 xsup vsrc VDD tb_supply
 xiref IREF VDD tb_iref
+* --- The VDD pin's decoupling as the macro has it: its own decap and the stages' supply decaps
+* (lna_stage1's and lna_stage2's xdc1, xrdc, xdc2) behind their isolating rppds; the detectors'
+* collector pulses meet this impedance at the pin
+xdcv VDD VSS cap_cmim w=52u l=52u
+xri1 VDD vl1 VSS rppd w=29.6u l=0.5u
+xri2 VDD vl2 VSS rppd w=29.6u l=0.5u
+xd1a vl1 VSS1 cap_cmim w=52u l=52u
+xd1r vl1 dd1 VSS rppd w=29.6u l=0.5u
+xd1b dd1 VSS1 cap_cmim w=73u l=73u
+xd2a vl2 VSS2 cap_cmim w=52u l=52u
+xd2r vl2 dd2 VSS rppd w=29.6u l=0.5u
+xd2b dd2 VSS2 cap_cmim w=73u l=73u
 
 * --- The blocks, wired as in skarn_lna.sp
 xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias

@@ -62,5 +62,34 @@ class Coils(unittest.TestCase):
         self.assertGreaterEqual(checked, 4)   # stages.sp (2), stage1_match.sp, stage2_span.sp
 
 
+SIZE = re.compile(r"(?i)\b(w|l)=(\S+)")
+
+
+def sizes(text, name):
+    """(w, l) of the one line that instantiates name."""
+    found = [line for line in text.splitlines() if re.match(rf"(?i)^\s*{name}\s", line)]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} lines instantiate {name}")
+    return dict((k.lower(), v) for k, v in SIZE.findall(found[0]))
+
+
+class DetectorSupply(unittest.TestCase):
+    """benches/detect.sp stands the stages' supply decaps in for the stages themselves."""
+
+    def test_decaps_match_the_stage_cells(self):
+        deck = (ROOT / "benches/detect.sp").read_text()
+        for n in (1, 2):
+            cell = (ROOT / f"spice/lna_stage{n}.sp").read_text()
+            for ours, theirs in ((f"xd{n}a", "xdc1"), (f"xd{n}r", "xrdc"), (f"xd{n}b", "xdc2")):
+                with self.subTest(stage=n, device=ours):
+                    self.assertEqual(sizes(deck, ours), sizes(cell, theirs))
+
+    def test_sizes_reader_refuses_a_missing_or_doubled_line(self):
+        with self.assertRaises(ValueError):
+            sizes("xa 1 2 cap_cmim w=1u l=1u\n", "xb")
+        with self.assertRaises(ValueError):
+            sizes("xa 1 2 cap_cmim w=1u l=1u\nxa 3 4 cap_cmim w=2u l=2u\n", "xa")
+
+
 if __name__ == "__main__":
     unittest.main()

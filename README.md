@@ -17,18 +17,24 @@ the core) and the kit buffers are simulated from their SPICE netlists.
 ## Block diagram
 
 ```
-                VDD ─┬─────────────────┬────────────────────────────┐
-                    L1 (coil)         L2 (coil)                     │
- RF_IN ─ Cin ─┬─ Q1 ┤c1 ─ Cc ─┬─ Q2 ──┤c2 ─ Cout ─┬─ RF_OUT ──────── 50 Ω mixer
+       VDD ─ 6.8 Ω ─ vl1    VDD ─ 6.8 Ω ─ vl2          VDD ─ 4.1 pF ─ VSS (bias, detectors, buffers)
+                      │                     │
+                   L1 (coil)             L2 (coil)
+                      │                     │
+ RF_IN ─ Cin ─┬─ Q1 ┤c1 ─ Cc ─┬─ Q2 ──┤c2 ─ Cout ─┬─ RF_OUT ──────── 50 Ω mixer (returns to VSS2)
               └Rf1─Cf1┘       └Cf2─ Rf2 ─┘         │
-              ▲ vb1           ▲ vb2   Rf2 = Rb ∥ four branches (2172, 1086, 543, 272 Ω),
-              │               │       each an rppd with a PMOS switch at the c2 end
+              ▲ vb1  ⏚ VSS1   ▲ vb2  ⏚ VSS2   Rf2 = Rb ∥ four branches (2100, 1050, 525, 262 Ω),
+              │               │                each an rppd with a PMOS switch at the c2 end
  IREF ──▶ BIAS ───────────────┘                     ├─ DET_A ─┐
    (PTAT share, IREF scale) └─ vdet, det/comp currents (det_en)  ├─ COMP ─ cmp ─┐
-                          REF_IN ── REF termination (rppd) ── DET_B ─┘              │
+                   REF_IN ── REF termination (rppd, to VSSR) ── DET_B ─┘              │
  CLK, TRIM_EN, FUSE[3:0] ──▶ TRIM_SAR ──▶ code ──▶ kit buffers ──▶ switch gates       │
                                  ├──▶ TRIM[3:0], DONE, FAIL, det_en                   │
                                  └─────────────────── kit buffer ◀────────────────────┘
+ Ground pins: VSS1 (stage 1's emitters, decaps, C1x), VSS2 (stage 2's emitters and decaps, RF_OUT's
+ load), VSSR (the REF termination), VSS (the substrate: every tap and device substrate pin; bias,
+ detectors, comparator, buffers, logic). Each stage's coil and decaps sit on its own supply node
+ (vl1, vl2), fed from VDD through 6.8 Ω, so each tank's current stays on its own ground pin.
 ```
 
 | block | file | drawn |

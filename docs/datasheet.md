@@ -31,8 +31,11 @@ four corners tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C, 1.08 V) an
 | TRIM3..TRIM0 | digital outputs | the code in use (the search's code during trim, FUSE in mission mode) |
 | DONE | digital output | 1: the search has ended; TRIM3..0 hold its result until TRIM_EN falls |
 | FAIL | digital output | with DONE: the target lies outside the trim range (the part is rejected) |
-| VDD | supply | 1.08 to 1.32 V, shared with the receiver's digital baseband |
-| VSS | ground | |
+| VDD | supply | 1.08 to 1.32 V, shared with the receiver's digital baseband; inside, each stage's coil and decaps take it through 6.8 ohm (vl1, vl2) |
+| VSS1 | ground | stage 1's emitters, C1x and decaps only |
+| VSS2 | ground | stage 2's emitters and decaps, and the return of RF_OUT's load (the mixer's ground) |
+| VSSR | ground | the REF termination's return, beside REF_IN |
+| VSS | ground | the substrate (every tap and device substrate pin), the bias, detectors, comparator, kit buffers and the controller; the VDD pin's 4.1 pF decap |
 
 The digital pins are the kit's sg13g2_stdcell levels (VDD and VSS). Inside, kit buffers
 connect the pins to the controller and the controller's code to stage 2's switch gates.
@@ -46,7 +49,9 @@ connect the pins to the controller and the controller's code to stage 2's switch
 | junction temperature | -40 to 85 C | |
 | IREF | 100 uA | from a PMOS mirror on VDD (the benches use a kit PMOS pair) |
 | CLK | 50 MHz | only needed during trim; may stop in mission mode |
-| RF source and load | 50 ohm | |
+| RF source and load | 50 ohm | the source returns to the board's ground; the load (the mixer on the same chip) returns to VSS2 |
+| ground path | each of VSS1, VSS2, VSSR and VSS through at most 50 pH and 0.02 ohm to the board's ground, each on its own path | every bench puts exactly that on each pin (benches/fixture.sp, tb_chip); stability is shown with 0.1 nH on each (row k_ground); the ground pins join only at the board and through the one substrate net |
+| pads | 60 fF beside each RF pin, to that pin's ground (RF_IN to VSS1, RF_OUT to VSS2, REF_IN to VSSR) | the chip's pads, in every bench (the kit's bondpad model is an empty placeholder) |
 | power-up | TRIM_EN low | the controller's only reset is TRIM_EN: power up with TRIM_EN low and pulse it low before each trim |
 
 ## Trim procedure and test condition

@@ -1129,3 +1129,81 @@ moves with the small-signal reference: against the gain at -30 dBm it would be -
 The first run of this deck printed its gains and then failed: `compose pin values -40 -30 ...`
 read the list as one expression (-40 - 30 ...), a scalar, so indexing pin failed and no P1dB
 was printed; fix: the steps' powers set element by element after the transient.
+
+## The chip's ground and pads: split ground pins, the stages' supplies isolated, the trim law re-sized
+
+Every bench now feeds the macro through the fixture's ground paths (benches/fixture.sp, tb_chip:
+50 pH and 0.02 ohm from each of VSS1, VSS2, VSSR and VSS to the board's ground, where the RF and
+REF sources return) and pads (60 fF at RF_IN, RF_OUT and REF_IN to VSS1, VSS2 and VSSR); RF_OUT's
+load returns to VSS2. The leaves' ports: stage 1 `vss1` (emitters, C1x, decap plates) and `vss`
+(the substrate: taps, device substrate pins), stage 2 `vss2` and `vss`, det_pair `vssr` (the REF
+termination's return) and `vss`; coils take `sub` for their winding capacitance.
+
+**The range at 0, 50 and 100 pH, first** (`signoff sim signoff/ground/skarn_lna.toml range
+--corner C --schematic` on the commit that split the grounds, before any re-sizing: schematic
+leaves, Rb 260 ohm, Cc 0.45 pF, Rf1 370 ohm, L1 0.7 nH). Gain at 5.8 GHz, codes 0 and 15:
+
+| corner | 0 pH | 50 pH | 100 pH | steps at 50 pH | S11 at 50 pH |
+|---|---|---|---|---|---|
+| tt | 13.41 to 20.52 | 13.04 to 19.44 | 11.89 to 17.86 | 0.35 to 0.50 | -14.6 |
+| ss_hot | 13.31 to 19.24 | 12.97 to 18.30 | 11.51 to 16.76 | 0.31 to 0.45 | -10.0 |
+| ss_cold | 13.35 to 19.57 | 13.02 to 18.60 | 11.57 to 17.00 | 0.33 to 0.44 | -10.0 |
+| ff_cold | 12.95 to 21.02 | 12.48 to 19.83 | 11.55 to 18.19 | 0.39 to 0.60 | -26.4 |
+
+The schematic is no guide to the drawn top codes: the review's extracted runs put ss_hot's code
+15 at 16.57 dB, 1.7 dB under the schematic's 18.30 (the switch column's wiring: 80 fF on c2 and
+52 fF on f0). The law was therefore sized on extracted netlists. Until the leaves' split drawing
+landed, a stand-in served: the extracted netlists of commit fb0033d's drawing, its emitters and
+MIM bottom plates moved onto vss1 and vss2 (and the termination's return onto vssr) by a scratch
+script, sizes edited in place, run with `--schematic` through a scratch configuration (a
+command bench that runs the trim bench's two .sp decks, the target from REF_IN's amplitude at
+midcode). Where both were run the stand-in and the split drawing agreed within 0.06 dB (ss_hot,
+spare_high 2.02 against 1.96 dB, smallest step 0.205 against 0.206 dB).
+
+**Attempts at the law** (stand-in unless "extracted"; 50 pH; spare and steps in dB):
+
+| attempt | change | result |
+|---|---|---|
+| 1 | as drawn (Cc 0.45 pF, Rb 260, LSB branch 2172 ohm) | ss_hot spare_high 1.15, ss_cold 1.50 (all spare_low at least 3.03): the level must rise by 0.65 to 1.07 dB |
+| 2 | Cc 0.51 or 0.54 pF | ff_cold gains twice what ss_hot gains: ss_hot spare_high 1.67 when ff_cold spare_low is 2.01 |
+| 3 | L2 3.4 or 4.6 nH | ss_hot's top within 0.07 dB: not a knob |
+| 4 | Rb 300 or 330 ohm (branches kept), Cc up | code 0 rises with Rb (it is in parallel with every branch); ff_cold spare_low 1.77 |
+| 5 | Rb 300 or 310 ohm, branches scaled so that code 0 stays, Cc 0.50 to 0.53 pF | ss_hot's top saturates near 17.5 dB whatever Rb: spare_high 1.96, top step 0.206 (extracted, Cc 0.53 pF) |
+| 6 | the MSB switch halved | top +0.4 dB, but its Ron's spread then moves the 7-to-8 step to 0.75 dB at ff_cold: dropped |
+| 7 | attempt 5 extracted at every corner | all four rows met (spare 1.96 to 5.00, steps 0.206 to 0.544) but S11 -7.95 dB at ss_hot, code 0: failed (below) |
+| 8 | Rf1 290 ohm, L1 0.9 nH with C1x 0.87 pF, Cc 0.50 pF | extracted: spare 2.30 to 4.67, steps 0.228 to 0.546, S11 -11.49 dB, K 3.04; the model row failed (below) |
+| 9 | each stage's supply isolated (6.8 ohm), Cc 0.45 pF, LSB branch 2100 ohm | stand-in: spare 2.10 (tt, low end) to 4.85, steps 0.245 to 0.537; extracted figures in the CI run |
+
+**S11 -7.95 dB at ss_hot** (attempt 7, extracted): Zin 72 - j46 ohm at code 0. Cause: the 50 pH
+under Q1's emitter adds about wT Le to the input's real part, with the 60 fF pad beside it; the
+larger Cc loads c1. Fix: Rf1 290 ohm (Rin = Rf1/(1 + |Av1|)) and a higher c1 tank impedance (L1
+0.9 nH, Q = 10: 328 ohm; C1x 0.87 pF to keep it tuned), which lowers Rin = (Rf1 + ZL)/(1 + gm ZL)
+while it raises stage 1's gain: Zin 70 - j26 ohm, S11 -11.5 dB. Stage 1's share of the noise
+rises (Rf1's 4kT/Rf1 is 0.17 of the source's): NF 3.80 dB at ss_hot (extracted), against the row's
+4.5 and the plan's 3.5 (pending).
+
+**The model row failed: 0.501 dB at tt, code 15** (attempt 8). The model composes the stages at
+c1 from block runs; it read 0.05 dB high at code 0 and 0.50 at code 15. With the ground paths at
+1 fH (a scratch copy of the fixture) the same run read 0.049 dB, and the macro's code 15 rose
+from 19.12 to 19.74 dB while the model moved 0.08 dB: the whole loss was coupling between the
+stages that no block run holds. Cause: both stages' coils and decaps sat on the one VDD node, so
+stage 2's tank current (c2, L2, VDD) returned partly through stage 1's decap, VSS1's and VSS2's
+pins (about a third, from the decaps' 4 ohm each against the two pins' 1.8 ohm each at
+5.8 GHz), feeding back into Q1's emitter. Fix (reviewed before it was built, docs/review.md,
+I1 to I5): each stage's coil supply end and decaps on a node of its own (vl1, vl2), fed from VDD
+through a 6.8 ohm rppd (27 mV at 4 mA), and a 4.1 pF decap on the VDD pin for what stays on it.
+Scratch runs on the stand-in at tt: 5 ohm gave +0.60 dB at code 15 and +0.34 dB at code 0, S11
+-18.6 against -17.4 dB; 10 ohm +0.77 dB at code 15. The model then read 0.26 dB at tt (extracted,
+before the re-centring), the remaining fifth of the tank current still crossing through 2 x 6.8
+ohm.
+
+**K fell with the isolation**: 3.04 to 1.56 at ff_cold, code 15, at 50 pH (extracted, attempt 8
+against attempt 9 before re-centring); with 0.1 nH on each pin 1.32 to 1.27. The coupling that the
+isolation removed was negative feedback. The rows (K above 1, k_ground above 1) hold; the plan's
+budget of K at least 2 at the condition does not (pending).
+
+**A failed operating point printed a stale figure** (trim bench's .sp decks, a stand-in run with
+L1 1.0 nH at ss_hot): "AC operating point failed" at code 5, then code 4's S21 printed again as
+code 5's; the bench's log scan knew only errors, aborts, failed measures and time steps. Fix:
+benches/trim.py's log_errors voids a log with a failed operating point (tests/test_trim_log.py);
+the model bench runs through the same scan.

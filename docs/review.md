@@ -85,3 +85,35 @@ segment); no simulation. Neither proposal was built as reviewed.
 | L3 a target within half a step above code 15 ends with FAIL | kept: the spare rows (1.8 dB at each end) keep production targets from the ends | rows `spare_low`, `spare_high`; the logic bench's targets outside the range |
 | M1 the model read 0.30 to 0.42 dB low with each stage alone on the supply | each stage's block run has the other stage on the supply and bias, off the signal path | row `model` (0.03 to 0.07 dB over the corners, model bench) |
 | M2 the REF termination drawn at twice its length (planted) | - | tests/faults/det_pair_rterm_double_length.patch fails `trim_spread` in signoff's fault copy (967 of 1,000 trims outside at tt, 345 to 977 over the corners; CI of commit 2799dd4) |
+
+## Review of the drawn core (G1 to G6) and of the plan for the macro drawn whole (P1 to P5)
+
+Figures are those of the CI run that the README's results name, unless a run is named here.
+
+| finding | severity | fix, or the reason for none | covered by |
+|---|---|---|---|
+| G1 the ground is ideal: 0.1 nH common to the macro gives K 0.58 | serious | ground pins VSS1, VSS2, VSSR, VSS on one substrate net; every bench's fixture puts 50 pH and 0.02 ohm on each (benches/fixture.sp, tb_chip); RF_OUT's load returns to VSS2; the stages' supplies isolated from VDD (I1 to I5 below) so each tank's current stays on its own pin | every row, through the fixture; row `k_ground` (0.1 nH on each pin, stab bench's second pass, every code and corner); the range at 0, 50, 100 pH (`make ground-range`, outside CI; design notes) |
+| G2 the detector tap sits nowhere in particular | serious | none yet: the top is drawn with the taps at the pins in the next step (skarn_core), where the script prints each tap route's length and inductance | pending row `skarn_core` |
+| G3 supply rejection judged into 50 ohm only | moderate | the psrr bench also prints the rejection into 500 ohm ∥ 0.2 pF (`psrr_hiz_db`); not mended: c2 follows VDD through L2 and Cout no longer divides it into a high impedance | stretch row `psrr_hiz` (30 dB, missed; README) |
+| G4 no pads | moderate | 60 fF of pad at each RF pin to its ground in every bench (tb_chip); S11 re-sized with Rf1 290 ohm, L1 0.9 nH | row `s11`; the datasheet's integration conditions |
+| G5 strong input bounded by no bench | moderate | bench `strong` on the stages, bias and coils (benches/stages.sp): -10 dBm at code 15, ss_cold and ff_cold | rows `strong_ib1`, `strong_ib2` (mean base currents positive), `strong_vcb1`, `strong_vcb2` (peak Vcb; limit the model card's vbc_max, see pending), `strong_recovery` (within 0.1 dB 1 us after); stretch rows `strong_vce1`, `strong_vce2`; input P1dB at tt from `make p1db` (outside CI) |
+| G6 output match and linearity | moderate | for the step after the top is drawn (margins and modes) | stretch rows `s22`, `iip3` |
+| P1 split grounds merge through the substrate | serious | taps and every device's substrate pin on `vss`; emitter planes and MIM plates on `vss1`, `vss2`; the REF termination's return on `vssr`; no tap on a split ground | LVS of lna_stage1, lna_stage2 and det_pair in their own configurations (the extracted netlists carry `c1 b vss1 vss`, `c2 b vss2 vss`, `refin vssr vss`); skarn_core's LVS when it is drawn |
+| P2 the ground path shrinks the trim range | serious | range measured first at 0, 50, 100 pH (schematic); then the law re-sized on extracted netlists (nine recorded attempts, design notes): Rb 310 ohm, branches 2100/2^i ohm, Cc 0.45 pF, and the supply isolation | rows `spare_low`, `spare_high`, `steps`, `steps_max`, `gain`, `function`, `k_ground` at every corner |
+| P3 the detectors measure against a ground that carries REF_IN's return | serious | the REF termination returns to VSSR, RF_OUT's load to VSS2; VSS carries no RF return of its own | the phase run (`make phase`, outside CI): the trip at 0, 90, 180, 270 degrees between the tones at the pins within 0.1 dB (row `phase_spread` in signoff/ground/phase.toml); design notes, Phase run |
+| P4 a 1.7 V peak-Vce limit tests the wrong thing | serious | the strong bench judges the mean base currents and the peak Vcb, prints the peak Vce | the `strong_*` rows |
+| P5 the drawn top cannot be signed off as first written | serious | none yet: skarn_core (coil terminals as ports, no ideal element) is the next step | pending row `skarn_core` |
+
+## Review of the stages' supply isolation before it was built (I1 to I5)
+
+One fresh reviewer read the specification and the change (each stage's coil and decaps on a node
+of its own fed from VDD through a 6.8 ohm rppd) with the circuit files; hand estimates, no
+simulation.
+
+| fault | case | fix | covered by |
+|---|---|---|---|
+| I1 the range not re-centred; shown only at tt with an ideal 5 ohm | ff_cold's spare_low and steps_max near their limits; the kit rppd at the other corners unrun | re-centred: Cc 0.45 pF and the LSB branch 2100 ohm; run at the four corners with the kit rppd (stand-in, then extracted) | rows `spare_low`, `spare_high`, `steps`, `steps_max`, `s11`, `k`, `k_ground` at every corner |
+| I2 the phase and P1dB targets dropped `--schematic` but build no layout | a clean clone's `make p1db` finds no GDS | both targets depend on `layout`; their comments name the extracted leaves | `make phase`, `make p1db` (recorded runs) |
+| I3 the VDD pin loses its direct decoupling | the detectors' collector pulses on VDD rise from about 2 to 4 to 6 mV | a 4.1 pF decap on the VDD pin to VSS (xdcv) | rows `bias_ring`, `offset`, `det_cm`, `function`; the phase run |
+| I4 records and comments | the change's story in a netlist comment; stale "to VDD" and "bond wire" comments; no wire load on vl1, vl2 | comments give the reason; the story in the design notes; 10 fF estimated on vl1 and vl2 | read, not tested |
+| I5 the noise groups miss the new resistors | xri1, xri2 counted as "rest" | noise_groups.py counts each with its stage | tests/test_noise_groups.py (a known share for each) |
