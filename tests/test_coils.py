@@ -39,27 +39,25 @@ class Coils(unittest.TestCase):
         with self.assertRaises(ValueError):
             coils(text + "xl3 vl c1 VSS coil l=0.7n\n")
 
-    def test_decks_use_the_macros_coils(self):
-        macro = coils((ROOT / "spice/skarn_lna.sp").read_text())
-        self.assertEqual(set(macro), {"c1", "c2"})
+    def decks_match_the_macro(self, reader, names, least):
+        """Every bench deck's lines that reader finds equal the macro's; at least `least` found."""
+        macro = reader((ROOT / "spice/skarn_lna.sp").read_text())
+        self.assertEqual(set(macro), names)
         checked = 0
         for deck in sorted((ROOT / "benches").glob("*.sp")):
-            for node, value in coils(deck.read_text()).items():
-                with self.subTest(deck=deck.name, node=node):
-                    self.assertEqual(value, macro[node])
+            for name, value in reader(deck.read_text()).items():
+                with self.subTest(deck=deck.name, name=name):
+                    self.assertEqual(value, macro[name])
                 checked += 1
-        self.assertGreaterEqual(checked, 4)   # stages.sp (2), stage1_match.sp, stage2_span.sp
+        self.assertGreaterEqual(checked, least)
+
+    def test_decks_use_the_macros_coils(self):
+        # stages.sp (2), stage1_match.sp, stage2_span.sp
+        self.decks_match_the_macro(coils, {"c1", "c2"}, 4)
 
     def test_decks_use_the_macros_isolators(self):
-        macro = isolators((ROOT / "spice/skarn_lna.sp").read_text())
-        self.assertEqual(set(macro), {"xri1", "xri2", "xdcv"})
-        checked = 0
-        for deck in sorted((ROOT / "benches").glob("*.sp")):
-            for name, line in isolators(deck.read_text()).items():
-                with self.subTest(deck=deck.name, name=name):
-                    self.assertEqual(line, macro[name])
-                checked += 1
-        self.assertGreaterEqual(checked, 4)   # stages.sp (2), stage1_match.sp, stage2_span.sp
+        # stages.sp and detect.sp (3 each), stage1_match.sp, stage2_span.sp
+        self.decks_match_the_macro(isolators, {"xri1", "xri2", "xdcv"}, 8)
 
 
 SIZE = re.compile(r"(?i)\b(w|l)=(\S+)")
