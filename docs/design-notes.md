@@ -236,6 +236,20 @@ With the ground paths at 1 fH (a scratch copy of the tt run's deck with `alterpa
 spread 0.052 dB: most of the phase dependence is the detector pair's own (both sides share vcol,
 vdet and ndet), a sine term of 0.026 dB; the 50 pH ground paths add a cosine term of 0.028 dB.
 
+**On the extracted leaves, with the macro's supply decoupling** (`make phase` on the commit that
+adds the VDD pin's decoupling to benches/detect.sp; the detection blocks extracted, the bias from
+its netlist; about 5 minutes a corner on one thread, the machine shared): the first extracted
+run, with a bare VDD in the bench, read a spread of 0.100 dB at tt (trips -0.142 / -0.157 /
+-0.085 / -0.057 dB), missed by 0.0004 dB, and 0.091 dB at ss_cold. The bench then lacked what
+the macro puts on its VDD pin: its own 4.1 pF decap and the stages' supply decaps behind their
+6.8 ohm feeds, the impedance that the detectors' collector pulses meet. With them (a scratch copy
+first, then benches/detect.sp, whose decaps a test matches against the stage cells'):
+
+  | corner | pin phase (deg) | trip (dB) at 0 / 90 / 180 / 270 | spread (dB) |
+  |---|---|---|---|
+  | tt | 0.04, 89.70, 180.11, 270.66 | -0.143 / -0.153 / -0.135 / -0.094 | 0.059 |
+  | ss_cold | 359.98, 89.68, 180.11, 270.70 | -0.109 / -0.103 / -0.102 / -0.105 | 0.007 |
+
 ## Benches and tools
 
 What each bench, script and test does, as its file's title line leaves out (moved from the files' openings).
@@ -1124,7 +1138,9 @@ Input P1dB (`make p1db`: `signoff sim signoff/extra/skarn_lna.toml p1db --corner
 --schematic`, 10.1 minutes on one thread), tt, code 8, the stages, bias and coils without the
 detectors and kit buffers: gain 16.55 dB at -40 dBm, 16.41 at -30, 16.07 at -25, 15.68 at -22,
 15.31 at -20, 14.86 at -18, 14.35 at -16, 13.81 at -14, 13.28 at -12 and 12.74 dB at -10 dBm;
-**input P1dB -21.3 dBm**. The compression is gradual (0.14 dB already at -30 dBm), so the figure
+**input P1dB -21.3 dBm**. Rerun on the drawn stages (extracted, after the ground re-sizing: `make p1db` on the commit that
+isolates the stages' supplies): 17.28 dB at -40 dBm, 17.12 at -30, 16.02 at -20, 13.22 dB at -10
+dBm; **input P1dB -21.4 dBm**. The compression is gradual (0.14 dB already at -30 dBm), so the figure
 moves with the small-signal reference: against the gain at -30 dBm it would be -20.5 dBm.
 The first run of this deck printed its gains and then failed: `compose pin values -40 -30 ...`
 read the list as one expression (-40 - 30 ...), a scalar, so indexing pin failed and no P1dB
