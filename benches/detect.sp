@@ -7,18 +7,20 @@
 Vsup vsrc 0 {vdd}
 xsup vsrc VDD tb_supply
 xiref IREF VDD tb_iref
-* --- The VDD pin's decoupling as the macro has it: its own decap and the stages' supply decaps
-* (lna_stage1's and lna_stage2's xdc1, xrdc, xdc2) behind their isolating rppds; the detectors'
-* collector pulses meet this impedance at the pin
+* --- The VDD pin's decoupling as the macro has it: its own decap (the kit part, as
+* skarn_lna.sp), and standing in for the stages, their supply decaps behind their 6.8 ohm feeds
+* as plain parts with the stage cells' values (4.1 pF direct, 8.1 pF through 6.8 ohm): the kit's
+* rppds doubled the deck's time for the same figures (offset at tt within 0.0001 dB). The
+* detectors' collector pulses meet this impedance at the pin.
 xdcv VDD VSS cap_cmim w=52u l=52u
-xri1 VDD vl1 VSS rppd w=29.6u l=0.5u
-xri2 VDD vl2 VSS rppd w=29.6u l=0.5u
-xd1a vl1 VSS1 cap_cmim w=52u l=52u
-xd1r vl1 dd1 VSS rppd w=29.6u l=0.5u
-xd1b dd1 VSS1 cap_cmim w=73u l=73u
-xd2a vl2 VSS2 cap_cmim w=52u l=52u
-xd2r vl2 dd2 VSS rppd w=29.6u l=0.5u
-xd2b dd2 VSS2 cap_cmim w=73u l=73u
+rri1 VDD vl1 6.8
+rri2 VDD vl2 6.8
+cd1a vl1 VSS1 4.1p
+rd1r vl1 dd1 6.8
+cd1b dd1 VSS1 8.1p
+cd2a vl2 VSS2 4.1p
+rd2r vl2 dd2 6.8
+cd2b dd2 VSS2 8.1p
 
 * --- The blocks, wired as in skarn_lna.sp
 xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias

@@ -11,6 +11,8 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# the isolating rppd's value as the level above states it ("fed from VDD through 6.8 ohm")
+ISO_R = re.compile(r"fed from VDD through ([\d.]+) ohm")
 ISO = re.compile(r"(?im)^\s*(xri[12]|xdcv)\s+(.*\S)\s*$")
 COIL = re.compile(r"(?im)^\s*x\S*\s+\S+\s+(c1|c2)\s+\S+\s+coil\s+l=(\S+)\s*$")
 
@@ -56,37 +58,38 @@ class Coils(unittest.TestCase):
         self.decks_match_the_macro(coils, {"c1", "c2"}, 4)
 
     def test_decks_use_the_macros_isolators(self):
-        # stages.sp and detect.sp (3 each), stage1_match.sp, stage2_span.sp
-        self.decks_match_the_macro(isolators, {"xri1", "xri2", "xdcv"}, 8)
+        # stages.sp (3), detect.sp (xdcv), stage1_match.sp, stage2_span.sp
+        self.decks_match_the_macro(isolators, {"xri1", "xri2", "xdcv"}, 6)
 
 
-SIZE = re.compile(r"(?i)\b(w|l)=(\S+)")
+DECAP = re.compile(r"Supply decap at L[12]'s supply end: ([\d.]+) pF direct, ([\d.]+) pF through ([\d.]+) ohm")
+STAND_IN = re.compile(r"(?im)^\s*(rri[12]|cd[12][ab]|rd[12]r)\s+\S+\s+\S+\s+([\d.]+)p?\s*$")
 
 
-def sizes(text, name):
-    """(w, l) of the one line that instantiates name."""
-    found = [line for line in text.splitlines() if re.match(rf"(?i)^\s*{name}\s", line)]
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} lines instantiate {name}")
-    return dict((k.lower(), v) for k, v in SIZE.findall(found[0]))
+def stand_in(text):
+    """{name: value} of detect.sp's plain parts standing in for the stages' supply."""
+    return {name.lower(): float(value) for name, value in STAND_IN.findall(text)}
 
 
 class DetectorSupply(unittest.TestCase):
-    """benches/detect.sp stands the stages' supply decaps in for the stages themselves."""
+    """benches/detect.sp stands plain parts in for the stages' supply decaps and feeds."""
 
-    def test_decaps_match_the_stage_cells(self):
-        deck = (ROOT / "benches/detect.sp").read_text()
+    def test_stand_in_has_the_stage_cells_values(self):
+        deck = stand_in((ROOT / "benches/detect.sp").read_text())
+        feed = float(ISO_R.search((ROOT / "spice/skarn_lna.sp").read_text())[1])
         for n in (1, 2):
-            cell = (ROOT / f"spice/lna_stage{n}.sp").read_text()
-            for ours, theirs in ((f"xd{n}a", "xdc1"), (f"xd{n}r", "xrdc"), (f"xd{n}b", "xdc2")):
-                with self.subTest(stage=n, device=ours):
-                    self.assertEqual(sizes(deck, ours), sizes(cell, theirs))
+            found = DECAP.findall((ROOT / f"spice/lna_stage{n}.sp").read_text())
+            self.assertEqual(len(found), 1, f"lna_stage{n}.sp states its decap once")
+            direct, damped, damping = (float(v) for v in found[0])
+            with self.subTest(stage=n):
+                self.assertEqual(deck[f"cd{n}a"], direct)
+                self.assertEqual(deck[f"cd{n}b"], damped)
+                self.assertEqual(deck[f"rd{n}r"], damping)
+                self.assertEqual(deck[f"rri{n}"], feed)
 
-    def test_sizes_reader_refuses_a_missing_or_doubled_line(self):
-        with self.assertRaises(ValueError):
-            sizes("xa 1 2 cap_cmim w=1u l=1u\n", "xb")
-        with self.assertRaises(ValueError):
-            sizes("xa 1 2 cap_cmim w=1u l=1u\nxa 3 4 cap_cmim w=2u l=2u\n", "xa")
+    def test_reader_reads_values_and_misses_nothing(self):
+        text = "rri1 VDD vl1 6.8\ncd1a vl1 VSS1 4.1p\nrd1r vl1 dd1 6.8\ncd1b dd1 VSS1 8.1p\n"
+        self.assertEqual(stand_in(text), {"rri1": 6.8, "cd1a": 4.1, "rd1r": 6.8, "cd1b": 8.1})
 
 
 if __name__ == "__main__":

@@ -159,6 +159,16 @@ starts the search, DONE rises about 1.17 us later (59 clocks), and the tester fu
 unless FAIL is set with DONE. Supply: the VDD pin is fed through at most 1 nH and 0.3 ohm
 (the benches use exactly that); IREF is 100 uA sunk into the pin from a PMOS source on VDD.
 
+## Integration conditions
+
+Each ground pin (VSS1, VSS2, VSSR, VSS) reaches the board's ground, where the RF source and the
+tester's REF source return, through its own path of at most 50 pH and 0.02 ohm; RF_OUT's load
+(the mixer, on the same chip) returns to VSS2; each RF pin has the chip's pad beside it, 60 fF
+to its own ground (RF_IN to VSS1, RF_OUT to VSS2, REF_IN to VSSR). Every bench puts exactly
+these around the macro (benches/fixture.sp, tb_chip), with the supply path above; stability is
+also shown with 0.1 nH on each ground pin (row k_ground). The two coils (L1 0.9 nH, L2 4 nH,
+Q = 10) are lumped, outside the core, each from its stage's local supply (vl1, vl2).
+
 ## Layout of the project
 
 `spice/` one block a file; `rtl/` the controller; `model/` the real-number model

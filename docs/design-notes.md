@@ -236,8 +236,9 @@ With the ground paths at 1 fH (a scratch copy of the tt run's deck with `alterpa
 spread 0.052 dB: most of the phase dependence is the detector pair's own (both sides share vcol,
 vdet and ndet), a sine term of 0.026 dB; the 50 pH ground paths add a cosine term of 0.028 dB.
 
-**On the extracted leaves, with the macro's supply decoupling** (`make phase` on the commit that
-adds the VDD pin's decoupling to benches/detect.sp; the detection blocks extracted, the bias from
+**On the extracted leaves, with the macro's supply decoupling** (`make phase` on commit 3e5dfa2,
+whose benches/detect.sp held that decoupling as kit parts; the plain stand-in that replaced them
+read the same offset within 0.0001 dB; the detection blocks extracted, the bias from
 its netlist; about 5 minutes a corner on one thread, the machine shared): the first extracted
 run, with a bare VDD in the bench, read a spread of 0.100 dB at tt (trips -0.142 / -0.157 /
 -0.085 / -0.057 dB), missed by 0.0004 dB, and 0.091 dB at ss_cold. The bench then lacked what
@@ -1223,3 +1224,14 @@ L1 1.0 nH at ss_hot): "AC operating point failed" at code 5, then code 4's S21 p
 code 5's; the bench's log scan knew only errors, aborts, failed measures and time steps. Fix:
 benches/trim.py's log_errors voids a log with a failed operating point (tests/test_trim_log.py);
 the model bench runs through the same scan.
+
+**The offset bench's tt run timed out in CI** (clean-clone `.ci/run` of commit c66a9cc, whose
+benches/detect.sp held the VDD pin's decoupling as kit parts): the decision path's
+transient took 158 s at tt on one thread alone against 75 s before, and more than its 3 minutes
+while the trim corners shared the machine (row det_cm: no value at tt; the whole run 52
+minutes). Cause: the six kit rppds of the stand-in (self-heating nodes), not the decoupling. Fix:
+the stages' decaps and feeds stand in as plain parts with the stage cells' values (84 s, offset
+at tt within 0.0001 dB of the kit parts' run; a test holds the values to the stage cells'); the
+VDD pin's own decap stays the kit part; the bench's allowance 6 minutes; the strong bench listed
+beside the trim bench so that it starts early. The VDD pin's 4.1 pF alone, with no damped decap
+beside it, rang with the bond wire (Q about 50) and the phase deck did not finish in 10 minutes.
