@@ -8,9 +8,8 @@ xcin rfin b cap_cmim w=47.8u l=47.8u
 xq1a c1 b vss1 vss npn13G2 Nx=10
 xq1b c1 b vss1 vss npn13G2 Nx=10
 * Rf1 = 290 ohm (w = 4 um: 64.6 ohm/um plus 17.5 ohm of heads): Rin = Rf1/(1 + |Av1|) plus
-* wT Le, the real part that the 50 pH of the VSS1 pin adds under Q1's emitter (Zin 72 - j46 ohm
-* at ss_hot, code 0, with 370 ohm: S11 -7.95 dB); its current noise, 4kT/Rf1, is 0.17 of the
-* source's.
+* wT Le, the real part that the 50 pH of the VSS1 pin adds under Q1's emitter: Zin 70 - j26 ohm
+* at ss_hot, code 0 (S11 -12 dB); its current noise, 4kT/Rf1, is 0.17 of the source's.
 xrf1 c1 f1 vss rppd w=4u l=4.218u
 * Cf1: 3.0 pF, blocks DC (9 ohm at 5.8 GHz).
 xcf1 f1 b cap_cmim w=44.7u l=44.7u
