@@ -12,7 +12,9 @@ the chip. The datasheet, with its pins, operating conditions, trim procedure and
 The core's four blocks (both stages, the detector pair, the comparator) are drawn from the
 kit's PCells, clean in the kit's DRC and matched by LVS, and every row below is simulated on
 their extracted netlists (capacitance only); the bias, the two coils (lumped, Q = 10, outside
-the core) and the kit buffers are simulated from their SPICE netlists.
+the core), the stages' supply-isolating rppds, the VDD pin's decap and the kit buffers are
+simulated from their SPICE netlists. Every bench puts the chip around the macro: the supply
+path, each ground pin's own path and the pads (Integration conditions below).
 
 ## Block diagram
 
@@ -54,76 +56,84 @@ The drawn core (`make picture`; generated from build/layout/core.gds by layout/p
 
 ## Results
 
-From `.ci/run` (`make test`) in a clean clone of commit 2799dd4 with an empty HOME on
-2026-12-24; CI makes them again and leaves them in build/signoff/skarn_lna/spec/table.md. Every
+From `.ci/run` (`make test`) in a clean clone of commit e6f0b2c with an empty HOME on
+2026-12-25; CI makes them again and leaves them in build/signoff/skarn_lna/spec/table.md. Every
 figure is from the drawn blocks' **extracted** netlists (both stages, the detector pair and the
-comparator, capacitance only), with the bias, the coils and the kit buffers from their SPICE
-netlists; signoff labels such mixed runs "on the schematic". Worst over the four corners tt,
-ss_hot, ss_cold, ff_cold unless a corner is named; the offset is 30 fixed-seed mismatch samples
-at tt. Rows gain_held to det_cm are the project's own (second review of the plan, T1).
+comparator, capacitance only), with the rest from their SPICE netlists; signoff labels such
+mixed runs "on the schematic". Worst over the four corners tt, ss_hot, ss_cold, ff_cold unless
+a corner is named; the offset is 30 fixed-seed mismatch samples at tt; the strong rows are at
+ss_cold and ff_cold. Rows from gain_held on are the project's own.
 
 | row | limit | worst | where | least .. greatest | status |
 |---|---|---|---|---|---|
 | function_tt: code error of the closed loop at tt | at most 1 LSB | 0 | tt | 0 .. 0 | met |
-| function: code error of the closed loop | at most 1 LSB | 1 | ss_cold | 0 .. 1 | met |
-| gain after trim, 5.8 GHz | at least 14, at most 17 dB | 16.145 | ss_cold | 14.883 .. 16.145 | met |
-| gain before trim (midcode) | no limit dB | 16.276 | tt | 15.639 .. 16.276 | measured (stretch) |
-| NF over the band, every code | at most 4.5 dB | 3.526 | ss_hot | 2.1549 .. 3.526 | met |
-| S11 over the band, every code | at most -8 dB | -9.3919 | ss_hot | -20.828 .. -9.3919 | met |
-| K, 0.1 to 20 GHz, every code | at least 1 | 3.9703 | ff_cold | 3.9703 .. 4.2253 | met |
-| PSRR, 1 to 200 MHz, every code | at least 30 dB | 44.006 | ss_hot | 44.006 .. 47.151 | met |
-| offset, mean +/- 3 sigma, 30 samples at tt | at least -0.8, at most 0.8 dB | -0.53351 | tt, 3sigma of 30 samples | -0.53351 .. 0.49993 | met |
-| power, tt, trim idle | at most 16 mW | 10.24 | tt | 10.24 .. 10.24 | met |
-| ringing 20 to 40 ns after a kick | at most -40 dB | -135.98 | ff_cold | -152.07 .. -135.98 | met |
-| model against the transistors | at most 0.5 dB | 0.07006 | ff_cold | 0.029501 .. 0.07006 | met |
+| function: code error of the closed loop | at most 1 LSB | 1 | ff_cold | 0 .. 1 | met |
+| gain after trim, 5.8 GHz | at least 14, at most 17 dB | 14.743 | ff_cold | 14.743 .. 15.813 | met |
+| gain before trim (midcode) | no limit dB | 16.468 | tt | 16.043 .. 16.468 | measured (stretch) |
+| NF over the band, every code | at most 4.5 dB | 3.7195 | ss_hot | 2.4444 .. 3.7195 | met |
+| S11 over the band, every code | at most -8 dB | -12.113 | ss_hot | -18.55 .. -12.113 | met |
+| K, 0.1 to 20 GHz, every code | at least 1 | 2.0604 | ff_cold | 2.0604 .. 2.896 | met |
+| PSRR, 1 to 200 MHz, every code | at least 30 dB | 46.3 | ss_hot | 46.3 .. 48.353 | met |
+| offset, mean +/- 3 sigma, 30 samples at tt | at least -0.8, at most 0.8 dB | -0.5549 | tt, 3sigma of 30 samples | -0.5549 .. 0.40977 | met |
+| power, tt, trim idle | at most 16 mW | 10.203 | tt | 10.203 .. 10.203 | met |
+| ringing 20 to 40 ns after a kick | at most -40 dB | -130.33 | ff_cold | -136.71 .. -130.33 | met |
+| model against the transistors | at most 0.5 dB | 0.30459 | tt | 0.25744 .. 0.30459 | met |
 | logic bench failures | at most 0 | 0 | tt | 0 .. 0 | met |
 | reset test: unknown outputs | at most 0 | 0 | tt | 0 .. 0 | met |
 | flow: route violations | at most 0 | 0 | tt | 0 .. 0 | met |
-| flow: setup slack | at least 0 ns | 1.1759 | slow Liberty | 1.1759 .. 1.6581 | met |
-| flow: hold slack | at least 0 ns | 0.0952 | fast Liberty | 0.0952 .. 0.3015 | met |
-| IIP3 at tt (stretch) | at least -10 dBm | -11.964 | tt | -11.964 .. -11.964 | missed (stretch) |
-| S22 over the band (stretch) | at most -10 dB | -2.6639 | ff_cold | -4.4538 .. -2.6639 | missed (stretch) |
-| gain_held: code fused at 27 C, 1.2 V | at least 14, at most 17 dB | 15.815 | ff_cold | 15.244 .. 15.815 | met |
-| drift at codes 0, 7, 8, 15 (stretch) | at least -0.33, at most 0.33 dB | -0.68902 | ss_hot | -0.68902 .. 0.49715 | missed (stretch) |
+| flow: setup slack | at least 0 ns | 1.1759 | slow Liberty | 1.1759 .. 1.1759 | met |
+| flow: hold slack | at least 0 ns | 0.0952 | fast Liberty | 0.0952 .. 0.0952 | met |
+| IIP3 at tt (stretch) | at least -10 dBm | -11.884 | tt | -11.884 .. -11.884 | missed (stretch) |
+| S22 over the band (stretch) | at most -10 dB | -2.7703 | ff_cold | -4.3705 .. -2.7703 | missed (stretch) |
+| gain_held: code fused at 27 C, 1.2 V | at least 14, at most 17 dB | 15.192 | tt | 15.192 .. 15.451 | met |
+| psrr_hiz: PSRR into 500 ohm ∥ 0.2 pF (stretch) | at least 30 dB | 30.468 | ss_hot | 30.468 .. 31.543 | met (stretch) |
+| strong_ib1, strong_ib2: mean base currents, -10 dBm | at least 0 uA | 2.6066 | ff_cold (Q1) | 2.6066 .. 15.452 | met |
+| strong_vcb1, strong_vcb2: peak Vcb, -10 dBm | at most 5.1 V | 1.2648 | ff_cold (Q2) | 0.64977 .. 1.2648 | met |
+| strong_vce1, strong_vce2: peak Vce (stretch) | no limit V | 1.8258 | ff_cold (Q2) | 1.4134 .. 1.8258 | measured (stretch) |
+| strong_recovery: gain 1 us after the tone | at least -0.1, at most 0.1 dB | -0.0044 | ss_cold | -0.0044 .. 0.0039 | met |
+| drift at codes 0, 7, 8, 15 (stretch) | at least -0.33, at most 0.33 dB | -0.67981 | ss_hot | -0.67981 .. 0.49264 | missed (stretch) |
 | trim_fail: FAIL after the loop | at most 0 | 0 | tt | 0 .. 0 | met |
-| spare_low: target minus code 0 | at least 1.8 dB | 2.2764 | ff_cold | 2.2764 .. 2.8931 | met |
-| spare_high: code 15 minus target | at least 1.8 dB | 1.8698 | ss_hot | 1.8698 .. 4.8148 | met |
-| steps: smallest step | at least 0.2 dB | 0.24 | ss_hot | 0.24 .. 0.39012 | met |
-| steps_max: largest step | at most 0.6 dB | 0.54336 | ff_cold | 0.38248 .. 0.54336 | met |
-| gm1: stage 1 Ic/Vt | at least 131.5, at most 177.9 mS | 167.63 | ff_cold | 143.16 .. 167.63 | met |
-| gm2: stage 2 Ic/Vt | at least 131.5, at most 177.9 mS | 143.01 | ss_hot | 143.01 .. 165.43 | met |
-| bias_ring: bias loop after a supply step | at most -12.6 dB | -18.821 | ss_cold | -21.382 .. -18.821 | met |
-| iref_headroom | at least 0.35 V | 0.49348 | ss_hot | 0.49348 .. 0.84516 | met |
-| det_cm: detector common mode | at least 0.15, at most 0.25 V | 0.23291 | ss_hot | 0.21573 .. 0.23291 | met |
-| offset_det (stretch) | at least -0.8, at most 0.8 dB | -0.48883 | tt, 3sigma of 30 samples | -0.48883 .. 0.46543 | met (stretch) |
-| offset_comp (stretch) | at least -0.8, at most 0.8 dB | -0.22426 | tt, 3sigma of 30 samples | -0.22426 .. 0.21408 | met (stretch) |
+| spare_low: target minus code 0 | at least 1.8 dB | 2.1102 | tt | 2.1102 .. 2.4581 | met |
+| spare_high: code 15 minus target | at least 1.8 dB | 2.5521 | ss_hot | 2.5521 .. 4.9042 | met |
+| steps: smallest step | at least 0.2 dB | 0.24581 | ss_hot | 0.24581 .. 0.424 | met |
+| steps_max: largest step | at most 0.6 dB | 0.53614 | ff_cold | 0.37615 .. 0.53614 | met |
+| k_ground: K with 0.1 nH on each ground pin | at least 1 | 1.4131 | ff_cold | 1.4131 .. 2.5548 | met |
+| gm1: stage 1 Ic/Vt | at least 131.5, at most 177.9 mS | 142.98 | ss_hot | 142.98 .. 165.92 | met |
+| gm2: stage 2 Ic/Vt | at least 131.5, at most 177.9 mS | 142.86 | ss_hot | 142.86 .. 164.18 | met |
+| bias_ring: bias loop after a supply step | at most -12.6 dB | -19.735 | ss_cold | -21.658 .. -19.735 | met |
+| iref_headroom | at least 0.35 V | 0.49347 | ss_hot | 0.49347 .. 0.84517 | met |
+| det_cm: detector common mode | at least 0.15, at most 0.25 V | 0.23378 | ss_hot | 0.21668 .. 0.23378 | met |
+| offset_det (stretch) | at least -0.8, at most 0.8 dB | -0.41349 | tt, 3sigma of 30 samples | -0.41349 .. 0.35679 | met (stretch) |
+| offset_comp (stretch) | at least -0.8, at most 0.8 dB | -0.2478 | tt, 3sigma of 30 samples | -0.2478 .. 0.15938 | met (stretch) |
 | trim_spread: model trims outside 14 to 17 dB, of 1,000 (from the model) | at most 0 | 0 | tt | 0 .. 0 | met (from the model) |
 
 The closed loop at each corner (trim bench, same run):
 
 | corner | code reached / nearest | gain after trim (dB) | target (dB) | trip_db (delta + e) | compression (dB) | steps (dB) | spare low / high (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 6 / 6 | 15.44 | 15.46 | 0.23 | 0.08 | 0.35 to 0.44 | 2.33 / 3.69 |
-| ss_hot | 9 / 9 | 15.95 | 15.84 | 0.34 | 0.26 | 0.24 to 0.40 | 2.89 / 1.87 |
-| ss_cold | 9 / 8 | 16.14 | 15.81 | 0.63 | 0.35 | 0.27 to 0.38 | 2.80 / 2.24 |
-| ff_cold | 5 / 6 | 14.88 | 15.07 | 0.18 | -0.05 | 0.39 to 0.54 | 2.28 / 4.81 |
+| tt | 5 / 5 | 15.19 | 15.31 | 0.01 | 0.12 | 0.36 to 0.44 | 2.11 / 4.03 |
+| ss_hot | 7 / 7 | 15.66 | 15.60 | -0.01 | 0.25 | 0.25 to 0.39 | 2.36 / 2.55 |
+| ss_cold | 7 / 7 | 15.81 | 15.58 | 0.30 | 0.32 | 0.27 to 0.38 | 2.30 / 2.91 |
+| ff_cold | 5 / 6 | 14.74 | 14.96 | 0.02 | -0.03 | 0.42 to 0.54 | 2.46 / 4.90 |
 
 DONE rises 1165 ns after TRIM_EN at every corner, FAIL = 0. The target is the loop's own: the
-gain at which RF_OUT's amplitude equals REF_IN's, which the REF termination (sized for a matched
-load's amplitude with the detector beside it) puts at 15.46 dB at tt and 15.07 to 15.84 dB over
-the four corners. ss_cold is the narrow case: its trip lies above one of its steps (stage
-2 compresses at the trim level there), so its 1 LSB depends on where its codes fall against the
-target (design notes, the closed loop on the drawn core). spare_high at ss_hot (1.87 dB against
-1.8) is the row nearest its limit. The model's 1,000 trims at each corner (row trim_spread) end
-14.45 to 16.26 dB. `signoff/pending` lists every budget of the architecture that is not met (NF
-3.53 dB against 3.5 at ss_hot, S11 -9.4 against -11 at ss_cold, the bias current, the trim
-bench's time, via stacks, drift over supply). The four planted faults are caught in the same CI
-run: two circuit faults (stage 2's bias filter fed from vb1, which fails gm2; the REF
-termination drawn at twice its length, which fails trim_spread), one layout fault (det_pair's
-input caps wired to the other side's bases, which fails LVS) and one logic fault (the
-controller's FAIL ends swapped, which fails logic_bench). The four drawn blocks' own
-configurations (DRC, LVS, one row each) end SIGNOFF PASS; the crossings (`make crossings`,
-outside CI) are tabled in the design notes.
+gain at which RF_OUT's amplitude equals REF_IN's (14.96 to 15.60 dB over the corners). With the
+chip's ground path the trim law was re-sized on extracted netlists (Rb 310 ohm, branches
+2100/2^i ohm, Cc 0.45 pF), the input match with it (Rf1 290 ohm, L1 0.9 nH), and each stage's
+supply isolated from VDD by 6.8 ohm, which keeps each tank's current on its own ground pin (it
+had cost 0.6 dB at code 15 and the model's agreement; design notes, The chip's ground and pads).
+The decision shift was not re-sized with it: the decision lies 0.01 dB above the target at tt,
+and ff_cold lands one code low (pending). Outside CI, recorded: the range at 0, 50 and 100 pH
+(`make ground-range`), the decision at 0, 90, 180 and 270 degrees between the tones (`make
+phase`: spread 0.059 dB at tt, 0.007 at ss_cold), input P1dB -21.4 dBm at tt (`make p1db`).
+`signoff/pending` lists the parts not built (the drawn top skarn_core with the detector taps at
+the pins, the bias drawn, the Vcb limit's source) and every budget of the architecture not met.
+The four planted faults are caught in the same CI run: two circuit faults (stage 2's bias
+filter fed from vb1, which fails gm2; the REF termination drawn at twice its length, which
+fails trim_spread), one layout fault (det_pair's input caps wired to the other side's bases,
+which fails LVS) and one logic fault (the controller's FAIL ends swapped, which fails
+logic_bench). The four drawn blocks' own configurations (DRC, LVS, one row each) end SIGNOFF
+PASS.
 
 ## Two commands
 
@@ -136,7 +146,10 @@ Both build what they need (the controller's library, the layout) themselves. Oth
 `make flow` (the controller through the kit's stock OpenROAD flow), `make flow-picture`,
 `make model-params` (tests/cases/model_tt.params from the model bench at tt), `make plots`
 (the datasheet's plots from the last `make signoff`; ImageMagick; `python3 docs/plots.py RUN
---tables` prints the datasheet's gain and band tables from a run folder RUN).
+--tables` prints the datasheet's gain and band tables from a run folder RUN), and the recorded
+runs outside CI: `make ground-range` (the gain at every code at 0, 50 and 100 pH on each ground
+pin), `make phase` (the decision at four relative phases of the tones), `make p1db`, `make
+crossings`; their configurations sit in subfolders of signoff/, which CI does not run.
 
 ## Sign-off
 
@@ -183,8 +196,8 @@ configurations, the locked limits and `pending`; `tests/` the unit tests, the lo
 ## CI
 
 `.ci/run` installs the Debian packages it calls, checks that the machine's tools are there,
-and runs `make test`. The whole run took 24.8 minutes (1488 s) on 8 cores, in a clean clone of
-commit 7d1a401 with an empty HOME on 2026-12-24 (SIGNOFF PASS for skarn_lna, 28 of 28 spec items, and
-for the four drawn blocks' own configurations; the four planted faults caught; the pending list
-holds only the architecture's budgets), with the same figures as the run of 2799dd4 that the
-results and the datasheet cite; the trim bench's four corners, in parallel, are the long pole.
+and runs `make test`. The whole run took 44 minutes (2638 s) on 8 cores, in a clean clone of
+commit e6f0b2c with an empty HOME on 2026-12-25 (SIGNOFF PASS for skarn_lna, 34 of 34 spec
+items, and for the four drawn blocks' own configurations; the four planted faults caught); the
+trim bench's four corners, in parallel, are the long pole, then the faults' reruns. Later
+commits change comments and documents only.

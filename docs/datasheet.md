@@ -10,10 +10,12 @@ off, and the code comes from the fuse bank.
 
 Every figure below names its source: **extracted** means the drawn core's four blocks (both
 stages, the detector pair, the comparator) from their extracted netlists (capacitance only),
-with the bias, the two coils and the kit buffers from their SPICE netlists; **model** means the
+with the bias, the two coils, the stages' supply-isolating rppds, the VDD pin's decap and the
+kit buffers from their SPICE netlists, every bench with the chip's ground paths, pads and supply
+path (Operating conditions); **model** means the
 real-number model, fitted at the same corner on block runs of those netlists; **RTL** and
 **flow** are the controller's. Unless a run is named, figures come from `signoff run
-signoff/skarn_lna.toml` in `.ci/run` on a clean clone of commit 2799dd4 (2026-12-24), at the
+signoff/skarn_lna.toml` in `.ci/run` on a clean clone of commit e6f0b2c (2026-12-25), at the
 four corners tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C, 1.08 V) and ff_cold
 (-40 C, 1.32 V), with the mismatch run's 30 fixed-seed samples at tt.
 
@@ -70,9 +72,12 @@ connect the pins to the controller and the controller's code to stage 2's switch
 5. Lower TRIM_EN: mission mode, code = FUSE, detectors and comparator off.
 
 The comparator decides RF_OUT against REF_IN with a designed shift (det_pair's REF-side shunt,
--0.12 dB): with the loop's own error (the detector's load on RF_OUT and stage 2's compression,
-about -0.3 dB) the decision lies about 0.2 dB above the target, half of the largest step at
-typical, so the search's floor is the code nearest the target. The controller is clocked only
+-0.12 dB), sized on the loop's own trip at typical before the chip's ground path and pads were
+in the benches, so that the decision lay half of typical's largest step above the target. With
+them (run named above) the decision lies 0.01 dB above the target at tt, -0.01 at ss_hot, 0.30
+at ss_cold and 0.02 at ff_cold: the search's floor is the nearest code at tt, ss_hot and
+ss_cold, and one code below it at ff_cold (1 LSB, the row's limit). Re-sizing the shift for the
+ground path is open (pending list). The controller is clocked only
 by CLK; with TRIM_EN low it is held reset and the code is FUSE, so power-up needs no other reset
 pin.
 
@@ -80,31 +85,33 @@ pin.
 
 | quantity | condition | figure | limit | source |
 |---|---|---|---|---|
-| power gain after trim, 5.8 GHz | closed trim loop, every corner | 14.88 (ff_cold) to 16.14 dB (ss_cold) | 14 to 17 dB | extracted, trim bench |
-| code reached against the nearest code | closed loop | 0 LSB at tt and ss_hot, 1 LSB at ss_cold and ff_cold | at most 1 LSB | extracted, trim bench |
-| power gain with the code fused at 27 C, 1.2 V | held at each corner's temperature and supply | 15.24 (ss_hot) to 15.82 dB (ff_cold) | 14 to 17 dB | extracted, trim bench |
-| power gain before trim | midcode (1000) | 15.64 to 16.28 dB | - | extracted, trim bench |
-| trim range | codes 0 and 15 | 12.79 to 13.14 dB; 17.71 to 19.89 dB | target at least 1.8 dB inside each end | extracted, trim bench |
-| gain step between neighbouring codes | every code, monotonic | 0.24 (ss_hot) to 0.54 dB (ff_cold) | 0.2 to 0.6 dB | extracted, trim bench |
-| noise figure | 5.725 to 5.825 GHz, every code | at most 3.53 dB (ss_hot, code 0) | at most 4.5 dB | extracted, noise bench |
-| S11 | 5.725 to 5.825 GHz, every code | at most -9.39 dB (ss_hot, code 0) | at most -8 dB | extracted, sparam bench |
-| S22 | 5.725 to 5.825 GHz, every code | at most -2.66 dB (ff_cold) | stretch: at most -10 dB (missed) | extracted, sparam bench |
-| stability factor K | 0.1 to 20 GHz, every code | at least 3.97 (ff_cold) | above 1 | extracted, stab bench |
-| supply rejection | gain minus VDD-to-RF_OUT gain, 1 to 200 MHz, every code | at least 44.0 dB (ss_hot) | at least 30 dB | extracted, psrr bench |
-| supply rejection into 500 ohm ∥ 0.2 pF | the 5.8 GHz gain into that load minus VDD-to-RF_OUT gain, 1 to 200 MHz, every code | at least 27.75 dB (ss_hot, code 0) | stretch: at least 30 dB (missed) | schematic, psrr bench |
-| strong input, -10 dBm at 5.8 GHz for 300 ns | code 15, ss_cold and ff_cold | mean base currents 2.50 to 12.72 uA (positive); peak Vcb 1.38 V, peak Vce 2.01 V (ff_cold); gain 1 us after within 0.005 dB | base currents above 0, Vcb below 5.1 V, recovery within 0.1 dB | schematic (stages, bias, coils), strong bench |
-| ringing after a kick at RF_IN | 20 to 40 ns after it, every code | at most -136 dB | at most -40 dB | extracted, ring bench |
-| input P1dB | 5.8 GHz, tt, code 8, against the gain at -40 dBm | -21.3 dBm | - | schematic (stages, bias, coils), p1db bench (make p1db, outside CI) |
-| IIP3 | two tones near 5.8 GHz, tt, midcode | -11.96 dBm | stretch: at least -10 dBm (missed) | extracted, iip3 bench |
-| detector and comparator offset, referred to gain | before trim, mean +/- 3 sigma, 30 samples at tt | -0.53 to +0.50 dB | within +/-0.8 dB | extracted, offset bench |
-| power from VDD | tt, trim idle | 10.24 mW | at most 16 mW | extracted, power bench |
-| gain drift at a fixed code | codes 0, 7, 8, 15 against 27 C, 1.2 V | -0.69 (ss_hot) to +0.50 dB (ff_cold) | stretch: within +/-0.33 dB (missed) | extracted, trim bench |
-| trimmed gain over the production spreads | 1,000 trims a corner: REF termination +/-10 %, offset sigma 0.19 dB, tester ratio +/-0.2 dB, drift to the corner | 14.45 to 16.26 dB, none outside 14 to 17 dB | none outside | model, model bench |
-| model against the transistors | gain at every code | at most 0.070 dB (ff_cold) | at most 0.5 dB | model against extracted |
+| power gain after trim, 5.8 GHz | closed trim loop, every corner | 14.74 (ff_cold) to 15.81 dB (ss_cold) | 14 to 17 dB | extracted, trim bench |
+| code reached against the nearest code | closed loop | 0 LSB at tt, ss_hot and ss_cold, 1 LSB at ff_cold | at most 1 LSB | extracted, trim bench |
+| power gain with the code fused at 27 C, 1.2 V | held at each corner's temperature and supply | 15.19 (tt) to 15.45 dB (ss_cold) | 14 to 17 dB | extracted, trim bench |
+| power gain before trim | midcode (1000) | 16.04 to 16.47 dB | - | extracted, trim bench |
+| trim range | codes 0 and 15 | 12.50 to 13.28 dB; 18.16 to 19.86 dB | target at least 1.8 dB inside each end: 2.11 (tt, low end) and 2.55 dB (ss_hot, high end) at the least | extracted, trim bench |
+| gain step between neighbouring codes | every code, monotonic | 0.25 (ss_hot) to 0.54 dB (ff_cold) | 0.2 to 0.6 dB | extracted, trim bench |
+| noise figure | 5.725 to 5.825 GHz, every code | at most 3.72 dB (ss_hot, code 0) | at most 4.5 dB | extracted, noise bench |
+| S11 | 5.725 to 5.825 GHz, every code | at most -12.11 dB (ss_hot, code 0) | at most -8 dB | extracted, sparam bench |
+| S22 | 5.725 to 5.825 GHz, every code | at most -2.77 dB (ff_cold) | stretch: at most -10 dB (missed) | extracted, sparam bench |
+| stability factor K | 0.1 to 20 GHz, every code | at least 2.06 (ff_cold) | above 1 | extracted, stab bench |
+| stability factor K with 0.1 nH on each ground pin | 0.1 to 20 GHz, every code | at least 1.41 (ff_cold) | above 1 | extracted, stab bench |
+| supply rejection | gain minus VDD-to-RF_OUT gain, 1 to 200 MHz, every code | at least 46.3 dB (ss_hot) | at least 30 dB | extracted, psrr bench |
+| supply rejection into 500 ohm ∥ 0.2 pF | the 5.8 GHz gain into that load minus VDD-to-RF_OUT gain, 1 to 200 MHz, every code | at least 30.47 dB (ss_hot) | stretch: at least 30 dB (met) | extracted, psrr bench |
+| strong input, -10 dBm at 5.8 GHz for 300 ns | code 15, ss_cold and ff_cold | mean base currents 2.61 to 15.45 uA (positive); peak Vcb 1.26 V, peak Vce 1.83 V (ff_cold); gain 1 us after within 0.005 dB | base currents above 0, Vcb below 5.1 V (the model card's vbc_max), recovery within 0.1 dB | extracted stages, bias and coils, strong bench |
+| ringing after a kick at RF_IN | 20 to 40 ns after it, every code | at most -130 dB | at most -40 dB | extracted, ring bench |
+| input P1dB | 5.8 GHz, tt, code 8, against the gain at -40 dBm | -21.4 dBm | - | extracted stages, bias and coils, p1db bench (`make p1db`, outside CI, on commit 9c0715d) |
+| IIP3 | two tones near 5.8 GHz, tt, midcode | -11.88 dBm | stretch: at least -10 dBm (missed) | extracted, iip3 bench |
+| detector and comparator offset, referred to gain | before trim, mean +/- 3 sigma, 30 samples at tt | -0.55 to +0.41 dB | within +/-0.8 dB | extracted, offset bench |
+| decision against the tones' relative phase | 0, 90, 180, 270 degrees at the pins | spread 0.059 dB (tt), 0.007 dB (ss_cold) | within 0.1 dB | extracted detection blocks, phase bench (`make phase`, outside CI, on commit 3e5dfa2) |
+| power from VDD | tt, trim idle | 10.20 mW | at most 16 mW | extracted, power bench |
+| gain drift at a fixed code | codes 0, 7, 8, 15 against 27 C, 1.2 V | -0.68 (ss_hot) to +0.49 dB (ff_cold) | stretch: within +/-0.33 dB (missed) | extracted, trim bench |
+| trimmed gain over the production spreads | 1,000 trims a corner: REF termination +/-10 %, offset sigma 0.19 dB, tester ratio +/-0.2 dB, drift to the corner | 14.41 to 16.36 dB, none outside 14 to 17 dB | none outside | model, model bench |
+| model against the transistors | gain at every code | at most 0.30 dB (tt) | at most 0.5 dB | model against extracted |
 | trim time | TRIM_EN rising to DONE, CLK 50 MHz | 1165 ns | - | extracted, trim bench (controller in d_cosim) |
 | controller timing | 100 MHz, slow and fast Liberty, 5 % derate | setup slack 1.18 ns, hold slack 0.095 ns, no route violations | at least 0 | flow |
 | controller bench and reset | around the model's tt parameters | 0 failed checks, 0 unknown outputs after reset | 0 | RTL |
-| core area | the four drawn blocks | stage 1 27,468, stage 2 33,967, detector pair 28,186, comparator 6,439 um^2 | - | layout |
+| core area | the four drawn blocks | stage 1 26,819, stage 2 33,967, detector pair 28,186, comparator 6,439 um^2 | - | layout |
 
 The closed loop at each corner (trim bench, same run): the target is the gain at which RF_OUT's
 amplitude equals the one measured at REF_IN; trip_db is where the comparator decides, against
@@ -112,14 +119,14 @@ the target (the shift and the loop's own error together).
 
 | corner | code reached / nearest | gain after trim | target | REF_IN amplitude | trip_db | code trimmed at the corner's process at 27 C, 1.2 V: gain at the corner |
 |---|---|---|---|---|---|---|
-| tt | 6 / 6 | 15.44 dB | 15.46 dB | 59.3 mV | 0.23 dB | 6: 15.44 dB |
-| ss_hot | 9 / 9 | 15.95 dB | 15.84 dB | 61.9 mV | 0.34 dB | 7: 15.24 dB |
-| ss_cold | 9 / 8 | 16.14 dB | 15.81 dB | 61.7 mV | 0.63 dB | 7: 15.43 dB |
-| ff_cold | 5 / 6 | 14.88 dB | 15.07 dB | 56.7 mV | 0.18 dB | 7: 15.82 dB |
+| tt | 5 / 5 | 15.19 dB | 15.31 dB | 58.3 mV | 0.01 dB | 5: 15.19 dB |
+| ss_hot | 7 / 7 | 15.66 dB | 15.60 dB | 60.3 mV | -0.01 dB | 6: 15.32 dB |
+| ss_cold | 7 / 7 | 15.81 dB | 15.58 dB | 60.1 mV | 0.30 dB | 6: 15.45 dB |
+| ff_cold | 5 / 6 | 14.74 dB | 14.96 dB | 56.0 mV | 0.02 dB | 6: 15.24 dB |
 
 The production part is trimmed at 27 C and 1.2 V only; the rows at ss_hot, ss_cold and ff_cold
 are the loop's check at the other corners. At ss_cold stage 2 compresses at the trim level
-(0.35 dB), so its decision lies above one of its steps and the loop ends one code high.
+(0.32 dB), so its decision lies 0.30 dB above the target.
 
 ## Gain per code at each corner
 
@@ -129,22 +136,22 @@ bench logs; the plot is drawn by `make plots` (docs/plots.py) from the same logs
 
 | code | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 13.14 | 12.95 | 13.01 | 12.79 |
-| 1 | 13.49 | 13.25 | 13.34 | 13.19 |
-| 2 | 13.87 | 13.59 | 13.68 | 13.60 |
-| 3 | 14.24 | 13.90 | 14.02 | 14.01 |
-| 4 | 14.65 | 14.26 | 14.38 | 14.44 |
-| 5 | 15.03 | 14.58 | 14.72 | 14.88 |
-| 6 | 15.44 | 14.92 | 15.08 | 15.35 |
-| 7 | 15.84 | 15.24 | 15.43 | 15.81 |
-| 8 | 16.28 | 15.64 | 15.81 | 16.24 |
-| 9 | 16.68 | 15.95 | 16.14 | 16.73 |
-| 10 | 17.11 | 16.28 | 16.50 | 17.25 |
-| 11 | 17.53 | 16.58 | 16.83 | 17.76 |
-| 12 | 17.97 | 16.91 | 17.18 | 18.29 |
-| 13 | 18.37 | 17.19 | 17.48 | 18.82 |
-| 14 | 18.78 | 17.47 | 17.78 | 19.36 |
-| 15 | 19.15 | 17.71 | 18.05 | 19.89 |
+| 0 | 13.20 | 13.25 | 13.28 | 12.50 |
+| 1 | 13.58 | 13.58 | 13.63 | 12.93 |
+| 2 | 13.97 | 13.92 | 13.99 | 13.37 |
+| 3 | 14.37 | 14.26 | 14.34 | 13.81 |
+| 4 | 14.78 | 14.62 | 14.72 | 14.27 |
+| 5 | 15.19 | 14.96 | 15.08 | 14.74 |
+| 6 | 15.62 | 15.32 | 15.45 | 15.24 |
+| 7 | 16.04 | 15.66 | 15.81 | 15.74 |
+| 8 | 16.47 | 16.04 | 16.19 | 16.17 |
+| 9 | 16.89 | 16.37 | 16.54 | 16.69 |
+| 10 | 17.33 | 16.71 | 16.90 | 17.23 |
+| 11 | 17.75 | 17.02 | 17.25 | 17.76 |
+| 12 | 18.18 | 17.35 | 17.59 | 18.30 |
+| 13 | 18.58 | 17.63 | 17.91 | 18.83 |
+| 14 | 18.97 | 17.91 | 18.21 | 19.36 |
+| 15 | 19.34 | 18.16 | 18.48 | 19.86 |
 
 ![gain per code](plot_gain_per_code.png)
 
@@ -153,34 +160,34 @@ bench logs; the plot is drawn by `make plots` (docs/plots.py) from the same logs
 S11 and NF at the benches' five points over the band, codes 0, 8 and 15 (sparam and noise
 benches, extracted; the noise bench's source and load are noiseless resistors). Printed by the
 same `--tables` run; the plot shows code 0, where NF is worst at every corner and S11 at all
-but ff_cold (worst there at code 15, -20.8 dB).
+but ff_cold (worst there at code 15, -15.5 dB).
 
 | corner | code | dB | 5.725 GHz | 5.750 GHz | 5.775 GHz | 5.800 GHz | 5.825 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | S11 | -14.77 | -14.50 | -14.25 | -13.99 | -13.75 |
-| tt | 0 | NF | 2.79 | 2.80 | 2.80 | 2.81 | 2.81 |
-| tt | 8 | S11 | -15.25 | -15.01 | -14.77 | -14.54 | -14.31 |
-| tt | 8 | NF | 2.65 | 2.65 | 2.66 | 2.66 | 2.66 |
-| tt | 15 | S11 | -16.89 | -16.65 | -16.41 | -16.17 | -15.92 |
-| tt | 15 | NF | 2.54 | 2.55 | 2.55 | 2.55 | 2.56 |
-| ss_hot | 0 | S11 | -9.83 | -9.72 | -9.61 | -9.50 | -9.39 |
-| ss_hot | 0 | NF | 3.49 | 3.50 | 3.51 | 3.52 | 3.53 |
-| ss_hot | 8 | S11 | -10.38 | -10.27 | -10.16 | -10.05 | -9.94 |
-| ss_hot | 8 | NF | 3.33 | 3.33 | 3.34 | 3.35 | 3.36 |
-| ss_hot | 15 | S11 | -11.36 | -11.23 | -11.09 | -10.96 | -10.83 |
-| ss_hot | 15 | NF | 3.21 | 3.22 | 3.23 | 3.23 | 3.24 |
-| ss_cold | 0 | S11 | -9.94 | -9.82 | -9.70 | -9.59 | -9.47 |
-| ss_cold | 0 | NF | 2.54 | 2.55 | 2.55 | 2.56 | 2.57 |
-| ss_cold | 8 | S11 | -10.50 | -10.38 | -10.26 | -10.15 | -10.03 |
-| ss_cold | 8 | NF | 2.41 | 2.42 | 2.42 | 2.43 | 2.43 |
-| ss_cold | 15 | S11 | -11.56 | -11.42 | -11.27 | -11.13 | -10.99 |
-| ss_cold | 15 | NF | 2.32 | 2.32 | 2.33 | 2.33 | 2.34 |
-| ff_cold | 0 | S11 | -27.36 | -29.15 | -31.13 | -33.04 | -34.18 |
-| ff_cold | 0 | NF | 2.15 | 2.15 | 2.15 | 2.15 | 2.15 |
-| ff_cold | 8 | S11 | -24.44 | -25.58 | -26.76 | -27.93 | -28.95 |
-| ff_cold | 8 | NF | 2.02 | 2.02 | 2.02 | 2.03 | 2.03 |
-| ff_cold | 15 | S11 | -20.83 | -21.63 | -22.49 | -23.39 | -24.35 |
-| ff_cold | 15 | NF | 1.93 | 1.93 | 1.93 | 1.93 | 1.93 |
+| tt | 0 | S11 | -22.15 | -21.58 | -21.03 | -20.50 | -20.01 |
+| tt | 0 | NF | 3.06 | 3.06 | 3.06 | 3.07 | 3.07 |
+| tt | 8 | S11 | -20.25 | -20.02 | -19.77 | -19.51 | -19.24 |
+| tt | 8 | NF | 2.92 | 2.92 | 2.92 | 2.92 | 2.92 |
+| tt | 15 | S11 | -18.55 | -18.68 | -18.79 | -18.87 | -18.94 |
+| tt | 15 | NF | 2.81 | 2.81 | 2.82 | 2.82 | 2.82 |
+| ss_hot | 0 | S11 | -12.68 | -12.54 | -12.39 | -12.25 | -12.11 |
+| ss_hot | 0 | NF | 3.70 | 3.71 | 3.71 | 3.71 | 3.72 |
+| ss_hot | 8 | S11 | -13.12 | -13.01 | -12.91 | -12.80 | -12.70 |
+| ss_hot | 8 | NF | 3.54 | 3.55 | 3.55 | 3.56 | 3.56 |
+| ss_hot | 15 | S11 | -14.75 | -14.68 | -14.62 | -14.55 | -14.47 |
+| ss_hot | 15 | NF | 3.44 | 3.44 | 3.44 | 3.45 | 3.45 |
+| ss_cold | 0 | S11 | -13.00 | -12.83 | -12.67 | -12.52 | -12.37 |
+| ss_cold | 0 | NF | 2.72 | 2.72 | 2.73 | 2.73 | 2.74 |
+| ss_cold | 8 | S11 | -13.44 | -13.32 | -13.20 | -13.08 | -12.96 |
+| ss_cold | 8 | NF | 2.59 | 2.60 | 2.60 | 2.60 | 2.61 |
+| ss_cold | 15 | S11 | -15.19 | -15.12 | -15.05 | -14.97 | -14.89 |
+| ss_cold | 15 | NF | 2.51 | 2.51 | 2.51 | 2.51 | 2.52 |
+| ff_cold | 0 | S11 | -17.25 | -17.73 | -18.23 | -18.75 | -19.30 |
+| ff_cold | 0 | NF | 2.44 | 2.44 | 2.44 | 2.44 | 2.44 |
+| ff_cold | 8 | S11 | -17.95 | -18.47 | -19.03 | -19.61 | -20.22 |
+| ff_cold | 8 | NF | 2.30 | 2.30 | 2.30 | 2.30 | 2.30 |
+| ff_cold | 15 | S11 | -15.52 | -15.84 | -16.17 | -16.50 | -16.84 |
+| ff_cold | 15 | NF | 2.20 | 2.20 | 2.20 | 2.20 | 2.20 |
 
 ![S11 and NF over the band](plot_s11_nf.png)
 
@@ -189,8 +196,8 @@ but ff_cold (worst there at code 15, -20.8 dB).
 The closed loop at tt (trim bench, extracted, the controller through d_cosim): the code, DONE
 and det_en at the controller's pins against the bench's time; TRIM_EN rises at 20 ns. FUSE =
 0101 holds the code at 5 until the synchroniser passes TRIM_EN and the search loads 1000 with
-det_en; the four decisions are taken at 1000, 0100, 0110 and 0111 (clear, keep, keep, clear),
-the search ends at 0110, and after the final compare DONE rises 1165 ns after TRIM_EN as det_en
+det_en; the four decisions are taken at 1000, 0100, 0110 and 0101 (clear, keep, clear, keep),
+the search ends at 0101, and after the final compare DONE rises 1165 ns after TRIM_EN as det_en
 falls. The code's first 20 ns (0 before the controller's first evaluation) are the bench's
 start. Drawn by `make plots` from the run's loop waveform.
 

@@ -1189,7 +1189,7 @@ spare_high 2.02 against 1.96 dB, smallest step 0.205 against 0.206 dB).
 | 6 | the MSB switch halved | top +0.4 dB, but its Ron's spread then moves the 7-to-8 step to 0.75 dB at ff_cold: dropped |
 | 7 | attempt 5 extracted at every corner | all four rows met (spare 1.96 to 5.00, steps 0.206 to 0.544) but S11 -7.95 dB at ss_hot, code 0: failed (below) |
 | 8 | Rf1 290 ohm, L1 0.9 nH with C1x 0.87 pF, Cc 0.50 pF | extracted: spare 2.30 to 4.67, steps 0.228 to 0.546, S11 -11.49 dB, K 3.04; the model row failed (below) |
-| 9 | each stage's supply isolated (6.8 ohm), Cc 0.45 pF, LSB branch 2100 ohm | stand-in: spare 2.10 (tt, low end) to 4.85, steps 0.245 to 0.537; extracted figures in the CI run |
+| 9 | each stage's supply isolated (6.8 ohm), Cc 0.45 pF, LSB branch 2100 ohm | stand-in: spare 2.10 (tt, low end) to 4.85, steps 0.245 to 0.537; extracted (CI run of commit e6f0b2c): spare 2.11 to 4.90, steps 0.246 to 0.536, S11 -12.1 dB, K 2.06, k_ground 1.41, NF 3.72 dB, model 0.30 dB, code error 0 at tt, ss_hot, ss_cold and 1 at ff_cold |
 
 **S11 -7.95 dB at ss_hot** (attempt 7, extracted): Zin 72 - j46 ohm at code 0. Cause: the 50 pH
 under Q1's emitter adds about wT Le to the input's real part, with the 60 fF pad beside it; the
