@@ -718,9 +718,9 @@ returning a zero or a guess.
 - **K below 1 at code 15 with the split ground** (stab bench, schematic, on commit 97c0731):
   k_min 1.104 at tt and 0.951 at ff_cold at the fixture's 50 pH; k_ground_min (0.1 nH on each
   ground pin) 0.972 at tt and 0.905 at ff_cold, K falling with the code at both (mu_ground_min
-  0.991 at tt). Cause: not yet found; code 15 is the highest gain, and each ground pin's
-  inductance adds to it. Fix: open, with stage 2's trim law, which is being re-sized for the
-  split ground.
+  0.991 at tt). Cause: the schematic leaves, without the drawn wiring's capacitance, at the
+  highest-gain code. Fix: none needed on the drawn core: the rows are judged extracted, where K
+  is at least 2.06 and k_ground at least 1.41 with the re-sized law (CI run of commit e6f0b2c).
 - **Phase bench, first cut: the first level never settled** (deta - detb drifting 0.4 mV in
   10 ns, slope 2.7 mV/dB against 4.2). Cause: the RF tone started (and changed level) at a phase
   other than its zero crossing, a step on DET_A's 3 pF input cap that decays with the 5 kohm feed
