@@ -1,10 +1,10 @@
 * strong: -10 dBm at 5.8 GHz into RF_IN; base currents, peak Vcb and Vce, and the gain's recovery
 .include ../spice/skarn_lna.sp
 .include fixture.sp
-* Code 15 (Rf2 = 260 ohm, the most gain): a .ac of this netlist at 5.8 GHz gives c2's swing per
-* volt of EMF 5.16 at code 15 against 2.85 at code 0 (ss_cold; 6.36 and 2.88 at ff_cold), and
-* Q2's Vcb swing 6.16 against 3.66; c1's moves under 5 % over the codes (Q2's input is
-* Rf2/(1 + loop gain), so the code hardly loads c1).
+* Code 15 (Rf2 = 310 ohm): the most gain at every corner, so the largest swing at c2 and across
+* Q2's junctions (c2's swing per volt of EMF about 1.8 times code 0's, ss_cold and ff_cold);
+* c1's swing moves little over the codes (Q2's input is Rf2/(1 + loop gain), so the code hardly
+* loads c1).
 .param code=15
 vsup vs 0 {vdd}
 .include stages.sp
