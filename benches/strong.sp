@@ -2,7 +2,8 @@
 .include ../spice/skarn_lna.sp
 .include fixture.sp
 * Code 15 (Rf2 = 310 ohm): the most gain at every corner, so the largest swing at c2 and across
-* Q2's junctions (c2's swing per volt of EMF about 1.8 times code 0's, ss_cold and ff_cold);
+* Q2's junctions (RF_OUT's, and so c2's, swing 1.8 times code 0's at ss_cold and 2.3 at ff_cold,
+* from the gain per code of the CI run of commit e6f0b2c);
 * c1's swing moves little over the codes (Q2's input is Rf2/(1 + loop gain), so the code hardly
 * loads c1).
 .param code=15
