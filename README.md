@@ -200,4 +200,8 @@ and runs `make test`. The whole run took 44 minutes (2638 s) on 8 cores, in a cl
 commit e6f0b2c with an empty HOME on 2026-12-25 (SIGNOFF PASS for skarn_lna, 34 of 34 spec
 items, and for the four drawn blocks' own configurations; the four planted faults caught); the
 trim bench's four corners, in parallel, are the long pole, then the faults' reruns. Later
-commits change comments and documents only.
+commits change comments and documents only; `.ci/run` on a clean clone of the last of them,
+commit 4e7fff0, with an empty HOME, ended the same (SIGNOFF PASS everywhere, the same figures)
+but took 57.5 minutes (3452 s) with nothing else of the project's running: on this shared
+machine the run takes 44 to 58 minutes, so the 45-minute budget is not held (pending row
+ci_time).
