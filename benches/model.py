@@ -34,22 +34,97 @@ SETTLE_TOL_V = 0.2e-3            # 0.05 dB at the detector's slope near the trip
 GRID_PS = 10
 
 
-def from_macro(body):
-    """Each line '@NAME [net=rename ...]' of body becomes spice/skarn_lna.sp's line NAME (a coil or
-    an estimated wire load), nets renamed, so the block runs use the macro's values."""
-    macro = {}
-    for line in trim.top_netlist().splitlines():
+# The core's nets whose drawn straps load a block run, and the leaf ports that each joins
+# (instance name in spice/skarn_core.sp, port): a strap's capacitance is the net's extracted
+# capacitance in skarn_core less what the leaves' own extractions hold on those ports.
+STRAP_NETS = {
+    "c1": [("lna_stage1", "c1"), ("lna_stage2", "c1")],
+    "c2": [("lna_stage2", "c2")],
+    "rf_out": [("lna_stage2", "rfout"), ("det_pair", "rfout")],
+    "rf_in": [("lna_stage1", "rfin")],
+    "ref_in": [("det_pair", "refin")],
+    "vb1": [("lna_stage1", "vb1"), ("bias", "vb1")],
+    "vb2": [("lna_stage2", "vb2"), ("bias", "vb2")],
+    "vdet": [("det_pair", "vdet"), ("bias", "vdet")],
+    "ndet": [("det_pair", "ndet"), ("bias", "ndet")],
+    "pcmp": [("comparator", "pcmp"), ("bias", "pcmp")],
+    "deta": [("det_pair", "deta"), ("comparator", "inp")],
+    "detb": [("det_pair", "detb"), ("comparator", "inn")],
+    "g0": [("lna_stage2", "g0")], "g1": [("lna_stage2", "g1")],
+    "g2": [("lna_stage2", "g2")], "g3": [("lna_stage2", "g3")],
+    "det_en": [("bias", "det_en"), ("comparator", "det_en")],
+    "det_enb": [("bias", "det_enb")],
+    "cmp": [("comparator", "out")],
+}
+
+
+def subckt_caps(netlist, name):
+    """{net, lower case: its total capacitance} over the capacitors of one subcircuit of the
+    signoff netlist (a capacitor to another signal net counts as to ground)."""
+    m = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?$(.*?)^\.ends\b", netlist)
+    if not m:
+        raise fit.FitError(f"the netlist has no subcircuit {name}")
+    caps = {}
+    for line in m[1].splitlines():
         tokens = line.split()
-        if tokens and not tokens[0].startswith("*"):
-            macro[tokens[0].lower()] = tokens
+        if len(tokens) >= 4 and tokens[0].lower().startswith("c"):
+            value = float(tokens[3])
+            for net in tokens[1:3]:
+                caps[net.lower()] = caps.get(net.lower(), 0.0) + value
+    return caps
+
+
+def strap_loads():
+    """{core net: the top's own strap capacitance, F} from skarn_core's extraction."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    core = subckt_caps(netlist, "skarn_core")
+    leaves = {}
+    loads = {}
+    for net, ports in STRAP_NETS.items():
+        leaf_c = 0.0
+        for leaf, port in ports:
+            if leaf not in leaves:
+                leaves[leaf] = subckt_caps(netlist, leaf)
+            leaf_c += leaves[leaf].get(port, 0.0)
+        if net not in core:
+            raise fit.FitError(f"skarn_core's extraction has no capacitance on {net}")
+        loads[net] = max(core[net] - leaf_c, 0.0)
+    return loads
+
+
+STRAPS = {}
+
+
+def from_macro(body):
+    """Each line '@NAME [net=rename ...]' of body becomes the macro's line NAME (a coil of
+    spice/skarn_lna.sp, or a supply isolator or decap of spice/skarn_core.sp), nets renamed; each
+    line '@strap NET [NET=rename]' becomes the drawn top's strap capacitance on that net, from
+    skarn_core's extraction (strap_loads), so the block runs carry what the whole macro carries."""
+    macro = {}
+    for text in (trim.top_netlist(), (ROOT / "spice/skarn_core.sp").read_text()):
+        for line in text.splitlines():
+            tokens = line.split()
+            if tokens and tokens[0].lower().startswith("x"):
+                if tokens[0].lower() in macro:
+                    raise fit.FitError(f"the macro has two lines {tokens[0]}")
+                macro[tokens[0].lower()] = tokens
 
     def line_for(match):
         name = match[1].lower()
+        if name == "strap":
+            net, *rest = match[2].split()
+            net = net.lower()
+            if not STRAPS:
+                STRAPS.update(strap_loads())
+            if net not in STRAPS:
+                raise fit.FitError(f"no strap on {net}")
+            node = dict(pair.split("=", 1) for pair in rest).get(net, net)
+            return f"cstrap_{node} {node} VSS {STRAPS[net]:.4g}"
         if name not in macro:
-            raise fit.FitError(f"spice/skarn_lna.sp has no line {name}")
-        renames = dict(pair.split("=", 1) for pair in (match[2] or "").split())
-        return " ".join(renames.get(t, t) for t in macro[name])
-    return re.sub(r"(?m)^@(\w+)((?: \S+=\S+)*)$", line_for, body)
+            raise fit.FitError(f"the macro has no line {name}")
+        renames = {k.lower(): v for k, v in (pair.split("=", 1) for pair in (match[2] or "").split())}
+        return " ".join(renames.get(t.lower(), t) for t in macro[name])
+    return re.sub(r"(?m)^@(\w+)((?: \S+)*)$", line_for, body)
 
 
 def deck(title, body, cond, pins="RF_IN RF_OUT REF_IN"):
@@ -82,7 +157,7 @@ def print_complex(var, label, expr, indent=""):
 
 def chip(det_en):
     """Supply, IREF and the bias block as the macro has them; det_en from the controller's side
-    through the kit buffer and inverter. Wire loads as in skarn_lna.sp."""
+    through the kit buffer and inverter. The drawn top's straps from its extraction."""
     return f"""Vsup vsrc 0 {{vdd}}
 xsup vsrc VDD tb_supply
 xiref IREF VDD tb_iref
@@ -92,13 +167,13 @@ xide det_enb det_en VDD VSS sg13g2_inv_1
 @xdcv
 Vden lden 0 {'{vdd}' if det_en else 0}
 Rden lden ldeten 1k
-@xwv1
-@xwv2
-@xwvd
-@xwnd
-@xwpc
-@xwde
-@xwdb
+@strap vb1
+@strap vb2
+@strap vdet
+@strap ndet
+@strap pcmp
+@strap det_en
+@strap det_enb
 """
 
 
@@ -118,10 +193,10 @@ xbg0 g0 l0 VDD VSS sg13g2_buf_1
 xbg1 g1 l1 VDD VSS sg13g2_buf_1
 xbg2 g2 l2 VDD VSS sg13g2_buf_1
 xbg3 g3 l3 VDD VSS sg13g2_buf_1
-@xwg0
-@xwg1
-@xwg2
-@xwg3
+@strap g0
+@strap g1
+@strap g2
+@strap g3
 """
 
 # The other stage as the macro puts it on the supply and the bias, off the signal path: L1
@@ -133,9 +208,9 @@ xs2 c1q c2 RF_OUT vb2 g0 g1 g2 g3 vl2 VSS2 VSS lna_stage2
 @xri2
 @xl2
 xdet RF_OUT REF_IN deta detb vdet ndet VDD VSSR VSS det_pair
-@xwc2
-@xwro
-@xwrf
+@strap c2
+@strap rf_out
+@strap ref_in
 Rload RF_OUT VSS2 50 noisy=0
 Rref REF_IN 0 50
 """
@@ -145,19 +220,19 @@ Rsq RF_IN 0 50
 xs1 RF_IN c1q vb1 vl1 VSS1 VSS lna_stage1
 @xri1
 @xl1 c1=c1q
-@xwc1 c1=c1q
-@xwri
+@strap c1 c1=c1q
+@strap rf_in
 """
 
 STAGE2 = """xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 vl2 VSS2 VSS lna_stage2
 @xri2
 @xl2
 xdet RF_OUT REF_IN deta detb vdet ndet VDD VSSR VSS det_pair
-@xwc2
-@xwro
-@xwrf
-@xwda
-@xwdb2
+@strap c2
+@strap rf_out
+@strap ref_in
+@strap deta
+@strap detb
 """
 
 
@@ -185,8 +260,8 @@ xs1 RF_IN c1 vb1 vl1 VSS1 VSS lna_stage1
 @xri1
 @xl1
 Iinj 0 c1 dc 0 ac 0
-@xwc1
-@xwri
+@strap c1
+@strap rf_in
 .control
 set num_threads=1
 {one_point(f"ac lin 1 {F0:g} {F0:g}", "stage 1 ac run")}
@@ -300,11 +375,11 @@ def det_deck(cond):
 xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
 xcmp deta detb cmp pcmp det_en VDD VSS comparator
 xbcm lcmp cmp VDD VSS sg13g2_buf_1
-@xwro RF_OUT=rfout
-@xwrf REF_IN=refin
-@xwda
-@xwdb2
-@xwcm
+@strap rf_out rf_out=rfout
+@strap ref_in ref_in=refin
+@strap deta
+@strap detb
+@strap cmp
 xwlc lcmp VSS cparasitic c=5f
 Vamp amp 0 pwl({' '.join(pwl)})
 Bref gref 0 V = 2*V(amp)*sin(2*pi*{F0:g}*time)

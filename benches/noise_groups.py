@@ -5,8 +5,13 @@ import re
 import sys
 from pathlib import Path
 
-GROUPS = (("stage1", (".xdut.xs1.", ".xdut.xl1.", ".xdut.xri1.")),
-          ("stage2", (".xdut.xs2.", ".xdut.xl2.", ".xdut.xri2.")))
+# The drawn core is extracted flat (devices renumbered, X0, X1, ...): a core device belongs to a
+# stage when one of its nets is that stage's inner net (the extraction names them xs1_NET, xs2_NET)
+# or its local supply or collector (the isolator, decap and feedback ends). The coils are the level
+# above's own instances.
+GROUPS = (("stage1", (".xdut.xl1.",), ("xs1_",), ("vl1", "c1")),
+          ("stage2", (".xdut.xl2.",), ("xs2_",), ("vl2", "c2")))
+CORE = ".xdut.xcore."
 SOURCE = "onoise_rs"
 
 
@@ -45,7 +50,40 @@ def device_totals(vectors):
     return {n: vectors[n] for n in names if not any(n.startswith(o + "_") for o in names if o != n)}
 
 
-def groups(vectors, temp_c):
+def core_devices(cells):
+    """{device name, lower case: nets} of the subcircuit skarn_core in signoff's cells netlist."""
+    m = re.search(r"(?ims)^\.subckt\s+skarn_core\b.*?$(.*?)^\.ends\b", cells)
+    if not m:
+        raise NoiseError("the cells netlist has no subcircuit skarn_core")
+    devices = {}
+    for line in m[1].splitlines():
+        tokens = line.split()
+        if not tokens or not tokens[0].lower().startswith("x"):
+            continue
+        k = next((i for i, t in enumerate(tokens) if "=" in t), len(tokens))
+        devices[tokens[0].lower()] = [t.lower() for t in tokens[1:k - 1]]
+    if not devices:
+        raise NoiseError("skarn_core holds no device in the cells netlist")
+    return devices
+
+
+def group_of(name, core):
+    """The group of one noise vector's device, and its key within the group; ('rest', None)."""
+    for group, paths, prefixes, nets in GROUPS:
+        for path in paths:
+            if path in name:
+                return group, name.split(path, 1)[1].split(".")[0]
+    if CORE in name:
+        device = name.split(CORE, 1)[1].split(".")[0]
+        if device not in core:
+            raise NoiseError(f"{name}: no device {device} in skarn_core")
+        for group, paths, prefixes, nets in GROUPS:
+            if any(n.startswith(prefixes) or n in nets for n in core[device]):
+                return group, device
+    return "rest", None
+
+
+def groups(vectors, temp_c, core):
     """Powers of each group over the source's, scaled to a 290 K source; and per device."""
     totals = device_totals(vectors)
     if SOURCE not in totals or not totals[SOURCE] > 0:
@@ -57,18 +95,16 @@ def groups(vectors, temp_c):
     if abs(sum(power.values()) - total) > 0.01 * total:
         raise NoiseError(f"the devices' noise ({sum(power.values()):.4g}) does not add up to the total ({total:.4g})")
     scale = (temp_c + 273.15) / 290.0 / power[SOURCE]
-    out = {name: 0.0 for name, _ in GROUPS}
+    out = {name: 0.0 for name, *_ in GROUPS}
     out["rest"] = 0.0
     devices = {}
     for n, p in power.items():
         if n == SOURCE:
             continue
-        group = next((g for g, keys in GROUPS if any(k in n for k in keys)), "rest")
+        group, device = group_of(n, core)
         out[group] += p * scale
-        if group != "rest":
-            # a device inside a stage or coil by its own name; a supply isolator by its name
-            m = re.search(r"\.xdut\.(?:x[sl][12]\.([^.]+)|(xri[12]))", n)
-            key = group + "_" + (m[1] or m[2])
+        if device:
+            key = group + "_" + device
             devices[key] = devices.get(key, 0.0) + p * scale
     return out, devices
 
@@ -80,7 +116,10 @@ def main():
     if not raw.exists():
         raise NoiseError(f"{raw.name} is missing: the noise deck wrote no raw file")
     vectors = read_ascii_raw(raw.read_text())
-    out, devices = groups(vectors, temp_c)
+    cells = folder / "cells.spice"
+    if not cells.exists():
+        raise NoiseError("cells.spice is missing from the run's folder: no netlist to group by")
+    out, devices = groups(vectors, temp_c, core_devices(cells.read_text()))
     rppd = [v * v for n, v in device_totals(vectors).items() if n.endswith(".nr1")]
     if not rppd or not max(rppd) > 0:
         raise NoiseError("no rppd (r3_cmc nr1) makes noise in .noise")

@@ -128,7 +128,7 @@ adac [d_c0 d_c1 d_c2 d_c3 d_den d_done d_fail] [l_code0 l_code1 l_code2 l_code3 
 * reference HBT QR); held over the whole run the tighter tolerance took 70 to 90 % longer.
 .option reltol=1e-3 chgtol=1e-16
 .tran 8p {STOP_NS:g}n 0 8p
-.save v(REF_IN) v(RF_OUT) v(VSS2) v(xdut.deta) v(xdut.detb) v(l_cmp) v(l_clk) v(l_done) v(l_fail)
+.save v(REF_IN) v(RF_OUT) v(VSS2) v(xdut.xcore.deta) v(xdut.xcore.detb) v(l_cmp) v(l_clk) v(l_done) v(l_fail)
 + v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_deten) v(vddp)
 .control
 set num_threads=1
@@ -177,7 +177,7 @@ def decisions(vdd):
     code under trial, RF_OUT's and REF_IN's amplitudes over the window before it, deta - detb
     (mean over the last 10 ns) and the comparator's output at that instant."""
     lines = ["let wt = 2*pi*5.8e9*time", "let out_s = (v(RF_OUT)-v(VSS2))*sin(wt)", "let out_c = (v(RF_OUT)-v(VSS2))*cos(wt)",
-             "let ddet = v(xdut.deta) - v(xdut.detb)",
+             "let ddet = v(xdut.xcore.deta) - v(xdut.xcore.detb)",
              f"meas tran te_done when v(l_clk)={vdd / 2:g} rise={DONE_EDGE + 1}",
              'echo "edge_done = $&te_done"']
     for k, edge in enumerate(DECISION_EDGES):

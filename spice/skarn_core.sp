@@ -15,9 +15,9 @@
 + VL1 C1 VL2 C2
 * --- RF path -------------------------------------------------------------------------------
 * Each stage's local supply (its coil's supply end, its decaps; stage 2's switch wells and
-* gate-hold caps too) from VDD through 6.8 ohm (rppd 29.6 x 0.5 um, the least length; 27 mV at
-* 4 mA): against each local decap's 4 ohm at 5.8 GHz it keeps each tank's current on its own
-* decap and ground pin, out of the other stage's.
+* gate-hold caps too) is fed from VDD through 6.8 ohm (rppd 29.6 x 0.5 um, the least length;
+* 27 mV at 4 mA): against each local decap's 4 ohm at 5.8 GHz it keeps each tank's current on
+* its own decap and ground pin, out of the other stage's.
 xri1 VDD VL1 VSS rppd w=29.6u l=0.5u
 xri2 VDD VL2 VSS rppd w=29.6u l=0.5u
 xs1 RF_IN C1 vb1 VL1 VSS1 VSS lna_stage1

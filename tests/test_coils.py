@@ -1,5 +1,6 @@
 """The coils and the stages' supply-isolating resistors in every deck that writes them out match
-the level above (spice/skarn_lna.sp). Hand-written.
+the macro: the coils of the level above (spice/skarn_lna.sp), the isolators and the VDD pin's
+decap of the drawn core (spice/skarn_core.sp). Hand-written.
 
 A deck that instantiates the stages by itself (stages.sp, stage1_match.sp, stage2_span.sp) must
 load them with the macro's L1 and L2 and feed them through its xri1 and xri2; a stale value there
@@ -30,8 +31,8 @@ def coils(text):
 
 def isolators(text):
     """{name: rest of the line} of the stages' supply-isolating resistors xri1 and xri2 and the
-    VDD pin's decap xdcv."""
-    return {name.lower(): " ".join(rest.split()) for name, rest in ISO.findall(text)}
+    VDD pin's decap xdcv; SPICE ignores case, so lower case."""
+    return {name.lower(): " ".join(rest.lower().split()) for name, rest in ISO.findall(text)}
 
 
 class Coils(unittest.TestCase):
@@ -41,9 +42,9 @@ class Coils(unittest.TestCase):
         with self.assertRaises(ValueError):
             coils(text + "xl3 vl c1 VSS coil l=0.7n\n")
 
-    def decks_match_the_macro(self, reader, names, least):
+    def decks_match_the_macro(self, reader, names, least, source="spice/skarn_lna.sp"):
         """Every bench deck's lines that reader finds equal the macro's; at least `least` found."""
-        macro = reader((ROOT / "spice/skarn_lna.sp").read_text())
+        macro = reader((ROOT / source).read_text())
         self.assertEqual(set(macro), names)
         checked = 0
         for deck in sorted((ROOT / "benches").glob("*.sp")):
@@ -59,7 +60,7 @@ class Coils(unittest.TestCase):
 
     def test_decks_use_the_macros_isolators(self):
         # stages.sp (3), detect.sp (xdcv), stage1_match.sp, stage2_span.sp
-        self.decks_match_the_macro(isolators, {"xri1", "xri2", "xdcv"}, 6)
+        self.decks_match_the_macro(isolators, {"xri1", "xri2", "xdcv"}, 6, "spice/skarn_core.sp")
 
 
 DECAP = re.compile(r"Supply decap at L[12]'s supply end: ([\d.]+) pF direct, ([\d.]+) pF through ([\d.]+) ohm")
@@ -76,7 +77,7 @@ class DetectorSupply(unittest.TestCase):
 
     def test_stand_in_has_the_stage_cells_values(self):
         deck = stand_in((ROOT / "benches/detect.sp").read_text())
-        feed = float(ISO_R.search((ROOT / "spice/skarn_lna.sp").read_text())[1])
+        feed = float(ISO_R.search((ROOT / "spice/skarn_core.sp").read_text())[1])
         for n in (1, 2):
             found = DECAP.findall((ROOT / f"spice/lna_stage{n}.sp").read_text())
             self.assertEqual(len(found), 1, f"lna_stage{n}.sp states its decap once")
