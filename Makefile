@@ -7,7 +7,7 @@ LOGIC_DIR := build/logic
 JOBS      ?= 2
 
 LAYOUT_DIR := build/layout
-DRAWN      := lna_stage1 lna_stage2 det_pair comparator
+DRAWN      := lna_stage1 lna_stage2 det_pair comparator bias
 # The kit's PCells are Python: no bytecode may be written into $(PDK_ROOT)
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONDONTWRITEBYTECODE=1
 

@@ -4,13 +4,14 @@ import os
 import sys
 import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bias  # noqa: E402
 import comparator  # noqa: E402
 import det_pair  # noqa: E402
 import lna_stage1  # noqa: E402
 import lna_stage2  # noqa: E402
 
 CELLS = [('det_pair', det_pair.draw), ('comparator', comparator.draw),
-         ('lna_stage1', lna_stage1.draw), ('lna_stage2', lna_stage2.draw)]
+         ('lna_stage1', lna_stage1.draw), ('lna_stage2', lna_stage2.draw), ('bias', bias.draw)]
 GAP = 20.0     # um between the cells in core.gds
 
 os.makedirs('build/layout', exist_ok=True)
