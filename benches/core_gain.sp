@@ -1,0 +1,46 @@
+* core_gain: S21 at 5.8 GHz, code 8, of the drawn core with its two lumped coils and the chip around it
+.include ../spice/coil.sp
+.include fixture.sp
+
+* The level above as it will be drawn: skarn_core plus the two lumped coils on its coil sites'
+* terminals (values as spice/skarn_lna.sp), under the name that harness.sp instantiates.
+.subckt skarn_lna RF_IN RF_OUT REF_IN IREF CLK TRIM_EN FUSE0 FUSE1 FUSE2 FUSE3
++ TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL VDD VSS1 VSS2 VSSR VSS
++ L_CLK L_TRIM_EN L_FUSE0 L_FUSE1 L_FUSE2 L_FUSE3 L_CMP
++ L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_DETEN L_DONE L_FAIL
+xcore RF_IN RF_OUT REF_IN IREF CLK TRIM_EN FUSE0 FUSE1 FUSE2 FUSE3
++ TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL VDD VSS1 VSS2 VSSR VSS
++ L_CLK L_TRIM_EN L_FUSE0 L_FUSE1 L_FUSE2 L_FUSE3 L_CMP
++ L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_DETEN L_DONE L_FAIL
++ VL1 C1 VL2 C2 skarn_core
+xl1 VL1 C1 VSS coil l=0.9n
+xl2 VL2 C2 VSS coil l=4n
+.ends skarn_lna
+
+* --- supply and reference ---
+vsup vs 0 {vdd}
+xsup vs VDD tb_supply
+xiref IREF vs tb_iref
+
+* --- RF ports: RF_OUT's 50 ohm returns to VSS2 (the mixer's ground), REF_IN on 50 ohm ---
+vp1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
+vp2 RF_OUT VSS2 dc 0 ac 1 portnum 2 z0 50
+rref REF_IN 0 50
+
+* --- clock held (the tester's pins, the chip's ground paths and pads, code 8: harness.sp) ---
+vclk nclk 0 0
+.include harness.sp
+
+.control
+set num_threads=1
+sp lin 1 5.8e9 5.8e9
+if length(frequency) ne 1
+  echo core_gain: the .sp analysis failed
+  quit 1
+end
+let s21 = vecmax(db(S_2_1))
+let s11 = vecmax(db(S_1_1))
+echo s11_db = $&s11
+echo s21_db = $&s21
+.endc
+.end
