@@ -7,7 +7,7 @@ LOGIC_DIR := build/logic
 JOBS      ?= 2
 
 LAYOUT_DIR := build/layout
-DRAWN      := lna_stage1 lna_stage2 det_pair comparator bias
+DRAWN      := lna_stage1 lna_stage2 det_pair comparator bias skarn_core
 # The kit's PCells are Python: no bytecode may be written into $(PDK_ROOT)
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONDONTWRITEBYTECODE=1
 
@@ -65,8 +65,10 @@ logic-test: $(LOGIC_DIR)/tb_trim_sar.vvp $(COSIM_SO)
 	echo "logic-test: passed"
 
 # klayout runs the kit's PCells (KLAYOUT_PATH); each listed cell's GDS must then exist.
+# core.py writes each leaf's GDS; skarn_core.py draws the leaves again into the macro's top.
 layout:
 	$(KLAYOUT_ENV) klayout -zz -r layout/core.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/skarn_core.py
 	@for cell in $(DRAWN); do test -s $(LAYOUT_DIR)/$$cell.gds || { echo "make layout: no $(LAYOUT_DIR)/$$cell.gds"; exit 1; }; done
 
 picture: layout

@@ -1,4 +1,4 @@
-* core_gain: S21 at 5.8 GHz, code 8, of the drawn core with its two lumped coils and the chip around it
+* core_gain: skarn_core with its two coils and the chip around it, S21 at 5.8 GHz, code 8
 .include ../spice/coil.sp
 .include fixture.sp
 

@@ -1,11 +1,13 @@
 # skarn_core: the macro's drawn top (spice/skarn_core.sp), its leaves placed and strapped.
 import contextlib
 import io
+import math
 import os
 import sys
 import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import rect, label, place, pins, strap, cuts, on_grid, METALS, VIAS  # noqa: E402
+from kit import rect, label, place, pins, strap, via_drop, cuts, on_grid, METALS, VIAS  # noqa: E402
+import bias  # noqa: E402
 import comparator  # noqa: E402
 import det_pair  # noqa: E402
 import lna_stage1  # noqa: E402
@@ -24,15 +26,18 @@ S2 = db.DTrans(234.3, 4.6)                      # lna_stage2: 4.6 um of VSS2 str
 DET = db.DTrans(db.DTrans.R90, 457.9, 165.0)    # det_pair: (457.9 - y, 165 + x)
 CMP = db.DTrans(444.3, 318.2)                   # comparator above det_pair
 L1 = db.DBox(12.0, 172.0, 162.0, 322.0)         # coil sites: keep-outs, nothing drawn inside
-L2 = db.DBox(178.0, 193.0, 428.0, 443.0)
+L2 = db.DBox(178.0, 197.0, 428.0, 447.0)
 W = 542.0                                       # core width; the top edge follows the bias
-BIAS_Y = 460.0                                  # the bias's pads (its top edge, mirrored) here
+TOPCH = L2.top + 1.0                            # top channel over L2: VSS (Metal2), tracks
+BIAS_Y = TOPCH + 16.0                           # (Metal3, Metal4), VDD (Metal5); the bias's pads
+BAND = (183.0, L2.bottom - 1.0)                 # above it; the band between stage 2 and L2
 XDCV = (177.6, 4.0)                             # the VDD pin's decap, 52 um square
 XRI1 = (111.0, 150.0)                           # isolators: rppd 29.6 x 0.5 um
 XRI2 = (416.0, 135.0)                           # (turned 90 degrees)
 ROW = (390.0, 600.0)                            # kit buffers' row: bottom-left corner
 
 TABLE = []                                      # (name, metal, length, width) of printed straps
+VIA_TABLE = []                                  # (name, lo, hi, cuts a layer) of printed stacks
 
 
 def bar(c, layers, x1, y1, x2, y2):
@@ -45,18 +50,16 @@ def vias(c, box, lo, hi):
     """The via arrays alone from metal lo to hi inside box (its metals drawn apart, wider); the
     callers keep these boxes apart from each other and from the leaves' own vias."""
     k0, k1 = METALS.index(lo), METALS.index(hi)
+    n = []
     for k in range(k0, k1):
         v, size, space, elo, ehi = VIAS[k]
         e = max(elo, ehi)
-        cuts(c, v, box.enlarged(-e, -e), size, space)
+        n.append(cuts(c, v, box.enlarged(-e, -e), size, space))
+    return n
 
 
 def span(lo, hi):
     return METALS[METALS.index(lo):METALS.index(hi) + 1]
-
-
-def tbox(t, b):
-    return t * b
 
 
 def pin_box(cell, name, layers=(8, 10, 30, 50, 67, 126)):
@@ -79,25 +82,8 @@ def record(name, metal, length, width):
     TABLE.append((name, metal, length, width))
 
 
-def stand_in_bias(layout):
-    """Stand-in for the bias leaf until layout/bias.py lands: its outline and its Metal3 pads on
-    the top edge (vb1 vb2 vdet ndet pcmp det_en det_enb iref vdd vss, left to right)."""
-    c = layout.create_cell('bias')
-    pads = [('vb1', 4, 8), ('vb2', 120.7, 124.7), ('vdet', 132.2, 135.2), ('ndet', 158.2, 161.2),
-            ('pcmp', 184.2, 187.2), ('det_en', 210.2, 213.2), ('det_enb', 236.2, 239.2),
-            ('iref', 262.2, 265.2), ('vdd', 289.7, 301.7), ('vss', 343.6, 355.6)]
-    for n, x1, x2 in pads:
-        label(c, 'M3', x1, 196.0, x2, 200.0, n)
-    c.shapes(layout.layer(189, 4)).insert(db.DBox(0, 0, 380.0, 200.0))
-    return c
-
-
-def bias_cell(layout):
-    try:
-        import bias                            # noqa: F401  (layout/bias.py, once drawn)
-    except ImportError:
-        return stand_in_bias(layout)
-    return bias.draw(layout)
+def record_vias(name, lo, hi, counts):
+    VIA_TABLE.append((name, lo, hi, counts))
 
 
 def std_cells(layout):
@@ -117,17 +103,16 @@ def draw(layout):
     cells = {}
     with contextlib.redirect_stdout(io.StringIO()):      # the leaves' own path reports
         for name, mod in (('lna_stage1', lna_stage1), ('lna_stage2', lna_stage2),
-                          ('det_pair', det_pair), ('comparator', comparator)):
+                          ('det_pair', det_pair), ('comparator', comparator), ('bias', bias)):
             cells[name] = mod.draw(layout)
-    cells['bias'] = bias_cell(layout)
-    s1, s2, det, cmp_, bias = (cells[n] for n in ('lna_stage1', 'lna_stage2', 'det_pair',
-                                                   'comparator', 'bias'))
-    hb = bias.dbbox().top
+    s1, s2, det, cmp_, bi = (cells[n] for n in ('lna_stage1', 'lna_stage2', 'det_pair',
+                                                 'comparator', 'bias'))
+    hb = bi.dbbox().top
     BIAS = db.DTrans(db.DTrans.M0, 0.0, BIAS_Y + hb)   # mirrored: pads on its bottom edge
     H = BIAS_Y + hb + 2.0
-    for cell, t in ((s1, S1), (s2, S2), (det, DET), (cmp_, CMP), (bias, BIAS)):
+    for cell, t in ((s1, S1), (s2, S2), (det, DET), (cmp_, CMP), (bi, BIAS)):
         top.insert(db.DCellInstArray(cell.cell_index(), t))
-    bp = {n: BIAS * pin_box(bias, n, (30,)) for n in
+    bp = {n: BIAS * pin_box(bi, n, (30,)) for n in
           ('vb1', 'vb2', 'vdet', 'ndet', 'pcmp', 'det_en', 'det_enb', 'iref', 'vdd', 'vss')}
 
     # ============================== RF path ==============================================
@@ -141,9 +126,11 @@ def draw(layout):
     # with TopMetal1 on it (dc2's top plate, dd, starts 1.64 um above)
     plane1 = S1 * db.DBox(-0.6, 73.6, 164.7, 84.6)
     bar(top, span('M2', 'M5'), 0.0, plane1.bottom, plane1.left + 1.0, plane1.top)
-    vias(top, db.DBox(0.0, plane1.bottom, plane1.left - 0.6, plane1.top), 'M2', 'M5')
+    n = vias(top, db.DBox(0.0, plane1.bottom, plane1.left - 0.6, plane1.top), 'M2', 'M5')
+    record_vias('VSS1 strap, Metal2 to Metal5 (at the pin)', 'M2', 'M5', n)
     rect(top, 'TM1', 0.0, plane1.bottom + 0.4, 7.2, plane1.top - 1.2)
-    vias(top, db.DBox(0.0, plane1.bottom + 0.4, 7.2, plane1.top - 1.2), 'M5', 'TM1')
+    n = vias(top, db.DBox(0.0, plane1.bottom + 0.4, 7.2, plane1.top - 1.2), 'M5', 'TM1')
+    record_vias('VSS1 strap, Metal5 to TopMetal1', 'M5', 'TM1', n)
     label(top, 'M5', 0.0, plane1.bottom, 2.0, plane1.top, 'VSS1')
     record('VSS1 pin to stage 1 emitter plane', 'M2-TM1', plane1.left, plane1.height())
 
@@ -183,16 +170,23 @@ def draw(layout):
     coutb = S2 * db.DBox(135.25, 96.0, 160.05, 124.2)
     ya, yb = coutb.bottom + 1.4, coutb.top - 2.8             # y 102 to 126
     rect(top, 'M5', coutb.right - 1.0, ya, wall.left - 0.6, yb)
-    vias(top, db.DBox(coutb.right + 0.5, ya, wall.left - 1.0, yb), 'M2', 'M5')
+    n = vias(top, db.DBox(coutb.right + 0.5, ya, wall.left - 1.0, yb), 'M2', 'M5')
+    record_vias('RF_OUT, Metal5 (Cout) down to Metal2', 'M2', 'M5', n)
     bar(top, span('M2', 'M4'), coutb.right + 0.5, ya, wall.right + 7.0, yb)
     rect(top, 'M5', wall.right + 0.6, ya, wall.right + 7.0, yb)
-    vias(top, db.DBox(wall.right + 0.6, ya, wall.right + 7.0, yb), 'M2', 'M5')
-    vias(top, db.DBox(wall.right + 1.7, ya + 0.5, wall.right + 7.0, yb - 0.5), 'M5', 'TM1')
+    n = vias(top, db.DBox(wall.right + 0.6, ya, wall.right + 7.0, yb), 'M2', 'M5')
+    record_vias('RF_OUT, past the wall, Metal2 to Metal5', 'M2', 'M5', n)
+    # (TopMetal1 from y 100.6: it stays clear of DET_A's base tab, Metal5 at y 120.2 to 122.2)
+    bab = DET * db.DBox(-44.8, -15.6, -42.8, 1.6)
+    yt1 = (coutb.bottom, bab.bottom - 1.2)
+    n = vias(top, db.DBox(wall.right + 1.7, ya + 0.5, wall.right + 7.0, yt1[1]), 'M5', 'TM1')
+    record_vias('RF_OUT, Metal5 to TopMetal1', 'M5', 'TM1', n)
     plate_a = DET * db.DBox(-65.85, -60.0, -21.75, -15.9)
-    rect(top, 'TM1', wall.right + 1.7, ya + 0.5, plate_a.left + 4.0, yb - 0.5)
+    rect(top, 'TM1', wall.right + 1.7, yt1[0], plate_a.left + 4.0, yt1[1])
     record('RF_OUT: Cout bottom plate to the wall', 'M2-M5', wall.left - coutb.right, yb - ya)
     record('RF_OUT: under the vdd wall', 'M2-M4', wall.width() + 2.0, yb - ya)
-    record('RF_OUT: wall to DET_A input plate', 'TM1', plate_a.left - wall.right, yb - ya - 1.0)
+    record('RF_OUT: wall to DET_A input plate', 'TM1', plate_a.left - wall.right,
+           yt1[1] - yt1[0])
     record('RF_OUT: across DET_A input plate', 'TM1', plate_a.width(), plate_a.height())
     # the two taps: TopMetal1, 17 um wide, from each input plate's edge to its pin
     for name, x1, x2 in (('RF_OUT', -66.15, -49.15), ('REF_IN', 49.15, 66.15)):
@@ -209,29 +203,34 @@ def draw(layout):
     label(top, 'M4', W - 2.0, vstrip.bottom, W, vstrip.top, 'VSS')
 
     # VSSR: the REF termination's return (vssr, Metal1-Metal2 at its foot) beside REF_IN: Metal2
-    # to Metal3 under the REF_IN route, Metal2 to Metal5 past it, out to the edge
+    # to Metal4 under the REF_IN route (TopMetal1), Metal2 to Metal5 past it, out to the edge
     ret = DET * db.DBox(52.02, -78.5, 61.98, -69.63)
     ref_top = (DET * db.DBox(66.15, -60.0, 66.15, -60.0)).top
-    bar(top, span('M2', 'M3'), ret.left, ret.bottom, ret.right, ref_top + 12.0)
-    vias(top, db.DBox(ret.left, ret.bottom + 0.5, ret.right, ret.top - 0.5), 'M2', 'M3')
+    bar(top, span('M2', 'M4'), ret.left, ret.bottom, ret.right, ref_top + 12.0)
+    n = vias(top, db.DBox(ret.left, ret.bottom + 0.5, ret.right, ret.top - 0.5), 'M2', 'M4')
+    record_vias('VSSR, at the REF termination foot', 'M2', 'M4', n)
     bar(top, span('M2', 'M5'), ret.left, ref_top + 2.0, W, ref_top + 12.0)
     vias(top, db.DBox(ret.left, ref_top + 2.0, ret.right, ref_top + 12.0), 'M2', 'M5')
     vias(top, db.DBox(ret.right + 3.0, ref_top + 2.0, W, ref_top + 12.0), 'M2', 'M5')
     label(top, 'M5', W - 2.0, ref_top + 2.0, W, ref_top + 12.0, 'VSSR')
-    record('VSSR pin to REF termination foot', 'M2-M3', ref_top + 12.0 - ret.bottom, ret.width())
+    record('VSSR pin to REF termination foot', 'M2-M4', ref_top + 12.0 - ret.bottom, ret.width())
 
     # VSS2: stage 2's decaps' bottom plates (Metal5, vss2) carry the emitter plane's return to the
     # bottom edge; Metal2 to Metal4 sheets under them (joined at the plane and below the stage)
     # make it 4 layers thick
     # (strips of at most 24.5 um, 3 um apart: wider metal would need slits)
-    for x1, x2, y1, n in ((0.0, 73.0, -0.6, 3), (85.0, 137.0, 20.4, 2)):
+    VSS2_CUTS = []
+    for x1, x2, y1, ns in ((0.0, 73.0, -0.6, 3), (85.0, 137.0, 20.4, 2)):
         b = S2 * db.DBox(x1, -0.6, x2, 84.0)
         rect(top, 'M5', b.left, 0.0, b.right, (S2 * db.DPoint(0, y1)).y + 1.0)
-        w = on_grid((b.width() - 3.0 * (n - 1)) / n)
-        for k in range(n):
+        w = on_grid((b.width() - 3.0 * (ns - 1)) / ns)
+        for k in range(ns):
             xs = on_grid(b.left + k * (w + 3.0))
             bar(top, span('M2', 'M4'), xs, 0.0, xs + w, b.top)
-            vias(top, db.DBox(xs, 0.0, xs + w, S2.disp.y - 0.6), 'M2', 'M5')
+            n = vias(top, db.DBox(xs, 0.0, xs + w, S2.disp.y - 0.6), 'M2', 'M5')
+            VSS2_CUTS.append(n)
+    record_vias('VSS2, at the pin (5 strips together)', 'M2', 'M5',
+                [sum(n[k] for n in VSS2_CUTS) for k in range(3)])
     label(top, 'M5', 250.0, 0.0, 290.0, 2.0, 'VSS2')
     record('VSS2 pin to stage 2 emitter plane (two decap columns)', 'M2-M5', 84.0 + 4.6,
            73.0 + 52.0)
@@ -256,23 +255,26 @@ def draw(layout):
     yc1 = (y0, y0 + 20.0)
     bar(top, ['TM1'], tr[0], xt.top - 2.0, tr[1], yc1[0] - 1.7)
     bar(top, ['M5'], tr[0], XDCV[1] + 53.2, tr[1], yc1[0] - 1.7)
-    bar(top, span('M3', 'M4'), tr[0], XDCV[1] + 53.2, tr[1], 192.0)
-    bar(top, ['M5', 'TM1'], tr[0], yc1[1] + 1.7, tr[1], 192.0)
-    for ys in ((XDCV[1] + 54.0, yc1[0] - 1.8), (yc1[1] + 1.8, 192.0)):
-        vias(top, db.DBox(tr[0], ys[0], tr[1], ys[1]), 'M3', 'TM1')
-    record('VDD pin to trunk top (xdcv plate, trunk)', 'M3-TM1', 192.0 - xt.top, tr[1] - tr[0])
+    bar(top, span('M3', 'M4'), tr[0], XDCV[1] + 53.2, tr[1], BAND[1])
+    bar(top, ['M5', 'TM1'], tr[0], yc1[1] + 1.7, tr[1], BAND[1])
+    for k, ys in enumerate(((XDCV[1] + 54.0, yc1[0] - 1.8), (yc1[1] + 1.8, BAND[1]))):
+        n = vias(top, db.DBox(tr[0], ys[0], tr[1], ys[1]), 'M3', 'TM1')
+        record_vias('VDD trunk, %s c1' % ('under', 'over')[k], 'M3', 'TM1', n)
+    record('VDD pin to trunk top (xdcv plate, trunk)', 'M3-TM1', BAND[1] - xt.top, tr[1] - tr[0])
 
     # xri1, VDD to VL1: its VL1 head up to the VL1 strap, its VDD head down to the branch
     pc, t = place(top, 'rppd', {'w': '29.6u', 'l': '0.5u'}, *XRI1)
     hlo, hhi = pins(top, pc, t)
-    rect(top, 'M1', hhi.left, hhi.bottom, hhi.right, hhi.top + 3.0)
-    bar(top, span('M2', 'M5'), hhi.left, hhi.bottom + 0.8, hhi.right, hhi.top + 3.0)
-    vias(top, db.DBox(hhi.left, hhi.bottom + 0.8, hhi.right, hhi.top + 3.0), 'M1', 'M5')
-    vias(top, db.DBox(112.5, hhi.bottom + 0.8, 139.5, hhi.top + 3.0), 'M5', 'TM1')
-    rect(top, 'M1', hlo.left, hlo.bottom - 3.0, hlo.right, hlo.top)
-    bar(top, span('M2', 'M5'), hlo.left, hlo.bottom - 3.0, hlo.right, hlo.top - 0.8)
-    vias(top, db.DBox(hlo.left, hlo.bottom - 3.0, hlo.right, hlo.top - 0.8), 'M1', 'M5')
-    yv1 = (dc1.top + 1.4, hlo.bottom - 3.0)                   # the VDD branch to xri1
+    rect(top, 'M1', hhi.left, hhi.bottom, hhi.right, hhi.top + 6.0)      # 6 um of cuts a side
+    bar(top, span('M2', 'M5'), hhi.left, hhi.bottom + 0.8, hhi.right, hhi.top + 6.0)
+    n = vias(top, db.DBox(hhi.left, hhi.bottom + 0.8, hhi.right, hhi.top + 6.0), 'M1', 'M5')
+    n += vias(top, db.DBox(112.5, hhi.bottom + 0.8, 139.5, hhi.top + 6.0), 'M5', 'TM1')
+    record_vias('xri1 VL1 head to the VL1 strap', 'M1', 'TM1', n)
+    rect(top, 'M1', hlo.left, hlo.bottom - 6.0, hlo.right, hlo.top)
+    bar(top, span('M2', 'M5'), hlo.left, hlo.bottom - 6.0, hlo.right, hlo.top - 0.8)
+    n = vias(top, db.DBox(hlo.left, hlo.bottom - 6.0, hlo.right, hlo.top - 0.8), 'M1', 'M5')
+    record_vias('xri1 VDD head to its branch', 'M1', 'M5', n)
+    yv1 = (dc1.top + 1.4, hlo.bottom - 6.0)                   # the VDD branch to xri1
     bar(top, span('M2', 'M5'), hlo.left, yv1[0], 146.0, hlo.bottom - 2.0)
     bar(top, span('M2', 'M4'), 146.0, yv1[0], tr[0] + 1.0, hlo.bottom - 2.0)
     bar(top, ['M5'], 164.0, yv1[0], tr[0] + 1.0, hlo.bottom - 2.0)
@@ -282,26 +284,33 @@ def draw(layout):
 
     # the band above stage 2: VDD to xri2 (TopMetal1 and Metal3 to Metal5, Metal3 and Metal4
     # alone under the C2 strap), the gate lines g0..g3 on Metal2 under it
-    band = (183.0, 192.0)
+    band = BAND
     bar(top, ['M5', 'TM1'], tr[0], band[0], 386.0, band[1])
     bar(top, span('M3', 'M4'), tr[0], band[0], 431.5, band[1])
+    rect(top, 'M5', 402.7, band[0], 431.5, band[1])              # past C2, under VL2's strap
+    vias(top, db.DBox(403.0, band[0], 427.5, band[1]), 'M3', 'M5')
     for x1, x2 in ((230.0, 240.0), (370.0, 386.0)):
         vias(top, db.DBox(x1, band[0], x2, band[1]), 'M3', 'TM1')
     record('VDD trunk to xri2 (band above stage 2)', 'M3-TM1', 386.0 - tr[1], band[1] - band[0])
-    record('VDD band under C2', 'M3-M4', 416.0 - 386.0, band[1] - band[0])
+    record('VDD band under C2', 'M3-M4', 402.7 - 386.0, band[1] - band[0])
 
     # xri2, turned: its VL2 head to the wall on Metal1 to Metal5, its VDD head up on Metal2 to M4
     pc, t = place(top, 'rppd', {'w': '29.6u', 'l': '0.5u'}, XRI2[0], XRI2[1], 90)
     hl, hr = sorted(pins(top, pc, t), key=lambda b: b.left)
-    rect(top, 'M1', hr.left, hr.bottom, wall.left - 0.8, hr.top)
-    bar(top, span('M2', 'M5'), hr.right + 0.4, hr.bottom, wall.left - 0.8, hr.top)
-    vias(top, db.DBox(hr.right + 0.4, hr.bottom, wall.left - 0.8, hr.top), 'M1', 'M5')
+    rect(top, 'M1', hr.left, hr.bottom, wall.right - 0.5, hr.top)   # under the wall (M5, TM1)
+    bar(top, span('M2', 'M4'), hr.right + 0.4, hr.bottom, wall.right - 0.5, hr.top)
+    n = vias(top, db.DBox(hr.right + 0.4, hr.bottom, wall.right - 0.5, hr.top), 'M1', 'M4')
+    n += vias(top, db.DBox(hr.right + 0.4, hr.bottom, wall.left + 0.9, hr.top), 'M4', 'M5')
+    record_vias('xri2 VL2 head to the wall', 'M1', 'M5', n)
     rect(top, 'M5', hr.right + 0.4, hr.bottom, wall.left + 1.0, hr.top)
-    rect(top, 'M1', hl.left - 3.0, hl.bottom, hl.right, hl.top)
+    rect(top, 'M1', hl.left - 6.0, hl.bottom, hl.right, hl.top)
+    bar(top, span('M2', 'M4'), hl.left - 6.0, hl.bottom, hl.right - 0.4, hl.top)
     bar(top, span('M2', 'M4'), hl.left - 3.0, hl.bottom, hl.right - 0.4, band[1])
-    vias(top, db.DBox(hl.left - 3.0, hl.bottom, hl.right - 0.4, hl.top), 'M1', 'M4')
-    vias(top, db.DBox(hl.left - 3.0, band[0], hl.right - 0.4, band[1]), 'M2', 'M4')
-    record('VDD band to xri2', 'M2-M4', band[0] - hl.top, hl.right - 0.4 - hl.left + 3.0)
+    bar(top, span('M2', 'M4'), 403.0, hl.top - 4.0, hl.right - 0.4, band[1])   # Metal5 is VL2's
+    n = vias(top, db.DBox(hl.left - 6.0, hl.bottom, hl.right - 0.4, hl.top), 'M1', 'M4')
+    record_vias('xri2 VDD head to its stub', 'M1', 'M4', n)
+    vias(top, db.DBox(403.0, band[0], hl.right - 0.4, band[1]), 'M2', 'M3')
+    record('VDD band to xri2', 'M2-M4', band[0] - hl.top, hl.right - 0.4 - 403.0)
 
     # ============================== substrate net VSS =====================================
     # stage 1's ties (Metal1 under its emitter plane) out under VSS1's strap on Metal1, then up the
@@ -321,7 +330,6 @@ def draw(layout):
     vias(top, db.DBox(xv[0], 165.0, xv[1], 170.0), 'M2', 'M4')
     vias(top, db.DBox(168.0, 165.0, 178.0, 170.0), 'M1', 'M2')
     vias(top, db.DBox(207.0, 165.0, 229.0, 170.0), 'M1', 'M2')
-    TOPCH = 444.0                                      # the top channel's VSS, Metal2, y 444-447
     rect(top, 'M2', 168.0, 165.0, 172.0, TOPCH + 3.0)
     rect(top, 'M2', 168.0, TOPCH, 441.0, TOPCH + 3.0)
     # down to det_pair's vss strap (Metal1 along its top edge) at its far end
@@ -340,15 +348,15 @@ def draw(layout):
     vias(top, db.DBox(b.left + 0.5, b.bottom + 0.2, b.right - 0.5, b.top - 0.5), 'M2', 'M3')
 
     # ============================== VDD to the top ==========================================
-    # up the L2-det gap from the band (Metal4 and Metal5), the top channel's VDD on Metal5 (y 456
-    # to 459) to the bias's vdd pad and the buffers' rail
+    # up the L2-det gap from the band (Metal4 and Metal5), the top channel's VDD on Metal5 (3 um,
+    # under the bias's pads) to the bias's vdd pad and the buffers' rail
     gx = (428.5, 431.5)
+    yvd = (TOPCH + 12.0, TOPCH + 15.0)
     rect(top, 'M4', gx[0], band[0], gx[1], TOPCH - 2.0)           # Metal5 alone over the tracks
-    rect(top, 'M5', gx[0], band[0], gx[1], 459.0)
-    vias(top, db.DBox(gx[0], band[0], gx[1], band[1]), 'M4', 'M5')
-    rect(top, 'M5', 289.0, 456.0, gx[1], 459.0)
+    rect(top, 'M5', gx[0], band[0], gx[1], yvd[1])
+    rect(top, 'M5', 289.0, yvd[0], gx[1], yvd[1])
     b = bp['vdd']
-    rect(top, 'M5', b.left + 0.5, 456.0, b.right - 0.5, b.top - 0.3)
+    rect(top, 'M5', b.left + 0.5, yvd[0], b.right - 0.5, b.top - 0.3)
     rect(top, 'M4', b.left + 0.5, b.bottom + 0.2, b.right - 0.5, b.top - 0.3)
     vias(top, db.DBox(b.left + 0.5, b.bottom + 0.2, b.right - 0.5, b.top - 0.3), 'M3', 'M5')
     # the comparator's vdd track (its left end) from the gap on Metal5
@@ -370,15 +378,15 @@ def draw(layout):
     rect(top, 'M2', b.left, BIAS_Y - 3.0, b.right, b.top - 0.5)
     vias(top, db.DBox(b.left, b.bottom + 0.2, b.right, b.top - 0.5), 'M2', 'M3')
     # top channel tracks on Metal4, west to east in pad order (each stub ends on its own track)
-    TR = {'vb2': 445.0, 'vdet': 446.5, 'ndet': 448.0, 'pcmp': 449.5, 'det_en': 451.0,
-          'det_enb': 452.5, 'iref': 454.0}
+    TR = {n: TOPCH + 1.0 + 1.5 * k for k, n in
+          enumerate(('vb2', 'vdet', 'ndet', 'pcmp', 'det_en', 'det_enb', 'iref'))}
     for n, y in TR.items():
         b = bp[n]
         xc = b.center().x
         rect(top, 'M4', xc - 0.5, y - 0.25, xc + 0.5, b.top - 0.5)
         rect(top, 'M4', b.left, b.bottom + 0.2, b.right, b.top - 0.5)
         vias(top, db.DBox(b.left, b.bottom + 0.2, b.right, b.top - 0.5), 'M3', 'M4')
-    XG = {'vb2': 165.0, 'vdet': 432.5, 'ndet': 434.5, 'pcmp': CMP.disp.x + 4.65,
+    XG = {'vb2': 165.0, 'vdet': 432.7, 'ndet': 434.7, 'pcmp': CMP.disp.x + 4.65,
           'det_en': 537.45, 'det_enb': None, 'iref': 382.0}
     # vb2: down the L1-L2 gap (Metal4), across under the VDD trunk (Metal2), down the stage gap
     # (Metal2) and into stage 2 on Metal1 (under c1's strap)
@@ -392,13 +400,13 @@ def draw(layout):
     vias(top, db.DBox(214.0, pv2.bottom, 215.0, pv2.top), 'M1', 'M2')
     # vdet and ndet: down the L2-det gap (Metal4) into det_pair at its two straps (Metal2)
     vd = DET * db.DBox(5.5, -64.98, 6.5, -64.52)
-    rect(top, 'M4', 432.0, vd.bottom, vd.right, vd.top)
-    rect(top, 'M4', 432.0, vd.bottom, 433.0, TR['vdet'] + 0.25)
+    rect(top, 'M4', 432.2, vd.bottom, vd.right, vd.top)           # 0.6 um clear of the band
+    rect(top, 'M4', 432.2, vd.bottom, 433.2, TR['vdet'] + 0.25)
     rect(top, 'M3', vd.left, vd.bottom, vd.right, vd.top)
     vias(top, vd, 'M2', 'M4')
     nd = DET * db.DBox(11.5, 16.15, 12.5, 16.6)
-    rect(top, 'M4', 434.0, nd.bottom, nd.right, nd.top)
-    rect(top, 'M4', 434.0, nd.bottom, 435.0, TR['ndet'] + 0.25)
+    rect(top, 'M4', 434.2, nd.bottom, nd.right, nd.top)
+    rect(top, 'M4', 434.2, nd.bottom, 435.2, TR['ndet'] + 0.25)
     rect(top, 'M3', nd.left, nd.bottom, nd.right, nd.top)
     vias(top, nd, 'M2', 'M4')
     # pcmp: down onto the comparator's pcmp track at its left end (Metal4 over the cell)
@@ -442,16 +450,19 @@ def draw(layout):
 
     # ============================== kit buffers and logic pins ==============================
     std = std_cells(layout)
-    row = [('xbt0', 'sg13g2_buf_2', 'L_CODE0', 'TRIM0'), ('xbg0', 'sg13g2_buf_1', 'L_CODE0', 'g0'),
-           ('xbt1', 'sg13g2_buf_2', 'L_CODE1', 'TRIM1'), ('xbg1', 'sg13g2_buf_1', 'L_CODE1', 'g1'),
-           ('xbt2', 'sg13g2_buf_2', 'L_CODE2', 'TRIM2'), ('xbg2', 'sg13g2_buf_1', 'L_CODE2', 'g2'),
-           ('xbt3', 'sg13g2_buf_2', 'L_CODE3', 'TRIM3'), ('xbg3', 'sg13g2_buf_1', 'L_CODE3', 'g3'),
-           ('xbde', 'sg13g2_buf_1', 'L_DETEN', 'det_en'), ('xide', 'sg13g2_inv_1', 'det_en', 'det_enb'),
-           ('xbcm', 'sg13g2_buf_1', 'cmp', 'L_CMP'), ('xbck', 'sg13g2_buf_2', 'CLK', 'L_CLK'),
-           ('xbte', 'sg13g2_buf_1', 'TRIM_EN', 'L_TRIM_EN'),
-           ('xbf0', 'sg13g2_buf_1', 'FUSE0', 'L_FUSE0'), ('xbf1', 'sg13g2_buf_1', 'FUSE1', 'L_FUSE1'),
-           ('xbf2', 'sg13g2_buf_1', 'FUSE2', 'L_FUSE2'), ('xbf3', 'sg13g2_buf_1', 'FUSE3', 'L_FUSE3'),
-           ('xbdn', 'sg13g2_buf_2', 'L_DONE', 'DONE'), ('xbfl', 'sg13g2_buf_2', 'L_FAIL', 'FAIL')]
+    # the row, left to right: each code's two buffers beside each other (their inputs joined),
+    # the enables, the decision, then the pins' buffers (name, cell, A's net, X's or Y's net)
+    B1, B2, I1 = 'sg13g2_buf_1', 'sg13g2_buf_2', 'sg13g2_inv_1'
+    row = [('xbt0', B2, 'L_CODE0', 'TRIM0'), ('xbg0', B1, 'L_CODE0', 'g0'),
+           ('xbt1', B2, 'L_CODE1', 'TRIM1'), ('xbg1', B1, 'L_CODE1', 'g1'),
+           ('xbt2', B2, 'L_CODE2', 'TRIM2'), ('xbg2', B1, 'L_CODE2', 'g2'),
+           ('xbt3', B2, 'L_CODE3', 'TRIM3'), ('xbg3', B1, 'L_CODE3', 'g3'),
+           ('xbde', B1, 'L_DETEN', 'det_en'), ('xide', I1, 'det_en', 'det_enb'),
+           ('xbcm', B1, 'cmp', 'L_CMP'), ('xbck', B2, 'CLK', 'L_CLK'),
+           ('xbte', B1, 'TRIM_EN', 'L_TRIM_EN'),
+           ('xbf0', B1, 'FUSE0', 'L_FUSE0'), ('xbf1', B1, 'FUSE1', 'L_FUSE1'),
+           ('xbf2', B1, 'FUSE2', 'L_FUSE2'), ('xbf3', B1, 'FUSE3', 'L_FUSE3'),
+           ('xbdn', B2, 'L_DONE', 'DONE'), ('xbfl', B2, 'L_FAIL', 'FAIL')]
     x, yr = ROW
     taps = {}                                          # net: [(x, y of the pin's centre)]
     for inst, kind, a, y in row:
@@ -464,12 +475,11 @@ def draw(layout):
                 pb = [q.dbox for q in c.shapes(ln).each() if q.dbox.contains(s.text_dpos)][0]
                 taps.setdefault(net, []).append((on_grid(x + pb.center().x),
                                                  on_grid(yr + pb.center().y)))
-        x += c.dbbox().width() - 0.48
-    xe = x + 0.48                                        # the row's right end
+        x += c.dbbox_per_layer(layout.layer(189, 4)).width()    # abutted at the cells' boundary
     # rails extended left to their feeds: VDD (Metal5 from the top channel), VSS (Metal2)
     rect(top, 'M1', 384.0, yr + 3.56, ROW[0] + 1.0, yr + 4.0)
     rect(top, 'M1', 384.0, yr - 0.22, ROW[0] + 1.0, yr + 0.22)
-    rect(top, 'M5', 384.0, 456.0, 387.0, yr + 4.0)
+    rect(top, 'M5', 384.0, yvd[0], 387.0, yr + 4.0)
     bar(top, span('M2', 'M4'), 384.0, yr + 3.56, 387.0, yr + 4.0)
     vias(top, db.DBox(384.0, yr + 3.55, 387.0, yr + 4.01), 'M1', 'M2')
     vias(top, db.DBox(384.0, yr + 3.4, 387.0, yr + 4.0), 'M2', 'M5')
@@ -497,11 +507,11 @@ def draw(layout):
                     rect(top, 'M2', qx - 0.1, qy, qx + 0.1, yr + 4.9)
             rect(top, 'M2', px - 0.1, pts[0][1], px + 0.1, H)
             label(top, 'M2', px - 0.1, H - 1.0, px + 0.1, H, net)
-    # g0..g3 down from the row, west on Metal3 (y 449.6 to 452.6, g0 highest), down the L1-L2
+    # g0..g3 down from the row, west on Metal3 (g0 highest), down the L1-L2
     # gap (Metal3) and east along the band on Metal2 (g0 lowest) to each gate feed's head
     for i in range(4):
         (px, py), = taps['g%d' % i]
-        yt = 452.6 - i
+        yt = TOPCH + 8.6 - i
         xw = 174.25 + i
         yb = 183.75 + i
         rect(top, 'M2', px - 0.1, yt - 0.25, px + 0.1, py)
@@ -548,13 +558,23 @@ def draw(layout):
         inside = flat & db.Region(site.to_itype(layout.dbu))
         print('%s site %.0f x %.0f um at (%.1f, %.1f): %d shapes drawn inside' %
               (name, site.width(), site.height(), site.left, site.bottom, inside.count()))
-    print('%-56s %-7s %8s %7s %8s %9s %9s' % ('strap', 'metal', 'length', 'width', 'ohm',
-                                              'pH @0.5', 'pH @1'))
+    # inductance: 0.5 and 1 pH/um (TopMetal over the substrate), and a flat bar's partial self-
+    # inductance, L = 0.2 l (ln(2 l/w) + 0.5 + 0.2235 w/l) nH with l, w in mm (Grover), which
+    # is the smaller figure for straps as wide as they are long
+    print('%-56s %-7s %7s %6s %7s %8s %6s %6s' % ('strap', 'metal', 'length', 'width', 'ohm',
+                                                 'pH @0.5', '@1', 'bar'))
     for name, metal, length, width in TABLE:
         with contextlib.redirect_stdout(io.StringIO()):
             r = strap(name, metal, length, width)
-        print('%-56s %-7s %8.1f %7.1f %8.3f %9.0f %9.0f' % (name, metal, length, width, r,
-                                                           0.5 * length, 1.0 * length))
+        l, w = length / 1000.0, width / 1000.0
+        bar_ph = 200.0 * l * (math.log(2.0 * l / w) + 0.5 + 0.2235 * w / l)
+        print('%-56s %-7s %7.1f %6.1f %7.3f %8.0f %6.0f %6.0f' % (name, metal, length, width, r,
+                                                                 0.5 * length, length, bar_ph))
+    print('%-56s %-7s %-26s %7s' % ('via stack', 'metals', 'cuts a layer', 'ohm'))
+    for name, lo, hi, n in VIA_TABLE:
+        with contextlib.redirect_stdout(io.StringIO()):
+            r = via_drop(name, lo, hi, n)
+        print('%-56s %-7s %-26s %7.3f' % (name, lo + '-' + hi, '/'.join(map(str, n)), r))
     return top, H
 
 
