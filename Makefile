@@ -71,7 +71,7 @@ layout:
 	$(KLAYOUT_ENV) klayout -zz -r layout/skarn_core.py
 	@for cell in $(DRAWN); do test -s $(LAYOUT_DIR)/$$cell.gds || { echo "make layout: no $(LAYOUT_DIR)/$$cell.gds"; exit 1; }; done
 
-picture: layout
+picture: layout flow
 	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py
 
 # The controller through the kit's stock OpenROAD flow in $(FLOW_DIR) (flow/run.sh, as the

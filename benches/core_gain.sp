@@ -1,21 +1,6 @@
 * core_gain: skarn_core with its two coils and the chip around it, S21 at 5.8 GHz, code 8
-.include ../spice/coil.sp
+.include ../spice/skarn_lna.sp
 .include fixture.sp
-
-* The level above as it will be drawn: skarn_core plus the two lumped coils on its coil sites'
-* terminals (values as spice/skarn_lna.sp), under the name that harness.sp instantiates.
-.subckt skarn_lna RF_IN RF_OUT REF_IN IREF CLK TRIM_EN FUSE0 FUSE1 FUSE2 FUSE3
-+ TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL VDD VSS1 VSS2 VSSR VSS
-+ L_CLK L_TRIM_EN L_FUSE0 L_FUSE1 L_FUSE2 L_FUSE3 L_CMP
-+ L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_DETEN L_DONE L_FAIL
-xcore RF_IN RF_OUT REF_IN IREF CLK TRIM_EN FUSE0 FUSE1 FUSE2 FUSE3
-+ TRIM0 TRIM1 TRIM2 TRIM3 DONE FAIL VDD VSS1 VSS2 VSSR VSS
-+ L_CLK L_TRIM_EN L_FUSE0 L_FUSE1 L_FUSE2 L_FUSE3 L_CMP
-+ L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_DETEN L_DONE L_FAIL
-+ VL1 C1 VL2 C2 skarn_core
-xl1 VL1 C1 VSS coil l=0.9n
-xl2 VL2 C2 VSS coil l=4n
-.ends skarn_lna
 
 * --- supply and reference ---
 vsup vs 0 {vdd}

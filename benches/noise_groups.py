@@ -51,14 +51,15 @@ def device_totals(vectors):
 
 
 def core_devices(cells):
-    """{device name, lower case: nets} of the subcircuit skarn_core in signoff's cells netlist."""
+    """{element name, lower case: nets} of the subcircuit skarn_core in signoff's cells netlist (its
+    devices, and the capacitors and floating-node ties that the extraction adds)."""
     m = re.search(r"(?ims)^\.subckt\s+skarn_core\b.*?$(.*?)^\.ends\b", cells)
     if not m:
         raise NoiseError("the cells netlist has no subcircuit skarn_core")
     devices = {}
     for line in m[1].splitlines():
         tokens = line.split()
-        if not tokens or not tokens[0].lower().startswith("x"):
+        if not tokens or tokens[0][0] in "*+." or len(tokens) < 3:
             continue
         k = next((i for i, t in enumerate(tokens) if "=" in t), len(tokens))
         devices[tokens[0].lower()] = [t.lower() for t in tokens[1:k - 1]]

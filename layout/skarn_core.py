@@ -554,8 +554,10 @@ def draw(layout):
         info = layout.get_info(li)
         if info.datatype == 0 and info.layer not in (189,):
             flat += db.Region(top.begin_shapes_rec(li))
+    inside_counts = []
     for name, site in (('L1', L1), ('L2', L2)):
         inside = flat & db.Region(site.to_itype(layout.dbu))
+        inside_counts.append(inside.count())
         print('%s site %.0f x %.0f um at (%.1f, %.1f): %d shapes drawn inside' %
               (name, site.width(), site.height(), site.left, site.bottom, inside.count()))
     # inductance: 0.5 and 1 pH/um (TopMetal over the substrate), and a flat bar's partial self-
@@ -570,6 +572,13 @@ def draw(layout):
         bar_ph = 200.0 * l * (math.log(2.0 * l / w) + 0.5 + 0.2235 * w / l)
         print('%-56s %-7s %7.1f %6.1f %7.3f %8.0f %6.0f %6.0f' % (name, metal, length, width, r,
                                                                  0.5 * length, length, bar_ph))
+    # the script's own limits: empty coil sites; the detectors' taps like routes of at most
+    # 30 pH each at 1 pH/um (design review G2: 0.1 dB of step-up on a detector's 0.29 pF)
+    taps = [(metal, length, width) for name, metal, length, width in TABLE if name.endswith('(tap)')]
+    if inside_counts != [0, 0]:
+        raise SystemExit('skarn_core: shapes drawn inside a coil site: %s' % inside_counts)
+    if len(taps) != 2 or taps[0] != taps[1] or taps[0][1] > 30.0:
+        raise SystemExit('skarn_core: the two tap routes are not like routes of at most 30 pH: %s' % taps)
     print('%-56s %-7s %-26s %7s' % ('via stack', 'metals', 'cuts a layer', 'ohm'))
     for name, lo, hi, n in VIA_TABLE:
         with contextlib.redirect_stdout(io.StringIO()):

@@ -93,16 +93,16 @@ Figures are those of the CI run that the README's results name, unless a run is 
 | finding | severity | fix, or the reason for none | covered by |
 |---|---|---|---|
 | G1 the ground is ideal: 0.1 nH common to the macro gives K 0.58 | serious | ground pins VSS1, VSS2, VSSR, VSS on one substrate net; every bench's fixture puts 50 pH and 0.02 ohm on each (benches/fixture.sp, tb_chip); RF_OUT's load returns to VSS2; the stages' supplies isolated from VDD (I1 to I5 below) so each tank's current stays on its own pin | every row, through the fixture; row `k_ground` (0.1 nH on each pin, stab bench's second pass, every code and corner); the range at 0, 50, 100 pH (`make ground-range`, outside CI; design notes) |
-| G2 the detector tap sits nowhere in particular | serious | none yet: the top is drawn with the taps at the pins in the next step (skarn_core), where the script prints each tap route's length and inductance | pending row `skarn_core` |
+| G2 the detector tap sits nowhere in particular | serious | the drawn top (layout/skarn_core.py) takes DET_A's input at the RF_OUT pin and the REF termination with DET_B's input at the REF_IN pin, through like routes of TopMetal1 24.1 um long and 17 um wide (0.026 ohm; 8 pH as a flat bar, 24 pH at 1 pH/um), printed by the script, which stops the build if the two routes differ or exceed 30 um (30 pH at 1 pH/um) | the script's strap table and its limit (`make layout`); rows `function`, `gain`, `trim_fail` on skarn_core's extracted netlist; the phase run (`make phase`, outside CI, on det_pair's own extraction) |
 | G3 supply rejection judged into 50 ohm only | moderate | the psrr bench also prints the rejection into 500 ohm ∥ 0.2 pF (`psrr_hiz_db`): 27.9 dB at ss_hot before the stages' supplies were isolated (extracted, `signoff sim ... psrr --corner ss_hot`), 30.5 dB after; the datasheet gives both loads | stretch row `psrr_hiz` (30 dB, met; README) |
 | G4 no pads | moderate | 60 fF of pad at each RF pin to its ground in every bench (tb_chip); S11 re-sized with Rf1 290 ohm, L1 0.9 nH | row `s11`; the datasheet's integration conditions |
 | G5 strong input bounded by no bench | moderate | bench `strong` on the stages, bias and coils (benches/stages.sp): -10 dBm at code 15, ss_cold and ff_cold | rows `strong_ib1`, `strong_ib2` (mean base currents positive), `strong_vcb1`, `strong_vcb2` (peak Vcb; limit the model card's vbc_max, see pending), `strong_recovery` (within 0.1 dB 1 us after); stretch rows `strong_vce1`, `strong_vce2`; input P1dB at tt from `make p1db` (outside CI) |
 | G6 output match and linearity | moderate | for the step after the top is drawn (margins and modes) | stretch rows `s22`, `iip3` |
-| P1 split grounds merge through the substrate | serious | taps and every device's substrate pin on `vss`; emitter planes and MIM plates on `vss1`, `vss2`; the REF termination's return on `vssr`; no tap on a split ground | LVS of lna_stage1, lna_stage2 and det_pair in their own configurations (the extracted netlists carry `c1 b vss1 vss`, `c2 b vss2 vss`, `refin vssr vss`); skarn_core's LVS when it is drawn |
+| P1 split grounds merge through the substrate | serious | taps and every device's substrate pin on `vss`; emitter planes and MIM plates on `vss1`, `vss2`; the REF termination's return on `vssr`; no tap on a split ground | LVS of lna_stage1, lna_stage2 and det_pair in their own configurations (the extracted netlists carry `c1 b vss1 vss`, `c2 b vss2 vss`, `refin vssr vss`); skarn_core's LVS (its four ground pins apart; the planted fault `skarn_core_vss1_tapped` ties VSS1 to the substrate and LVS catches it) |
 | P2 the ground path shrinks the trim range | serious | range measured first at 0, 50, 100 pH (schematic); then the law re-sized on extracted netlists (nine recorded attempts, design notes): Rb 310 ohm, branches 2100/2^i ohm, Cc 0.45 pF, and the supply isolation | rows `spare_low`, `spare_high`, `steps`, `steps_max`, `gain`, `function`, `k_ground` at every corner |
 | P3 the detectors measure against a ground that carries REF_IN's return | serious | the REF termination returns to VSSR, RF_OUT's load to VSS2; VSS carries no RF return of its own | the phase run (`make phase`, outside CI): the trip at 0, 90, 180, 270 degrees between the tones at the pins within 0.1 dB (row `phase_spread` in signoff/ground/phase.toml); design notes, Phase run |
 | P4 a 1.7 V peak-Vce limit tests the wrong thing | serious | the strong bench judges the mean base currents and the peak Vcb, prints the peak Vce | the `strong_*` rows |
-| P5 the drawn top cannot be signed off as first written | serious | none yet: skarn_core (coil terminals as ports, no ideal element) is the next step | pending row `skarn_core` |
+| P5 the drawn top cannot be signed off as first written | serious | skarn_core (spice/skarn_core.sp, layout/skarn_core.py) holds no ideal element: the two coils are lumped in the level above (spice/skarn_lna.sp), their sites' terminals VL1, C1, VL2, C2 are skarn_core's ports, and each coil's value absorbs its straps to the site (52 to 106 pH for L1, 44 to 85 pH for L2, printed); the listing settled with `signoff validate` and one `signoff sim` (skarn_core listed with its layout stands for its leaves in the whole-macro benches; the leaves keep theirs for the benches on a few blocks) | DRC and LVS of skarn_core in signoff/skarn_core.toml (row `core_gain`); every whole-macro row of signoff/skarn_lna.toml on its extracted netlist; the planted fault `skarn_core_vss1_tapped` (a substrate tie under VSS1's strap: LVS finds VSS1 and VSS shorted) |
 
 ## Review of the stages' supply isolation before it was built (I1 to I5)
 
