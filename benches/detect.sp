@@ -1,4 +1,4 @@
-* detect: the decision path as skarn_lna.sp wires it, shared by the offset and phase decks
+* detect: the decision path as skarn_core wires it, shared by the offset and phase decks
 .include ../spice/bias.sp
 .include ../spice/det_pair.sp
 .include ../spice/comparator.sp
@@ -8,7 +8,7 @@ Vsup vsrc 0 {vdd}
 xsup vsrc VDD tb_supply
 xiref IREF VDD tb_iref
 * --- The VDD pin's decoupling as the macro has it: its own decap (the kit part, as
-* skarn_lna.sp), and standing in for the stages, their supply decaps behind their 6.8 ohm feeds
+* skarn_core.sp), and standing in for the stages, their supply decaps behind their 6.8 ohm feeds
 * as plain parts with the stage cells' values (4.1 pF direct, 8.1 pF through 6.8 ohm): the kit's
 * rppds doubled the deck's time for the same figures (offset at tt within 0.0001 dB). The
 * detectors' collector pulses meet this impedance at the pin.
@@ -22,7 +22,7 @@ cd2a vl2 VSS2 4.1p
 rd2r vl2 dd2 6.8
 cd2b dd2 VSS2 8.1p
 
-* --- The blocks, wired as in skarn_lna.sp
+* --- The blocks, wired as in skarn_core.sp
 xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
 xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
 xcmp deta detb cmp pcmp det_en VDD VSS comparator
@@ -33,20 +33,21 @@ xide det_enb det_en VDD VSS sg13g2_inv_1
 Vden lden_s 0 {vdd}
 Rden lden_s ldeten 1k
 
-* --- Estimated wire loads, as in skarn_lna.sp (vb1, vb2 feed the LNA stages there; here only
-* their wires load them)
-xwv1 vb1 VSS cparasitic c=4f
-xwv2 vb2 VSS cparasitic c=4f
-xwro rfout VSS cparasitic c=10f
-xwrf refin VSS cparasitic c=10f
-xwvd vdet VSS cparasitic c=4f
-xwnd ndet VSS cparasitic c=4f
-xwpc pcmp VSS cparasitic c=4f
-xwda deta VSS cparasitic c=4f
-xwdb detb VSS cparasitic c=4f
-xwde det_en VSS cparasitic c=5f
-xwdb2 det_enb VSS cparasitic c=5f
-xwcm cmp VSS cparasitic c=5f
+* --- The drawn top's straps on each net, beyond the leaves' own capacitance: skarn_core's
+* extraction (the model bench's strap_loads on the run of commit 2177ed1), to the nearest fF; vb1
+* and vb2 feed the stages in the macro, here only their straps load them
+cwv1 vb1 VSS 44f
+cwv2 vb2 VSS 45f
+cwro rfout VSS 65f
+cwrf refin VSS 7f
+cwvd vdet VSS 88f
+cwnd ndet VSS 65f
+cwpc pcmp VSS 45f
+cwda deta VSS 38f
+cwdb detb VSS 20f
+cwde det_en VSS 69f
+cwdb2 det_enb VSS 39f
+cwcm cmp VSS 29f
 * the controller's input on L_CMP: about 5 fF of gate and wire
 xwlc lcmp VSS cparasitic c=5f
 

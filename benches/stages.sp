@@ -10,7 +10,7 @@ xiref IREF VDD tb_iref
 xbias IREF vb1o vb2o vdet ndet pcmp den denb VDD VSS bias
 vib1 vb1o vb1 0
 vib2 vb2o vb2 0
-* each stage's local supply through its isolating rppd, as spice/skarn_lna.sp has it
+* each stage's local supply through its isolating rppd, as spice/skarn_core.sp has it
 xri1 VDD vl1 VSS rppd w=29.6u l=0.5u
 xri2 VDD vl2 VSS rppd w=29.6u l=0.5u
 xdcv VDD VSS cap_cmim w=52u l=52u
@@ -18,6 +18,12 @@ xs1 RF_IN c1 vb1 vl1 VSS1 VSS lna_stage1
 xl1 vl1 c1 VSS coil l=0.9n
 xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 vl2 VSS2 VSS lna_stage2
 xl2 vl2 c2 VSS coil l=4n
+* the drawn top's straps on the RF nets, beyond the leaves' own capacitance: skarn_core's
+* extraction (the model bench's strap_loads on the run of commit 2177ed1), to the nearest fF
+cwc1 c1 VSS 51f
+cwc2 c2 VSS 22f
+cwro RF_OUT VSS 65f
+cwri RF_IN VSS 2f
 rload RF_OUT VSS2 50
 * the chip's ground paths and pads (fixture.sp)
 xchip RF_IN RF_OUT REF_IN VSS1 VSS2 VSSR VSS 0 tb_chip l={lgnd}

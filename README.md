@@ -9,12 +9,15 @@ and fuses the code. VDD 1.08 to 1.32 V, junction -40 to 85 C, IREF 100 uA and CL
 the chip. The datasheet, with its pins, operating conditions, trim procedure and curves, is
 [docs/datasheet.md](docs/datasheet.md).
 
-The core's four blocks (both stages, the detector pair, the comparator) are drawn from the
-kit's PCells, clean in the kit's DRC and matched by LVS, and every row below is simulated on
-their extracted netlists (capacitance only); the bias, the two coils (lumped, Q = 10, outside
-the core), the stages' supply-isolating rppds, the VDD pin's decap and the kit buffers are
-simulated from their SPICE netlists. Every bench puts the chip around the macro: the supply
-path, each ground pin's own path and the pads (Integration conditions below).
+The core, `skarn_core`, is drawn whole from the kit's PCells and cells: both stages, the
+detector pair, the comparator and the bias (each its own leaf), the stages' supply-isolating
+rppds, the VDD pin's decap, the kit buffers, the straps between them and the pins on its edge,
+with DET_A's input at the RF_OUT pin and the REF termination with DET_B's input at the REF_IN
+pin. It is clean in the kit's DRC and matched by LVS, and every row below is simulated on its
+extracted netlist (capacitance only). The two coils are lumped (Q = 10) on the core's two coil
+sites, and the trim controller is its own block from the kit's OpenROAD flow, placed beside the
+core. Every bench puts the chip around the macro: the supply path, each ground pin's own path
+and the pads (Integration conditions below).
 
 ## Block diagram
 
@@ -45,14 +48,21 @@ path, each ground pin's own path and the pads (Integration conditions below).
 | stage 2 with the 4-bit feedback trim | spice/lna_stage2.sp | layout/lna_stage2.py |
 | detector pair, REF termination | spice/det_pair.sp (typed out by spice/gen_det_pair.sh) | layout/det_pair.py (common-centroid) |
 | comparator | spice/comparator.sp | layout/comparator.py (input pair a cross-quad) |
-| bias | spice/bias.sp | not drawn |
-| load coils (lumped, Q = 10) | spice/coil.sp | outside the core |
-| the level above, kit buffers | spice/skarn_lna.sp | not drawn |
-| trim controller | rtl/trim_sar.sv (rtl/trim_sar_cosim.sv for d_cosim) | not drawn |
+| bias | spice/bias.sp | layout/bias.py (mirrors common-centroid, HBTs with dummies) |
+| the drawn top: the leaves, supply isolators, VDD decap, kit buffers, straps, pins, coil sites | spice/skarn_core.sp | layout/skarn_core.py |
+| the macro: skarn_core and the two lumped coils (Q = 10) | spice/skarn_lna.sp, spice/coil.sp | coils outside the core, on its sites |
+| trim controller | rtl/trim_sar.sv (rtl/trim_sar_cosim.sv for d_cosim) | the kit's OpenROAD flow (flow/) |
 
-The drawn core (`make picture`; generated from build/layout/core.gds by layout/picture.py):
+The drawn core, skarn_core (542 x 651 um; `make picture`, generated from
+build/layout/skarn_core.gds by layout/picture.py): stages at the bottom with the coil sites above
+them (L1 150 um, L2 250 um square, empty), det_pair at the right edge between RF_OUT and REF_IN,
+the comparator above it, the bias, kit buffers and logic pins along the top:
 
 ![core layout](docs/core_layout.png)
+
+The macro's floorplan, the controller (the flow's GDS) placed beside skarn_core (`make picture`):
+
+![macro floorplan](docs/macro_floorplan.png)
 
 ## Results
 
@@ -179,15 +189,21 @@ tester's REF source return, through its own path of at most 50 pH and 0.02 ohm; 
 (the mixer, on the same chip) returns to VSS2; each RF pin has the chip's pad beside it, 60 fF
 to its own ground (RF_IN to VSS1, RF_OUT to VSS2, REF_IN to VSSR). Every bench puts exactly
 these around the macro (benches/fixture.sp, tb_chip), with the supply path above; stability is
-also shown with 0.1 nH on each ground pin (row k_ground). The two coils (L1 0.9 nH, L2 4 nH,
-Q = 10) are lumped, outside the core, each from its stage's local supply (vl1, vl2).
+also shown with 0.1 nH on each ground pin (row k_ground). The two coils are drawn by the
+integrator on skarn_core's two sites (L1 150 um square over stage 1, terminals VL1 and C1; L2
+250 um square over stage 2, terminals C2 and VL2; nothing of the core lies inside a site): the
+spirals at 0.80 to 0.85 nH and 3.92 to 3.96 nH with Q of at least 10 at 5.8 GHz, so that with
+the core's straps to the sites (printed by layout/skarn_core.py) they make the 0.9 nH and 4 nH
+that every bench simulates. The pins on the core's edge: RF_IN, VSS1 on the left; VDD and VSS2
+on the bottom; RF_OUT, VSS, REF_IN, VSSR on the right, bottom to top; IREF and the logic pins
+on the top. The datasheet gives the rest.
 
 ## Layout of the project
 
 `spice/` one block a file; `rtl/` the controller; `model/` the real-number model
 (model/skarn_lna_model.sv) and its Icarus top; `flow/` the controller's OpenROAD script; `layout/` the core's klayout.db scripts (one
-module a block, `core.py` writes them all, `kit_rules.py` the project's measure of two kit
-rules); `benches/` decks and the trim command bench (with `measure.py`, its measurements, and
+module a block, `core.py` writes the leaves, `skarn_core.py` the drawn top, `kit_rules.py` the
+project's measure of two kit rules, `picture.py` the pictures); `benches/` decks and the trim command bench (with `measure.py`, its measurements, and
 `fixture.sp` and `harness.sp`, the chip and tester around the macro); `signoff/` the
 configurations, the locked limits and `pending`; `tests/` the unit tests, the logic test
 (`tests/logic/`) and planted faults (`tests/faults/`); `docs/` the datasheet with its plots and their generator

@@ -54,6 +54,7 @@ connect the pins to the controller and the controller's code to stage 2's switch
 | RF source and load | 50 ohm | the source returns to the board's ground; the load (the mixer on the same chip) returns to VSS2 |
 | ground path | each of VSS1, VSS2, VSSR and VSS through at most 50 pH and 0.02 ohm to the board's ground, each on its own path | every bench puts exactly that on each pin (benches/fixture.sp, tb_chip); stability is shown with 0.1 nH on each (row k_ground); the ground pins join only at the board and through the one substrate net |
 | pads | 60 fF beside each RF pin, to that pin's ground (RF_IN to VSS1, RF_OUT to VSS2, REF_IN to VSSR) | the chip's pads, in every bench (the kit's bondpad model is an empty placeholder) |
+| coils | L1 on the site over stage 1 (150 um square, terminals VL1 supply end, C1 collector end), L2 on the site over stage 2 (250 um square, terminals C2, VL2); spirals of 0.80 to 0.85 nH and 3.92 to 3.96 nH, Q at least 10 at 5.8 GHz | drawn by the integrator; with the core's straps to the sites (52 to 106 pH and 44 to 85 pH, printed by layout/skarn_core.py) they make the 0.9 nH and 4 nH, Q = 10, that every bench simulates; nothing of the core lies inside a site; the two sites are 16 um apart, and a coupling of k = +/-0.05 between the coils moves the gain by at most 0.17 dB (scratch runs, design notes) |
 | power-up | TRIM_EN low | the controller's only reset is TRIM_EN: power up with TRIM_EN low and pulse it low before each trim |
 
 ## Trim procedure and test condition
@@ -205,10 +206,31 @@ start. Drawn by `make plots` from the run's loop waveform.
 
 ## Layout
 
-The drawn core (both stages with their segments and switches, the detector pair, the
-comparator), generated from build/layout/core.gds by layout/picture.py (`make picture`):
+The drawn core, skarn_core, 542 x 651 um: both stages, the detector pair, the comparator, the
+bias, the stages' supply isolators, the VDD pin's decap, the kit buffers, the straps and the
+pins, with the two coil sites left empty (generated from build/layout/skarn_core.gds by
+layout/picture.py, `make picture`). Pins on its edge, in um from its lower left corner:
+
+| edge | pins |
+|---|---|
+| left | RF_IN (y 8 to 36, TopMetal1), VSS1 (y 69 to 80) |
+| bottom | VDD (x 195 to 212, TopMetal1), VSS2 (x 250 to 290, Metal5) |
+| right, bottom to top | RF_OUT (y 99 to 116, TopMetal1), VSS (y 155 to 175), REF_IN (y 214 to 231, TopMetal1), VSSR (y 233 to 243) |
+| top | IREF (x 382), the logic pins and the controller's side (L_*) at x 391 to 429 (Metal2) |
+| coil sites | L1 at x 12 to 162, y 172 to 322 (VL1 at x 112 to 140, C1 at x 148.5 to 161.5, on its bottom edge); L2 at x 178 to 428, y 197 to 447 (C2 at x 388 to 401, VL2 at x 410 to 428) |
+
+DET_A takes its input at the RF_OUT pin and the REF termination with DET_B's input sits at the
+REF_IN pin, each through TopMetal1 24.1 um long and 17 um wide (8 to 24 pH). Two straps lie in
+series inside one net each, where the capacitance-only extraction cannot hold their inductance:
+c1 between the stages (50 to 91 pH) and RF_OUT from Cout to its pin (43 to 150 pH); scratch runs
+put them at +0.15 to +0.67 dB of gain at every code (the loop trims it out at the pin; listed in
+signoff/pending).
 
 ![core layout](core_layout.png)
+
+The macro's floorplan, the trim controller placed beside skarn_core (`make picture`):
+
+![macro floorplan](macro_floorplan.png)
 
 The trim controller through the kit's stock OpenROAD flow on sg13g2_stdcell, generated from the
 flow's 6_final.gds by flow/picture.py (`make flow-picture`):

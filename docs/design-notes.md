@@ -1235,3 +1235,110 @@ at tt within 0.0001 dB of the kit parts' run; a test holds the values to the sta
 VDD pin's own decap stays the kit part; the bench's allowance 6 minutes; the strong bench listed
 beside the trim bench so that it starts early. The VDD pin's 4.1 pF alone, with no damped decap
 beside it, rang with the bond wire (Q about 50) and the phase deck did not finish in 10 minutes.
+
+## The bias and the top drawn: skarn_core with its pins, straps and the detector taps at the pins
+
+**The bias as its own leaf** (layout/bias.py, signoff/bias.toml; 356.6 x 185.0 um). The L = 4 um
+PMOS mirrors (MP0, MPA, MPB, MPK, MP1) are 36 two-finger pieces in two rows of 18, the second row
+the first reversed, so the five share one centroid; the L = 1 um family (MPE, MPN, MPV) is one
+mirror-symmetric row in the same n-well; MN0, MN1 and MNE are drawn A B A E A B A. The HBTs sit
+in two rows with a dummy at each end (D QR QB QA QB D, D QV1 .. QV10 D), dummies shorted, which
+LVS drops (44 devices on each side, unique match). Cx, Cf1 and Cf2 are four MIM quarters each
+(MIM.g allows 5625 um^2 a plate), bottom plates on one vss Metal5 plane. MPK and MP1 are split
+into other finger counts than spice/bias.sp's (6 x 2 x 5.375 um against 13 x 4.96 um; 6 x 2 x
+4.92 plus 12 x 2 x 4.915 against 36 x 4.917): the totals are the same and LVS merges them, so
+the netlist stands. Row `gm_stage` (bias alone, an npn13G2 Nx=20 on vb1 through the stage's 2
+kOhm choke; `signoff run signoff/bias.toml`, extracted): 156.2 mS at tt, 143.6 at ss_hot, 169.3
+at ff_cold (131.5 to 177.9). The bias loop with the extracted bias (bias_step, `signoff sim`
+through a scratch copy of the configuration): -22.7 dB at tt, -23.4 ss_hot, -20.5 ss_cold,
+-22.5 ff_cold, against -21.2, -21.7, -19.7 and -21.3 dB from the schematic bias.
+
+Failures met drawing the bias, each with its cause and fix:
+- Cnt.g on the 0.13 um gates: the gate contact stuck out of a poly bar ending at the gate's
+  edge; the bar now runs 0.15 um past the last contact's centre.
+- V1 and M2 spacing: straps joining the PMOS array's two source buses overlapped both, so two
+  via arrays overlapped; the straps now run only between the buses.
+- M3.d: 0.29 um square Metal3 pads where row II's stubs turn were too small; 0.29 x 0.52 um.
+- V3.a/b: the script's Metal4 column finder let a net share a column with itself; columns now
+  keep 0.5 um from any Metal4.
+- Off-grid Metal1, Metal2 and Via1 at half of a 5.375 or 4.915 um finger; snapped to 5 nm.
+- TV1.d: 14 TopVia1 on the vss strap left 0.24 um of TopMetal1 at its end; 13, centred.
+- LU.b (layout/kit_rules.py): the NMOS row's A E A group had no tie for 54 um (27.4 um from a
+  tie against 20); ties placed around groups of at most two pieces.
+- rb loaded by the routing: QR at one end of row I and Rcomp at the other end of row II put
+  rb's track beside x for 320 um, 54.5 fF on rb (27 fF to x); behind Rcomp's 124 kOhm that pole
+  would sit near the loop's 5 to 28 MHz crossover (spice/bias.sp places it above 100 MHz). The
+  QR, QB, QA row moved under Rcomp; rb is now 6.7 fF (0.7 fF to x).
+- The vdd rail of 2.9 um Metal5 measured 6.4 ohm to its far end; a 22.75 um plane (0.82 ohm),
+  under the 30 um width that needs slits; row II's vss rail from 3.4 to 1.14 ohm.
+
+**The top, skarn_core** (spice/skarn_core.sp, layout/skarn_core.py; 542 x 651 um). The drawn
+leaves, the two supply isolators (xri1, xri2), the VDD pin's decap (xdcv) and the 19 kit buffers
+(one row, their own substrate and well ties on their rails), the straps, every port on the edge
+or, for the coils, on its site's edge. The bottom row: stage 1 (mirrored top to bottom) with
+RF_IN on the left edge straight onto Cin's plate and VSS1 off its emitter plane (8.4 um); the
+stage gap with xdcv and the VDD pin on the bottom edge; stage 2 with VSS2 on the bottom edge
+through its decaps' bottom plates; det_pair turned 90 degrees at the right edge, so its two
+inputs face the right edge, where the pins are, bottom to top, RF_OUT, VSS, REF_IN, VSSR. DET_A's
+input plate is at the RF_OUT pin and the REF termination with DET_B's plate at the REF_IN pin,
+each through TopMetal1 24.1 um long and 17 um wide (0.026 ohm; 8 pH as a flat bar, 24 pH at the
+upper bound of 1 pH/um); the script stops if the two routes differ or exceed 30 um. The coil
+sites: L1 150 um square over stage 1, L2 250 um over stage 2 (terminals VL1, C1 and C2, VL2 on
+their bottom edges), nothing drawn inside (the script stops otherwise); above them the comparator
+(over det_pair), the bias turned so its pads face down, the buffers and the logic pins on the top
+edge. c1 and c2 run on TopMetal1. Each coil's value in the level above absorbs its straps to the
+site: L1 52 to 106 pH (C1 67.2 um, VL1 39.4 um), L2 44 to 85 pH (C2 68.7 um, VL2 16.5 um); the
+spirals are to be drawn at 0.80 to 0.85 nH and 3.92 to 3.96 nH. Strap resistances are under 0.1
+ohm each but VDD's run to xri2 (0.3 ohm in all, in series with its 6.8 ohm) and RF_OUT from Cout
+to its pin (0.12 ohm, 0.2 % of the load); extraction carries capacitance only, so neither is in
+any simulation. Extracted: 537 devices, 892 capacitors, 4.77 pF of wiring (c1 104 fF, c2 102
+fF). Row `core_gain` (skarn_core with its coils and the fixture, code 8, `signoff run
+signoff/skarn_core.toml`, extracted): 16.20 dB at tt, 15.78 at ss_hot, 15.92 at ff_cold.
+
+Listing. In signoff/skarn_core.toml only skarn_core is listed: its LVS follows spice/skarn_core.sp's
+`.include` lines for the leaves and takes the buffers from the kit, so the leaves' DRC and LVS
+are not run again there. In signoff/skarn_lna.toml skarn_core is listed with its layout beside
+the leaves (settled with `signoff validate` and a `signoff sim` of a stand-in core holding one
+leaf, whose run's cells netlist held both skarn_core's flat extraction and the leaf's own): the
+whole-macro benches (spice/skarn_lna.sp: skarn_core and the two coils) simulate the core's flat
+extraction, and the benches on a few blocks (stages.sp, detect.sp, the model's block runs) the
+leaves' own. The model's block runs take the top's strap capacitance from the core's extraction
+(the net's capacitance in skarn_core less the leaves' own on its ports), in place of the
+estimated wire loads, which went. The flat core renumbers its devices, so the noise bench's
+groups assign each core device to a stage by its nets (the extraction names a stage's inner
+nets xs1_*, xs2_*; the isolators and decaps by VL1, C1, VL2, C2).
+
+What extraction cannot carry, bounded on scratch decks (the `signoff sim` run folders of
+sparam at tt and stab at ff_cold on the extracted core, commit 2177ed1; ngspice by hand):
+
+| case | tt, 50 pH: S21 codes 0 / 8 / 15 (dB) | tt: K min, code 15 | ff_cold, 50 pH: S21 0 / 15 | ff_cold, 0.1 nH: K min |
+|---|---|---|---|---|
+| as simulated | 12.87 / 16.20 / 19.06 | 2.86 | 12.18 / 19.65 | 1.30 |
+| c1 between the stages 50 pH, RF_OUT from Cout to its pin 43 pH (flat-bar estimates) | 13.12 / 16.40 / 19.21 | 2.50 | 12.47 / 19.83 | - |
+| the same at 1 pH/um: 91 and 150 pH | 13.52 / 16.73 / 19.44 | 2.10 | - | 1.40 |
+| L1 and L2 coupled, k = +0.05 / -0.05 (sites 16 um apart) | 12.80 / 16.15 / 19.18; 12.93 / 16.22 / 18.89 | 2.74; 2.78 | - | 1.27; 1.32 |
+
+The two series straps raise the gain at every code by 0.15 to 0.28 dB (flat-bar) or 0.4 to 0.67
+dB (1 pH/um), which the closed loop trims out at the pin but which comes off the spare at the
+low end; they stay in the pending list (`series_straps`) with these figures. The coils'
+coupling moves the gain by at most 0.17 dB and K by 0.12.
+
+Failures met drawing the top, each with its cause and fix:
+- Overlapping via arrays: a stack drawn twice, or over a leaf's own vias, broke via size and
+  space rules; one helper draws only the cuts, on boxes kept apart from each other and from the
+  leaves' vias.
+- Slits: Metal2 to Metal4 and TopMetal1 wider than 30 um need them (the VSS2 sheets, 73 and
+  52 um; the VL1 strap, 30.5 um); strips of at most 24.5 um, 3 um apart, and VL1 at 28 um.
+- Off-grid shapes at the buffers' pin centres and the VSS2 strips' widths; snapped to 5 nm.
+- VDD shorted to vdet, ndet, pcmp and det_en: the VDD riser crossed the top channel's Metal4
+  tracks on Metal4; Metal5 only above the coil site (found with a flattened metal-only probe).
+- deta shorted to detb: deta's Metal3 riser ran through detb's TopMetal1-to-Metal3 landing;
+  netgen named stage 2's gate nets as unmatched and pointed at the comparator's inputs. Pads
+  placed clear of the other riser.
+- M4.f: vdet's riser 0.5 um from the wide VDD band (0.6 needed); moved.
+- TopMetal1 to MIM: the deta and detb lines stopped 0.4 um short of their filter plates; they
+  now overlap the plates.
+- A wrong coordinate for det_pair's far vss strip (134.5 for 140.5) gave a Metal1 via enclosure
+  error.
+- core_gain's deck indexed the single point of a one-point `.sp` (S_2_1[0], "indexing a
+  scalar"); vecmax(db(...)).
