@@ -73,14 +73,7 @@ class Bias:
         gates = sorted({(round(sh.dbox.left, 3), round(sh.dbox.right, 3)) for sh in pc.shapes(po).each()})
         aw = pc.dbbox().right if kind == 'nmos' else pc.dbbox().right - 0.31
 
-        def lr(layer, x1, y1, x2, y2):
-            b = T * db.DBox(x1, y1, x2, y2)
-            self.r(layer, b.left, b.bottom, b.right, b.top)
-
-        def lv(lower, xx, yy):
-            p = T * db.DPoint(xx, yy)
-            self.via(lower, p.x, p.y)
-            return p
+        lr, lv = self.framed(T)
 
         xg = xs[0] - 0.7
         lr('GatPoly', xg - 0.15, wf + 0.18, max(gates[-1][1], sum(gates[-1]) / 2 + 0.15), wf + 0.58)
@@ -125,12 +118,8 @@ class Bias:
                 x = self.mos(kind, wf, l, ng, x, y0, down, nets, bus, ch) + GAP
         return x0, x - GAP, h
 
-    # --- HBT units (npn13G2 Nx=1) at 6.7 um pitch: local frame with the collector toward the
-    # channel (+y) and the substrate ties and emitter strap at local y -4.3 to -3.45
-    def hbts(self, units, x0, y0, down, ch):
-        """units: list of (c, b) nets, or None for a dummy (collector, base and emitter on vss)."""
-        T = db.DCplxTrans(1, 0, down, 0, y0)
-
+    def framed(self, T):
+        """Rectangle and via helpers in a local frame T: lr(layer, x1, y1, x2, y2), lv(lower, x, y)."""
         def lr(layer, x1, y1, x2, y2):
             b = T * db.DBox(x1, y1, x2, y2)
             self.r(layer, b.left, b.bottom, b.right, b.top)
@@ -139,6 +128,15 @@ class Bias:
             p = T * db.DPoint(xx, yy)
             self.via(lower, p.x, p.y)
             return p
+        return lr, lv
+
+    # --- HBT units (npn13G2 Nx=1) at 6.7 um pitch: local frame with the collector toward the
+    # channel (+y) and the substrate ties and emitter strap at local y -4.3 to -3.45
+    def hbts(self, units, x0, y0, down, ch):
+        """units: list of (c, b) nets, or None for a dummy (collector, base and emitter on vss)."""
+        T = db.DCplxTrans(1, 0, down, 0, y0)
+
+        lr, lv = self.framed(T)
         xs = []
         for i, u in enumerate(units):
             x = x0 + 3.35 + 6.7 * i
