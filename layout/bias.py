@@ -436,13 +436,6 @@ def draw(layout):
         if x2 < rN and b.free(x1, y1_, x2, y2_):
             stack(c, db.DBox(x1, y1_, x2, y2_), 'M2', 'M5')
             b.claim(x1, y1_, x2, y2_, 'vss')
-    # channel A to G: one Metal4 column a net
-    for net in ['pg', 'ba', 'x', 'pb']:
-        ya, yg = b.chan['A'][net], b.chan['G'][net]
-        xa_ = b.find_x(net, ya, yg, lA + 1, rA - 1, (lA + rA) / 2)
-        b.vertical(net, xa_, ya, yg)
-        b.span.setdefault(('A', net), []).append(xa_)
-        b.span.setdefault(('G', net), []).append(xa_)
     # Cx's top plate up on TopMetal1 to x's track in G: a landing of its own (pads that fit a track)
     yx = b.chan['G']['x']
     xs = b.find_x('x', yx - 0.6, yx + 0.6, caps['cx'][0] + 4.0, caps['cx'][0] + 40.0, caps['cx'][0] + 8.0)
