@@ -154,6 +154,8 @@ PASS.
 
 Both build what they need (the controller's library, the layout) themselves. Others:
 `make flow` (the controller through the kit's stock OpenROAD flow), `make flow-picture`,
+`make picture` (docs/core_layout.png and docs/macro_floorplan.png, from the drawn core and the
+flow's GDS),
 `make model-params` (tests/cases/model_tt.params from the model bench at tt), `make plots`
 (the datasheet's plots from the last `make signoff`; ImageMagick; `python3 docs/plots.py RUN
 --tables` prints the datasheet's gain and band tables from a run folder RUN), and the recorded
@@ -166,7 +168,8 @@ crossings`; their configurations sit in subfolders of signoff/, which CI does no
 The project needs the sign-off command `signoff` (installed on the design machine; `signoff
 help`). It runs every bench at the four corners of the specification (tt; ss_hot; ss_cold;
 ff_cold) and the 30-sample mismatch run, holds each figure to the locked limits, and runs DRC,
-LVS and extraction of each drawn block in its own configuration (signoff/CELL.toml). Its last
+LVS and extraction of each drawn block in its own configuration (signoff/CELL.toml: the
+five leaves and the drawn top, skarn_core, each with one row on it alone). Its last
 line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that
 failed is on the pending list, `signoff/pending`, which CI prints: every row not yet met,
 with its figure and reason, and every part not built yet.
