@@ -1342,3 +1342,17 @@ Failures met drawing the top, each with its cause and fix:
   error.
 - core_gain's deck indexed the single point of a one-point `.sp` (S_2_1[0], "indexing a
   scalar"); vecmax(db(...)).
+- The first `.ci/run` of the drawn top (clean clone of commit 2d53c97) timed out: the trim bench
+  at ss_cold and ff_cold (40 minutes), the model bench at three corners (10) and the strong bench
+  (15). Cause: the drawn bias is extracted finger by finger, 117 PMOS and 19 NMOS in place of
+  the schematic's 17 devices, most of them PSP models: a scratch run of the trim loop's first
+  200 ns at ss_cold took 11.7 ms a timepoint (33,740 points, 395 s) against 7.4 ms (35,490
+  points, 263 s) on the netlists of the run before the bias was drawn. Fix for now: the
+  benches' time-outs raised (trim 75, model 30, strong 30 minutes); the trim time and the CI
+  time stay in the pending list. Merging each mirror's parallel fingers into one device a
+  group for simulation (the kit's `m`) would take the count back under the old one.
+- The bias's planted net slip (Rf2 fed from vb1) was a patch of spice/bias.sp, caught by gm2 in
+  the power bench; with the bias drawn, every bench simulates its extracted layout, which that
+  patch does not reach. The same slip is now planted in layout/bias.py
+  (tests/faults/bias_rf2_from_vb1_drawn.patch, signoff/bias.toml): row gm_stage falls to 114.4 mS
+  at ss_hot (limit 131.5; `signoff run signoff/bias.toml`, faults group).
