@@ -66,84 +66,89 @@ The macro's floorplan, the controller (the flow's GDS) placed beside skarn_core 
 
 ## Results
 
-From `.ci/run` (`make test`) in a clean clone of commit e6f0b2c with an empty HOME on
+From `.ci/run` (`make test`) in a clean clone of commit a7da6bb with an empty HOME on
 2026-12-25; CI makes them again and leaves them in build/signoff/skarn_lna/spec/table.md. Every
-figure is from the drawn blocks' **extracted** netlists (both stages, the detector pair and the
-comparator, capacitance only), with the rest from their SPICE netlists; signoff labels such
-mixed runs "on the schematic". Worst over the four corners tt, ss_hot, ss_cold, ff_cold unless
-a corner is named; the offset is 30 fixed-seed mismatch samples at tt; the strong rows are at
-ss_cold and ff_cold. Rows from gain_held on are the project's own.
+whole-macro figure is from the drawn core's **extracted** netlist (skarn_core flat, capacitance
+only) with the two lumped coils; the benches on a few blocks (strong, bias_step, offset, the
+model's block runs) use the leaves' own extracted netlists; the coils and, in those benches, the
+kit buffers come from their SPICE netlists, so signoff labels the runs "on the schematic". Worst
+over the four corners tt, ss_hot, ss_cold, ff_cold unless a corner is named; the offset is 30
+fixed-seed mismatch samples at tt; the strong rows are at ss_cold and ff_cold. Rows from
+gain_held on are the project's own.
 
 | row | limit | worst | where | least .. greatest | status |
 |---|---|---|---|---|---|
 | function_tt: code error of the closed loop at tt | at most 1 LSB | 0 | tt | 0 .. 0 | met |
-| function: code error of the closed loop | at most 1 LSB | 1 | ff_cold | 0 .. 1 | met |
-| gain after trim, 5.8 GHz | at least 14, at most 17 dB | 14.743 | ff_cold | 14.743 .. 15.813 | met |
-| gain before trim (midcode) | no limit dB | 16.468 | tt | 16.043 .. 16.468 | measured (stretch) |
-| NF over the band, every code | at most 4.5 dB | 3.7195 | ss_hot | 2.4444 .. 3.7195 | met |
-| S11 over the band, every code | at most -8 dB | -12.113 | ss_hot | -18.55 .. -12.113 | met |
-| K, 0.1 to 20 GHz, every code | at least 1 | 2.0604 | ff_cold | 2.0604 .. 2.896 | met |
-| PSRR, 1 to 200 MHz, every code | at least 30 dB | 46.3 | ss_hot | 46.3 .. 48.353 | met |
-| offset, mean +/- 3 sigma, 30 samples at tt | at least -0.8, at most 0.8 dB | -0.5549 | tt, 3sigma of 30 samples | -0.5549 .. 0.40977 | met |
-| power, tt, trim idle | at most 16 mW | 10.203 | tt | 10.203 .. 10.203 | met |
-| ringing 20 to 40 ns after a kick | at most -40 dB | -130.33 | ff_cold | -136.71 .. -130.33 | met |
-| model against the transistors | at most 0.5 dB | 0.30459 | tt | 0.25744 .. 0.30459 | met |
+| function: code error of the closed loop | at most 1 LSB | 1 | ss_hot | 0 .. 1 | met |
+| gain after trim, 5.8 GHz | at least 14, at most 17 dB | 14.967 | ff_cold | 14.967 .. 15.546 | met |
+| gain before trim (midcode) | no limit dB | 16.195 | tt | 15.775 .. 16.195 | measured (stretch) |
+| NF over the band, every code | at most 4.5 dB | 3.7299 | ss_hot | 2.4428 .. 3.7299 | met |
+| S11 over the band, every code | at most -8 dB | -11.725 | ss_hot | -18.245 .. -11.725 | met |
+| K, 0.1 to 20 GHz, every code | at least 1 | 2.1987 | ff_cold | 2.1987 .. 3.2462 | met |
+| PSRR, 1 to 200 MHz, every code | at least 30 dB | 45.597 | ss_hot | 45.597 .. 47.52 | met |
+| offset, mean +/- 3 sigma, 30 samples at tt | at least -0.8, at most 0.8 dB | -0.66507 | tt, 3sigma of 30 samples | -0.66507 .. 0.53564 | met |
+| power, tt, trim idle | at most 16 mW | 10.228 | tt | 10.228 .. 10.228 | met |
+| ringing 20 to 40 ns after a kick | at most -40 dB | -129.48 | ff_cold | -136.12 .. -129.48 | met |
+| model against the transistors | at most 0.5 dB | 0.3335 | ff_cold | 0.23475 .. 0.3335 | met |
 | logic bench failures | at most 0 | 0 | tt | 0 .. 0 | met |
 | reset test: unknown outputs | at most 0 | 0 | tt | 0 .. 0 | met |
 | flow: route violations | at most 0 | 0 | tt | 0 .. 0 | met |
 | flow: setup slack | at least 0 ns | 1.1759 | slow Liberty | 1.1759 .. 1.1759 | met |
 | flow: hold slack | at least 0 ns | 0.0952 | fast Liberty | 0.0952 .. 0.0952 | met |
-| IIP3 at tt (stretch) | at least -10 dBm | -11.884 | tt | -11.884 .. -11.884 | missed (stretch) |
-| S22 over the band (stretch) | at most -10 dB | -2.7703 | ff_cold | -4.3705 .. -2.7703 | missed (stretch) |
-| gain_held: code fused at 27 C, 1.2 V | at least 14, at most 17 dB | 15.192 | tt | 15.192 .. 15.451 | met |
-| psrr_hiz: PSRR into 500 ohm ∥ 0.2 pF (stretch) | at least 30 dB | 30.468 | ss_hot | 30.468 .. 31.543 | met (stretch) |
-| strong_ib1, strong_ib2: mean base currents, -10 dBm | at least 0 uA | 2.6066 | ff_cold (Q1) | 2.6066 .. 15.452 | met |
-| strong_vcb1, strong_vcb2: peak Vcb, -10 dBm | at most 5.1 V | 1.2648 | ff_cold (Q2) | 0.64977 .. 1.2648 | met |
-| strong_vce1, strong_vce2: peak Vce (stretch) | no limit V | 1.8258 | ff_cold (Q2) | 1.4134 .. 1.8258 | measured (stretch) |
-| strong_recovery: gain 1 us after the tone | at least -0.1, at most 0.1 dB | -0.0044 | ss_cold | -0.0044 .. 0.0039 | met |
-| drift at codes 0, 7, 8, 15 (stretch) | at least -0.33, at most 0.33 dB | -0.67981 | ss_hot | -0.67981 .. 0.49264 | missed (stretch) |
+| IIP3 at tt (stretch) | at least -10 dBm | -12.307 | tt | -12.307 .. -12.307 | missed (stretch) |
+| S22 over the band (stretch) | at most -10 dB | -2.5535 | ff_cold | -4.1045 .. -2.5535 | missed (stretch) |
+| gain_held: code fused at 27 C, 1.2 V | at least 14, at most 17 dB | 15.049 | ss_hot | 15.049 .. 15.477 | met |
+| psrr_hiz: PSRR into 500 ohm ∥ 0.2 pF (stretch) | at least 30 dB | 29.797 | ss_hot | 29.797 .. 30.743 | missed (stretch) |
+| strong_ib1, strong_ib2: mean base currents, -10 dBm | at least 0 uA | 2.7213 | ff_cold (Q1) | 2.7213 .. 16.165 | met |
+| strong_vcb1, strong_vcb2: peak Vcb, -10 dBm | at most 5.1 V | 1.2921 | ff_cold (Q2) | 0.63746 .. 1.2921 | met |
+| strong_vce1, strong_vce2: peak Vce (stretch) | no limit V | 1.8556 | ff_cold (Q2) | 1.404 .. 1.8556 | measured (stretch) |
+| strong_recovery: gain 1 us after the tone | at least -0.1, at most 0.1 dB | -0.0042 | ss_cold | -0.0042 .. 0.0040 | met |
+| drift at codes 0, 7, 8, 15 (stretch) | at least -0.33, at most 0.33 dB | -0.6977 | ss_hot | -0.6977 .. 0.50334 | missed (stretch) |
 | trim_fail: FAIL after the loop | at most 0 | 0 | tt | 0 .. 0 | met |
-| spare_low: target minus code 0 | at least 1.8 dB | 2.1102 | tt | 2.1102 .. 2.4581 | met |
-| spare_high: code 15 minus target | at least 1.8 dB | 2.5521 | ss_hot | 2.5521 .. 4.9042 | met |
-| steps: smallest step | at least 0.2 dB | 0.24581 | ss_hot | 0.24581 .. 0.424 | met |
-| steps_max: largest step | at most 0.6 dB | 0.53614 | ff_cold | 0.37615 .. 0.53614 | met |
-| k_ground: K with 0.1 nH on each ground pin | at least 1 | 1.4131 | ff_cold | 1.4131 .. 2.5548 | met |
-| gm1: stage 1 Ic/Vt | at least 131.5, at most 177.9 mS | 142.98 | ss_hot | 142.98 .. 165.92 | met |
-| gm2: stage 2 Ic/Vt | at least 131.5, at most 177.9 mS | 142.86 | ss_hot | 142.86 .. 164.18 | met |
-| bias_ring: bias loop after a supply step | at most -12.6 dB | -19.735 | ss_cold | -21.658 .. -19.735 | met |
-| iref_headroom | at least 0.35 V | 0.49347 | ss_hot | 0.49347 .. 0.84517 | met |
-| det_cm: detector common mode | at least 0.15, at most 0.25 V | 0.23378 | ss_hot | 0.21668 .. 0.23378 | met |
-| offset_det (stretch) | at least -0.8, at most 0.8 dB | -0.41349 | tt, 3sigma of 30 samples | -0.41349 .. 0.35679 | met (stretch) |
-| offset_comp (stretch) | at least -0.8, at most 0.8 dB | -0.2478 | tt, 3sigma of 30 samples | -0.2478 .. 0.15938 | met (stretch) |
+| spare_low: target minus code 0 | at least 1.8 dB | 2.4507 | tt | 2.4507 .. 2.7989 | met |
+| spare_high: code 15 minus target | at least 1.8 dB | 2.2187 | ss_hot | 2.2187 .. 4.6637 | met |
+| steps: smallest step | at least 0.2 dB | 0.23068 | ss_hot | 0.23068 .. 0.43232 | met |
+| steps_max: largest step | at most 0.6 dB | 0.54464 | ff_cold | 0.38114 .. 0.54464 | met |
+| k_ground: K with 0.1 nH on each ground pin | at least 1 | 1.2966 | ff_cold | 1.2966 .. 2.6435 | met |
+| gm1: stage 1 Ic/Vt | at least 131.5, at most 177.9 mS | 166.19 | ff_cold | 143.34 .. 166.19 | met |
+| gm2: stage 2 Ic/Vt | at least 131.5, at most 177.9 mS | 143.22 | ss_hot | 143.22 .. 164.45 | met |
+| bias_ring: bias loop after a supply step | at most -12.6 dB | -20.448 | ss_cold | -23.277 .. -20.448 | met |
+| iref_headroom | at least 0.35 V | 0.49346 | ss_hot | 0.49346 .. 0.84517 | met |
+| det_cm: detector common mode | at least 0.15, at most 0.25 V | 0.23399 | ss_hot | 0.21703 .. 0.23399 | met |
+| offset_det (stretch) | at least -0.8, at most 0.8 dB | -0.48685 | tt, 3sigma of 30 samples | -0.48685 .. 0.46824 | met (stretch) |
+| offset_comp (stretch) | at least -0.8, at most 0.8 dB | -0.31771 | tt, 3sigma of 30 samples | -0.31771 .. 0.2069 | met (stretch) |
 | trim_spread: model trims outside 14 to 17 dB, of 1,000 (from the model) | at most 0 | 0 | tt | 0 .. 0 | met (from the model) |
 
 The closed loop at each corner (trim bench, same run):
 
 | corner | code reached / nearest | gain after trim (dB) | target (dB) | trip_db (delta + e) | compression (dB) | steps (dB) | spare low / high (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 5 / 5 | 15.19 | 15.31 | 0.01 | 0.12 | 0.36 to 0.44 | 2.11 / 4.03 |
-| ss_hot | 7 / 7 | 15.66 | 15.60 | -0.01 | 0.25 | 0.25 to 0.39 | 2.36 / 2.55 |
-| ss_cold | 7 / 7 | 15.81 | 15.58 | 0.30 | 0.32 | 0.27 to 0.38 | 2.30 / 2.91 |
-| ff_cold | 5 / 6 | 14.74 | 14.96 | 0.02 | -0.03 | 0.42 to 0.54 | 2.46 / 4.90 |
+| tt | 6 / 6 | 15.34 | 15.32 | -0.03 | 0.14 | 0.35 to 0.44 | 2.45 / 3.74 |
+| ss_hot | 7 / 8 | 15.39 | 15.62 | -0.07 | 0.27 | 0.23 to 0.38 | 2.66 / 2.22 |
+| ss_cold | 7 / 7 | 15.55 | 15.59 | 0.24 | 0.33 | 0.26 to 0.38 | 2.61 / 2.58 |
+| ff_cold | 6 / 6 | 14.97 | 14.98 | -0.02 | -0.02 | 0.43 to 0.54 | 2.80 / 4.66 |
 
 DONE rises 1165 ns after TRIM_EN at every corner, FAIL = 0. The target is the loop's own: the
-gain at which RF_OUT's amplitude equals REF_IN's (14.96 to 15.60 dB over the corners). With the
-chip's ground path the trim law was re-sized on extracted netlists (Rb 310 ohm, branches
-2100/2^i ohm, Cc 0.45 pF), the input match with it (Rf1 290 ohm, L1 0.9 nH), and each stage's
-supply isolated from VDD by 6.8 ohm, which keeps each tank's current on its own ground pin (it
-had cost 0.6 dB at code 15 and the model's agreement; design notes, The chip's ground and pads).
-The decision shift was not re-sized with it: the decision lies 0.01 dB above the target at tt,
-and ff_cold lands one code low (pending). Outside CI, recorded: the range at 0, 50 and 100 pH
-(`make ground-range`), the decision at 0, 90, 180 and 270 degrees between the tones (`make
-phase`: spread 0.059 dB at tt, 0.007 at ss_cold), input P1dB -21.4 dBm at tt (`make p1db`).
-`signoff/pending` lists the parts not built (the drawn top skarn_core with the detector taps at
-the pins, the bias drawn, the Vcb limit's source) and every budget of the architecture not met.
-The four planted faults are caught in the same CI run: two circuit faults (stage 2's bias
-filter fed from vb1, which fails gm2; the REF termination drawn at twice its length, which
-fails trim_spread), one layout fault (det_pair's input caps wired to the other side's bases,
-which fails LVS) and one logic fault (the controller's FAIL ends swapped, which fails
-logic_bench). The four drawn blocks' own configurations (DRC, LVS, one row each) end SIGNOFF
-PASS.
+gain at which RF_OUT's amplitude equals REF_IN's (14.98 to 15.62 dB over the corners). The trim
+law (Rb 310 ohm, branches 2100/2^i ohm, Cc 0.45 pF), the input match (Rf1 290 ohm, L1 0.9 nH) and
+each stage's 6.8 ohm supply isolation were sized with the chip's ground path (design notes, The
+chip's ground and pads); on the drawn top the gain at every code is about 0.3 dB lower than on
+the leaves under the schematic level above (tt; the straps beyond the leaves' own capacitance
+carry 51 fF on c1, 22 fF on c2 and 65 fF on RF_OUT). The decision shift was not re-sized: the decision
+lies 0.03 to 0.07 dB under the target at tt, ss_hot and ff_cold, and ss_hot lands one code low
+(row function: 1 LSB, its limit; pending). Two straps lie in series inside one extracted net each
+(c1 between the stages, RF_OUT from Cout to its pin): scratch runs put them at +0.15 to +0.67 dB
+of gain at every code, in no signed-off run (pending). Outside CI, recorded before the top was
+drawn: the range at 0, 50 and 100 pH (`make ground-range`), the decision at 0, 90, 180 and 270
+degrees between the tones (`make phase`: spread 0.059 dB at tt, 0.007 at ss_cold, on det_pair's
+own extraction), input P1dB -21.4 dBm at tt (`make p1db`). `signoff/pending` lists the part not
+built (the Vcb limit's source) and every budget of the architecture not met. The planted faults
+are caught in the same CI run: in signoff/skarn_lna.toml the REF termination drawn at twice its
+length (fails trim_spread) and the controller's FAIL ends swapped (fails logic_bench); in the
+leaves' and the top's own configurations det_pair's input caps wired to the other side's bases
+and a substrate tie under skarn_core's VSS1 strap (both fail LVS), and the drawn bias's Rf2 fed
+from vb1 (fails gm_stage). The six drawn configurations (five leaves and skarn_core; DRC, LVS,
+one row each) end SIGNOFF PASS.
 
 ## Two commands
 
@@ -215,12 +220,11 @@ configurations, the locked limits and `pending`; `tests/` the unit tests, the lo
 ## CI
 
 `.ci/run` installs the Debian packages it calls, checks that the machine's tools are there,
-and runs `make test`. The whole run took 44 minutes (2638 s) on 8 cores, in a clean clone of
-commit e6f0b2c with an empty HOME on 2026-12-25 (SIGNOFF PASS for skarn_lna, 34 of 34 spec
-items, and for the four drawn blocks' own configurations; the four planted faults caught); the
-trim bench's four corners, in parallel, are the long pole, then the faults' reruns. Later
-commits change comments and documents only; `.ci/run` on a clean clone of the last of them,
-commit 4e7fff0, with an empty HOME, ended the same (SIGNOFF PASS everywhere, the same figures)
-but took 57.5 minutes (3452 s) with nothing else of the project's running: on this shared
-machine the run takes 44 to 58 minutes, so the 45-minute budget is not held (pending row
-ci_time).
+and runs `make test`. The whole run took 62 minutes (3734 s) on 8 cores, in a clean clone of
+commit a7da6bb with an empty HOME on 2026-12-25: SIGNOFF PASS for skarn_lna (34 of 34 spec
+items, its two planted faults caught) and for the six drawn configurations (the five leaves and
+skarn_core, with their three planted faults caught). The trim bench's four corners, in
+parallel, are the long pole (29 to 34 minutes each, the drawn bias's extracted fingers making
+each timepoint 1.6 times as costly), then the faults' reruns (10 minutes): the 45-minute budget
+is not held (pending rows ci_time and trim_time). Later commits change documents and add one
+unit test file (tests/test_model_straps.py, run by `make unit-test`).

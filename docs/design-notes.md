@@ -1356,3 +1356,12 @@ Failures met drawing the top, each with its cause and fix:
   patch does not reach. The same slip is now planted in layout/bias.py
   (tests/faults/bias_rf2_from_vb1_drawn.patch, signoff/bias.toml): row gm_stage falls to 114.4 mS
   at ss_hot (limit 131.5; `signoff run signoff/bias.toml`, faults group).
+
+On the drawn top (`.ci/run` on a clean clone of commit a7da6bb, extracted): every row of
+signoff/skarn_lna.toml met at the four corners, 34 of 34. The closed loop lands on the nearest
+code at tt (6, 15.34 dB), ss_cold (7, 15.55 dB) and ff_cold (6, 14.97 dB) and one below at ss_hot
+(7, 15.39 dB against 8), trip_db -0.03, -0.07, +0.24 and -0.02 dB; spare_low at least 2.45 dB
+(tt), spare_high at least 2.22 dB (ss_hot); steps 0.23 to 0.54 dB; NF at most 3.73 dB; S11 at
+most -11.73 dB; K at least 2.20 and 1.30 with 0.1 nH on each ground pin (ff_cold); PSRR at least
+45.6 dB; offset -0.67 to +0.54 dB; model 0.23 to 0.33 dB. The stretch row psrr_hiz fell from
+30.47 to 29.80 dB at ss_hot and is missed.
