@@ -135,7 +135,7 @@ each stage's 6.8 ohm supply isolation were sized with the chip's ground path (de
 chip's ground and pads); on the drawn top the gain at every code is about 0.3 dB lower than on
 the leaves under the schematic level above (tt; the straps beyond the leaves' own capacitance
 carry 51 fF on c1, 22 fF on c2 and 65 fF on RF_OUT). The decision shift was not re-sized: the decision
-lies 0.03 to 0.07 dB under the target at tt, ss_hot and ff_cold, and ss_hot lands one code low
+lies 0.02 to 0.07 dB under the target at tt, ss_hot and ff_cold, and ss_hot lands one code low
 (row function: 1 LSB, its limit; pending). Two straps lie in series inside one extracted net each
 (c1 between the stages, RF_OUT from Cout to its pin): scratch runs put them at +0.15 to +0.67 dB
 of gain at every code, in no signed-off run (pending). Outside CI, recorded before the top was
@@ -226,5 +226,6 @@ items, its two planted faults caught) and for the six drawn configurations (the 
 skarn_core, with their three planted faults caught). The trim bench's four corners, in
 parallel, are the long pole (29 to 34 minutes each, the drawn bias's extracted fingers making
 each timepoint 1.6 times as costly), then the faults' reruns (10 minutes): the 45-minute budget
-is not held (pending rows ci_time and trim_time). Later commits change documents and add one
-unit test file (tests/test_model_straps.py, run by `make unit-test`).
+is not held (pending rows ci_time and trim_time). `.ci/run` on a clean clone of commit 48144fb
+(documents and tests/test_model_straps.py added) ended the same, SIGNOFF PASS everywhere, in 66
+minutes (3933 s); later commits change documents only.
