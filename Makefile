@@ -16,7 +16,7 @@ FLOW_GDS   := $(FLOW_DIR)/results/ihp-sg13g2/trim_sar/base/6_final.gds
 
 CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR) $(FLOW_DIR) build/model-params
 
-.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff plots flow flow-picture model-params phase p1db ground-range
+.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim trim-step test unit-test signoff plots flow flow-picture model-params phase p1db ground-range
 
 all: rtl
 
@@ -150,6 +150,16 @@ p1db: layout
 
 trim: $(COSIM_SO) layout
 	signoff sim signoff/skarn_lna.toml trim --corner tt
+
+# The loop deck's time step against half of it (outside CI): the closed loop at tt with the
+# trim bench's 8 ps and with 4 ps, side by side on two threads; the trip must agree within 0.05 dB.
+trim-step: $(COSIM_SO) layout
+	@mkdir -p build/trim-step; rc=0; \
+	signoff sim signoff/skarn_lna.toml trim --corner tt --out build/trim-step/8ps > build/trim-step/8ps.log 2>&1 & p8=$$!; \
+	TRIM_STEP_PS=4 signoff sim signoff/skarn_lna.toml trim --corner tt --out build/trim-step/4ps > build/trim-step/4ps.log 2>&1 & p4=$$!; \
+	wait $$p8 || rc=1; wait $$p4 || rc=1; \
+	for s in 8ps 4ps; do echo "== $$s"; grep -E "^(trip_db|code|settle_mv|unresolved|done_ns) " build/trim-step/$$s/spec/trim/tt/run.log; done; \
+	python3 benches/step_check.py build/trim-step/8ps/spec/trim/tt/run.log build/trim-step/4ps/spec/trim/tt/run.log || rc=1; exit $$rc
 
 unit-test:
 	python3 -m unittest discover -s tests -p 'test_*.py'

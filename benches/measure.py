@@ -147,3 +147,49 @@ def worst_signed(figures):
     if not figures:
         raise MeasureError("no figures to take the worst of")
     return max(figures, key=abs)
+
+
+def sar_counts(text):
+    """The counts W and S that rtl/trim_sar.sv declares as its parameters' defaults, so that the
+    benches time their reads from the controller as built. Each must be declared once, as
+    `parameter int W = N` (S alike); anything else fails."""
+    counts = {}
+    for name in ("W", "S"):
+        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\b", text)
+        if len(found) != 1:
+            raise MeasureError(f"the controller declares {len(found)} defaults for {name} (one expected)")
+        counts[name] = int(found[0])
+    if counts["W"] < 1 or counts["S"] < 3:
+        raise MeasureError(f"W = {counts['W']}, S = {counts['S']}: the controller needs W >= 1 and S >= 3")
+    return counts["W"], counts["S"]
+
+
+def decision_edges(w, s):
+    """The clock edges (counted from TRIM_EN's rise) on which the controller decides bit 3 to
+    bit 0 and then compares the final code (DONE): two reset-synchroniser edges, one start edge,
+    W edges of start-up, then S edges a decision."""
+    return [3 + w + s * (k + 1) for k in range(5)]
+
+
+def unsettled_mv(pairs):
+    """The largest change of deta - detb (mV) over the stretch before a strobe: pairs of
+    (difference at the strobe, difference a fixed time before it), volts. An empty list fails."""
+    pairs = list(pairs)
+    if not pairs:
+        raise MeasureError("no decisions to judge the settling of")
+    return max(abs(late - early) for late, early in pairs) * 1e3
+
+
+def unresolved(levels, vdd):
+    """How many decisions the controller sampled from a comparator output that was not yet at a
+    logic rail: levels are (output at the sample, output a fixed time before it), volts; one
+    counts when either lies between 10 % and 90 % of VDD or the two differ in logic value."""
+    levels = list(levels)
+    if not levels:
+        raise MeasureError("no decisions to judge the resolution of")
+    count = 0
+    for at, before in levels:
+        rails = [0 if v < 0.1 * vdd else 1 if v > 0.9 * vdd else None for v in (at, before)]
+        if None in rails or rails[0] != rails[1]:
+            count += 1
+    return count

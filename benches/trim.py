@@ -14,21 +14,33 @@ import measure  # noqa: E402
 COSIM = ROOT / "build/cosim/trim_sar_cosim.so"
 MIDCODE = 8
 TRIM_EN_RISE_NS = 20.0
-STOP_NS = 1240.0             # DONE rises about 1.18 us after TRIM_EN (59 clocks)
 REF_OVER_RF_DB = 15.5        # the tester's pad between the two tones
 FUSE_CODE = 5                # the code the FUSE pins hold during the run (seen while TRIM_EN = 0)
 CLOCK_NS = 20.0
-# rtl/trim_sar.sv (W = 16, S = 8) decides bit 3 to bit 0 on clock edges 27, 35, 43 and 51 and
-# compares the final code once more on edge 59 (DONE), each time with the comparator's output
-# as the cmp synchroniser took it two edges earlier. Edge N (the Nth after TRIM_EN rises) is
-# the bench clock's rise N + 1 (its first rise, at 5 ns, comes before TRIM_EN).
-DECISION_EDGES = [27, 35, 43, 51, 59]
-DONE_EDGE = 59
-# det_en rises on edge 3 and falls with DONE: the bench clock's rises 4 and 60 (5 ns + 20 ns each)
+# The controller's counts as rtl/trim_sar.sv declares them: it decides bit 3 to bit 0 on clock
+# edges 3 + W + S, ... and compares the final code once more S edges later (DONE), each time with
+# the comparator's output as the cmp synchroniser took it two edges earlier. Edge N (the Nth
+# after TRIM_EN rises) is the bench clock's rise N + 1 (its first rise, at 5 ns, comes before
+# TRIM_EN). The comparator's latch decides on the falling edge before that sample, which is the
+# bench clock's fall N - 2 for the decision on edge N.
+W, S = measure.sar_counts((ROOT / "rtl/trim_sar.sv").read_text())
+DECISION_EDGES = measure.decision_edges(W, S)
+DONE_EDGE = DECISION_EDGES[-1]
+# det_en rises on edge 3 and falls with DONE: the bench clock's rises 4 and DONE_EDGE + 1
 DETEN_ON_NS = 5.0 + CLOCK_NS * 3
 DETEN_OFF_NS = 5.0 + CLOCK_NS * DONE_EDGE
-WINDOW_NS = 60.0             # amplitudes over the last 60 ns before each sample (the code
-                             # changed 120 ns before it)
+STOP_NS = DETEN_OFF_NS + 55.0  # DONE, then the held code read 54 ns later
+# The code under trial changes on edge N - S and the latch decides (S - 2.5) clocks later: the
+# amplitudes are read over the second half of that stretch, ending at the strobe; deta - detb as
+# its mean over the last 12 periods of 5.8 GHz (2.07 ns) before the strobe, and the same 5 ns
+# earlier, for the settling row.
+WINDOW_NS = (S - 2.5) * CLOCK_NS / 2
+DDET_NS = 12 / 5.8
+SETTLE_LOOK_NS = 5.0
+# The controller's sample of cmp, and the level it had this long before (the resolution row).
+RESOLVE_LOOK_NS = 2.0
+# The loop deck's largest time step (ps); `make trim-step` runs it at half this step.
+STEP_PS = float(os.environ.get("TRIM_STEP_PS", "8"))
 DRIFT_CODES = [0, 7, 8, 15]
 
 
@@ -127,7 +139,7 @@ adac [d_c0 d_c1 d_c2 d_c3 d_den d_done d_fail] [l_code0 l_code1 l_code2 l_code3 
 * the step collapsed at det_en's rising edge (tt and ss_hot, "timestep too small" at the
 * reference HBT QR); held over the whole run the tighter tolerance took 70 to 90 % longer.
 .option reltol=1e-3 chgtol=1e-16
-.tran 8p {STOP_NS:g}n 0 8p
+.tran {STEP_PS:g}p {STOP_NS:g}n 0 {STEP_PS:g}p
 .save v(REF_IN) v(RF_OUT) v(VSS2) v(xdut.xcore.deta) v(xdut.xcore.detb) v(l_cmp) v(l_clk) v(l_done) v(l_fail)
 + v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_deten) v(vddp)
 .control
@@ -173,9 +185,10 @@ echo "loop_done = $&dn"
 
 
 def decisions(vdd):
-    """Control lines that print, for each decision, the instant the comparator was sampled, the
-    code under trial, RF_OUT's and REF_IN's amplitudes over the window before it, deta - detb
-    (mean over the last 10 ns) and the comparator's output at that instant."""
+    """Control lines that print, for each decision, the controller's sample of cmp and the
+    latch's strobe before it, the code under trial, RF_OUT's and REF_IN's amplitudes over the
+    window before the strobe, deta - detb at the strobe and SETTLE_LOOK_NS before it (means over
+    DDET_NS), and the comparator's output at the sample and RESOLVE_LOOK_NS before it."""
     lines = ["let wt = 2*pi*5.8e9*time", "let out_s = (v(RF_OUT)-v(VSS2))*sin(wt)", "let out_c = (v(RF_OUT)-v(VSS2))*cos(wt)",
              "let ddet = v(xdut.xcore.deta) - v(xdut.xcore.detb)",
              f"meas tran te_done when v(l_clk)={vdd / 2:g} rise={DONE_EDGE + 1}",
@@ -183,19 +196,27 @@ def decisions(vdd):
     for k, edge in enumerate(DECISION_EDGES):
         lines += [
             f"meas tran ts{k} when v(l_clk)={vdd / 2:g} rise={edge - 2 + 1}",
-            f"let ta{k} = ts{k} - {WINDOW_NS:g}n",
-            f"let tb{k} = ts{k} - 10n",
-            f"meas tran os{k} integ out_s from=$&ta{k} to=$&ts{k}",
-            f"meas tran oc{k} integ out_c from=$&ta{k} to=$&ts{k}",
-            f"meas tran rs{k} integ ref_s from=$&ta{k} to=$&ts{k}",
-            f"meas tran rc{k} integ ref_c from=$&ta{k} to=$&ts{k}",
-            f"meas tran dd{k} avg ddet from=$&tb{k} to=$&ts{k}",
+            f"meas tran tl{k} when v(l_clk)={vdd / 2:g} fall={edge - 2}",
+            f"let ta{k} = tl{k} - {WINDOW_NS:g}n",
+            f"let tb{k} = tl{k} - {DDET_NS:.6g}n",
+            f"let tc{k} = tl{k} - {SETTLE_LOOK_NS + DDET_NS:.6g}n",
+            f"let td{k} = tl{k} - {SETTLE_LOOK_NS:g}n",
+            f"let tr{k} = ts{k} - {RESOLVE_LOOK_NS:g}n",
+            f"meas tran os{k} integ out_s from=$&ta{k} to=$&tl{k}",
+            f"meas tran oc{k} integ out_c from=$&ta{k} to=$&tl{k}",
+            f"meas tran rs{k} integ ref_s from=$&ta{k} to=$&tl{k}",
+            f"meas tran rc{k} integ ref_c from=$&ta{k} to=$&tl{k}",
+            f"meas tran dd{k} avg ddet from=$&tb{k} to=$&tl{k}",
+            f"meas tran de{k} avg ddet from=$&tc{k} to=$&td{k}",
             f"meas tran cm{k} find v(l_cmp) at=$&ts{k}",
+            f"meas tran cr{k} find v(l_cmp) at=$&tr{k}",
         ] + [f"meas tran cb{k}{n} find v(l_code{n}) at=$&ts{k}" for n in range(4)] + [
             f"let oa{k} = 2/{WINDOW_NS:g}n*sqrt(os{k}^2+oc{k}^2)",
             f"let ra{k} = 2/{WINDOW_NS:g}n*sqrt(rs{k}^2+rc{k}^2)",
-            f'echo "dec{k}_t = $&ts{k}"', f'echo "dec{k}_out = $&oa{k}"', f'echo "dec{k}_ref = $&ra{k}"',
-            f'echo "dec{k}_ddet = $&dd{k}"', f'echo "dec{k}_cmp = $&cm{k}"',
+            f'echo "dec{k}_t = $&ts{k}"', f'echo "dec{k}_strobe = $&tl{k}"',
+            f'echo "dec{k}_out = $&oa{k}"', f'echo "dec{k}_ref = $&ra{k}"',
+            f'echo "dec{k}_ddet = $&dd{k}"', f'echo "dec{k}_ddet_early = $&de{k}"',
+            f'echo "dec{k}_cmp = $&cm{k}"', f'echo "dec{k}_cmp_early = $&cr{k}"',
         ] + [f'echo "dec{k}_b{n} = $&cb{k}{n}"' for n in range(4)]
     return "\n".join(lines)
 
@@ -288,7 +309,7 @@ def main():
     loop = measure.values(loop_log, ["loop_t_done", "loop_ref_amp", "loop_b0", "loop_b1", "loop_b2", "loop_b3",
                                      "loop_fail", "loop_done", "edge_done"])
     names = [f"dec{k}_{n}" for k in range(len(DECISION_EDGES))
-             for n in ("t", "out", "ref", "ddet", "cmp", "b0", "b1", "b2", "b3")]
+             for n in ("t", "strobe", "out", "ref", "ddet", "ddet_early", "cmp", "cmp_early", "b0", "b1", "b2", "b3")]
     dec = measure.values(loop_log, names)
     # The edge numbering above is the controller's: DONE must follow the edge it names.
     lag_ns = (loop["loop_t_done"] - loop["edge_done"]) * 1e9
@@ -354,6 +375,11 @@ def main():
         figures[f"drift_code{code}_db"] = drift
     figures["drift_db"] = measure.worst_signed(drifts.values())
     figures["compression_db"] = sum(compression) / len(compression)
+    # Each decision's input had settled and its output had resolved before the controller took it.
+    figures["settle_mv"] = measure.unsettled_mv((dec[f"dec{k}_ddet"], dec[f"dec{k}_ddet_early"])
+                                                for k in range(len(DECISION_EDGES)))
+    figures["unresolved"] = measure.unresolved(((dec[f"dec{k}_cmp"], dec[f"dec{k}_cmp_early"])
+                                                for k in range(len(DECISION_EDGES))), vdd)
     for k, code, out, ref, ddet, cmp, level, sp_level in rows:
         figures[f"dec{k}_code"] = code
         figures[f"dec{k}_rfout_mv"] = out * 1e3

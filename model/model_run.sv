@@ -3,7 +3,7 @@
 
 module model_run;
 
-  localparam int MAX_EDGES = 200;  // DONE comes on edge 59 (W = 16, S = 8)
+  localparam int MAX_EDGES = 200;  // DONE comes on edge 3 + W + 5 S of the controller
 
   logic       clk = 1'b0;
   logic       trim_en = 1'b0;
@@ -12,7 +12,7 @@ module model_run;
 
   always #10.0 clk = ~clk;  // the controller's own clock, 50 MHz
 
-  trim_sar #(.W(16), .S(8)) sar (
+  trim_sar sar (  // the controller's own counts W and S
       .clk(clk), .trim_en(trim_en), .fuse(4'b0000), .cmp(cmp),
       .code(code), .det_en(det_en), .done(done), .fail(fail));
 

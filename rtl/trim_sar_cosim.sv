@@ -7,10 +7,7 @@ module trim_sar_cosim (
     output logic [6:0] dout   // {fail, done, det_en, code[3:0]}
 );
 
-  trim_sar #(
-      .W(16),
-      .S(8)
-  ) u_sar (
+  trim_sar u_sar (  // the counts W and S as the controller declares them
       .clk    (din[0]),
       .trim_en(din[1]),
       .fuse   (din[5:2]),

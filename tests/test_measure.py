@@ -180,3 +180,40 @@ class WorstSigned(unittest.TestCase):
     def test_empty_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.worst_signed([])
+
+
+class SarCounts(unittest.TestCase):
+    TEXT = "module m #(\n    parameter int W = 6,  // start-up\n    parameter int S = 4   // a bit\n) ();"
+
+    def test_reads_the_defaults(self):
+        self.assertEqual(measure.sar_counts(self.TEXT), (6, 4))
+
+    def test_missing_or_doubled_or_too_small_fails(self):
+        for text in (self.TEXT.replace("int W = 6", "int Wx = 6"), self.TEXT + "\nparameter int S = 5",
+                     self.TEXT.replace("S = 4", "S = 2"), self.TEXT.replace("W = 6", "W = six")):
+            with self.subTest(text=text), self.assertRaises(measure.MeasureError):
+                measure.sar_counts(text)
+
+    def test_edges_of_the_controller_as_it_was(self):
+        # W = 16, S = 8: bits on edges 27, 35, 43, 51, DONE on 59 (the controller's own test)
+        self.assertEqual(measure.decision_edges(16, 8), [27, 35, 43, 51, 59])
+        self.assertEqual(measure.decision_edges(6, 4), [13, 17, 21, 25, 29])
+
+
+class Settling(unittest.TestCase):
+    def test_largest_change_in_mv(self):
+        self.assertAlmostEqual(measure.unsettled_mv([(1.0e-3, 0.9e-3), (-2.0e-3, -1.7e-3)]), 0.3, places=9)
+        self.assertAlmostEqual(measure.unsettled_mv([(-2.0e-3, -1.7e-3), (1.0e-3, 0.9e-3)]), 0.3, places=9)
+
+    def test_no_decisions_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.unsettled_mv([])
+
+    def test_unresolved_counts_mid_levels_and_late_changes(self):
+        vdd = 1.2
+        self.assertEqual(measure.unresolved([(0.01, 0.02), (1.19, 1.18)], vdd), 0)
+        self.assertEqual(measure.unresolved([(0.6, 0.01), (1.19, 1.18)], vdd), 1)
+        self.assertEqual(measure.unresolved([(1.19, 0.01), (0.01, 0.02)], vdd), 1)
+        self.assertEqual(measure.unresolved([(0.01, 0.02), (1.19, 0.5)], vdd), 1)
+        with self.assertRaises(measure.MeasureError):
+            measure.unresolved([], vdd)

@@ -5,9 +5,12 @@ module tb_trim_model;
 
   // ---- Fixed figures --------------------------------------------------------------------------
   localparam real T_CLK = 20.0;  // 50 MHz
+  // The controller's counts as rtl/trim_sar.sv declares them (checked against the DUT at time 0).
+  localparam int W = 16;
+  localparam int S = 8;
   // DONE rises on this clock edge counted from the first edge after TRIM_EN rises: 2 edges of
-  // reset synchroniser, 1 start edge, W = 16, then four bits and the final compare at S = 8.
-  localparam int DONE_EDGE = 59;
+  // reset synchroniser, 1 start edge, W, then four bits and the final compare at S each.
+  localparam int DONE_EDGE = 3 + W + 5 * S;
   localparam int DETEN_EDGE = 3;  // det_en rises on the start edge
   localparam int TIMEOUT_EDGES = 120;
   localparam int HOLD_EDGES = 20;  // clocks after DONE over which the outputs must hold
@@ -328,6 +331,8 @@ module tb_trim_model;
     end
     $fclose(fd);
     model.load(params);  // fatal on an unreadable file
+    check(dut.W == W && dut.S == S, $sformatf("the controller's W = %0d, S = %0d; the bench's %0d, %0d",
+                                              dut.W, dut.S, W, S));
     set_tones(RF0_DBM, -14.5);
     #0.5 trim_en = 1'b0;  // from X, as at power-up
 

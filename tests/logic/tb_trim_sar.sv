@@ -3,11 +3,14 @@
 
 module tb_trim_sar;
 
+  // The controller's counts as rtl/trim_sar.sv declares them (checked against the DUT at time 0).
   localparam int W = 16;
   localparam int S = 8;
   localparam real T_CLK = 20.0;  // 50 MHz
-  localparam real T_START = 430.0;  // detectors and comparator valid after det_en rises
-  localparam real T_SETTLE = 110.0;  // decision valid after a code change
+  // The comparator model answers right only this long after det_en rises and after a code
+  // change: 10 ns inside the windows that W, S and the two-flop cmp synchroniser leave.
+  localparam real T_START = (W + S - 2) * T_CLK - 10.0;
+  localparam real T_SETTLE = (S - 2) * T_CLK - 10.0;
   // DONE rises on this clock edge after TRIM_EN rises: 2 synchroniser edges, 1 start edge,
   // W, then 4 bits and the final compare at S each.
   localparam int DONE_EDGE = 3 + W + 5 * S;
@@ -30,7 +33,7 @@ module tb_trim_sar;
   logic [3:0] code;
   logic       det_en, done, fail;
 
-  trim_sar #(.W(W), .S(S)) dut (.*);  // every port on the bench's signal of its name
+  trim_sar dut (.*);  // the controller as built; every port on the bench's signal of its name
 
   always #(T_CLK / 2) clk = ~clk;  // rising edges at 10, 30, 50 ... ns
 
@@ -201,6 +204,8 @@ module tb_trim_sar;
   initial begin
     logic [3:0] fl, nr;
     bit ok;
+    report("counts", dut.W == W && dut.S == S,
+           $sformatf("the controller's W = %0d, S = %0d; the bench's %0d, %0d", dut.W, dut.S, W, S));
 
     // Power-up: TRIM_EN from X to 0 at 1 ns, before any clock edge.
     #1 trim_en = 1'b0;
