@@ -19,6 +19,7 @@ class Cell:
     def __init__(self, layout, name):
         self.ly, self.c = layout, layout.create_cell(name)
         self.stubs = []            # (net, x, y_start, channel)
+        self.tracks = {}           # (net, channel): (x1, x2, y) of its Metal3 track's centre line
 
     def box(self, layer, x1, y1, x2, y2, t=db.DCplxTrans()):
         li = self.ly.layer(*L[layer])
@@ -146,6 +147,7 @@ class Cell:
                 here = [x for net, x, y, ch in self.stubs if net == n and ch == name] + ([xt[n]] if n in xt else [])
                 x1, x2 = min(here), max(max(here), min(here) + 0.5)   # 0.144 um^2 at least (M3.d)
                 self.box('m3', x1 - 0.145, y0 + i * PITCH - 0.15, x2 + 0.145, y0 + i * PITCH + 0.15)
+                self.tracks[(n, name)] = (x1, x2, y0 + i * PITCH)
         for net, x, y, ch in self.stubs:
             y0, order = channels[ch]
             yt = y0 + order.index(net) * PITCH
@@ -163,72 +165,90 @@ class Cell:
         self.c.shapes(self.ly.layer(*L['m3_text'])).insert(db.DText(net, db.DTrans(db.DVector(x, y0 + order.index(net) * PITCH))))
 
 
-def rppd_legs(c, legs, x, y, pitch, l):
-    """Horizontal rppd halves, bottom to top, as (name, left net, right net); the left heads
-    of each load's halves are joined (Metal1 for neighbours, else Metal2), the right heads
-    reach channel C0 through Metal1 fingers of growing length and Metal2 stubs."""
+def rppd_legs(c, legs, x):
+    """Horizontal rppd legs, bottom to top, as (name, left net, right net, w, l, y), left heads
+    at x; returns each leg's (left head, right head, nets)."""
     heads = {}
-    for i, (name, ln, rn) in enumerate(legs):
-        t = db.DCplxTrans(1, 90, False, x + l + 0.61, y + i * pitch)   # along x, heads at both ends
-        pc = c.pcell('rppd', {'w': '3u', 'l': '%gu' % l, 'b': '0'}, t)
+    for name, ln, rn, w, l, y in legs:
+        t = db.DCplxTrans(1, 90, False, x + l + 0.61, y)   # along x, heads at both ends
+        pc = c.pcell('rppd', {'w': '%gu' % w, 'l': '%gu' % l, 'b': '0'}, t)
         hb = sorted((b.transformed(t) for b in c.local_boxes(pc, 'm1')), key=lambda b: b.left)
         heads[name] = (hb[0], hb[1], ln, rn)
     return heads
 
 
+TRACKS = {}                # the last drawn cell's tracks, for the level above: (net, channel): (x1, x2, y)
+
+
 def draw(layout):
     """Draws the comparator as its own cell in `layout` (technology sg13g2) and returns it."""
     c = Cell(layout, 'comparator')
-    # --- loads: four halves (w=3u, 86.915u each: one b=1 load of l=85.2u), A1 B1 B2 A2
-    pitch, l = 3.6, 86.915
-    legs = [('r1a', 'r1m', 'd1'), ('r2a', 'r2m', 'd2'), ('r2b', 'r2m', 'vss'), ('r1b', 'r1m', 'vss')]
-    heads = rppd_legs(c, legs, 0.8, 0.0, pitch, l)
-    c.cover(['psd', 'extblock', 'salblock'])      # one implant and block region over the halves
+    # --- loads: stage 1's four halves (w=6u, 86.915u each: one b=1 load of l=85.2u), A1 B1 B2
+    # A2, then stage 2's four (w=3u, 86.915u) the same way; 0.6 um between legs
+    spec = [('r1a', 'r1m', 'd1', 6, 86.915), ('r2a', 'r2m', 'd2', 6, 86.915),
+            ('r2b', 'r2m', 'vss', 6, 86.915), ('r1b', 'r1m', 'vss', 6, 86.915),
+            ('r3a', 'r3m', 'e1', 3, 86.915), ('r4a', 'r4m', 'e2', 3, 86.915),
+            ('r4b', 'r4m', 'vss', 3, 86.915), ('r3b', 'r3m', 'vss', 3, 86.915)]
+    legs, y = [], 0.0
+    for name, ln, rn, w, l in spec:
+        legs.append((name, ln, rn, w, l, y))
+        y += w + 0.6
+    heads = rppd_legs(c, legs, 0.8)
+    c.cover(['psd', 'extblock', 'salblock'])      # one implant and block region over the legs
     lh = {k: v[0] for k, v in heads.items()}
-    c.box('m1', lh['r2a'].left, lh['r2a'].bottom, lh['r2a'].right, lh['r2b'].top)     # B halves
-    for k in ('r1a', 'r1b'):
-        c.via(1, lh[k].center().x, lh[k].center().y)
-    c.box('m2', lh['r1a'].center().x - 0.145, lh['r1a'].center().y, lh['r1a'].center().x + 0.145, lh['r1b'].center().y)
-    for i, (k, _, net) in enumerate(legs):
+    for a, b, inner in (('r1a', 'r1b', ('r2a', 'r2b')), ('r3a', 'r3b', ('r4a', 'r4b'))):
+        c.box('m1', lh[inner[0]].left, lh[inner[0]].bottom, lh[inner[0]].right, lh[inner[1]].top)
+        for k in (a, b):
+            c.via(1, lh[k].center().x, lh[k].center().y)
+        c.box('m2', lh[a].center().x - 0.145, lh[a].center().y, lh[a].center().x + 0.145, lh[b].center().y)
+    for i, (k, _, net, _, _, _) in enumerate(legs):
         rh = heads[k][1]
-        xe = rh.right + 0.5 + 0.8 * i
+        xe = rh.right + 0.5 + 0.55 * i                  # eight stubs 0.55 um apart (M2.e)
         c.box('m1', rh.left, rh.center().y - 0.15, xe + 0.145, rh.center().y + 0.15)
         c.via(1, xe, rh.center().y)
         c.stubs.append((net, xe, rh.center().y, 'C0'))
-    top = 4 * pitch
+    top = y - 0.6
 
-    # channel C0 (its own nets), then the NMOS row above it
+    # channel C0 (its own nets), then the NMOS row above it: the latch's NMOS, the SR stage's
     ch = {}
-    ch['C0'] = (top + 1.0, ['d1', 'vss', 'd2', 'out', 'x', 'det_en', 'da', 'f', 'y', 's2'])
+    # the latch's nets in mirrored order about clk (p1 o1 clk o2 p2), so that each couples to its
+    # own side's only, equally: an o1-p2 neighbour (4.3 fF against 0.7) tipped every decision
+    ch['C0'] = (top + 1.0, ['d1', 'vss', 'd2', 'e1', 'e2', 'p1', 'o1', 'clk', 'o2', 'p2', 's2'])
     yn = ch['C0'][0] + len(ch['C0'][1]) * PITCH + 1.5
     x = 1.0
     for item in [('ptap1', 'vss'),
-                 ('nmos', 8, 4, 2, ('da', 'da', 'vss')),      # xm5, the mirror's diode
-                 ('nmos', 8, 4, 2, ('x', 'da', 'vss')),       # xm6
-                 ('ptap1', 'vss'),                            # substrate ties every 20 um (LU.b)
-                 ('nmos', 5, 2, 1, ('y', 'x', 'f')),          # xm7
-                 ('nmos', 4, 0.13, 2, ('f', 'det_en', 'vss')),  # xmf
-                 ('nmos', 1, 0.5, 1, ('out', 'y', 'vss')),    # xm10
+                 ('nmos', 1, 0.25, 1, ('o1', 'o2', 'vss')),     # xml5, xml6: cross-coupled
+                 ('nmos', 1, 0.25, 1, ('o2', 'o1', 'vss')),
+                 ('nmos', 0.5, 0.13, 1, ('o1', 'clk', 'vss')),  # xmr1..4: reset
+                 ('nmos', 0.5, 0.13, 1, ('o2', 'clk', 'vss')),
+                 ('nmos', 0.5, 0.13, 1, ('p1', 'clk', 'vss')),
+                 ('nmos', 0.5, 0.13, 1, ('p2', 'clk', 'vss')),
                  ('ptap1', 'vss')]:
         if item[0] == 'ptap1':
             x = c.tap('ptap1', x, yn - 0.5, 5.0, item[1], 'C0') + GAP
         else:
             x = c.mos(item[0], *item[1:4], item[4], x, yn, 'C0') + GAP
     # the s2 well of stage 2's pair, beside the NMOS row
-    c.well([('ntap', 's2'), (('da', 'd2', 's2'), 16, 2, 4),         # xm3
-            (('x', 'd1', 's2'), 16, 2, 4), ('ntap', 's2')], x + 1.5, yn, 'C0')      # xm4
+    c.well([('ntap', 's2'), (('e1', 'd1', 's2'), 16, 1, 4),         # xm3
+            (('e2', 'd2', 's2'), 16, 1, 4), ('ntap', 's2')], x + 1.5, yn, 'C0')      # xm4
 
-    # channel C1, then the PMOS row in the vdd well
-    ch['C1'] = (yn + 5.0 + DBAR + 1.5, ['s1', 'vdd', 'pcmp', 's2', 'y', 'det_en', 'out'])
+    # channel C1, then the PMOS row in the vdd well: tails, the latch's PMOS, the SR stage's
+    ch['C1'] = (yn + 5.0 + DBAR + 1.5, ['s1', 'vdd', 'pcmp', 's2', 'ts', 'e1', 'e2', 'p1', 'o1',
+                                        'clk', 'o2', 'p2'])
     yp = ch['C1'][0] + len(ch['C1'][1]) * PITCH + 1.5
-    c.well([('ntap', 'vdd')]
-               + [(('s1', 'pcmp', 'vdd'), 4, 2, 1)] * 4          # xmt1..4, stage-1 tail
-               + [('ntap', 'vdd')]                               # well ties every 20 um (LU.a)
-               + [(('s2', 'pcmp', 'vdd'), 4, 2, 1)] * 4          # xmt5..8, stage-2 tail
-               + [('ntap', 'vdd')]
-               + [(('y', 'pcmp', 'vdd'), 4, 2, 1)] * 2           # xm8a, xm8b
-               + [(('y', 'det_en', 'vdd'), 0.5, 0.13, 1),        # xmpu
-                  (('out', 'y', 'vdd'), 2, 0.5, 1), ('ntap', 'vdd')], 1.0, yp, 'C1')   # xm9
+    c.well([('ntap', 'vdd'),
+            (('s1', 'pcmp', 'vdd'), 16, 2, 4),                   # xmt1, stage-1 tail
+            ('ntap', 'vdd'),                                     # well ties every 20 um (LU.a)
+            (('s1', 'pcmp', 'vdd'), 16, 2, 4),                   # xmt2
+            ('ntap', 'vdd'),
+            (('s2', 'pcmp', 'vdd'), 16, 2, 4),                   # xmt3, stage-2 tail
+            ('ntap', 'vdd'),
+            (('ts', 'clk', 'vdd'), 4, 0.13, 2),                  # xml0, the latch's tail
+            (('p1', 'e1', 'ts'), 4, 0.5, 2),                     # xml1, xml2: its input pair
+            (('p2', 'e2', 'ts'), 4, 0.5, 2),
+            (('o1', 'o2', 'p1'), 2, 0.25, 1),                    # xml3, xml4: cross-coupled
+            (('o2', 'o1', 'p2'), 2, 0.25, 1),
+            ('ntap', 'vdd')], 1.0, yp, 'C1')
 
     # channel C2, the input cross-quad (M2b M1b below, M1a M2a above, mirrored), C3
     ch['C2'] = (yp + 4.0 + DBAR + 1.5, ['d1', 's1', 'd2', 'inp', 'inn'])
@@ -238,12 +258,37 @@ def draw(layout):
     # the left column flipped, so that every stub leaves at the quad's middle
     c.well([tie, m2 + ('flip',), tie, m1, tie, ('mirror', yq2), tie, m1 + ('flip',), tie, m2, tie],
            1.0, yq, 'C2', 'C3')
-    ch['C3'] = (yq2 + 1.0 + 1.5, ['inn', 'inp', 'd2', 's1', 'd1'])
+    # C3: the quad's nets low, the SR stage's above them (stubs from below and above never meet);
+    # o1 and o2 each between two quiet nets
+    ch['C3'] = (yq2 + 1.0 + 1.5, ['inn', 'inp', 'd2', 's1', 'd1', 'vdd', 'o1', 'vss', 'o2', 'det_en',
+                                  'out', 'ob', 'nq1', 'nq2', 'nq3'])
+    # the SR stage on top: its PMOS in a vdd well, its NMOS beside, stubs down to C3
+    ys = ch['C3'][0] + len(ch['C3'][1]) * PITCH + 1.5
+    x = c.well([('ntap', 'vdd'),
+                (('nq1', 'o1', 'vdd'), 1.2, 0.13, 1),            # xms1, xms2: NOR
+                (('out', 'ob', 'nq1'), 1.2, 0.13, 1),
+                (('nq2', 'o2', 'vdd'), 1.2, 0.13, 1),            # xms5..7: OAI
+                (('ob', 'out', 'nq2'), 1.2, 0.13, 1),
+                (('ob', 'det_en', 'vdd'), 1.2, 0.13, 1),
+                ('ntap', 'vdd')], 1.0, ys, 'C3') + GAP
+    for item in [('ptap1', 'vss'),
+                 ('nmos', 0.6, 0.13, 1, ('out', 'o1', 'vss')),  # xms3, xms4: NOR
+                 ('nmos', 0.6, 0.13, 1, ('out', 'ob', 'vss')),
+                 ('nmos', 0.6, 0.13, 1, ('ob', 'o2', 'nq3')),   # xms8..10: OAI
+                 ('nmos', 0.6, 0.13, 1, ('ob', 'out', 'nq3')),
+                 ('nmos', 1.2, 0.13, 1, ('nq3', 'det_en', 'vss')),
+                 ('ptap1', 'vss')]:
+        if item[0] == 'ptap1':
+            x = c.tap('ptap1', x, ys - 0.5, 2.5, item[1], 'C3') + GAP
+        else:
+            x = c.mos(item[0], *item[1:4], item[4], x, ys, 'C3') + GAP
 
     c.route(ch)
-    for net, chan in (('inp', 'C2'), ('inn', 'C2'), ('out', 'C0'), ('pcmp', 'C1'),
-                      ('det_en', 'C0'), ('vdd', 'C1'), ('vss', 'C0')):
+    for net, chan in (('inp', 'C3'), ('inn', 'C3'), ('out', 'C3'), ('pcmp', 'C1'),
+                      ('det_en', 'C3'), ('clk', 'C1'), ('vdd', 'C1'), ('vss', 'C0')):
         c.label(net, ch, chan)
+    TRACKS.clear()
+    TRACKS.update(c.tracks)
     return c.c
 
 

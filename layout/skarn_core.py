@@ -87,11 +87,11 @@ def record_vias(name, lo, hi, counts):
 
 
 def std_cells(layout):
-    """sg13g2_buf_1, sg13g2_buf_2 and sg13g2_inv_1 copied from the kit's GDS."""
+    """sg13g2_buf_1, sg13g2_buf_2, sg13g2_inv_1 and sg13g2_or2_1 copied from the kit's GDS."""
     src = db.Layout()
     src.read(STD)
     out = {}
-    for n in ('sg13g2_buf_1', 'sg13g2_buf_2', 'sg13g2_inv_1'):
+    for n in ('sg13g2_buf_1', 'sg13g2_buf_2', 'sg13g2_inv_1', 'sg13g2_or2_1'):
         c = layout.create_cell(n)
         c.copy_tree(src.cell(n))
         out[n] = c
@@ -107,6 +107,7 @@ def draw(layout):
             cells[name] = mod.draw(layout)
     s1, s2, det, cmp_, bi = (cells[n] for n in ('lna_stage1', 'lna_stage2', 'det_pair',
                                                  'comparator', 'bias'))
+    CT = dict(comparator.TRACKS)                       # the comparator's tracks: (x1, x2, y)
     hb = bi.dbbox().top
     BIAS = db.DTrans(db.DTrans.M0, 0.0, BIAS_Y + hb)   # mirrored: pads on its bottom edge
     H = BIAS_Y + hb + 2.0
@@ -338,10 +339,11 @@ def draw(layout):
     vias(top, db.DBox(440.1, dv.bottom, 440.9, dv.top), 'M1', 'M2')
     # det_pair's far-end vss strip to the comparator's vss track (its right end)
     de = DET * db.DBox(140.5, -81.0, 142.5, 17.9)
-    rect(top, 'M2', 536.5, de.bottom, 538.0, CMP.disp.y + 16.55)
-    vias(top, db.DBox(536.5, de.bottom, 538.0, de.top), 'M1', 'M2')
-    rect(top, 'M3', CMP.disp.x + 91.0, CMP.disp.y + 16.05, 538.0, CMP.disp.y + 16.35)
-    vias(top, db.DBox(536.5, CMP.disp.y + 15.95, 538.0, CMP.disp.y + 16.45), 'M2', 'M3')
+    x1, x2, yc = CT[('vss', 'C0')]
+    rect(top, 'M2', 537.4, de.bottom, 538.9, CMP.disp.y + yc + 0.35)
+    vias(top, db.DBox(537.4, de.bottom, 538.9, de.top), 'M1', 'M2')
+    rect(top, 'M3', CMP.disp.x + x2, CMP.disp.y + yc - 0.15, 538.9, CMP.disp.y + yc + 0.15)
+    vias(top, db.DBox(537.4, CMP.disp.y + yc - 0.25, 538.9, CMP.disp.y + yc + 0.25), 'M2', 'M3')
     # the bias's vss pad
     b = bp['vss']
     rect(top, 'M2', b.left + 0.5, TOPCH, b.right - 0.5, b.top - 0.5)
@@ -360,10 +362,11 @@ def draw(layout):
     rect(top, 'M4', b.left + 0.5, b.bottom + 0.2, b.right - 0.5, b.top - 0.3)
     vias(top, db.DBox(b.left + 0.5, b.bottom + 0.2, b.right - 0.5, b.top - 0.3), 'M3', 'M5')
     # the comparator's vdd track (its left end) from the gap on Metal5
-    yv = CMP.disp.y + 33.7
+    x1, x2, yc = CT[('vdd', 'C1')]
+    yv = CMP.disp.y + yc
     rect(top, 'M5', gx[0], yv - 0.5, 444.4, yv + 0.5)
     rect(top, 'M4', 443.6, yv - 0.5, 444.4, yv + 0.5)
-    rect(top, 'M3', 443.6, yv - 0.15, CMP.disp.x + 1.6, yv + 0.15)
+    rect(top, 'M3', 443.6, yv - 0.15, CMP.disp.x + x1, yv + 0.15)
     vias(top, db.DBox(443.6, yv - 0.5, 444.4, yv + 0.5), 'M4', 'M5')
     vias(top, db.DBox(443.6, yv - 0.15, 444.4, yv + 0.15), 'M3', 'M4')
 
@@ -410,7 +413,8 @@ def draw(layout):
     rect(top, 'M3', nd.left, nd.bottom, nd.right, nd.top)
     vias(top, nd, 'M2', 'M4')
     # pcmp: down onto the comparator's pcmp track at its left end (Metal4 over the cell)
-    xp = CMP * db.DBox(4.505, 34.355, 4.795, 34.645)
+    x1, x2, yc = CT[('pcmp', 'C1')]
+    xp = CMP * db.DBox(x1 - 0.145, yc - 0.145, x1 + 0.145, yc + 0.145)
     rect(top, 'M4', xp.left, xp.bottom, xp.right, TR['pcmp'] + 0.25)
     vias(top, xp, 'M3', 'M4')
     for n in ('vb2', 'vdet', 'ndet', 'pcmp', 'det_en', 'iref'):
@@ -418,8 +422,9 @@ def draw(layout):
         x1, x2 = sorted((b.center().x - 0.5, XG[n] + 0.5))
         rect(top, 'M4', x1, TR[n] - 0.25, x2, TR[n] + 0.25)
     # det_en: down the right margin to the comparator's det_en track (extended right, Metal3)
-    yd = CMP.disp.y + 36.9
-    rect(top, 'M3', CMP.disp.x + 66.5, yd - 0.15, 537.6, yd + 0.15)
+    x1, x2, yc = CT[('det_en', 'C3')]
+    yd = CMP.disp.y + yc
+    rect(top, 'M3', CMP.disp.x + x2, yd - 0.15, 537.6, yd + 0.15)
     rect(top, 'M4', 537.3, yd - 0.15, 537.6, TR['det_en'] + 0.25)
     vias(top, db.DBox(537.3, yd - 0.15, 537.6, yd + 0.15), 'M3', 'M4')
     # iref: up beside the bias to the IREF pin on the top edge
@@ -436,8 +441,9 @@ def draw(layout):
     rect(top, 'M4', 426.0, 158.5, 427.0, band[0] + 1.0)
     # deta, detb: each output's filter plate (TopMetal1) out over the units, down to Metal3 in the
     # gap, up past det_pair's far end to the comparator's input tracks (extended left, Metal3)
-    for n, dx, xs, xg, yj, xc, trk in (('deta', -79.4, 435.4, 435.6, 310.0, 441.0, 67.83),
-                                       ('detb', 77.6, 436.9, 439.0, 308.7, 442.2, 67.03)):
+    for n, dx, xs, xg, yj, xc, trk, tx in (
+            ('deta', -79.4, 435.4, 435.6, 310.0, 441.0, CT[('inp', 'C3')][2], CT[('inp', 'C3')][0]),
+            ('detb', 77.6, 436.9, 439.0, 308.7, 442.2, CT[('inn', 'C3')][2], CT[('inn', 'C3')][0])):
         p = DET * db.DBox(dx, -17.0, dx + 1.8, 17.9)
         rect(top, 'TM1', xs, p.bottom, p.right, p.top)
         bar(top, span('M3', 'M5'), xs, p.bottom, xs + 2.6, p.top)
@@ -445,33 +451,34 @@ def draw(layout):
         y1 = p.center().y
         rect(top, 'M3', xg, y1, xg + 0.3, yj + 0.15)
         rect(top, 'M3', xg, yj - 0.15, xc + 0.3, yj + 0.15)
-        rect(top, 'M3', xc, yj - 0.15, xc + 0.3, CMP.disp.y + trk + 0.3)
-        rect(top, 'M3', xc, CMP.disp.y + trk, CMP.disp.x + 33.6, CMP.disp.y + trk + 0.3)
+        rect(top, 'M3', xc, yj - 0.15, xc + 0.3, CMP.disp.y + trk + 0.15)
+        rect(top, 'M3', xc, CMP.disp.y + trk - 0.15, CMP.disp.x + tx, CMP.disp.y + trk + 0.15)
 
     # ============================== kit buffers and logic pins ==============================
     std = std_cells(layout)
     # the row, left to right: each code's two buffers beside each other (their inputs joined),
     # the enables, the decision, then the pins' buffers (name, cell, A's net, X's or Y's net)
-    B1, B2, I1 = 'sg13g2_buf_1', 'sg13g2_buf_2', 'sg13g2_inv_1'
+    B1, B2, I1, O2 = 'sg13g2_buf_1', 'sg13g2_buf_2', 'sg13g2_inv_1', 'sg13g2_or2_1'
     row = [('xbt0', B2, 'L_CODE0', 'TRIM0'), ('xbg0', B1, 'L_CODE0', 'g0'),
            ('xbt1', B2, 'L_CODE1', 'TRIM1'), ('xbg1', B1, 'L_CODE1', 'g1'),
            ('xbt2', B2, 'L_CODE2', 'TRIM2'), ('xbg2', B1, 'L_CODE2', 'g2'),
            ('xbt3', B2, 'L_CODE3', 'TRIM3'), ('xbg3', B1, 'L_CODE3', 'g3'),
            ('xbde', B1, 'L_DETEN', 'det_en'), ('xide', I1, 'det_en', 'det_enb'),
            ('xbcm', B1, 'cmp', 'L_CMP'), ('xbck', B2, 'CLK', 'L_CLK'),
+           ('xgck', O2, 'L_CLK@A', 'cmp_clk', 'det_enb@B'),
            ('xbte', B1, 'TRIM_EN', 'L_TRIM_EN'),
            ('xbf0', B1, 'FUSE0', 'L_FUSE0'), ('xbf1', B1, 'FUSE1', 'L_FUSE1'),
            ('xbf2', B1, 'FUSE2', 'L_FUSE2'), ('xbf3', B1, 'FUSE3', 'L_FUSE3'),
            ('xbdn', B2, 'L_DONE', 'DONE'), ('xbfl', B2, 'L_FAIL', 'FAIL')]
     x, yr = ROW
     taps = {}                                          # net: [(x, y of the pin's centre)]
-    for inst, kind, a, y in row:
+    for inst, kind, a, y, *b in row:
         c = std[kind]
         top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(x, yr)))
         ln = layout.layer(8, 2)
         for s in c.shapes(layout.layer(8, 25)).each():
-            if s.text_string in ('A', 'X', 'Y'):
-                net = a if s.text_string == 'A' else y
+            if s.text_string in ('A', 'B', 'X', 'Y'):
+                net = {'A': a, 'B': (b or [None])[0]}.get(s.text_string, y)
                 pb = [q.dbox for q in c.shapes(ln).each() if q.dbox.contains(s.text_dpos)][0]
                 taps.setdefault(net, []).append((on_grid(x + pb.center().x),
                                                  on_grid(yr + pb.center().y)))
@@ -539,14 +546,42 @@ def draw(layout):
     bar(top, ['M2', 'M3'], px - 0.25, TR['det_enb'] - 0.25, px + 0.25, TR['det_enb'] + 0.25)
     vias(top, db.DBox(px - 0.25, TR['det_enb'] - 0.25, px + 0.25, TR['det_enb'] + 0.25), 'M2', 'M4')
     (px, py), = taps['cmp']
-    yo = CMP.disp.y + 37.7
-    rect(top, 'M3', CMP.disp.x + 71.0, yo - 0.15, 539.0, yo + 0.15)
+    x1, x2, yc = CT[('out', 'C3')]
+    yo = CMP.disp.y + yc
+    rect(top, 'M3', CMP.disp.x + x2, yo - 0.15, 539.0, yo + 0.15)
     rect(top, 'M4', 538.7, yo - 0.15, 539.0, yr - 2.0)
     vias(top, db.DBox(538.7, yo - 0.15, 539.0, yo + 0.15), 'M3', 'M4')
     rect(top, 'M4', px - 0.25, yr - 2.5, 539.0, yr - 2.0)
     rect(top, 'M2', px - 0.1, yr - 2.5, px + 0.1, py)
     bar(top, ['M2', 'M3'], px - 0.25, yr - 2.5, px + 0.25, yr - 2.0)
     vias(top, db.DBox(px - 0.25, yr - 2.5, px + 0.25, yr - 2.0), 'M2', 'M4')
+
+    # the comparator's clock: L_CLK (xbck's X) to the OR gate's A and det_enb (xide's Y) to its B
+    # on Metal3 inside the row (A and B share a column); its X down, east on Metal4 above the cmp
+    # route, down the right margin (Metal4) to the comparator's clk track (extended right, Metal3)
+    (ax, ay), = taps['L_CLK@A']
+    (lx, ly_), = [p for p in taps['L_CLK'] if p[0] < ax]
+    for px_, py_ in (taps['L_CLK@A'][0], taps['det_enb@B'][0]):   # pads of 0.152 um^2 (M2.d)
+        rect(top, 'M2', px_ - 0.19, py_ - 0.2, px_ + 0.19, py_ + 0.2)
+    vias(top, db.DBox(ax - 0.1, ay - 0.145, ax + 0.1, ay + 0.145), 'M2', 'M3')
+    vias(top, db.DBox(lx - 0.1, ly_ - 0.145, lx + 0.1, ly_ + 0.145), 'M2', 'M3')
+    rect(top, 'M3', lx - 0.15, ay - 0.15, ax + 0.15, ay + 0.15)
+    (bx, by), = taps['det_enb@B']
+    (ex, ey), = taps['det_enb']
+    vias(top, db.DBox(bx - 0.1, by - 0.145, bx + 0.1, by + 0.145), 'M2', 'M3')
+    rect(top, 'M2', ex - 0.1, ey, ex + 0.1, by + 0.145)
+    vias(top, db.DBox(ex - 0.1, by - 0.145, ex + 0.1, by + 0.145), 'M2', 'M3')
+    rect(top, 'M3', ex - 0.15, by - 0.15, bx + 0.15, by + 0.15)
+    (kx, ky), = taps['cmp_clk']
+    x1, x2, yc = CT[('clk', 'C1')]
+    yk = CMP.disp.y + yc
+    rect(top, 'M3', CMP.disp.x + x2, yk - 0.15, 539.9, yk + 0.15)
+    rect(top, 'M4', 539.6, yk - 0.15, 539.9, yr - 1.0)
+    vias(top, db.DBox(539.6, yk - 0.15, 539.9, yk + 0.15), 'M3', 'M4')
+    rect(top, 'M4', kx - 0.25, yr - 1.5, 539.9, yr - 1.0)
+    rect(top, 'M2', kx - 0.1, yr - 1.5, kx + 0.1, ky)
+    bar(top, ['M2', 'M3'], kx - 0.25, yr - 1.5, kx + 0.25, yr - 1.0)
+    vias(top, db.DBox(kx - 0.25, yr - 1.5, kx + 0.25, yr - 1.0), 'M2', 'M4')
 
     # ============================== checks and the strap table ==============================
     flat = db.Region()

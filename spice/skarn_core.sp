@@ -30,7 +30,11 @@ xdcv VDD VSS cap_cmim w=52u l=52u
 xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
 * DET_A's input at the RF_OUT pin, the REF termination and DET_B's input at the REF_IN pin
 xdet RF_OUT REF_IN deta detb vdet ndet VDD VSSR VSS det_pair
-xcmp deta detb cmp pcmp det_en VDD VSS comparator
+* the comparator's clock: the controller's (L_CLK) held high while det_en = 0 (the kit OR gate
+* with det_enb): the latch then stays reset and no clock edge reaches the analog blocks after the
+* trim (50 MHz's 115th and 116th harmonics are 5.75 and 5.8 GHz); det_en changes just after a
+* rising edge, while L_CLK is high, so the gate leaves no runt pulse
+xcmp deta detb cmp pcmp det_en cmp_clk VDD VSS comparator
 
 * --- Kit buffers between logic and the analog blocks -------------------------------------------
 * Code to the stage-2 switch gates (each gate has its own >= 10 kOhm feed inside lna_stage2,
@@ -46,6 +50,7 @@ xide det_enb det_en VDD VSS sg13g2_inv_1
 xbcm L_CMP cmp VDD VSS sg13g2_buf_1
 * Pins into the controller.
 xbck L_CLK CLK VDD VSS sg13g2_buf_2
+xgck cmp_clk L_CLK det_enb VDD VSS sg13g2_or2_1
 xbte L_TRIM_EN TRIM_EN VDD VSS sg13g2_buf_1
 xbf0 L_FUSE0 FUSE0 VDD VSS sg13g2_buf_1
 xbf1 L_FUSE1 FUSE1 VDD VSS sg13g2_buf_1
