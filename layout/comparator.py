@@ -11,6 +11,11 @@ PITCH = 0.8        # channel track pitch (Metal3 0.3 wide)
 GAP = 2.5          # between devices in a row
 DBAR = 1.5         # drain bar above the active area, 1 um clear of the gate's Metal1 (coupling)
 TRUNK = 2.0        # Metal4 trunk pitch: side coupling between trunks stays small
+MATCHED = [('o1', 'o2'), ('p1', 'p2'), ('e1', 'e2')]   # the latch's two sides: tracks drawn alike in length
+# o2's track in C3 drawn 5.3 um longer (0.8 fF): the latch's trip moves 0.11 mV a um of it; o1's
+# wiring is 1.8 fF heavier (its C1 track beside vdd, its C3 neighbours), which put the drawn
+# comparator's trip at -0.44 mV at tt and -0.75 at ss_hot (extracted); with it +0.15 and -0.13
+EXTRA = {('o2', 'C3'): 5.3}
 
 
 class Cell:
@@ -131,7 +136,8 @@ class Cell:
             xs.setdefault(net, []).append(x)
         for name, (y0, order) in channels.items():
             for i, n in enumerate(order):
-                ys.setdefault(n, []).append(y0 + i * PITCH)
+                if not n.startswith('_'):              # '_': a track left empty (spacing)
+                    ys.setdefault(n, []).append(y0 + i * PITCH)
         def length(n, xn):                      # the net's Metal3 with its trunk at xn
             per = {}
             for net, x, y, ch in self.stubs:
@@ -142,10 +148,21 @@ class Cell:
         xt, last = {}, -1e9
         for n in sorted(best, key=best.get):
             xt[n] = last = max(best[n], last + TRUNK)
+        def span(n, name):
+            here = [x for net, x, y, ch in self.stubs if net == n and ch == name] + ([xt[n]] if n in xt else [])
+            x1, x2 = min(here), max(max(here), min(here) + 0.5)   # 0.144 um^2 at least (M3.d)
+            for a, b in MATCHED:                   # the shorter of a matched pair's tracks is
+                other = b if n == a else a if n == b else None     # drawn as long as the other
+                if other and any(net == other and ch == name for net, x, y, ch in self.stubs):
+                    here2 = [x for net, x, y, ch in self.stubs if net == other and ch == name] + ([xt[other]] if other in xt else [])
+                    x1 = min(x1, x2 - (max(here2) - min(here2)))    # leftwards, inside
+            ext = EXTRA.get((n, name), 0.0)            # a balancing length: + right, - left
+            return x1 + min(ext, 0.0), x2 + max(ext, 0.0)
         for name, (y0, order) in channels.items():
             for i, n in enumerate(order):
-                here = [x for net, x, y, ch in self.stubs if net == n and ch == name] + ([xt[n]] if n in xt else [])
-                x1, x2 = min(here), max(max(here), min(here) + 0.5)   # 0.144 um^2 at least (M3.d)
+                if n.startswith('_'):
+                    continue
+                x1, x2 = span(n, name)
                 self.box('m3', x1 - 0.145, y0 + i * PITCH - 0.15, x2 + 0.145, y0 + i * PITCH + 0.15)
                 self.tracks[(n, name)] = (x1, x2, y0 + i * PITCH)
         for net, x, y, ch in self.stubs:
@@ -211,30 +228,29 @@ def draw(layout):
 
     # channel C0 (its own nets), then the NMOS row above it: the latch's NMOS, the SR stage's
     ch = {}
-    # the latch's nets in mirrored order about clk (p1 o1 clk o2 p2), so that each couples to its
-    # own side's only, equally: an o1-p2 neighbour (4.3 fF against 0.7) tipped every decision
-    ch['C0'] = (top + 1.0, ['d1', 'vss', 'd2', 'e1', 'e2', 'p1', 'o1', 'clk', 'o2', 'p2', 's2'])
+    # the latch's nets in mirrored order about clk (e1 p1 o1 clk o2 p2 e2), so that each couples
+    # to its own side's only, equally: an o1-p2 neighbour (4.3 fF against 0.7) tipped every decision
+    ch['C0'] = (top + 1.0, ['s2', 'd1', 'd2', 'vss', '_a', 'e1', 'o1', 'clk', 'o2', 'e2', '_b'])
     yn = ch['C0'][0] + len(ch['C0'][1]) * PITCH + 1.5
     x = 1.0
     for item in [('ptap1', 'vss'),
-                 ('nmos', 1, 0.25, 1, ('o1', 'o2', 'vss')),     # xml5, xml6: cross-coupled
-                 ('nmos', 1, 0.25, 1, ('o2', 'o1', 'vss')),
-                 ('nmos', 0.5, 0.13, 1, ('o1', 'clk', 'vss')),  # xmr1..4: reset
-                 ('nmos', 0.5, 0.13, 1, ('o2', 'clk', 'vss')),
-                 ('nmos', 0.5, 0.13, 1, ('p1', 'clk', 'vss')),
-                 ('nmos', 0.5, 0.13, 1, ('p2', 'clk', 'vss')),
+                 # mirror-symmetric: xmr1 xml5 | xml6 xmr2 (the right half flipped)
+                 ('nmos', 0.5, 0.13, 1, ('o1', 'clk', 'vss')),  # xmr1, reset
+                 ('nmos', 1, 0.25, 1, ('o1', 'o2', 'vss')),     # xml5, cross-coupled
+                 ('nmos', 1, 0.25, 1, ('o2', 'o1', 'vss'), True),   # xml6
+                 ('nmos', 0.5, 0.13, 1, ('o2', 'clk', 'vss'), True),  # xmr2
                  ('ptap1', 'vss')]:
         if item[0] == 'ptap1':
             x = c.tap('ptap1', x, yn - 0.5, 5.0, item[1], 'C0') + GAP
         else:
-            x = c.mos(item[0], *item[1:4], item[4], x, yn, 'C0') + GAP
+            x = c.mos(item[0], *item[1:4], item[4], x, yn, 'C0', flip=item[5:] == (True,)) + GAP
     # the s2 well of stage 2's pair, beside the NMOS row
     c.well([('ntap', 's2'), (('e1', 'd1', 's2'), 16, 1, 4),         # xm3
             (('e2', 'd2', 's2'), 16, 1, 4), ('ntap', 's2')], x + 1.5, yn, 'C0')      # xm4
 
     # channel C1, then the PMOS row in the vdd well: tails, the latch's PMOS, the SR stage's
-    ch['C1'] = (yn + 5.0 + DBAR + 1.5, ['s1', 'vdd', 'pcmp', 's2', 'ts', 'e1', 'e2', 'p1', 'o1',
-                                        'clk', 'o2', 'p2'])
+    ch['C1'] = (yn + 5.0 + DBAR + 1.5, ['s1', 'pcmp', 's2', 'e1', 'e2', 'clk', 'ts', 'vdd', '_1',
+                                        'o1', '_2', 'p1', '_3', 'p2', '_4', 'o2'])
     yp = ch['C1'][0] + len(ch['C1'][1]) * PITCH + 1.5
     c.well([('ntap', 'vdd'),
             (('s1', 'pcmp', 'vdd'), 16, 2, 4),                   # xmt1, stage-1 tail
@@ -243,11 +259,13 @@ def draw(layout):
             ('ntap', 'vdd'),
             (('s2', 'pcmp', 'vdd'), 16, 2, 4),                   # xmt3, stage-2 tail
             ('ntap', 'vdd'),
+            # the latch, mirror-symmetric about its tail xml0 (the right half flipped):
+            # xml3 xml1 xml0 xml2 xml4, so that p1, p2, o1, o2 are drawn alike
+            (('o1', 'o2', 'p1'), 2, 0.25, 1),                    # xml3, cross-coupled
+            (('p1', 'e1', 'ts'), 4, 0.5, 2),                     # xml1, input pair
             (('ts', 'clk', 'vdd'), 4, 0.13, 2),                  # xml0, the latch's tail
-            (('p1', 'e1', 'ts'), 4, 0.5, 2),                     # xml1, xml2: its input pair
-            (('p2', 'e2', 'ts'), 4, 0.5, 2),
-            (('o1', 'o2', 'p1'), 2, 0.25, 1),                    # xml3, xml4: cross-coupled
-            (('o2', 'o1', 'p2'), 2, 0.25, 1),
+            (('p2', 'e2', 'ts'), 4, 0.5, 2, 'flip'),             # xml2
+            (('o2', 'o1', 'p2'), 2, 0.25, 1, 'flip'),            # xml4
             ('ntap', 'vdd')], 1.0, yp, 'C1')
 
     # channel C2, the input cross-quad (M2b M1b below, M1a M2a above, mirrored), C3

@@ -340,10 +340,10 @@ def draw(layout):
     # det_pair's far-end vss strip to the comparator's vss track (its right end)
     de = DET * db.DBox(140.5, -81.0, 142.5, 17.9)
     x1, x2, yc = CT[('vss', 'C0')]
-    rect(top, 'M2', 537.4, de.bottom, 538.9, CMP.disp.y + yc + 0.35)
-    vias(top, db.DBox(537.4, de.bottom, 538.9, de.top), 'M1', 'M2')
-    rect(top, 'M3', CMP.disp.x + x2, CMP.disp.y + yc - 0.15, 538.9, CMP.disp.y + yc + 0.15)
-    vias(top, db.DBox(537.4, CMP.disp.y + yc - 0.25, 538.9, CMP.disp.y + yc + 0.25), 'M2', 'M3')
+    rect(top, 'M2', 537.8, de.bottom, 539.3, CMP.disp.y + yc + 0.35)
+    vias(top, db.DBox(538.0, de.bottom, 538.9, de.top), 'M1', 'M2')
+    rect(top, 'M3', CMP.disp.x + x2, CMP.disp.y + yc - 0.15, 539.3, CMP.disp.y + yc + 0.15)
+    vias(top, db.DBox(538.0, CMP.disp.y + yc - 0.25, 539.3, CMP.disp.y + yc + 0.25), 'M2', 'M3')
     # the bias's vss pad
     b = bp['vss']
     rect(top, 'M2', b.left + 0.5, TOPCH, b.right - 0.5, b.top - 0.5)

@@ -34,7 +34,7 @@ xr3b r3m vss vss rppd w=3u l=86.915u b=0
 xr4a e2 r4m vss rppd w=3u l=86.915u b=0
 xr4b r4m vss vss rppd w=3u l=86.915u b=0
 
-* --- Latch: a PMOS StrongARM, reset while clk is high (tail off, every node to vss), deciding
+* --- Latch: a PMOS StrongARM, reset while clk is high (tail off, outputs to vss), deciding
 * on clk's falling edge. Inputs at 0.3 V: a PMOS pair at 0.8 V of Vsg is fast at 1.08 V.
 * Input pair 4u/0.5u (2 um^2: 2.2 mV sigma a device, divided by the preamp's gain of ~13)
 xml0 ts clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
@@ -45,11 +45,12 @@ xml3 o1 o2 p1 vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xml4 o2 o1 p2 vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xml5 o1 o2 vss vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xml6 o2 o1 vss vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* reset: every internal node to vss while clk is high (no memory from one decision to the next)
+* reset: both outputs to vss while clk is high (no memory from one decision to the next); p1 and
+* p2 follow them down through xml3 and xml4 to about |Vtp|, alike on both sides. Reset devices
+* on p1 and p2 too would bring their wiring into the NMOS row, and its coupling to clk and ts
+* (0.3 fF more on one side than the other) shifted the trip by 1.2 mV when drawn.
 xmr1 o1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr2 o2 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmr3 p1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmr4 p2 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * --- Static SR stage: holds the decision while the latch is reset; out = NOR(o1, ob),
 * ob = NOT((o2 OR out) AND det_en): o2 high sets out, o1 high clears it, det_en = 0 clears it.
