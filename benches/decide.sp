@@ -103,7 +103,8 @@ let vt = (lo + hi)/2
 * 0 to 40 ns to 0.31 ns (9 runs) for the earliest strobe that decides right, rising (dir 1) and
 * falling (dir -1). With d = 40 ns (the step at the first strobe, which decides the old side) the
 * delay of the strobe that flips the decision (at 30 or 50 ns), from L_CLK's fall to the
-* buffer's output at vdd/2, is latch_ns.
+* buffer's output at vdd/2, is latch_ns (the flip sought from 18 ns: the DC point may leave the
+* SR stage anywhere until the first strobe has set it).
 let pre_up = mark
 let pre_dn = mark
 let lat_up = mark
@@ -142,9 +143,9 @@ while dir gt -2
       * inp - inn against its source 0.1 ns before that strobe, the latch's decision of the
       * strobe before it (20 mV the other way or 0.2 mV this way) reset since
       if dir = 1
-        meas tran tout when v(lcmp)=half rise=1 from=10n
+        meas tran tout when v(lcmp)=half rise=1 from=18n
       else
-        meas tran tout when v(lcmp)=half fall=1 from=10n
+        meas tran tout when v(lcmp)=half fall=1 from=18n
       end
       let tf2 = mark
       let tf3 = mark

@@ -25,16 +25,22 @@ cd2b dd2 VSS2 8.1p
 * --- The blocks, wired as in skarn_core.sp
 xbias IREF vb1 vb2 vdet ndet pcmp det_en det_enb VDD VSS bias
 xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
-xcmp deta detb cmp pcmp det_en VDD VSS comparator
+xcmp deta detb cmp pcmp det_en cmp_clk VDD VSS comparator
 xbcm lcmp cmp VDD VSS sg13g2_buf_1
 xbde det_en ldeten VDD VSS sg13g2_buf_1
 xide det_enb det_en VDD VSS sg13g2_inv_1
+* the controller's clock: CLK's 50 MHz through the kit buffer, held high by the kit OR gate
+* while det_en = 0, as skarn_core wires it; falling edges (strobes) at 10, 30, 50 ns, ...
+Vclk ckp 0 pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)
+xbck lclk ckp VDD VSS sg13g2_buf_2
+xgck cmp_clk lclk det_enb VDD VSS sg13g2_or2_1
 * the controller holds det_en high: a logic source through 1 kohm
 Vden lden_s 0 {vdd}
 Rden lden_s ldeten 1k
 
 * --- The drawn top's straps on each net, beyond the leaves' own capacitance: skarn_core's
-* extraction (the model bench's strap_loads on the run of commit 2177ed1), to the nearest fF; vb1
+* extraction (the model bench's strap_loads on the run of commit 2177ed1; cmp and cmp_clk from
+* `signoff extract` of the drawn top with the clocked comparator), to the nearest fF; vb1
 * and vb2 feed the stages in the macro, here only their straps load them
 cwv1 vb1 VSS 44f
 cwv2 vb2 VSS 45f
@@ -47,7 +53,8 @@ cwda deta VSS 38f
 cwdb detb VSS 20f
 cwde det_en VSS 69f
 cwdb2 det_enb VSS 39f
-cwcm cmp VSS 29f
+cwcm cmp VSS 45f
+cwck cmp_clk VSS 43f
 * the controller's input on L_CMP: about 5 fF of gate and wire
 xwlc lcmp VSS cparasitic c=5f
 
@@ -61,5 +68,8 @@ Rmix rfout VSS2 50
 xchip nrfin rfout refin VSS1 VSS2 VSSR VSS 0 tb_chip l={lgnd}
 rsi nrfin 0 50
 
-* --- Bench current into deta for the comparator's DC trip (0 in the transient)
-Iinj 0 deta dc 0
+* --- Bench current into deta for the comparator's strobed trip (0 in the RF transient): ipre
+* until 10.5 ns (the first strobe decides on its side), then itry
+.param ipre = 0
+.param itry = 0
+Iinj 0 deta pwl(0 {ipre} 10.5n {ipre} 10.6n {itry})

@@ -55,6 +55,7 @@ STRAP_NETS = {
     "det_en": [("bias", "det_en"), ("comparator", "det_en")],
     "det_enb": [("bias", "det_enb")],
     "cmp": [("comparator", "out")],
+    "cmp_clk": [("comparator", "clk")],
 }
 
 
@@ -363,7 +364,7 @@ def det_times():
 
 
 def det_deck(cond):
-    """det_pair with the bias and comparator as in offset.sp, det_en high; both pins step together
+    """det_pair with the bias and the clocked comparator as in offset.sp, det_en high; both pins step together
     through DET_LEVELS: REF_IN from the tester's 50 ohm source, RF_OUT's node through 50 ohm
     into the 50 ohm mixer. The waveforms go to det.raw on a uniform grid."""
     spans = det_times()
@@ -373,8 +374,12 @@ def det_deck(cond):
     stop = spans[-1][1]
     return deck("model: detector pair's transfer", f"""{chip(True)}
 xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
-xcmp deta detb cmp pcmp det_en VDD VSS comparator
+Vclk ckp 0 pulse({{vdd}} 0 10n 0.1n 0.1n 9.9n 20n)
+xbck lclk ckp VDD VSS sg13g2_buf_2
+xgck cmp_clk lclk det_enb VDD VSS sg13g2_or2_1
+xcmp deta detb cmp pcmp det_en cmp_clk VDD VSS comparator
 xbcm lcmp cmp VDD VSS sg13g2_buf_1
+@strap cmp_clk
 @strap rf_out rf_out=rfout
 @strap ref_in ref_in=refin
 @strap deta

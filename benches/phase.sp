@@ -33,20 +33,99 @@ set num_threads=1
 save v(deta) v(detb) v(rfout) v(refin) v(lcmp)
 let mark = -1e30
 let pi = 3.14159265358979
-* --- Comparator's static trip (plot dc1), as in the offset deck
-dc Iinj -6u 6u 10n
+setplot const
 let half = vddc/2
-let vdiffdc = v(deta) - v(detb)
-let vc = mark
-meas dc vc find vdiffdc when v(lcmp)=half
-let npts = length(v(lcmp))
-let ok = (vc gt mark) and (v(lcmp)[0] lt 0.1*vddc) and (v(lcmp)[npts - 1] gt 0.9*vddc)
+let ok = 1
+* --- Comparator's trip by strobed decisions, the RF off (eref = krf = 0): the bench current into
+* deta is ipre until 10.5 ns, then itry; the strobe at 30 ns decides (19.5 ns after the step),
+* read at 38 ns (the buffer at 8 ns). From below first (ipre = -6 uA, side 1): bisection on itry
+* from -6 to +6 uA (+-6 uA moves deta by +-6.8 mV, about 9 sigma of the two blocks' offsets
+* together) to 23 nA (0.03 mV), after a run at +6 uA that must decide high; then from above
+* (ipre = +6 uA, side 2) within 0.5 uA of side 1's trip, after runs at both ends of that window,
+* to 31 nA. Any memory of the last decision shows as the two sides' difference (printed) and not
+* as offset; the trip is their mean, in deta - detb just before the strobe.
+alterparam eref = 0
+alterparam krf = 0
+let vcs1 = mark
+let vcs2 = mark
+let itrip1 = 0
+let side = 1
+while side lt 3
+  let ipv = -6u
+  let lo = -6u
+  let hi = 6u
+  let nbis = 9
+  if side = 2
+    let ipv = 6u
+    let lo = itrip1 - 0.5u
+    let hi = itrip1 + 0.5u
+    let nbis = 5
+  end
+  alterparam ipre = $&ipv
+  let vdlo = mark
+  let vdhi = mark
+  let nchk = side
+  let k = 0
+  while k lt nbis + nchk
+    let itv = (lo + hi)/2
+    if k lt nchk
+      * the window's ends first: each must decide its own side
+      let itv = hi
+      if (side = 2) and (k = 1)
+        let itv = lo
+      end
+    end
+    alterparam itry = $&itv
+    reset
+    tran 20p 38n 0 100p
+    let ddm = mark
+    let vdm = mark
+    let vdiffr = v(deta) - v(detb)
+    meas tran ddm find v(lcmp) at=38n
+    meas tran vdm avg vdiffr from=25n to=29.9n
+    set ddv = "$&ddm"
+    set vdv = "$&vdm"
+    setplot const
+    destroy all
+    let dd = $ddv
+    let vd = $vdv
+    let ok = ok and (dd gt mark) and (vd gt mark)
+    if k lt nchk
+      if itv = hi
+        let ok = ok and (dd gt half)
+        let vdhi = vd
+      else
+        let ok = ok and (dd lt half)
+        let vdlo = vd
+      end
+    else
+      if dd gt half
+        let hi = itv
+        let vdhi = vd
+      else
+        let lo = itv
+        let vdlo = vd
+      end
+    end
+    let k = k + 1
+  end
+  let ok = ok and (vdlo gt mark) and (vdhi gt mark)
+  if side = 1
+    let vcs1 = (vdlo + vdhi)/2
+    let itrip1 = (lo + hi)/2
+  else
+    let vcs2 = (vdlo + vdhi)/2
+  end
+  let side = side + 1
+end
+let vct = (vcs1 + vcs2)/2
 if ok = 0
-  echo "Error: phase bench: the comparator's DC trip was not found; no figure printed"
+  echo "Error: phase bench: the comparator's strobed trip was not found; no figure printed"
   quit 1
 end
-setplot const
-let vct = dc1.vc
+alterparam eref = 119.2m
+alterparam ipre = 0
+alterparam itry = 0
 * --- runs: 0 calibrates (level 1 at the wanted 0 degrees, EMF phase 0), then 0, 90, 180, 270
 * degrees at the pins. Per run: phasors at fc of both pins over each level's last 10 ns (58
 * cycles), deta - detb's mean there, and the trip by the offset deck's interpolation.

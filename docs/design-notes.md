@@ -142,23 +142,65 @@ their carrier-rate pulses. Drawn common-centroid by layout/det_pair.py.
 
 ### Comparator (spice/comparator.sp)
 
-Stage 1: an sg13_lv PMOS pair (inputs near ground) in weak inversion with rppd loads. A load
-resistor adds only (dR/R)/(gm/I) of offset, where an NMOS mirror that fits under the pair's 0.3 V
-of drain headroom would add its own Vt mismatch times gm_n/gm_p (about 0.8: 0.75 mV of offset
-on a first cut). Gain gm R about 4.6 at tt; its pole, R against stage 2's gates, about 10 ns.
-Stage 2: a PMOS pair (its input sits at 0.3 V) into an NMOS mirror; its offset is divided by
-stage 1's gain. Stage 3: an NMOS common source at the mirror's W/L (so the mirror's drains
-balance and the systematic offset stays under 0.15 mV at tt, ss_cold and ff_cold), a pcmp slave
-load, a footer, then an inverter to the rail. Polarity: inp up, d1 down, d2 up, x up, y down,
-out up. Offset: each stage-1 device is two separately instanced halves (a cross-quad when drawn),
-2 x 48u x 2u = 192 um^2: 2.2 mV um/sqrt(192) = 0.16 mV a device, 0.22 mV for the pair; with the
-loads, stage 2 and the rest, 0.40 mV sigma (100-sample DC mismatch run of the block alone at tt,
-inputs at 0.22 V). Speed: 0.2 mV beyond the trip, after 20 mV the other way, reaches the kit
-buffer's threshold in 95 to 125 ns at tt, ss_cold and ff_cold (inputs through 2 kohm), inside
-the 8 clocks of 20 ns that the controller waits a bit. Current while on: 40 + 40 + 20 uA of
-tails and stage-3 load. With det_en = 0 the bias block pulls pcmp to vdd (tails and stage-3 load
-off), the footer opens stage 3 and a PMOS pulls y to vdd, so out is held at 0 and no static
-current flows. Drawn by layout/comparator.py (input pair a cross-quad).
+A clocked comparator: a continuous preamplifier of two stages, a PMOS StrongARM latch strobed by
+the controller's clock, and a static SR stage that holds the decision for a clock. Ports: inp
+inn out pcmp det_en clk vdd vss; out = 1 when inp > inn (RF_OUT's detector above REF's).
+
+Phase plan (one 50 MHz clock, T = 20 ns): the preamp tracks all the time; while clk is high the
+latch is reset (its tail off, both outputs pulled to vss; p1 and p2 follow them down through the
+cross-coupled PMOS to about |Vtp|); on clk's falling edge the tail turns on and the latch
+regenerates from the preamp's output; the SR stage takes the winning side (o2 sets out, o1
+clears it) and holds it, statically, through the next reset, until the next falling edge. A
+stopped clock leaves no node to leak: with clk high the latch stays reset and out holds; with
+clk low the latch holds its decision with no current. The latch's input is the second preamp
+stage's output: the stage-2 pair (Cgd about 5 fF against d1's 0.2 pF) keeps the latch's kick off
+stage 1 and the detectors' hold nodes.
+
+In the loop: the code changes just after rising edge N; the controller's decision at edge N+S
+uses cmp sampled at edge N+S-2, i.e. the latch's decision of the falling edge half a clock
+before, (S - 2.5) T after the code change. So detector settling + preamp settling <= (S - 2.5) T,
+and the strobe-to-buffer delay <= T/2 less duty-cycle error, skew and the flop's setup (8 ns).
+With S = 4: 30 ns, less 10 ns for the detectors: the preamp has 20 ns.
+
+Sizes:
+- Stage 1 (as the old comparator's, at twice its current): an sg13_lv PMOS pair (inputs near
+  0.2 V), 2 x 48u/2u a side drawn as a cross-quad (192 um^2: 0.16 mV sigma a device, 0.22 mV the
+  pair), 80 uA from two four-finger slaves of the bias's pcmp master, rppd loads of 7.5 kohm
+  (w = 6u, two series halves of 86.915 um drawn A B B A; 1040 um^2 a load). A resistor load adds
+  only (dR/R)/(gm/I) of offset. Gain about 4.5; twice the current at half the load halves the
+  pole at d1/d2 against the old stage's, the same gain.
+- Stage 2: a PMOS pair 16u/1u (0.55 mV sigma a device, divided by stage 1's gain), 40 uA from
+  four master fingers, rppd loads of 15 kohm (w = 3u, two halves, A B B A): 0.3 V of common mode
+  at the latch's PMOS inputs. Gain about 3 (large signal), the preamp about 13.
+- Latch: PMOS StrongARM, tail 4u/0.13u (gate clk), input pair 4u/0.5u (2 um^2: 2.2 mV sigma a
+  device, divided by the preamp's gain), cross-coupled PMOS 2u/0.25u and NMOS 1u/0.25u (twice the
+  least length: a quarter of its Vt spread), output resets 0.5u/0.13u. A PMOS latch because its
+  inputs sit at 0.3 V, where an NMOS pair would be off.
+- SR stage: out = NOR(o1, ob), ob = NOT((o2 OR out) AND det_en), kit-like 1.2u and 0.6u devices;
+  o1 and o2 each see one 1.2u PMOS gate and one 0.6u NMOS gate. det_en = 0 clears out.
+- Clock: skarn_core gates the controller's clock (L_CLK) with det_enb in a kit sg13g2_or2_1
+  (xgck, in the buffers' row beside xbck): while det_en = 0 the comparator's clock is held high,
+  so the latch stays reset and no clock edge reaches the analog blocks after the trim (50 MHz's
+  115th and 116th harmonics are 5.75 and 5.8 GHz). det_en changes just after a rising edge, while
+  L_CLK is high, so the gate leaves no runt pulse. An OR with det_enb rather than an AND with
+  det_en: an AND would hold clk low, the latch's evaluating phase.
+- det_en = 0: the bias pulls pcmp to vdd (every preamp tail off), the loads pull the preamp's
+  outputs to vss, the latch is held in reset by its clock, the SR stage is static CMOS: no
+  static current, out = 0.
+- Supply: the preamp's tails hang from pcmp (the bias's PMOS master) and its loads go to vss, so
+  its trip does not move with VDD to first order (the tails' output resistance, 2u long, is what
+  is left); the latch decides from a differential signal about 13 times the input's. I expect
+  VDD ripple of 20 mV p-p at 10 to 100 MHz to move the trip by well under 0.1 mV; the latch's
+  own supply sensitivity is divided by the preamp's gain. Not yet run (another bench, V9).
+
+Layout (layout/comparator.py): bottom to top, the eight rppd halves (stage 1's A1 B1 B2 A2 at
+w = 6u, stage 2's the same at w = 3u), channel C0, the NMOS row (the latch's NMOS drawn
+mirror-symmetric: xmr1 xml5 | xml6 xmr2; the stage-2 pair in its own s2 well), C1, the PMOS row
+(tails; the latch mirror-symmetric about its tail: xml3 xml1 xml0 xml2 xml4), C2, the input
+cross-quad, C3, and on top the SR stage (its PMOS in a vdd well, its NMOS beside). The latch's
+nets have tracks in mirrored order about clk (C0: e1 o1 clk o2 e2) with empty tracks beside
+them in C1, the tracks of o1/o2, p1/p2 and e1/e2 drawn to equal lengths, and o2's track in C3
+5.3 um longer to balance o1's heavier wiring (below).
 
 ### Offset bench (benches/offset.sp)
 
@@ -171,9 +213,16 @@ r = 20 log(Vrf/Vref), stands for G - 15.5 dB. The designed trip is r = shift_db,
 delta (-0.12 dB); offset_db is the trip's r less shift_db, so the REF termination's tolerance is
 not in it (it is in the gain row). In one run and one mismatch draw:
 
-1. DC: a bench current into deta moves it against detb; the sweep finds the difference deta -
-   detb at which the kit buffer after the comparator crosses vdd/2: the comparator's own trip,
-   vc (static; its speed is not in this row).
+1. Strobed trip, the RF off: a bench current into deta moves it against detb, the clock
+   running as skarn_core gives it (L_CLK through the kit OR gate). Each run holds the current
+   at ipre until 10.5 ns (the first strobe decides on that side), then steps it to itry; the
+   strobe at 30 ns decides (19.5 ns after the step), read at the kit buffer 8 ns later.
+   Bisection on itry from below (ipre = -6 uA: 9 steps from -6 to +6 uA, after a run at +6 uA
+   that must decide high) and then from above (ipre = +6 uA, 5 steps within 0.5 uA of the
+   first trip, after runs at both ends of that window); each side's trip is deta - detb
+   averaged over the 5 ns before the strobe, between its last low and high runs; vc is the
+   two sides' mean (memory would show as their difference, printed as comp_memory_mv, not as
+   offset). No DC sweep through the latch. 17 transients of 38 ns.
 2. Transient: RF at r near shift_db - 0.2 dB until 30 ns, then near shift_db + 0.2 dB. Each
    level's last 10 ns (58 carrier cycles) give deta - detb, the common mode and both pin
    amplitudes: the detector pair's transfer around the trip, and its slope in mV/dB.
@@ -182,8 +231,8 @@ not in it (it is in the gain row). In one run and one mismatch draw:
    det_offset_db + comp_offset_db, with det_offset_db = rm - vdm/slope - shift_db and
    comp_offset_db = vc/slope. det_cm_v is the outputs' common mode at r_trip.
 
-Checks: every measure is preset to a mark and read back; the buffer must be low at the sweep's
-low end and high at its high end; the levels must lie 0.4 dB apart at the pins (within 0.05 dB),
+Checks: every measure is preset to a mark and read back; each end run must decide its own
+side; the levels must lie 0.4 dB apart at the pins (within 0.05 dB),
 the first one settled (two windows within 0.02 mV), and the slope between 2 and 10 mV/dB. On
 any failure the deck prints an error and no figure. With pure tones at the pins this bench reads
 the trip within 0.06 dB of delta (the crossings and the four corners, no mismatch: -0.03 to +0.06 dB); the closed
@@ -212,7 +261,7 @@ the designed trip (shift_db -/+ 0.2 dB), moving at 30 to 32 ns on a raised cosin
 sets the RF EMF's amplitude and phase so that the pins see the wanted ratio and phase; then four
 runs at 0, 90, 180 and 270 degrees between the tones at the pins (fundamental phasors of both
 pins against the board's ground over each level's last 10 ns, 58 cycles). Each run's trip is
-found as in the offset bench (the comparator's DC trip from the bench current sweep, the
+found as in the offset bench (the comparator's strobed trip from the bench current, the
 detector pair's transfer between the two levels): the RF_OUT-to-REF_IN pin ratio in dB at which
 the comparator flips. Checks as the offset bench's (levels 0.4 dB apart within 0.05 dB, first
 level settled within 0.02 mV, slope 2 to 10 mV/dB); on any failure no figure is printed.
@@ -337,20 +386,33 @@ code's S21 (s21_codeN_db) and the steps' least and largest (step_min_db, step_ma
 Q2's collector current ic2_ma at code 0 (the bias check).
 ```
 
-### decide: the comparator alone, time to resolve 0.2 mV beyond its trip after 20 mV the other way (benches/decide.sp)
+### decide: the clocked comparator alone, its preamp's and latch's times for 0.2 mV beyond the trip after 20 mV the other way (benches/decide.sp)
 
 ```
 pcmp comes from a kit PMOS diode (w=4u l=2u) carrying 10 uA, as the bias block feeds it;
-det_en is held high by a logic source through 1 kohm. The inputs sit at the detectors'
-common mode, 0.2 V, each through 1 kohm (the detector outputs' source resistance); inn is
-fixed, inp = Vinp + Vstep. The kit buffer after the comparator gives the threshold, as in
-skarn_lna.sp.
-1. DC: Vinp sweeps inp against inn; the trip vc is inp - inn where the buffer crosses vdd/2.
-2. Transient from that operating point: inp - inn = vc - 20 mV until 100 ns, then vc + 0.2 mV
-   (a 0.1 ns edge). decide_ns is the time from the edge to the buffer's output at vdd/2.
-The budget is S = 8 clocks of 20 ns per bit (architecture, trim sequence): 160 ns.
-Checks: the buffer is low at the sweep's low end and high at its high end, low just before
-the edge, and every measure is preset to a mark and read back; else no figure is printed.
+det_en is held high by a logic source through 1 kohm, det_enb from the kit inverter. The
+clock: a 50 MHz source through the kit buffer (L_CLK, as xbck) and the kit OR gate with det_enb
+(as xgck in skarn_core); strobes (falling edges) at 10, 30, 50 ns. The inputs sit at the
+detectors' common mode, 0.2 V, each through 1 kohm (the detector outputs' resistance; their
+filter and the comparator's 1.4 pF input take part of the preamp's time, which the detectors'
+own settling already counts: the bench errs long); inn is fixed, inp - inn = va until ts,
+then vb. A decision counts when the kit buffer after the comparator is on its right side 8 ns
+after the strobe (the latch row's limit). Every run is a short transient from its DC point.
+1. Trip: inp - inn held, the first strobe read; bisection from -2 to +2 mV to 16 uV (10 runs).
+2. Preamp: from 20 mV the other way to 0.2 mV beyond the trip, the step d before the strobe
+   at 50 ns; bisection on d from 0 to 40 ns to 0.31 ns for the earliest strobe that decides
+   right, rising and falling (9 runs each); preamp_ns is the larger. The run at d = 40 ns (the
+   step at the first strobe, which decides the old side) gives latch_ns, the delay of the strobe
+   that flips the decision from L_CLK's fall to the buffer's output at vdd/2, and kick_mv,
+   inp - inn against its sources 0.1 ns before that strobe (the previous decision reset since).
+   The run at d = 0 must decide wrong.
+3. Memory: +/-0.2 mV about the trip after +/-20 mV, 40 ns before the strobe, in all four
+   orders (two are step 2's d = 40 ns runs, which must decide right); hysteresis counts the
+   wrong ones.
+decide_ns = preamp_ns + latch_ns. Rows (signoff/comparator.toml, S = 4, T = 20 ns): preamp at
+most (S - 2.5) T - 10 = 20 ns, latch at most T/2 - 2 = 8 ns, decide at most (S - 2) T - 10 =
+30 ns, hysteresis 0, kick at most 0.05 mV. 30 transients; any failed measure or check: no
+figure.
 ```
 
 ### stage1_match: lna_stage1 alone, its input match over the U-NII band from a 50 ohm source (benches/stage1_match.sp)
@@ -459,17 +521,22 @@ fundamentals at 5.79 and 5.80 GHz, IM3 at 5.78 and 5.81 GHz. With P the output p
 Also prints gain_2t_db (fundamental output power minus Pin) and im3_dbc.
 ```
 
-### comparator: the trim loop's comparator (spice/comparator.sp) drawn from the kit's PCells. (layout/comparator.py)
+### comparator: the trim loop's clocked comparator (spice/comparator.sp) drawn from the kit's PCells. (layout/comparator.py)
 
 ```
-Floorplan, bottom to top: the four rppd halves of the loads (legs A1 B1 B2 A2, each load
-two series halves, common centroid), channel C0, the NMOS row, C1, the PMOS row (tails,
-stage-3 load, pull-up, inverter in the vdd well; stage-2 pair in the s2 well), C2, the
-input cross-quad (M2b M1b / M1a M2a, the top row mirrored) in the s1 well, C3.
+Floorplan, bottom to top: the eight rppd halves (stage 1's loads A1 B1 B2 A2 at w = 6u, stage
+2's the same at w = 3u), channel C0, the NMOS row (the latch's NMOS mirror-symmetric, xmr1 xml5 |
+xml6 xmr2; the stage-2 pair in its s2 well), C1, the PMOS row in the vdd well (the tails; the
+latch mirror-symmetric about its tail, xml3 xml1 xml0 xml2 xml4, the right half flipped), C2,
+the input cross-quad (M2b M1b / M1a M2a, the top row mirrored) in the s1 well, C3, and the SR
+stage (its PMOS in a vdd well, its NMOS beside).
 Every device brings its gate, source and drain down (or up, when mirrored) on Metal2 stubs
-to its channel, where each net has a Metal3 track; a Metal4 trunk joins a net's tracks where
-they are shortest. Ports are labelled on their Metal3 tracks. draw(layout) returns the cell;
-run alone (klayout -zz -r), this writes build/layout/comparator.gds.
+to its channel, where each net has a Metal3 track (a name starting with '_' leaves a track
+empty); a Metal4 trunk joins a net's tracks where they are shortest. The latch's pairs
+(o1/o2, p1/p2, e1/e2) get tracks of equal length (MATCHED) and o2's C3 track a balancing
+length (EXTRA). Ports are labelled on their Metal3 tracks; TRACKS gives the level above each
+track's ends. draw(layout) returns the cell; run alone (klayout -zz -r), this writes
+build/layout/comparator.gds.
 ```
 
 ### sparam: S-parameters of skarn_lna over the U-NII band at every trim code (benches/sparam.sp)
