@@ -49,14 +49,14 @@ let half = vddc/2
 * latch row's limit)
 let ok = 1
 * --- 1. trip by strobed decisions: inp - inn held from the DC point, the first strobe (L_CLK's
-* fall at 10 ns) read at 18 ns; bisection from -2 to +2 mV to 16 uV (10 runs)
-let lo = -2m
-let hi = 2m
+* fall at 10 ns) read at 18 ns; bisection from -4 to +4 mV to 16 uV (11 runs)
+let lo = -4m
+let hi = 4m
 let nrun = 0
 let dlo = mark
 let dhi = mark
 let k = 0
-while k < 10
+while k < 11
   if k = 0
     let vtry = lo
   end
@@ -95,7 +95,7 @@ while k < 10
   end
   let k = k + 1
 end
-* polarity: low 2 mV below, high 2 mV above
+* polarity: low 4 mV below, high 4 mV above
 let ok = ok and (dlo lt 0.1*vddc) and (dhi gt 0.9*vddc)
 let vt = (lo + hi)/2
 * --- 2. preamp: the step from 20 mV the other way to 0.2 mV beyond the trip comes d before the

@@ -398,7 +398,7 @@ filter and the comparator's 1.4 pF input take part of the preamp's time, which t
 own settling already counts: the bench errs long); inn is fixed, inp - inn = va until ts,
 then vb. A decision counts when the kit buffer after the comparator is on its right side 8 ns
 after the strobe (the latch row's limit). Every run is a short transient from its DC point.
-1. Trip: inp - inn held, the first strobe read; bisection from -2 to +2 mV to 16 uV (10 runs).
+1. Trip: inp - inn held, the first strobe read; bisection from -4 to +4 mV to 16 uV (11 runs).
 2. Preamp: from 20 mV the other way to 0.2 mV beyond the trip, the step d before the strobe
    at 50 ns; bisection on d from 0 to 40 ns to 0.31 ns for the earliest strobe that decides
    right, rising and falling (9 runs each); preamp_ns is the larger. The run at d = 40 ns (the
@@ -411,7 +411,7 @@ after the strobe (the latch row's limit). Every run is a short transient from it
    wrong ones.
 decide_ns = preamp_ns + latch_ns. Rows (signoff/comparator.toml, S = 4, T = 20 ns): preamp at
 most (S - 2.5) T - 10 = 20 ns, latch at most T/2 - 2 = 8 ns, decide at most (S - 2) T - 10 =
-30 ns, hysteresis 0, kick at most 0.05 mV. 30 transients; any failed measure or check: no
+30 ns, hysteresis 0, kick at most 0.05 mV. 31 transients; any failed measure or check: no
 figure.
 ```
 
@@ -1432,3 +1432,74 @@ code at tt (6, 15.34 dB), ss_cold (7, 15.55 dB) and ff_cold (6, 14.97 dB) and on
 most -11.73 dB; K at least 2.20 and 1.30 with 0.1 nH on each ground pin (ff_cold); PSRR at least
 45.6 dB; offset -0.67 to +0.54 dB; model 0.23 to 0.33 dB. The stretch row psrr_hiz fell from
 30.47 to 29.80 dB at ss_hot and is missed.
+
+## The clocked comparator (design review, fourth round, Q1)
+
+The continuous three-stage comparator took 84 to 125 ns to resolve 0.2 mV after 20 mV the other
+way, against a real window of (S - 2) T less the detectors' settling (the controller samples cmp
+through two flops). It is now a preamp of two stages, a PMOS StrongARM latch strobed on the
+clock's falling edge and a static SR stage (Comparator, above); rows preamp, latch, decide,
+hysteresis and kick in signoff/comparator.toml (S = 4: 20, 8, 30 ns, 0, 0.05 mV).
+
+Figures, extracted (`signoff run signoff/comparator.toml`, SIGNOFF PASS: DRC, LVS and the five
+rows at four corners; the bench before its last two fixes below, which change no figure but
+ss_hot's falling latch time):
+
+  | corner | trip (mV) | preamp rise / fall (ns) | latch rise / fall (ns) | decide_ns | kick (mV) | wrong |
+  |---|---|---|---|---|---|---|
+  | tt | +0.18 | 16.6 / 16.6 | 2.28 / 1.99 | 18.8 | < 0.01 | 0 |
+  | ss_hot | +0.01 | 18.4 / 15.9 | 4.16 / (see below) | 22.6 | < 0.01 | 0 |
+  | ss_cold | +0.09 | 16.9 / 17.8 | 3.77 / 3.44 | 21.6 | < 0.01 | 0 |
+  | ff_cold | +0.35 | 15.6 / 16.9 | 1.35 / 1.24 | 18.2 | < 0.01 | 0 |
+
+The schematic reads 12.8 / 13.8 ns of preamp at tt / ss_hot and 1.0 / 1.6 ns of latch: the
+drawn wiring costs 3 to 5 ns of preamp. With S = 4 the strobe comes 30 ns after the code change;
+the detectors' 10 ns and the worst preamp (18.4 ns, ss_hot) leave 1.6 ns; the latch's worst
+4.2 ns leaves 3.8 ns of its 8. S = 4 holds at every corner with that margin; S = 5 gives 21.6 ns
+more. Current (tt, extracted comparator alone, 50 MHz clock, a scratch deck of the decide
+bench's circuit): 117.7 uA with det_en = 1 (80 + 40 uA of preamp tails; the latch's share is
+small), 1.1 nA with det_en = 0 and pcmp's source off (the bias then pulls pcmp to vdd).
+
+Offset bench with the strobed trip (`signoff sim signoff/skarn_lna.toml offset --corner tt
+--samples 0 -j 1`, extracted leaves, no mismatch; the first version of the trip search, 20 runs
+of 58 ns): offset_db +0.014 dB, det_offset_db -0.007, comp_offset_db +0.021 (0.08 mV), det_cm_v
+0.227 V, slope 3.81 mV/dB. The 30-sample mismatch run was not made here (below).
+
+Design failures met on the way, each with its cause and fix:
+- The preamp first took 20 ns at tt on the schematic (stage 1 at 40 uA and 15 kohm, its pole
+  at d1 about 3.3 ns, and the 1.4 pF input pair behind the bench's 1 kohm). Fix: stage 1 at
+  80 uA on 7.5 kohm (w = 6u loads): the same gain, half the time constant; 12.8 ns.
+- The first drawn latch decided low at +5 mV: an o1 track beside p2's in C1 (4.3 fF against
+  o2-p1's 0.7) kicked o1 up as p2 rose first. Fix: the latch's tracks in mirrored order about
+  clk, so that each couples to its own side's only.
+- The trip then sat at -1.2 mV (schematic +0.04): the reset devices on p1 and p2 brought those
+  nets into the NMOS row, 1.2 fF heavier on p1, with 0.3 fF more of it to clk and ts, the two
+  nets that swing at the strobe. Fix: no reset devices on p1 and p2 (they follow o1 and o2 down
+  through the cross-coupled PMOS to about |Vtp|; the memory rows stay at 0), the latch drawn
+  mirror-symmetric about its tail, empty tracks beside o1, p1, p2, o2 in C1, matched track
+  lengths; o1 still carried 1.8 fF more wiring (its C1 track nearer vdd, its C3 neighbours):
+  o2's C3 track drawn 5.3 um longer (the trip moves 0.11 mV a um; -0.44 to +0.18 mV at tt).
+- With o1 and o2 balanced, tt and ss_hot still differed by 0.8 mV: e1 carried 3.3 fF more than
+  e2, and the latch's common-mode kick on the stage-2 outputs (its input pair's Cgs as ts
+  rises) became differential. Fix: e1 and e2 between like neighbours in C0 (an empty track and
+  o1, o2 and an empty track) and of matched length: 0.3 mV apart.
+- rppd of w = 1u and 2u extracted 0.07 um narrow (W = 0.93, 1.93): LVS refused the stage-2
+  loads. Fix: w = 3u halves of 86.915 um, the old stage-1 loads' drawing.
+- The cell came out 97 um wide, past the core's right-margin straps. Fix: the SR stage in its
+  own row on top (stubs down into C3, above the quad's tracks); the stage-2 loads' right-head
+  stubs 0.55 um apart; skarn_core's vss feed at the comparator moved 1.3 um right.
+- skarn_core's first netlist named the gated clock `clk`: SPICE is case-blind, so it was the CLK
+  pin and LVS found the OR gate's output on it. Fix: `cmp_clk`.
+- The extracted decide bench took 17 s a run on the shared machine against 1.6 s on the
+  schematic (about 90 MOS fingers against 40). Fix: short runs (18 ns for the trip, 58 ns for
+  the steps) and 31 runs; about 5 minutes a corner while other work shares the machine.
+- The latch time read -20 ns at ss_hot (falling): the DC point may leave the SR stage at its
+  balance until the first strobe sets it, and the first crossing after 10 ns was that one. Fix:
+  the flip is sought from 18 ns.
+- The planted slow preamp (tests/faults/comparator_slow_preamp.patch: xmt2's fingers 1.33 um
+  for 4, stage 1 at 53 uA) moved the trip to +2 mV at ss_hot, past the first ±2 mV search. Fix:
+  the trip search spans ±4 mV; the faulted comparator then fails the step that must decide right
+  40 ns after 20 mV the other way, so the decide bench prints no figure and the preamp row fails
+  (ss_hot; `signoff sim` on a patched copy).
+- `signoff sim ... offset` ran its 30 mismatch samples eight at a time by default; stopped, and
+  run again with `--samples 0 -j 1`.
