@@ -1460,6 +1460,13 @@ more. Current (tt, extracted comparator alone, 50 MHz clock, a scratch deck of t
 bench's circuit): 117.7 uA with det_en = 1 (80 + 40 uA of preamp tails; the latch's share is
 small), 1.1 nA with det_en = 0 and pcmp's source off (the bias then pulls pcmp to vdd).
 
+Recovery from saturation (the first decision after det_en, the detectors rising from zero;
+scratch deck of the decide bench's circuit on the extracted comparator at ss_hot): from 200 mV
+the other way to 0.2 mV beyond the trip, the strobe decides right 25 ns after the step (also at
+30 and 35) and wrong at 20 ns, both ways; the 1 kohm and the pair's 1.4 pF take about 4 ns more
+than from 20 mV. The first decision's window (W) must give it 25 ns after the detectors' outputs
+are in place.
+
 Offset bench with the strobed trip (`signoff sim signoff/skarn_lna.toml offset --corner tt
 --samples 0 -j 1`, extracted leaves, no mismatch; the first version of the trip search, 20 runs
 of 58 ns): offset_db +0.014 dB, det_offset_db -0.007, comp_offset_db +0.021 (0.08 mV), det_cm_v
