@@ -1441,14 +1441,13 @@ through two flops). It is now a preamp of two stages, a PMOS StrongARM latch str
 clock's falling edge and a static SR stage (Comparator, above); rows preamp, latch, decide,
 hysteresis and kick in signoff/comparator.toml (S = 4: 20, 8, 30 ns, 0, 0.05 mV).
 
-Figures, extracted (`signoff run signoff/comparator.toml`, SIGNOFF PASS: DRC, LVS and the five
-rows at four corners; the bench before its last two fixes below, which change no figure but
-ss_hot's falling latch time):
+Figures, extracted (`signoff run signoff/comparator.toml` on the commit that adds these notes'
+last section: DRC, LVS and the five rows met at four corners):
 
   | corner | trip (mV) | preamp rise / fall (ns) | latch rise / fall (ns) | decide_ns | kick (mV) | wrong |
   |---|---|---|---|---|---|---|
   | tt | +0.18 | 16.6 / 16.6 | 2.28 / 1.99 | 18.8 | < 0.01 | 0 |
-  | ss_hot | +0.01 | 18.4 / 15.9 | 4.16 / (see below) | 22.6 | < 0.01 | 0 |
+  | ss_hot | +0.01 | 18.4 / 15.9 | 4.16 / 3.25 | 22.6 | < 0.01 | 0 |
   | ss_cold | +0.09 | 16.9 / 17.8 | 3.77 / 3.44 | 21.6 | < 0.01 | 0 |
   | ff_cold | +0.35 | 15.6 / 16.9 | 1.35 / 1.24 | 18.2 | < 0.01 | 0 |
 
