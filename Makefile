@@ -16,7 +16,7 @@ FLOW_GDS   := $(FLOW_DIR)/results/ihp-sg13g2/trim_sar/base/6_final.gds
 
 CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR) $(FLOW_DIR) build/model-params
 
-.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff plots flow flow-picture model-params phase p1db ground-range
+.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff plots flow flow-picture model-params phase p1db ground-range power-search
 
 all: rtl
 
@@ -147,6 +147,14 @@ model-params: layout
 # coils (the stages extracted), a staircase of input power at 5.8 GHz (benches/p1db.sp).
 p1db: layout
 	signoff sim signoff/extra/skarn_lna.toml p1db --corner tt --out build/p1db
+
+# The lowest input power at which the strong bench fails (a mean base current reversed, Vcb at
+# BVcbo's 3.8 V, reverse Vbe at BVebo's 1.0 V, or the gain not back within 0.1 dB), to 1 dB by
+# bisection from -10 dBm up to +5 dBm (benches/power_search.py; signoff sim ... strong --at pin=P),
+# the corners two at a time, outside CI. Every step's run is kept; build/power-search/summary.txt.
+POWER_CORNERS ?= ss_cold ff_cold
+power-search: layout
+	python3 benches/power_search.py $(POWER_CORNERS) --out build/power-search
 
 trim: $(COSIM_SO) layout
 	signoff sim signoff/skarn_lna.toml trim --corner tt

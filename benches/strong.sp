@@ -1,4 +1,4 @@
-* strong: -10 dBm at 5.8 GHz into RF_IN; base currents, peak Vcb and Vce, and the gain's recovery
+* strong: a strong tone at 5.8 GHz into RF_IN; base currents, peak Vcb, reverse Vbe and Vce, the gain's recovery
 .include ../spice/skarn_lna.sp
 .include fixture.sp
 * Code 15 (Rf2 = 310 ohm): the most gain at every corner, so the largest swing at c2 and across
@@ -11,9 +11,13 @@ vsup vs 0 {vdd}
 .include stages.sp
 
 * --- RF_IN: a 50-ohm source. The probe, 5 mV peak EMF (-42 dBm), is on throughout; the strong
-* tone, 200 mV peak EMF (-10 dBm available), from 60 ns for 300 ns (1740 periods): the bias RC
-* (4 kOhm, 20 pF, 80 ns) settles to 2 % within it. vtb cancels vta exactly from 360 ns on. ---
-.param f0=5.8e9 ap=5m at=0.2 ton=60n tlen=300n
+* tone, pin dBm available (-10 dBm: 200 mV peak EMF, P = at^2/(8*50 ohm)), from 60 ns for 300 ns
+* (1740 periods): the bias RC (4 kOhm, 20 pF, 80 ns) settles to 2 % within it. vtb cancels vta
+* exactly from 360 ns on. The power search (make power-search) sets pin. ---
+.param pin=-10
+.param f0=5.8e9 ap=5m ton=60n tlen=300n
+.param pdbm={pin}
+.param at={sqrt(0.4e-3)*pow(10, pdbm/20)}
 vpr src n1 sin(0 {ap} {f0})
 vta n1 n2 sin(0 {at} {f0} {ton})
 vtb n2 0 sin(0 {-at} {f0} {ton+tlen})
@@ -45,6 +49,8 @@ let vcb1 = v(c1) - v(xs1.b)
 let vcb2 = v(c2) - v(xs2.b)
 let vce1 = v(c1) - v(VSS1)
 let vce2 = v(c2) - v(VSS2)
+let vbe1 = v(xs1.b) - v(VSS1)
+let vbe2 = v(xs2.b) - v(VSS2)
 let vo = v(RF_OUT) - v(VSS2)
 let wt = 2*pi*f0*time
 let os = vo*sin(wt)
@@ -58,6 +64,8 @@ let pcb1 = -1e30
 let pcb2 = -1e30
 let pce1 = -1e30
 let pce2 = -1e30
+let mbe1 = 1e30
+let mbe2 = 1e30
 let qbs = -1e30
 let qbc = -1e30
 let qas = -1e30
@@ -70,12 +78,20 @@ meas tran pcb1 max vcb1 from=0 to=$&tstop
 meas tran pcb2 max vcb2 from=0 to=$&tstop
 meas tran pce1 max vce1 from=0 to=$&tstop
 meas tran pce2 max vce2 from=0 to=$&tstop
+meas tran mbe1 min vbe1 from=0 to=$&tstop
+meas tran mbe2 min vbe2 from=0 to=$&tstop
 meas tran qbs integ os from=$&tb1 to=$&tb2
 meas tran qbc integ oc from=$&tb1 to=$&tb2
 meas tran qas integ os from=$&ta1 to=$&ta2
 meas tran qac integ oc from=$&ta1 to=$&ta2
 foreach m ib1d ib2d ib1t ib2t pcb1 pcb2 pce1 pce2 qbs qbc qas qac
   if $m < -1e29
+    echo strong: the measure $m failed
+    quit 1
+  end
+end
+foreach m mbe1 mbe2
+  if $m > 1e29
     echo strong: the measure $m failed
     quit 1
   end
@@ -103,6 +119,20 @@ echo vcb1_peak_v = $&pcb1
 echo vcb2_peak_v = $&pcb2
 echo vce1_peak_v = $&pce1
 echo vce2_peak_v = $&pce2
+* base minus emitter at its most negative over the run (the tone, its end and the recovery), and
+* the peak reverse voltage across the junction: 0 where the junction never leaves forward bias
+echo vbe1_min_v = $&mbe1
+echo vbe2_min_v = $&mbe2
+let rbe1 = -mbe1
+let rbe2 = -mbe2
+if rbe1 < 0
+  let rbe1 = 0
+end
+if rbe2 < 0
+  let rbe2 = 0
+end
+echo vbe1_reverse_peak_v = $&rbe1
+echo vbe2_reverse_peak_v = $&rbe2
 echo gain_probe_db = $&gpb
 echo gain_recovery_db = $&rec
 .endc
