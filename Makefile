@@ -176,4 +176,9 @@ signoff: $(COSIM_SO) layout
 	  echo "== signoff run $$config"; cat build/ci/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
-test: unit-test logic-test kit-rules signoff
+# The unit tests run last: tests/test_deck_straps.py holds the decks' strap capacitances to the
+# skarn_core extraction that the signoff run simulated (build/signoff/skarn_lna). Every part runs;
+# the target fails if any failed.
+test:
+	@rc=0; for part in logic-test kit-rules signoff unit-test; do \
+	  $(MAKE) --no-print-directory $$part || rc=1; done; exit $$rc

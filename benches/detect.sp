@@ -34,8 +34,9 @@ Vden lden_s 0 {vdd}
 Rden lden_s ldeten 1k
 
 * --- The drawn top's straps on each net, beyond the leaves' own capacitance: skarn_core's
-* extraction (the model bench's strap_loads on the run of commit 2177ed1), to the nearest fF; vb1
-* and vb2 feed the stages in the macro, here only their straps load them
+* extraction (benches/model.py's strap_loads), to the nearest fF, held to the extraction of the
+* last signoff run by tests/test_deck_straps.py; vb1 and vb2 feed the stages in the macro, here
+* only their straps load them
 cwv1 vb1 VSS 44f
 cwv2 vb2 VSS 45f
 cwro rfout VSS 65f

@@ -19,7 +19,8 @@ xl1 vl1 c1 VSS coil l=0.9n
 xs2 c1 c2 RF_OUT vb2 g0 g1 g2 g3 vl2 VSS2 VSS lna_stage2
 xl2 vl2 c2 VSS coil l=4n
 * the drawn top's straps on the RF nets, beyond the leaves' own capacitance: skarn_core's
-* extraction (the model bench's strap_loads on the run of commit 2177ed1), to the nearest fF
+* extraction (benches/model.py's strap_loads), to the nearest fF; tests/test_deck_straps.py holds
+* them to the extraction of the last signoff run
 cwc1 c1 VSS 51f
 cwc2 c2 VSS 22f
 cwro RF_OUT VSS 65f
