@@ -22,9 +22,12 @@ REF_EMF_V = 0.02 * 10 ** (15.5 / 20)   # the tester's pad: REF_IN 15.5 dB above 
 TESTER = (27.0, 1.2)             # the tester's trim condition: 27 C, 1.2 V
 TRIMS = 1000
 SEED = 1
-# Offset of the detector pair and comparator referred to gain, one sigma: offset bench, 30
-# mismatch samples at tt, .ci/run of commit 1bf2883 (mean +/- 3 sigma -0.576 .. +0.536 dB).
-OFFSET_SIGMA_DB = 0.19
+# Offset of the detector pair and comparator referred to gain, one sigma: the offset bench's 30
+# mismatch samples at tt in .ci/run of commit a7da6bb on the drawn core (row offset, mean +/- 3
+# sigma -0.665 .. +0.536 dB, so sigma = 1.201/6). The one figure to update when the decision path
+# changes. The trims draw it normal, with the REF termination's error uniform in +/-10 % and the
+# tester's pad (REF-to-RF ratio) error uniform in +/-0.2 dB (model_fit.draw_conditions, seed SEED).
+OFFSET_SIGMA_DB = 0.200
 # Detector run: both pins step together through these amplitudes (V peak at the pins); the
 # first level lasts LEVEL0_NS, the others LEVEL_NS; each is read over its last WINDOW_NS.
 DET_LEVELS = [0.050, 0.055, 0.060, 0.065, 0.070]
