@@ -14,15 +14,18 @@ BVEBO_MIN = 1.0
 RECOVERY_DB = 0.1
 LOW, HIGH = -10, 5          # dBm: the strong bench's level, and the top of the search
 FLOOR = -20                 # dBm: how far down to step if the bench's own level fails
-FIGURES = ["ib1_ua", "ib2_ua", "vcb1_peak_v", "vcb2_peak_v", "vbe1_reverse_peak_v",
+FIGURES = ["tone_dbm", "ib1_ua", "ib2_ua", "vcb1_peak_v", "vcb2_peak_v", "vbe1_reverse_peak_v",
            "vbe2_reverse_peak_v", "vce1_peak_v", "vce2_peak_v", "gain_recovery_db"]
 
 
-def failures(fig):
-    """What fails at one step; a figure that is missing fails (the step could not be judged)."""
+def failures(fig, pin):
+    """What fails at one step; a figure that is missing fails (the step could not be judged), and
+    so does a run whose tone was not the power asked for."""
     missing = [k for k in FIGURES if k not in fig]
     if missing:
         return ["no " + ", ".join(missing)]
+    if abs(fig["tone_dbm"] - pin) > 0.01:
+        return [f"the deck's tone was {fig['tone_dbm']:.2f} dBm"]
     out = []
     for i in (1, 2):
         if fig[f"ib{i}_ua"] < 0:
@@ -36,26 +39,43 @@ def failures(fig):
     return out
 
 
-def run_step(corner, pin, out_root):
+NUMBER = r"(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+
+
+def figures_of(log):
+    """The strong deck's figures 'name = value' from one run's ngspice log."""
+    fig = {}
+    for line in log.splitlines():
+        m = re.match(rf"^\s*(\w+)\s*=\s*{NUMBER}\s*$", line)
+        if m and m[1] in FIGURES:
+            fig[m[1]] = float(m[2])
+    return fig
+
+
+def run_step(corner, pin, out_root, reuse):
+    """One run of the strong bench at pin dBm; with reuse, a finished run's log in its folder
+    stands for it (a run whose log lacks a figure is made again)."""
     out = out_root / corner / f"pin_{pin:+d}"
+    logs = sorted(out.glob("spec/strong/*/run.log"))
+    if reuse and len(logs) == 1:
+        fig = figures_of(logs[0].read_text())
+        if len(fig) == len(FIGURES):
+            return fig, failures(fig, pin)
     cmd = ["signoff", "sim", CONFIG, "strong", "--corner", corner, "--at", f"pin={pin}",
            "-j", "1", "--out", str(out)]
     proc = subprocess.run(cmd, capture_output=True, text=True)
     (out_root / corner).mkdir(parents=True, exist_ok=True)
     (out_root / corner / f"pin_{pin:+d}.log").write_text(proc.stdout + proc.stderr)
-    fig = {}
-    for line in proc.stdout.splitlines():
-        if line.startswith("strong "):
-            for name, value in re.findall(r"(\w+)=(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)", line):
-                fig[name] = float(value)
-    return fig, failures(fig)
+    logs = sorted(out.glob("spec/strong/*/run.log"))
+    fig = figures_of(logs[0].read_text()) if proc.returncode == 0 and len(logs) == 1 else {}
+    return fig, failures(fig, pin)
 
 
-def search(corner, out_root, table, lock):
+def search(corner, out_root, table, lock, reuse):
     steps = {}
 
     def step(pin):
-        fig, bad = run_step(corner, pin, out_root)
+        fig, bad = run_step(corner, pin, out_root, reuse)
         steps[pin] = (fig, bad)
         row = [corner, f"{pin:+d}"] + [f"{fig[k]:.3f}" if k in fig else "-" for k in FIGURES]
         row.append("; ".join(bad) if bad else "clean")
@@ -100,6 +120,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("corners", nargs="+")
     ap.add_argument("--out", default="build/power-search")
+    ap.add_argument("-j", type=int, default=2, choices=(1, 2), help="corners searched at once")
+    ap.add_argument("--reuse", action="store_true", help="take finished runs found in --out")
     args = ap.parse_args()
     out_root = Path(args.out)
     out_root.mkdir(parents=True, exist_ok=True)
@@ -108,14 +130,14 @@ def main():
 
     def worker(c):
         try:
-            results[c] = search(c, out_root, table, lock)[1]
+            results[c] = search(c, out_root, table, lock, args.reuse)[1]
         except Exception as exc:  # a search that breaks is reported, never read as clean
             results[c] = f"search failed: {exc}"
 
     # one search a corner, at most two at once (one ngspice each)
     corners = list(args.corners)
     while corners:
-        batch, corners = corners[:2], corners[2:]
+        batch, corners = corners[:args.j], corners[args.j:]
         threads = [threading.Thread(target=worker, args=(c,)) for c in batch]
         for t in threads:
             t.start()

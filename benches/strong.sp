@@ -17,7 +17,8 @@ vsup vs 0 {vdd}
 .param pin=-10
 .param f0=5.8e9 ap=5m ton=60n tlen=300n
 .param pdbm={pin}
-.param at={sqrt(0.4e-3)*pow(10, pdbm/20)}
+.param at={sqrt(8*50*1e-3)*pow(10, pdbm/20)}
+.csparam tone_emf = {at}
 vpr src n1 sin(0 {ap} {f0})
 vta n1 n2 sin(0 {at} {f0} {ton})
 vtb n2 0 sin(0 {-at} {f0} {ton+tlen})
@@ -111,6 +112,10 @@ let ib2_ua = ib2t*1e6
 let rec = 20*log10(aafter/abefore)
 * the probe's gain before the tone: 2 |V(RF_OUT)| / EMF, S21 at the probe's level
 let gpb = 20*log10(2*(2*abefore/20n)/5m)
+* the tone's peak EMF and its available power, as the deck set them
+let tone_dbm_chk = 10*log10(tone_emf^2/(8*50)/1e-3)
+echo tone_emf_v = $&tone_emf
+echo tone_dbm = $&tone_dbm_chk
 echo ib1_dc_ua = $&ib1_dc_ua
 echo ib2_dc_ua = $&ib2_dc_ua
 echo ib1_ua = $&ib1_ua
