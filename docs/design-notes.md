@@ -1365,3 +1365,54 @@ code at tt (6, 15.34 dB), ss_cold (7, 15.55 dB) and ff_cold (6, 14.97 dB) and on
 most -11.73 dB; K at least 2.20 and 1.30 with 0.1 nH on each ground pin (ff_cold); PSRR at least
 45.6 dB; offset -0.67 to +0.54 dB; model 0.23 to 0.33 dB. The stretch row psrr_hiz fell from
 30.47 to 29.80 dB at ss_hot and is missed.
+
+## Breakdown limits and the strong tone's power search (strong bench; `make power-search`)
+
+The limits come from the kit's own process specification, *SG13G2 Process Specification*
+Rev. 1.2 (2023-12-20), section 3.1 "npn13g2" (measurement conditions in its Attachment A:
+BVCE0 extrapolated from the Vce(Ic) characteristic, BVCB0 at Ie = 0 and 0.1 µA, BVEB0 at Ic = 0
+and 1 µA), read with Debian's poppler-utils (`pdftotext -layout`; no CI step uses it). For
+NPN13G2 (AE 0.07 x 0.9 µm²), minimum / typical: BVceo 1.4 / 1.6 V, BVcbo 3.8 / 4.8 V, BVebo
+1.0 / 1.6 V. The model card's vbe_max, vbc_max and vce_max (1.6, 5.1, 1.6 V) are safe-operating
+figures, not breakdown voltages. The strong bench's rows: peak Vcb of Q1 and Q2 at most 3.8 V
+(BVcbo minimum); peak reverse base-emitter voltage of Q1 and Q2 at most 1.0 V (BVebo minimum:
+base minus emitter at its most negative over the whole run, printed as a reverse voltage, 0
+when the junction stays forward; the signed minimum is printed beside it as vbeN_min_v); peak
+Vce printed (stretch) beside BVceo, which holds for an open base (the bases here return
+through 6 kOhm). The tone's power is the deck's parameter pin (dBm available from 50 ohm);
+the deck prints the EMF and power it set.
+
+`make power-search` (benches/power_search.py, outside CI) runs `signoff sim
+signoff/skarn_lna.toml strong --corner C --at pin=P` at ss_cold and ff_cold and bisects on whole
+dB between -10 and +5 dBm: a step fails on a mean base current of Q1 or Q2 below zero over the
+tone's last 100 ns, a peak Vcb of 3.8 V or more, a peak reverse Vbe of 1.0 V or more, the gain
+1 µs after the tone outside ±0.1 dB of the gain before it, or a run that gave no figure (or a
+tone other than the one asked for). It prints a table and build/power-search/summary.txt.
+
+Design failures met on the way:
+- The first search's runs at -10 dBm put a tone of -40 dBm on RF_IN: the EMF was written
+  sqrt(0.4e-3)·10^(P/20) for sqrt(8·50 ohm·1 mW)·10^(P/20) (0.63 V at 0 dBm); Vce peaked at
+  1.07 V and the base currents did not move. Fix: the formula, and the deck prints the tone's
+  EMF and power, which the search checks against the power asked for.
+
+## The decks' strap loads held to the extraction (tests/test_deck_straps.py)
+
+benches/stages.sp and benches/detect.sp carry the drawn top's strap capacitances as typed
+capacitors (cw*), to the nearest fF. The unit test reads the skarn_core extraction that a signoff
+run simulated (a run folder's cells.spice under build/signoff/skarn_lna/ holding skarn_core and
+its leaves; the model and trim benches have one), computes each net's strap as
+benches/model.py does for the block runs (the core's capacitance on the net less the leaves'
+own on its ports, `strap_loads`), and fails when a typed value is more than 0.5 fF from it,
+when a deck's strap has no net, or when no extraction is found (it never skips). So that CI
+has the extraction without a run of its own, `make test` runs the unit tests after `make
+signoff` (all parts run; the target fails if one failed). CHECKRUN
+
+## The fused gain's error budget: the offset in the model's trims (benches/model.py)
+
+The model's 1,000 trims (seed 1) draw, per trim, the REF termination's relative error uniform
+in ±10 %, the decision's offset normal with OFFSET_SIGMA_DB, and the tester's pad (the REF-to-RF
+ratio) uniform in ±0.2 dB (model_fit.draw_conditions; the pad term was already drawn).
+OFFSET_SIGMA_DB was 0.19 dB, from the offset bench of an earlier design; it is now 0.200 dB,
+the offset row of the CI run of commit a7da6bb on the drawn core (30 samples at tt, mean ± 3σ
+-0.665 .. +0.536 dB, so σ = 1.201/6 dB): one constant, with its run named, to update when the
+decision path changes.
