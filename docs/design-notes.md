@@ -1405,7 +1405,11 @@ benches/model.py does for the block runs (the core's capacitance on the net less
 own on its ports, `strap_loads`), and fails when a typed value is more than 0.5 fF from it,
 when a deck's strap has no net, or when no extraction is found (it never skips). So that CI
 has the extraction without a run of its own, `make test` runs the unit tests after `make
-signoff` (all parts run; the target fails if one failed). CHECKRUN
+signoff` (all parts run; the target fails if one failed). Checked on this branch's
+extraction (`signoff sim` of a scratch command bench listing skarn_core and its leaves at tt,
+commit f034e43's layout): c1 50.96, c2 22.47, RF_OUT 65.48, RF_IN 1.94, REF_IN 7.14, vb1
+43.81, vb2 45.20, vdet 87.93, ndet 64.60, pcmp 44.66, deta 37.56, detb 20.27, det_en 69.21,
+det_enb 39.05, cmp 28.85 fF: every typed value within 0.5 fF, the test passes.
 
 ## The fused gain's error budget: the offset in the model's trims (benches/model.py)
 
@@ -1416,3 +1420,23 @@ OFFSET_SIGMA_DB was 0.19 dB, from the offset bench of an earlier design; it is n
 the offset row of the CI run of commit a7da6bb on the drawn core (30 samples at tt, mean ± 3σ
 -0.665 .. +0.536 dB, so σ = 1.201/6 dB): one constant, with its run named, to update when the
 decision path changes.
+
+## Stage 2's switch column at c2 (swcap bench, signoff/extra; on stage 2's extraction)
+
+The budget (architecture, Budgets): the switches' capacitance to AC ground at c2 at most
+1/(10 ω Rf2) at 5.8 GHz. benches/swcap.py takes lna_stage2 from its extraction, moves the 30
+extracted switch fingers' terminals on c2 onto a port closed by a 0 V source, holds c2 at VDD
+with 1 V AC on it (L2 holds c2 at the supply at DC), Q2's base at 0.9 V, c1 on 100 ohm, RF_OUT
+into 50 ohm, and reads the column's admittance at 5.8 GHz (its imaginary part over ω) and Rf2
+(a 10 µA test current out of f0, c2 held). `signoff sim signoff/extra/skarn_lna.toml swcap
+--corner tt` (extracted stage 2, commit f034e43):
+
+| code | Rf2 | column's C at c2 | its G | budget 1/(10 ω Rf2) | C / budget |
+|---|---|---|---|---|---|
+| 0 (all four switches on) | 96.5 ohm | 268.2 fF | 4.44 mS | 28.4 fF | 9.4 |
+| 15 (all off) | 310.2 ohm | 94.8 fF | 0.00 mS | 8.8 fF | 10.7 |
+
+The budget is missed about ten times at both codes: the switches' drain junctions to their
+n-wells (on vl2, an AC ground) and gate overlaps (the gates sit on 18.3 µm MIM caps to VDD) are
+AC-grounded, where the budget assumed gates and wells floated. Open; no change made here (the
+stage's gain and match already carry this capacitance in every run, so no signed-off row moves).
