@@ -166,8 +166,8 @@ trim-step: $(COSIM_SO) layout
 	signoff sim signoff/skarn_lna.toml trim --corner tt --out build/trim-step/8ps > build/trim-step/8ps.log 2>&1 & p8=$$!; \
 	TRIM_STEP_PS=4 signoff sim signoff/skarn_lna.toml trim --corner tt --out build/trim-step/4ps > build/trim-step/4ps.log 2>&1 & p4=$$!; \
 	wait $$p8 || rc=1; wait $$p4 || rc=1; \
-	for s in 8ps 4ps; do echo "== $$s"; grep -E "^(trip_db|code|settle_mv|unresolved|done_ns) " build/trim-step/$$s/spec/trim/tt/run.log; done; \
-	python3 benches/step_check.py build/trim-step/8ps/spec/trim/tt/run.log build/trim-step/4ps/spec/trim/tt/run.log || rc=1; exit $$rc
+	for s in 8ps 4ps; do echo "== $$s"; grep -E "^(trip_db|code|settle_mv|unresolved|done_ns) " build/trim-step/$$s/spec/trim/tt/command.log; done; \
+	python3 benches/step_check.py build/trim-step/8ps/spec/trim/tt/command.log build/trim-step/4ps/spec/trim/tt/command.log || rc=1; exit $$rc
 
 unit-test:
 	python3 -m unittest discover -s tests -p 'test_*.py'

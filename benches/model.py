@@ -28,6 +28,11 @@ SEED = 1
 # changes. The trims draw it normal, with the REF termination's error uniform in +/-10 % and the
 # tester's pad (REF-to-RF ratio) error uniform in +/-0.2 dB (model_fit.draw_conditions, seed SEED).
 OFFSET_SIGMA_DB = 0.200
+# The comparator's own times, from the decide bench on its extraction (`signoff run
+# signoff/comparator.toml`, the run the design notes' section on the clocked comparator names):
+# its preamp's settling (the slower of rise and fall) and its latch's strobe-to-output time (the
+# slower), per corner; the model's decision takes them (model/skarn_lna_model.sv).
+COMPARATOR_NS = {"tt": (16.6, 2.28), "ss_hot": (18.4, 4.16), "ss_cold": (17.8, 3.77), "ff_cold": (16.9, 1.35)}
 # Detector run: both pins step together through these amplitudes (V peak at the pins); the
 # first level lasts LEVEL0_NS, the others LEVEL_NS; each is read over its last WINDOW_NS.
 DET_LEVELS = [0.050, 0.055, 0.060, 0.065, 0.070]
@@ -522,6 +527,10 @@ def block_params(folder, tag, cond):
 
     det, det_extra = detector_params(folder, tag, cond)
     params.update(det)
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner not in COMPARATOR_NS:
+        raise fit.FitError(f"no comparator times for corner {corner}")
+    params["cmp_preamp_ns"], params["cmp_latch_ns"] = COMPARATOR_NS[corner]
     extra.update(det_extra)
 
     # RF_OUT's level in the trim against the cascade's mission-mode level, at the code whose

@@ -17,9 +17,9 @@ module model_run;
       .code(code), .det_en(det_en), .done(done), .fail(fail));
 
   // The tester's trim: the macro at 27 C, 1.2 V and the corner's process
-  skarn_lna_model tester (.code(code), .det_en(det_en), .cmp(cmp));
+  skarn_lna_model tester (.code(code), .det_en(det_en), .clk(clk), .cmp(cmp));
   // The part in use: the corner's temperature and supply, with the fused code
-  skarn_lna_model part (.code(4'b0000), .det_en(1'b0), .cmp());
+  skarn_lna_model part (.code(4'b0000), .det_en(1'b0), .clk(1'b1), .cmp());
 
   string pfile, tfile, cfile;
   int fd, n, edges;

@@ -4,6 +4,7 @@
 module skarn_lna_model (
     input  logic [3:0] code,    // stage 2's trim code (TRIM3..TRIM0)
     input  logic       det_en,  // detectors and comparator on
+    input  logic       clk,     // the comparator's clock (the controller's): it decides on the falling edge
     output logic       cmp      // 1: RF_OUT's detector above REF_IN's
 );
 
@@ -26,6 +27,8 @@ module skarn_lna_model (
   real r_term;             // REF_IN termination (ohm)
   real c_ref;              // REF_IN pin's capacitance besides the termination (F)
   real det_settle_ns;      // detector outputs' settling after a code change or det_en
+  real cmp_preamp_ns;      // comparator: its preamp's settling once its inputs have settled
+  real cmp_latch_ns;       // comparator: from clk's falling edge to the decision at cmp
   real rf_trim_db;         // RF_OUT's level in the trim (detectors on, -30 dBm) against gain_db
 
   // ---- Conditions set by a bench
@@ -96,9 +99,18 @@ module skarn_lna_model (
          - det_v(ref_pin_v() * $pow(10.0, ref_shift_db / 20.0)) + cmp_offset_v;
   endfunction
 
-  // ---- Decision: off (0) with det_en low; the detectors settle after each change
+  // ---- Decision: the preamp's output follows det_diff det_settle_ns + cmp_preamp_ns after
+  // each change; the latch takes it on clk's falling edge and cmp shows it cmp_latch_ns later;
+  // cmp is 0 while det_en is low (the comparator's tail off)
+  logic pre = 1'b0;
   always @(code or det_en or conditions_changed) begin
-    cmp <= #(det_settle_ns) (det_en === 1'b1) && (det_diff_v(code) > 0.0);
+    pre <= #(det_settle_ns + cmp_preamp_ns) (det_en === 1'b1) && (det_diff_v(code) > 0.0);
+  end
+  always @(negedge clk) begin
+    if (det_en === 1'b1) cmp <= #(cmp_latch_ns) pre;
+  end
+  always @(det_en) begin
+    if (det_en !== 1'b1) cmp <= 1'b0;
   end
 
   // Marks every parameter unloaded (NaN) before a file is read
@@ -109,6 +121,7 @@ module skarn_lna_model (
     f1 = nan; ga1 = nan; hs_re = nan; hs_im = nan;
     det_v0 = nan; det_k = nan; det_asat = nan; ref_shift_db = nan;
     r_term = nan; c_ref = nan; det_settle_ns = nan; rf_trim_db = nan;
+    cmp_preamp_ns = nan; cmp_latch_ns = nan;
     for (int k = 0; k < 16; k++) begin
       y2_re[k] = nan; y2_im[k] = nan; t2_re[k] = nan; t2_im[k] = nan; f2[k] = nan;
     end
@@ -116,7 +129,7 @@ module skarn_lna_model (
 
   // ---- Parameters from a file of "name = value" lines ('#' opens a comment line); an
   // unknown, repeated or missing name, or an unreadable line, is fatal
-  localparam int NPARAM = 16 + 5 * 16;  // 16 scalars and 5 for each code
+  localparam int NPARAM = 18 + 5 * 16;  // 18 scalars and 5 for each code
   int nread;
   task automatic load(input string path);
     int fd, k, n;
@@ -152,6 +165,8 @@ module skarn_lna_model (
       else if (name == "c_ref") c_ref = v;
       else if (name == "det_settle_ns") det_settle_ns = v;
       else if (name == "rf_trim_db") rf_trim_db = v;
+      else if (name == "cmp_preamp_ns") cmp_preamp_ns = v;
+      else if (name == "cmp_latch_ns") cmp_latch_ns = v;
       else $fatal(1, "skarn_lna_model: %s: unknown parameter %s", path, name);
     end
     $fclose(fd);
@@ -167,7 +182,8 @@ module skarn_lna_model (
       && (f1 == f1) && (ga1 == ga1) && (hs_re == hs_re) && (hs_im == hs_im)
       && (det_v0 == det_v0) && (det_k == det_k) && (det_asat == det_asat)
       && (ref_shift_db == ref_shift_db) && (r_term == r_term) && (c_ref == c_ref)
-      && (det_settle_ns == det_settle_ns) && (rf_trim_db == rf_trim_db);
+      && (det_settle_ns == det_settle_ns) && (rf_trim_db == rf_trim_db)
+      && (cmp_preamp_ns == cmp_preamp_ns) && (cmp_latch_ns == cmp_latch_ns);
     for (int k = 0; k < 16; k++)
       ok = ok && (y2_re[k] == y2_re[k]) && (y2_im[k] == y2_im[k]) && (t2_re[k] == t2_re[k])
         && (t2_im[k] == t2_im[k]) && (f2[k] == f2[k]);

@@ -28,8 +28,10 @@ module trim_reset_case #(
 ) ();
 
   localparam real T_CLK = 20.0;
-  localparam int FIRST_DECISION = 27;  // first edge that uses a sampled cmp
-  localparam int DONE_EDGE = 59;
+  localparam int W = 10;  // the controller's counts (checked against dut.W, dut.S below)
+  localparam int S = 5;
+  localparam int FIRST_DECISION = 3 + W + S;  // first edge that uses a sampled cmp
+  localparam int DONE_EDGE = 3 + W + 5 * S;
   localparam int MAX_LINES = 10;  // printed unknowns per case
 
   logic clk = (START == 2 || START == 3) ? 1'bx : 1'b0;
@@ -163,6 +165,10 @@ module trim_reset_case #(
   endtask
 
   initial begin
+    if (dut.W != W || dut.S != S) begin
+      $display("trim_reset_case: the controller's W = %0d, S = %0d; the bench's %0d, %0d", dut.W, dut.S, W, S);
+      failures++;
+    end
     // ---- Power-up
     if (START == 1) begin
       armed = 1;
@@ -212,8 +218,8 @@ module trim_reset_case #(
     for (int p = 0; p < 6; p++) begin
       set_inputs(4'b0110, 1'bx);
       rise();
-      wait_edges(5 + 11 * p);  // 5 16 27 38 49 60
-      fall($sformatf("TRIM_EN fell after edge %0d, cmp X", 5 + 11 * p));
+      wait_edges(5 + p * (DONE_EDGE - 4) / 5);  // from start-up to after DONE
+      fall($sformatf("TRIM_EN fell after edge %0d, cmp X", 5 + p * (DONE_EDGE - 4) / 5));
       set_inputs(4'b1001, 1'b0);
       wait_edges(2);
     end
@@ -221,7 +227,7 @@ module trim_reset_case #(
     for (int c = 0; c < 2; c++) begin
       set_inputs(4'bxxxx, lv[c]);
       rise();
-      wait_edges(30);
+      wait_edges(FIRST_DECISION + 3);
       set_inputs(4'bzzzz, lv[c]);
       wait_edges(DONE_EDGE + 3);
       fall($sformatf("TRIM_EN fell after a search with FUSE Z, cmp %b", lv[c]));
@@ -230,16 +236,16 @@ module trim_reset_case #(
     // cmp changing level during a search, to X and back.
     set_inputs(4'b0011, 1'b0);
     rise();
-    wait_edges(20);
+    wait_edges(FIRST_DECISION - 7);
     set_inputs(4'b0011, 1'b1);
-    wait_edges(32);
+    wait_edges(FIRST_DECISION + 5);
     set_inputs(4'b0011, 1'bx);
     wait_edges(DONE_EDGE + 2);
     fall("TRIM_EN fell after a search with cmp 0, 1, X");
     // The clock stopped with TRIM_EN high, then TRIM_EN low with no clock edge.
     set_inputs(4'b0101, 1'b1);
     rise();
-    wait_edges(33);
+    wait_edges(FIRST_DECISION + 6);
     clk_run = 0;
     #100 fall("TRIM_EN fell with the clock stopped mid-search");
     set_inputs(4'b1110, 1'bx);

@@ -4,8 +4,8 @@
 module tb_trim_sar;
 
   // The controller's counts as rtl/trim_sar.sv declares them (checked against the DUT at time 0).
-  localparam int W = 16;
-  localparam int S = 8;
+  localparam int W = 10;
+  localparam int S = 5;
   localparam real T_CLK = 20.0;  // 50 MHz
   // The comparator model answers right only this long after det_en rises and after a code
   // change: 10 ns inside the windows that W, S and the two-flop cmp synchroniser leave.
@@ -259,7 +259,7 @@ module tb_trim_sar;
     repeat (4) @(posedge clk);
     #(T_CLK * 0.3);
     trim_en = 1'b1;
-    repeat (35) @(posedge clk);
+    repeat (3 + W + 3 * S) @(posedge clk);  // between the second and third bits
     #(T_CLK * 0.45);
     ok = (det_en === 1'b1) && (done === 1'b0) && (code !== FUSE_A);
     trim_en = 1'b0;

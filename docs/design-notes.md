@@ -25,10 +25,12 @@ Sequence, in clock edges counted from the first edge after TRIM_EN rises:
 | + S | one more compare at the final code (CHECK): FAIL if the code is 0000 with cmp = 1, or 1111 with cmp = 0 |
 | then | DONE = 1 and det_en = 0; the code holds until TRIM_EN falls |
 
-With W = 16 and S = 8 the bits are decided on edges 27, 35, 43 and 51, and DONE rises on edge
-59: at 50 MHz, 1.16 to 1.18 us after TRIM_EN rises. cmp passes a two-flop synchroniser, so the
-value used on edge N is the comparator's output at edge N - 2: the analog path (buffers,
-switches, RF, detector hold, comparator) has S - 2 periods, 120 ns, to settle. det_en falls with
+With W = 10 and S = 5 the bits are decided on edges 18, 23, 28 and 33, and DONE rises on edge
+38: at 50 MHz, 0.74 to 0.76 us after TRIM_EN rises. cmp passes a two-flop synchroniser, so the
+value used on edge N is the comparator's output at edge N - 2, which its latch decided on the
+falling edge half a clock before: (S - 2.5) T = 50 ns after the code change for the analog path
+(buffers, switches, RF, detector hold, preamp), half a clock for the latch and the cmp buffer.
+W and S come from the measured start-up and settling (A faster loop, below). det_en falls with
 DONE, so from DONE on the macro draws its mission-mode current and the gain a tester measures
 is the gain the fused code gives. TRIM_EN low resets asynchronously: det_en = 0, DONE = FAIL = 0
 and code = FUSE (through the output multiplexer, so no flop needs a variable reset value). The
