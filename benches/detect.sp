@@ -3,8 +3,12 @@
 .include ../spice/det_pair.sp
 .include ../spice/comparator.sp
 
-* --- Supply and reference current, as the chip gives them
-Vsup vsrc 0 {vdd}
+* --- Supply and reference current, as the chip gives them. Erip, in series with the supply
+* source, copies node rip: 0 V here (1 ohm to ground), the baseband's ripple where a deck drives a
+* current into rip (benches/ripple.sp)
+Vsup vsrc vrip {vdd}
+Erip vrip 0 rip 0 1
+Rrip rip 0 1
 xsup vsrc VDD tb_supply
 xiref IREF VDD tb_iref
 * --- The VDD pin's decoupling as the macro has it: its own decap (the kit part, as

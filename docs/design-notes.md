@@ -191,7 +191,8 @@ Sizes:
   its trip does not move with VDD to first order (the tails' output resistance, 2u long, is what
   is left); the latch decides from a differential signal about 13 times the input's. I expect
   VDD ripple of 20 mV p-p at 10 to 100 MHz to move the trip by well under 0.1 mV; the latch's
-  own supply sensitivity is divided by the preamp's gain. Not yet run (another bench, V9).
+  own supply sensitivity is divided by the preamp's gain. Run since on the ripple bench: see The
+  decision under supply ripple.
 
 Layout (layout/comparator.py): bottom to top, the eight rppd halves (stage 1's A1 B1 B2 A2 at
 w = 6u, stage 2's the same at w = 3u), channel C0, the NMOS row (the latch's NMOS drawn
@@ -413,6 +414,27 @@ decide_ns = preamp_ns + latch_ns. Rows (signoff/comparator.toml, S = 4, T = 20 n
 most (S - 2.5) T - 10 = 20 ns, latch at most T/2 - 2 = 8 ns, decide at most (S - 2) T - 10 =
 30 ns, hysteresis 0, kick at most 0.05 mV. 31 transients; any failed measure or check: no
 figure.
+```
+
+### ripple: the decision's trip with 20 mV p-p square ripple at 10, 50 and 100 MHz against a quiet supply (benches/ripple.sp)
+
+```
+benches/detect.sp's decision path (bias, detectors, the clocked comparator on the gated clock,
+the cmp buffer), its supply source in series with detect.sp's ripple node. One transient of
+418 ns; the control pauses 7 ns after each of the first seven strobes to read L_CMP and set the
+RF level for the next (stop, alter, resume).
+1. Quiet trip: bisection of the RF level over lev0 +- 0.5 dB, seven strobes (10 to 130 ns); the
+   first, 10 ns after the tones start, keeps 0.05 dB on its far side. Resolution +-0.0043 dB.
+2. The level then sits at the quiet trip + b (b = 0.05 dB): strobes 7 and 8 quiet (8 is the
+   reference), 9 to 20 under ripple: 100 MHz at phases 0, 3/4, 1/2, 1/4 of its period against
+   CLK's fall, 50 MHz likewise, 10 MHz at 0, 1/4, 1/2, 3/4. Every one must decide 1.
+3. Each ripple strobe's shift: -(e1 - e2 at the strobe, less strobe 8's) over the path's gain
+   (e1 - e2 per dB, least squares over bisection strobes 1 to 6), plus the change of the pins'
+   RF/REF ratio (rms over the 10 ns, 58 carrier cycles, before the strobe). The detectors'
+   part likewise from deta - detb. Per frequency the largest of the four phases (signed);
+   shift_worst_db the largest magnitude.
+Any failed measure, unresolved or wrong decision, a trip outside the search, or a slope out of
+range: no figure.
 ```
 
 ### stage1_match: lna_stage1 alone, its input match over the U-NII band from a 50 ohm source (benches/stage1_match.sp)
@@ -1584,3 +1606,76 @@ The budget is missed about ten times at both codes: the switches' drain junction
 n-wells (on vl2, an AC ground) and gate overlaps (the gates sit on 18.3 µm MIM caps to VDD) are
 AC-grounded, where the budget assumed gates and wells floated. Open; no change made here (the
 stage's gain and match already carry this capacitance in every run, so no signed-off row moves).
+
+## The decision under supply ripple (design review, fourth round, V9; ripple bench)
+
+The macro shares its supply with the receiver's digital baseband. Requirement: with 20 mV p-p
+square ripple (1 ns edges) at the supply source at 10, 50 and 100 MHz, the decision path's trip
+(bias, detectors, comparator, cmp buffer) within 0.1 dB of the quiet supply's (row
+decision_ripple). The first ripple deck was written for the continuous comparator: a ramp of the
+RF level at 5.3 dB/us read at L_CMP's first rise, four ramps of 230 ns, about 50 minutes. With
+the clocked comparator a ramp's trip is quantised to the ramp rate times 20 ns (0.1 dB), and
+50 and 100 MHz ripple is synchronous with the strobes, so one ramp sees one phase only.
+
+Method (benches/ripple.sp; the wiring is benches/detect.sp's, now with a ripple node in series
+with the supply source, 0 V for the other decks):
+- Cost sets the method: the deck runs at about 1.3 s of one thread per ns of transient (the
+  5.8 GHz tones hold the step near 5 ps), so a corner affords about 20 strobes. One transient,
+  the tones and det_en on from the start (at tt the latch's input is within 0.03 dB of its
+  settled value 10 ns after the tones start; vdet and the bias start at their DC point).
+- The quiet trip by bisection of the RF level on the real decisions: the control pauses 7 ns
+  after each strobe (stop, alter, resume), reads L_CMP and sets the next level; seven strobes
+  over +-0.5 dB leave it within +-0.0043 dB.
+- Then the level stays at the quiet trip + 0.05 dB: two quiet strobes (the second is the
+  reference) and twelve under ripple: 100 MHz and 50 MHz each at four phases (0, T/4, T/2, 3T/4
+  against CLK's falling edge; between strobes the wave's phase is held for T/4 on a flat part,
+  so it stays a clean square wave with 1 ns edges), and 10 MHz at its four quarter phases (the
+  phase run at twice the rate for 5 ns on a flat part). Handovers between frequencies sit where
+  both waves are on the same level.
+- Each ripple strobe gives a real measure and a decision. The measure: the change of the
+  latch's input (e1 - e2, the preamp's output, at the strobe instant) against the reference
+  strobe, over the path's gain (e1 - e2 per dB, fitted over the bisection's strobes), plus the
+  change of the pins' RF/REF ratio: the shift of the trip through bias, vdet, detectors and
+  preamp. The decision must stay 1: that bounds the whole path's shift upwards, latch, SR stage
+  and buffer included, by 0.05 + 0.0043 = 0.054 dB at every phase; a wrong or unresolved
+  decision, a failed measure or a trip outside the search gives no figure.
+- Trapezoidal integration: 40 ns of the quiet deck took 43 s against gear's 71 s (tt, a scratch
+  run); e1 - e2 at the strobe differed by 0.19 mV (0.004 dB) between the two, the same in the
+  quiet and ripple strobes of one run, so the shift keeps only differences.
+
+Figures (`signoff sim signoff/skarn_lna.toml ripple --corner C --out build/rip-C -j 1`, on the
+working tree of the commit that adds this section; bias, det_pair and comparator extracted by
+Magic, the kit's buffer, inverter and OR gate from their schematics; signoff reports the row as
+"met on the schematic" because of those kit cells). Shift: the largest of the four phases at
+each frequency, signed (+: RF_OUT must be higher to trip):
+
+| corner | quiet trip (pins, dB) | path gain (mV/dB) | 10 MHz | 50 MHz | 100 MHz | detectors' part, worst | shift_worst_db | decisions | one thread |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.082 | 38.1 | +0.0050 | +0.0033 | +0.0055 | +0.0054 | 0.0055 | 12 of 12 right | 9.3 min |
+| ss_hot | -0.102 | 27.7 | +0.0042 | +0.0036 | +0.0044 | +0.0032 | 0.0044 | 12 of 12 right | 9.5 min |
+| ss_cold | -0.112 | 56.7 | +0.0045 | +0.0038 | +0.0028 | +0.0040 | 0.0045 | 12 of 12 right | 9.6 min |
+| ff_cold | (run not finished at this commit) | | | | | | | | |
+
+Wall-clock 10.4 to 10.6 minutes a corner, three corners at once beside other work. The shifts
+are at the measure's own floor: the two quiet strobes at one level differ by 0.0034 to 0.0047 dB
+(strobe 7 still settling 13 ns after the level's step), and the phases' shifts scatter by about
+as much with no pattern of the ripple's sign (at tt all twelve are positive). What moves with
+the ripple, from scratch runs of the same circuit at tt (extracted leaves, RF fixed, gear, the
+ripple from t = 0 at each frequency, 150 ns): the VDD pin swings the full +-10 mV; pcmp follows
+it within 1.3 mV (+-8.7 mV: the preamp's tails keep their Vgs), vdet by +-1 mV, each detector
+output by +-0.45 to 0.68 mV in common mode, deta - detb by under 0.011 mV (0.003 dB), e1 - e2 by
+under 0.11 mV (0.0024 dB). The old continuous comparator's 0.26 dB (the review's closed loop)
+does not return with the clocked one.
+
+Open: the decisions check upward shifts only (the level sits above the quiet trip); a downward
+shift of the latch's own trip is bounded only through the measure at its input, or by the
+square wave's symmetry (phase p + T/2 is phase p's wave negated), not by a decision at the
+quiet trip - 0.05 dB. Doing both sides needs a settled quiet reference at each level, two more
+strobes.
+
+Design failures on the way:
+- The old deck no longer ran: it wired the comparator with the continuous one's ports, and
+  ngspice stopped on the clocked comparator's extra port (clk). Fix: the deck includes
+  benches/detect.sp, skarn_core's wiring with the gated clock, rather than repeating it.
+- The first run stopped at its last read: strobe 20 read at 417.4 ns against a 417 ns stop,
+  "measure out of interval", no figure (as the bench must). Fix: the transient runs to 418 ns.
