@@ -1654,24 +1654,26 @@ each frequency, signed (+: RF_OUT must be higher to trip):
 | tt | -0.082 | 38.1 | +0.0050 | +0.0033 | +0.0055 | +0.0054 | 0.0055 | 12 of 12 right | 9.3 min |
 | ss_hot | -0.102 | 27.7 | +0.0042 | +0.0036 | +0.0044 | +0.0032 | 0.0044 | 12 of 12 right | 9.5 min |
 | ss_cold | -0.112 | 56.7 | +0.0045 | +0.0038 | +0.0028 | +0.0040 | 0.0045 | 12 of 12 right | 9.6 min |
-| ff_cold | (run not finished at this commit) | | | | | | | | |
+| ff_cold | -0.044 | 53.3 | -0.0045 | -0.0012 | +0.0018 | -0.0040 | 0.0045 | 12 of 12 right | 9.2 min |
 
-Wall-clock 10.4 to 10.6 minutes a corner, three corners at once beside other work. The shifts
-are at the measure's own floor: the two quiet strobes at one level differ by 0.0034 to 0.0047 dB
-(strobe 7 still settling 13 ns after the level's step), and the phases' shifts scatter by about
-as much with no pattern of the ripple's sign (at tt all twelve are positive). What moves with
-the ripple, from scratch runs of the same circuit at tt (extracted leaves, RF fixed, gear, the
-ripple from t = 0 at each frequency, 150 ns): the VDD pin swings the full +-10 mV; pcmp follows
-it within 1.3 mV (+-8.7 mV: the preamp's tails keep their Vgs), vdet by +-1 mV, each detector
-output by +-0.45 to 0.68 mV in common mode, deta - detb by under 0.011 mV (0.003 dB), e1 - e2 by
-under 0.11 mV (0.0024 dB). The old continuous comparator's 0.26 dB (the review's closed loop)
-does not return with the clocked one.
+Wall-clock 10.4 to 10.6 minutes a corner for tt, ss_hot and ss_cold, run at once beside other
+work; 9.2 for ff_cold, run after them. The shifts are at the measure's own floor: the two
+quiet strobes at one level differ by 0.0015 to 0.0047 dB (strobe 7 still settling 13 ns after
+the level's step), and the phases' shifts scatter by about as much with no pattern of the
+ripple's sign (at tt all twelve are positive). What moves with the ripple, from scratch runs of
+the same circuit at tt (extracted leaves, RF fixed, gear, the ripple from t = 0 at one phase of
+each frequency, 150 ns, against a quiet run), at the strobes: the VDD pin by up to 10 mV, pcmp
+by 8.4 to 9.0 mV (it follows VDD, so the preamp's tails keep their Vsg), vdet by 0.6 to 1.1 mV,
+each detector output by 0.42 to 0.68 mV in common mode, deta - detb by under 0.011 mV
+(0.003 dB), e1 - e2 by under 0.11 mV (0.0024 dB). The 0.26 dB that the review's closed loop
+found with the continuous comparator does not appear with the clocked one.
 
-Open: the decisions check upward shifts only (the level sits above the quiet trip); a downward
-shift of the latch's own trip is bounded only through the measure at its input, or by the
-square wave's symmetry (phase p + T/2 is phase p's wave negated), not by a decision at the
-quiet trip - 0.05 dB. Doing both sides needs a settled quiet reference at each level, two more
-strobes.
+Open: the decisions check upward shifts only (the level sits above the quiet trip). The
+measure at the latch's input covers bias, vdet, detectors and preamp both ways; a downward move
+of the latch's (and SR stage's) own trip is checked by no decision, only argued from the square
+wave's symmetry (phase p + T/2 is phase p's wave negated, and both pass upwards). Checking both
+sides needs the twelve ripple strobes again at the quiet trip - 0.05 dB with their own settled
+reference: about 280 ns more, 6 minutes a corner.
 
 Design failures on the way:
 - The old deck no longer ran: it wired the comparator with the continuous one's ports, and
