@@ -6,15 +6,18 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import rect, stack, label, place, report_paths, on_grid  # noqa: E402
 
 # Device sizes, as in spice/bias.sp (um). Each MOS is drawn as pieces of ng = 2 (or 1) with the
-# finger width given here; LVS adds the pieces' widths.
-MIRROR4 = {'MP0': ('pg', 'pg', [5.0] * 4), 'MPA': ('ba', 'pg', [5.0] * 4),     # w 40: 4 x 2 x 5
-           'MPB': ('pb', 'pb', [5.0] * 4),                                    # w 40
-           'MPK': ('x', 'pg', [5.375] * 6),                                   # w 64.5 = 6 x 2 x 5.375
-           'MP1': ('x', 'pb', [4.92] * 6 + [4.915] * 12)}                     # w 177 = 2 (6 x 4.92 + 12 x 4.915)
-ROW4 = 'D K D A D B D C D K D C D B D A D K'.split()        # row 1 of the L = 4 PMOS; row 2 reversed
-KEY4 = {'A': 'MP0', 'B': 'MPA', 'C': 'MPB', 'K': 'MPK', 'D': 'MP1'}
-HALF1 = 'V E V N V E V V'.split()                           # L = 1 PMOS, half a row, mirrored
-NMOS8 = 'A B A E A B A'.split()                             # MN0 (A), MN1 (B), MNE (E): 5, 5, 4 um fingers
+# finger width given here; LVS adds the pieces' widths. Magic extracts every finger as its own
+# PSP instance, so the fingers are as wide as the rows allow: each finger costs the loop one
+# model evaluation a Newton iteration, while the matching follows the gate area W L, which is kept.
+MIRROR4 = {'MP0': ('pg', 'pg', [10.0] * 2), 'MPA': ('ba', 'pg', [10.0] * 2),   # w 40: 2 x 2 x 10
+           'MPB': ('pb', 'pb', [10.0] * 2),                                    # w 40
+           'MPK': ('x', 'pg', [8.06, 8.065] * 2),                              # w 64.5 = 2 (8.06 + 8.065) x 2
+           'MP1': ('x', 'pb', [11.06, 11.065] * 4)}                            # w 177 = 4 (11.06 + 11.065) x 2
+ROW4 = 'D K A D C D B K D'.split()       # row 1 of the L = 4 PMOS, mirror-symmetric but for A, B;
+KEY4 = {'A': 'MP0', 'B': 'MPA', 'C': 'MPB', 'K': 'MPK', 'D': 'MP1'}    # row 2 reversed
+WF4 = 11.065                                                # the L = 4 rows' tallest finger
+ROW1 = 'V E V N V N V E V'.split()       # L = 1 PMOS, symmetric about the middle V
+NMOS8 = 'A B E B A'.split()              # MN0 (A), MN1 (B), MNE (E), symmetric
 CX, CF = 58.0, 57.75       # quarters of Cx (116 um) and Cf1/Cf2 (115.5 um): MIM.g allows 5625 um^2 a MIM
 PITCH = 0.8                # channel track pitch (Metal3, 0.3 wide)
 GAP = 0.9                  # between pieces in a row (their gate vias sit 0.55 um outside the active)
@@ -241,9 +244,10 @@ def draw(layout):
     b.r('M5', 0, 0, xq2 + 0.5, YB + 2.6)                               # vss plane reaches the strap
     for k in range(3):
         stack(c, db.DBox(xq + 2 + 12 * k, strap_q.bottom, xq + 10 + 12 * k, strap_q.top), 'M2', 'M5')
-    # MPF: follower, gate x, source (and its n-well) bn, drain vss: 5 pieces of 2 x 10 um, L 0.5
+    # MPF: follower, gate x, source (and its n-well) bn, drain vss: 2 pieces of 2 x 25 um, L 0.5
+    # (no matching: as few fingers as the rows' height allows)
     x = xq2 + 2.5
-    items = [('tap',)] + [(('vss', 'x', 'bn'), 10.0, 0.5, 2)] * 5 + [('tap',)]
+    items = [('tap',)] + [(('vss', 'x', 'bn'), 25.0, 0.5, 2)] * 2 + [('tap',)]
     l0, r0, h = b.row(items, x, YA, False, 'bn', 'G', 'pmos')
     b.r('NWell', l0 - 0.4, YA - 0.4, r0 + 0.4, YA + h + 0.4)
     b.bus(x - 1.1, r0 + 0.3, YA, False)
@@ -254,20 +258,21 @@ def draw(layout):
     b.r('M1', r0 + 0.3, YB + 0.6, xr - 11.2 - 0.13, YB + 2.75)       # bn head
     xb0 = xr + 1.8
     b.r('M1', xr + 0.13, YB + 0.6, xb0 + 0.5, YB + 2.75)             # vdd head
-    # B: MPE, MPN, MPV interdigitated (symmetric), then MPC, MPEU, MPCU; vdd well and bus
-    dev1 = {'E': (('pe', 'pe', 'vdd'), 10.0), 'N': (('ndet', 'pe', 'vdd'), 10.0),
-            'V': (('vdet', 'pe', 'vdd'), 11.0)}
-    seq = HALF1 + HALF1[::-1]
-    items = [('tap',)] + [(dev1[k][0], dev1[k][1], 1.0, 2) for k in seq[:8]] + [('tap',)] \
-        + [(dev1[k][0], dev1[k][1], 1.0, 2) for k in seq[8:]] + [('tap',)] \
+    # B: MPE, MPN, MPV interdigitated (symmetric), then MPC, MPEU, MPCU; vdd well and bus.
+    # MPE 80 = 2 x 2 x 20, MPN 40 = 2 x 1 x 20, MPV 220 = 5 x 2 x 22 (fingers up to the L = 4 rows'
+    # height)
+    dev1 = {'E': (('pe', 'pe', 'vdd'), 20.0, 2), 'N': (('ndet', 'pe', 'vdd'), 20.0, 1),
+            'V': (('vdet', 'pe', 'vdd'), 22.0, 2)}
+    seq = [(dev1[k][0], dev1[k][1], 1.0, dev1[k][2]) for k in ROW1]
+    items = [('tap',)] + seq[:4] + [('tap',)] + seq[4:] + [('tap',)] \
         + [(('pcmp', 'pcmp', 'vdd'), 4.0, 2.0, 1), (('pe', 'det_en', 'vdd'), 1.0, 0.13, 1),
            (('pcmp', 'det_en', 'vdd'), 1.0, 0.13, 1), ('tap',)]
-    lB, rB, _ = b.row(items, xb0, YA, False, 'vdd', 'G', 'pmos')
+    lB, rB, hB = b.row(items, xb0, YA, False, 'vdd', 'G', 'pmos')
     # A: two rows of 18 pieces, row 2 the reverse of row 1 (common centroid), facing a channel
     xa = rB + 3.0
 
     def taps(seq):                       # n-well ties between groups of three: 16 um at most (LU.a)
-        return sum(([('tap',)] + seq[i:i + 3] for i in range(0, 18, 3)), []) + [('tap',)]
+        return sum(([('tap',)] + seq[i:i + 3] for i in range(0, len(seq), 3)), []) + [('tap',)]
     count = {k: 0 for k in MIRROR4}
 
     def piece(key):
@@ -279,9 +284,9 @@ def draw(layout):
     row1 = taps([piece(k) for k in ROW4])
     row2 = taps([piece(k) for k in ROW4[::-1]])
     assert all(count[k] == len(MIRROR4[k][2]) for k in count)
-    ych = YA + 5.375 + 1.5                                           # channel A above row 1's gates
+    ych = YA + WF4 + 1.5                                             # channel A above row 1's gates
     yct = b.channel('A', ych, ['pg', 'ba', 'x', 'pb'])
-    y2 = yct + 5.375 + 1.5
+    y2 = yct + WF4 + 1.5
     lA, rA, _ = b.row(row1, xa, YA, False, 'vdd', 'A', 'pmos')
     lA2, rA2, _ = b.row(row2, xa + 2.0, y2, True, 'vdd', 'A', 'pmos')
     b.r('NWell', lB - 0.4, YA - 0.4, rA2 + 0.4, y2 + 0.4)
@@ -289,16 +294,24 @@ def draw(layout):
     ytop = b.bus(lA - 0.3, rA2 + 2.3, y2, True)                       # vdd: A's row 2
     for xs in ((lA - 2.3, lA - 0.8), (rA2 + 0.8, rA2 + 2.3)):          # row 2's bus joined at both ends
         stack(c, db.DBox(xs[0], YB + 2.5, xs[1], ytop[0]), 'M1', 'M2', inset=0.1)
-    # vdd plane (Metal5) over B and A, 22.8 um tall (Slt.c: 30 um without slits), stacks every
-    # 20 um onto the bottom bus
-    b.r('M5', xb0, 121.6, rA2 + 2.3, ytop[1])
+    # vdd plane (Metal5) over B and A, 34 um tall: two bands with a 1.2 um slit between them
+    # (Slt.c: 30 um without slits), the upper one over A alone and joined to the lower at A's
+    # ends; stacks every 20 um onto the bottom bus and onto A's row 2 bus
+    ymid = (121.6 + ytop[1]) / 2
+    b.r('M5', xb0, 121.6, rA2 + 2.3, ymid - 0.6)
+    b.r('M5', lA - 2.3, ymid + 0.6, rA2 + 2.3, ytop[1])
+    for x1 in (lA - 2.3, rA2 + 0.3):
+        b.r('M5', x1, ymid - 0.6, x1 + 2.0, ymid + 0.6)
     xv = xb0 + 2.0
     while xv < rA2:
         stack(c, db.DBox(xv, YB + 0.3, xv + 1.5, YB + 2.2), 'M2', 'M5')
         b.claim(xv, YB + 0.3, xv + 1.5, YB + 2.2, 'vdd')
+        if xv > lA:
+            stack(c, db.DBox(xv, ytop[0] + 0.3, xv + 1.5, ytop[1] - 0.3), 'M2', 'M5')
+            b.claim(xv, ytop[0] + 0.3, xv + 1.5, ytop[1] - 0.3, 'vdd')
         xv += 20.0
     W = max(W, rA2 + 2.5)
-    top1 = max(ytop[1], YA + 11.58)
+    top1 = max(ytop[1], YA + max(h, hB) + 0.58)
 
     # ================= channel G
     yg0 = top1 + 1.5
@@ -344,13 +357,14 @@ def draw(layout):
     xv0 = xres + 2.0
     yv = y2b + 3.85
     xsv, strap_v = b.hbts([None] + [('vr', 'vr')] * 10 + [None], xv0, yv, True, 'G')
-    # NMOS: MN0, MN1, MNE interdigitated (symmetric), ties, then MNS, MND, MNDD, MVD, MNC
-    yn = y2b + 5.0 + 0.58
-    dev8 = {'A': (('iref', 'iref', 'vss'), 5.0), 'B': (('pg', 'iref', 'vss'), 5.0),
-            'E': (('de1', 'iref', 'vss'), 4.0)}
-    p8 = [(dev8[k][0], dev8[k][1], 8.0, 2) for k in NMOS8]
-    items = [('tap',), p8[0], p8[1], ('tap',), p8[2], ('tap',), p8[3], ('tap',), p8[4], ('tap',),
-             p8[5], p8[6], ('tap',),                                  # ties symmetric, 36 um apart at most (LU.b)
+    # NMOS: MN0, MN1, MNE interdigitated (symmetric), ties, then MNS, MND, MNDD, MVD, MNC.
+    # MN0 40 = 2 x 2 x 10, MN1 20 = 2 x 1 x 10, MNE 8 = 1 x 8
+    yn = y2b + 10.0 + 0.58
+    dev8 = {'A': (('iref', 'iref', 'vss'), 10.0, 2), 'B': (('pg', 'iref', 'vss'), 10.0, 1),
+            'E': (('de1', 'iref', 'vss'), 8.0, 1)}
+    p8 = [(dev8[k][0], dev8[k][1], 8.0, dev8[k][2]) for k in NMOS8]
+    items = [('tap',), p8[0], ('tap',), p8[1], p8[2], p8[3], ('tap',), p8[4], ('tap',),
+             # ties symmetric, 36 um apart at most (LU.b)
              (('pe', 'det_en', 'de1'), 2.0, 0.13, 1), (('ndet', 'ndet', 'vss'), 2.0, 2.0, 1),
              (('ndet', 'det_enb', 'vss'), 1.0, 0.13, 1), (('vdet', 'det_enb', 'vss'), 1.0, 0.13, 1),
              (('pcmp', 'ndet', 'vss'), 2.0, 2.0, 1), ('tap',)]
@@ -421,12 +435,15 @@ def draw(layout):
                       'TM1', yl - ybot, 12.0))
         b.out.append(('via', '%s: strap onto Metal5' % net, 'M5', 'TM1', n2))
         if net == 'vdd':
-            b.out.append(('strap', 'vdd: Metal5 plane, strap to its far end (B)', 'M5', x1 - xb0,
-                          ytop[1] - 121.6))
-            b.out.append(('strap', 'vdd: Metal5 plane, strap to its far end (A)', 'M5', rA2 + 2.3 - x1 - 12.0,
-                          ytop[1] - 121.6))
-    # row II's vss plane (Metal5) over the NMOS bus and QV's strap, onto the vss strap
-    yr = (min(ybn[0], strap_v.bottom), min(ybn[0], strap_v.bottom) + 7.5)     # clear of the pad landings
+            # the lower band on to the landing, which lies right of A
+            assert x1 > rA2 + 2.3
+            b.r('M5', rA2 + 2.3, 121.6, x1 + 12.0, ymid - 0.6)
+            b.out.append(('strap', 'vdd: Metal5 lower band, strap to its far end (B)', 'M5', x1 - xb0,
+                          ymid - 0.6 - 121.6))
+    # row II's vss plane (Metal5) over the NMOS bus and QV's strap, onto the vss strap, 0.6 um
+    # clear of the pad landings
+    yr = (min(ybn[0], strap_v.bottom), yl - 2.1)
+    assert yr[1] > ybn[1] and yr[1] > strap_v.top
     b.r('M5', xv0 - 1.0, yr[0], W, yr[1])
     stack(c, db.DBox(xvss, yr[0], xvss + 12.0, yr[1]), 'M5', 'TM1')
     b.out.append(('strap', 'vss: row II Metal5 plane, strap to the NMOS', 'M5', xvss - (lN + rN) / 2, yr[1] - yr[0]))
