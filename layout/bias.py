@@ -5,18 +5,23 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import rect, stack, label, place, report_paths, on_grid  # noqa: E402
 
-# Device sizes, as in spice/bias.sp (um). Each MOS is drawn as pieces of ng = 2 (or 1) with the
-# finger width given here; LVS adds the pieces' widths. Magic extracts every finger as its own
-# PSP instance, so the fingers are as wide as the rows allow: each finger costs the loop one
-# model evaluation a Newton iteration, while the matching follows the gate area W L, which is kept.
-MIRROR4 = {'MP0': ('pg', 'pg', [10.0] * 2), 'MPA': ('ba', 'pg', [10.0] * 2),   # w 40: 2 x 2 x 10
-           'MPB': ('pb', 'pb', [10.0] * 2),                                    # w 40
-           'MPK': ('x', 'pg', [8.06, 8.065] * 2),                              # w 64.5 = 2 (8.06 + 8.065) x 2
-           'MP1': ('x', 'pb', [11.06, 11.065] * 4)}                            # w 177 = 4 (11.06 + 11.065) x 2
-ROW4 = 'D K A D C D B K D'.split()       # row 1 of the L = 4 PMOS, mirror-symmetric but for A, B;
-KEY4 = {'A': 'MP0', 'B': 'MPA', 'C': 'MPB', 'K': 'MPK', 'D': 'MP1'}    # row 2 reversed
-WF4 = 11.065                                                # the L = 4 rows' tallest finger
-ROW1 = 'V E V N V N V E V'.split()       # L = 1 PMOS, symmetric about the middle V
+# Device sizes, as in spice/bias.sp (um). Each MOS is drawn as pieces of ng fingers of the width
+# given here; LVS adds the pieces' widths. Magic extracts every finger as its own PSP instance
+# (one model evaluation a Newton iteration in every bench), so the mirrors' fingers are as wide
+# as the kit's PMOS card keeps its current per width: against a 10 um finger at equal VGS and
+# VDS, L = 1 um at MPE's 2.5 uA a finger, tt, 27 C: 1.009 at 8 um, 0.994 at 12, 0.944 at 16,
+# 0.682 at 20, 0.497 at 22 um (L = 4 um: 0.995 at 12, 0.909 at 22). A mirror's master and slaves
+# keep one finger width (10.0 to 11.065 um: within 0.3 %); the NMOS card rises with the finger
+# width (0.910 at 5 um, 0.975 at 8 um against 10 um, L = 8 um), so MNE keeps 0.8 of MN0's, as
+# the first drawing's 4 and 5 um had it.
+# (piece's finger width, ng) per piece
+MIRROR4 = {'MP0': ('pg', 'pg', [(10.0, 2)] * 2), 'MPA': ('ba', 'pg', [(10.0, 2)] * 2),   # 40 = 2 x 2 x 10
+           'MPB': ('pb', 'pb', [(10.0, 2)] * 2),                                        # 40
+           'MPK': ('x', 'pg', [(10.75, 3)] * 2),                                        # 64.5 = 2 x 3 x 10.75
+           'MP1': ('x', 'pb', [(11.06, 2), (11.065, 2)] * 4)}                           # 177 = 4 x 2 (11.06 + 11.065)
+HALF4 = 'D K A D C D B D'.split()        # the L = 4 PMOS row: this half, then mirrored
+KEY4 = {'A': 'MP0', 'B': 'MPA', 'C': 'MPB', 'K': 'MPK', 'D': 'MP1'}
+HALF1 = 'V E V N V E V V'.split()                           # L = 1 PMOS, half a row, mirrored
 NMOS8 = 'A B E B A'.split()              # MN0 (A), MN1 (B), MNE (E), symmetric
 CX, CF = 58.0, 57.75       # quarters of Cx (116 um) and Cf1/Cf2 (115.5 um): MIM.g allows 5625 um^2 a MIM
 PITCH = 0.8                # channel track pitch (Metal3, 0.3 wide)
@@ -244,10 +249,9 @@ def draw(layout):
     b.r('M5', 0, 0, xq2 + 0.5, YB + 2.6)                               # vss plane reaches the strap
     for k in range(3):
         stack(c, db.DBox(xq + 2 + 12 * k, strap_q.bottom, xq + 10 + 12 * k, strap_q.top), 'M2', 'M5')
-    # MPF: follower, gate x, source (and its n-well) bn, drain vss: 2 pieces of 2 x 25 um, L 0.5
-    # (no matching: as few fingers as the rows' height allows)
+    # MPF: follower, gate x, source (and its n-well) bn, drain vss: 5 pieces of 2 x 10 um, L 0.5
     x = xq2 + 2.5
-    items = [('tap',)] + [(('vss', 'x', 'bn'), 25.0, 0.5, 2)] * 2 + [('tap',)]
+    items = [('tap',)] + [(('vss', 'x', 'bn'), 10.0, 0.5, 2)] * 5 + [('tap',)]
     l0, r0, h = b.row(items, x, YA, False, 'bn', 'G', 'pmos')
     b.r('NWell', l0 - 0.4, YA - 0.4, r0 + 0.4, YA + h + 0.4)
     b.bus(x - 1.1, r0 + 0.3, YA, False)
@@ -259,16 +263,17 @@ def draw(layout):
     xb0 = xr + 1.8
     b.r('M1', xr + 0.13, YB + 0.6, xb0 + 0.5, YB + 2.75)             # vdd head
     # B: MPE, MPN, MPV interdigitated (symmetric), then MPC, MPEU, MPCU; vdd well and bus.
-    # MPE 80 = 2 x 2 x 20, MPN 40 = 2 x 1 x 20, MPV 220 = 5 x 2 x 22 (fingers up to the L = 4 rows'
-    # height)
-    dev1 = {'E': (('pe', 'pe', 'vdd'), 20.0, 2), 'N': (('ndet', 'pe', 'vdd'), 20.0, 1),
-            'V': (('vdet', 'pe', 'vdd'), 22.0, 2)}
-    seq = [(dev1[k][0], dev1[k][1], 1.0, dev1[k][2]) for k in ROW1]
-    items = [('tap',)] + seq[:4] + [('tap',)] + seq[4:] + [('tap',)] \
+    # Fingers of 10 and 11 um, the widest the PMOS card allows (MPV's 220 um in 20 fingers).
+    dev1 = {'E': (('pe', 'pe', 'vdd'), 10.0), 'N': (('ndet', 'pe', 'vdd'), 10.0),
+            'V': (('vdet', 'pe', 'vdd'), 11.0)}
+    seq = HALF1 + HALF1[::-1]
+    items = [('tap',)] + [(dev1[k][0], dev1[k][1], 1.0, 2) for k in seq[:8]] + [('tap',)] \
+        + [(dev1[k][0], dev1[k][1], 1.0, 2) for k in seq[8:]] + [('tap',)] \
         + [(('pcmp', 'pcmp', 'vdd'), 4.0, 2.0, 1), (('pe', 'det_en', 'vdd'), 1.0, 0.13, 1),
            (('pcmp', 'det_en', 'vdd'), 1.0, 0.13, 1), ('tap',)]
     lB, rB, hB = b.row(items, xb0, YA, False, 'vdd', 'G', 'pmos')
-    # A: two rows of 18 pieces, row 2 the reverse of row 1 (common centroid), facing a channel
+    # A: one row of 16 pieces, mirror-symmetric (common centroid; a gradient across the row
+    # reaches all five alike), its stubs up to channel G like B's
     xa = rB + 3.0
 
     def taps(seq):                       # n-well ties between groups of three: 16 um at most (LU.a)
@@ -278,40 +283,26 @@ def draw(layout):
     def piece(key):
         name = KEY4[key]
         d, g, ws = MIRROR4[name]
-        wf = ws[count[name]]
+        wf, ng = ws[count[name]]
         count[name] += 1
-        return ((d, g, 'vdd'), wf, 4.0, 2)
-    row1 = taps([piece(k) for k in ROW4])
-    row2 = taps([piece(k) for k in ROW4[::-1]])
+        return ((d, g, 'vdd'), wf, 4.0, ng)
+    rowa = taps([piece(k) for k in HALF4 + HALF4[::-1]])
     assert all(count[k] == len(MIRROR4[k][2]) for k in count)
-    ych = YA + WF4 + 1.5                                             # channel A above row 1's gates
-    yct = b.channel('A', ych, ['pg', 'ba', 'x', 'pb'])
-    y2 = yct + WF4 + 1.5
-    lA, rA, _ = b.row(row1, xa, YA, False, 'vdd', 'A', 'pmos')
-    lA2, rA2, _ = b.row(row2, xa + 2.0, y2, True, 'vdd', 'A', 'pmos')
-    b.r('NWell', lB - 0.4, YA - 0.4, rA2 + 0.4, y2 + 0.4)
-    b.bus(lB - 0.3, rA2 + 2.3, YA, False)                             # vdd: B and A's row 1
-    ytop = b.bus(lA - 0.3, rA2 + 2.3, y2, True)                       # vdd: A's row 2
-    for xs in ((lA - 2.3, lA - 0.8), (rA2 + 0.8, rA2 + 2.3)):          # row 2's bus joined at both ends
-        stack(c, db.DBox(xs[0], YB + 2.5, xs[1], ytop[0]), 'M1', 'M2', inset=0.1)
-    # vdd plane (Metal5) over B and A, 34 um tall: two bands with a 1.2 um slit between them
-    # (Slt.c: 30 um without slits), the upper one over A alone and joined to the lower at A's
-    # ends; stacks every 20 um onto the bottom bus and onto A's row 2 bus
-    ymid = (121.6 + ytop[1]) / 2
-    b.r('M5', xb0, 121.6, rA2 + 2.3, ymid - 0.6)
-    b.r('M5', lA - 2.3, ymid + 0.6, rA2 + 2.3, ytop[1])
-    for x1 in (lA - 2.3, rA2 + 0.3):
-        b.r('M5', x1, ymid - 0.6, x1 + 2.0, ymid + 0.6)
+    lA, rA, hA = b.row(rowa, xa, YA, False, 'vdd', 'G', 'pmos')
+    b.r('NWell', lB - 0.4, YA - 0.4, rA + 0.4, YA + max(hA, hB) + 0.4)
+    b.bus(lB - 0.3, rA + 0.3, YA, False)                              # vdd: B and A
+    # vdd plane (Metal5) over B and A, 22.75 um tall (Slt.c: 30 um without slits; 14.5 um would
+    # give 1.29 ohm to B's far end): this part over the rows, the rest over channel G once x's
+    # stack is placed (a notch round it); stacks every 20 um onto the bus
+    ytop = (None, 121.6 + 22.75)
+    b.r('M5', xb0, 121.6, rA + 0.3, YA + 11.0)
     xv = xb0 + 2.0
-    while xv < rA2:
+    while xv < rA:
         stack(c, db.DBox(xv, YB + 0.3, xv + 1.5, YB + 2.2), 'M2', 'M5')
         b.claim(xv, YB + 0.3, xv + 1.5, YB + 2.2, 'vdd')
-        if xv > lA:
-            stack(c, db.DBox(xv, ytop[0] + 0.3, xv + 1.5, ytop[1] - 0.3), 'M2', 'M5')
-            b.claim(xv, ytop[0] + 0.3, xv + 1.5, ytop[1] - 0.3, 'vdd')
         xv += 20.0
-    W = max(W, rA2 + 2.5)
-    top1 = max(ytop[1], YA + max(h, hB) + 0.58)
+    W = max(W, rA + 2.5)
+    top1 = YA + max(h, hB, hA) + 0.58
 
     # ================= channel G
     yg0 = top1 + 1.5
@@ -375,13 +366,6 @@ def draw(layout):
 
     # ================= routing
     b.route_stubs(ydrop)
-    # channel A to G: one Metal4 column a net
-    for net in ['pg', 'ba', 'x', 'pb']:
-        ya, yg = b.chan['A'][net], b.chan['G'][net]
-        xa_ = b.find_x(net, ya, yg, lA + 1, rA - 1, (lA + rA) / 2)
-        b.vertical(net, xa_, ya, yg)
-        b.span.setdefault(('A', net), []).append(xa_)
-        b.span.setdefault(('G', net), []).append(xa_)
 
     # pins on the top edge: pads of Metal3 (labelled in their top 4 um), landings below
     H = round(ys0 + 2.0 * 6 + 0.7 + 10.0, 1)
@@ -435,11 +419,11 @@ def draw(layout):
                       'TM1', yl - ybot, 12.0))
         b.out.append(('via', '%s: strap onto Metal5' % net, 'M5', 'TM1', n2))
         if net == 'vdd':
-            # the lower band on to the landing, which lies right of A
-            assert x1 > rA2 + 2.3
-            b.r('M5', rA2 + 2.3, 121.6, x1 + 12.0, ymid - 0.6)
-            b.out.append(('strap', 'vdd: Metal5 lower band, strap to its far end (B)', 'M5', x1 - xb0,
-                          ymid - 0.6 - 121.6))
+            assert x1 + 12.0 < rA + 0.3
+            b.out.append(('strap', 'vdd: Metal5 plane, strap to its far end (B)', 'M5', x1 - xb0,
+                          ytop[1] - 121.6))
+            b.out.append(('strap', 'vdd: Metal5 plane, strap to its far end (A)', 'M5', rA + 0.3 - x1 - 12.0,
+                          ytop[1] - 121.6))
     # row II's vss plane (Metal5) over the NMOS bus and QV's strap, onto the vss strap, 0.6 um
     # clear of the pad landings
     yr = (min(ybn[0], strap_v.bottom), yl - 2.1)
@@ -467,6 +451,11 @@ def draw(layout):
             b.r('V4', xs + dx - 0.095, yx + dy - 0.095, xs + dx + 0.095, yx + dy + 0.095)
     b.r('TV1', xs - 0.21, yx - 0.21, xs + 0.21, yx + 0.21)
     b.claim(xs - 0.6, yx - 0.6, xs + 0.6, yx + 0.6, 'x')
+    # the vdd plane's upper part over channel G, 1 um clear of x's stack
+    assert xb0 < xs - 1.6 and xs + 1.6 < rA + 0.3 and YA + 11.0 < yx - 1.6 and ytop[1] < yr[0] - 1.0
+    b.r('M5', xb0, YA + 11.0, rA + 0.3, yx - 1.6)
+    b.r('M5', xb0, yx - 1.6, xs - 1.6, ytop[1])
+    b.r('M5', xs + 1.6, yx - 1.6, rA + 0.3, ytop[1])
     b.span.setdefault(('G', 'x'), []).append(xs)
     b.out.append(('strap', 'x: Cx top plate to its track', 'TM1', yx - 117.8, 4.0))
     # vss's track in G down to the plane at the left edge

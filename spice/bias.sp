@@ -26,7 +26,7 @@ xmpb pb pb vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.4p ad=10.4p ps=48u pd=48u
 * the stages stays fixed (equal density), so the base-current cancellation below holds at every
 * temperature.
 xmp1 x pb vdd vdd sg13_lv_pmos w=177u l=4u ng=16 as=46.0p ad=46.0p ps=196u pd=196u
-xmpk x pg vdd vdd sg13_lv_pmos w=64.5u l=4u ng=8 as=16.8p ad=16.8p ps=73u pd=73u
+xmpk x pg vdd vdd sg13_lv_pmos w=64.5u l=4u ng=6 as=16.8p ad=16.8p ps=73u pd=73u
 * --- Reference HBT and its PMOS-follower helper --------------------------------------------
 * QR: one unit at the stages' density (Q1, Q2: 20 units each).
 xqr x rb vss vss npn13G2 Nx=1
@@ -37,7 +37,7 @@ xqr x rb vss vss npn13G2 Nx=1
 xrcomp bn rb vss rppd w=0.5u l=241u
 * MPF: follower, gate x, source (and its own n-well) bn, drain vss; sinks what Rfeed gives
 * beyond the base currents.
-xmpf vss x bn bn sg13_lv_pmos w=100u l=0.5u ng=4 as=26p ad=26p ps=110u pd=110u
+xmpf vss x bn bn sg13_lv_pmos w=100u l=0.5u ng=10 as=26p ad=26p ps=110u pd=110u
 * Rfeed: 3 kOhm from vdd to bn: base currents up to about 34 uA at ss_hot (4.4 mA a stage at
 * VDD = 1.08 V) with about 34 uA still in the follower there, and its gm kept up for the pole
 * at bn. A PMOS feed from pg (75 uA) drew 49 uA less at tt but let the supply's 1 GHz ring
@@ -58,10 +58,10 @@ xmne de1 iref vss vss sg13_lv_nmos w=8u l=8u ng=1 as=2.1p ad=2.1p ps=10u pd=10u
 xmns pe det_en de1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * MPE: wide, long PMOS master in weak inversion, so its slaves keep their current with about
 * 80 mV across them (vdet at ss_cold is 1.0 V against VDD = 1.08 V).
-xmpe pe pe vdd vdd sg13_lv_pmos w=80u l=1u ng=4 as=20.8p ad=20.8p ps=90u pd=90u
+xmpe pe pe vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=20.8p ad=20.8p ps=90u pd=90u
 xmpeu pe det_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 * ndet master: 10 uA (MPN, half of MPE) into sg13_lv_nmos w=2u l=2u; pulled down when off.
-xmpn ndet pe vdd vdd sg13_lv_pmos w=40u l=1u ng=2 as=10.4p ad=10.4p ps=46u pd=46u
+xmpn ndet pe vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.4p ad=10.4p ps=46u pd=46u
 xmnd ndet ndet vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmndd ndet det_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 * vdet: 55 uA (MPV, ten times MPE's density) into 4 kOhm and ten replica units QV1-10 at
@@ -71,7 +71,7 @@ xmndd ndet det_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 * synchroniser clocks, about 500 ns). With 5.5 uA that took over 2 us; with 55 uA deta is
 * within 5 mV of its final level 320 ns after det_en at every corner (scratch transient of
 * bias, det_pair and comparator). Pulled down when off.
-xmpv vdet pe vdd vdd sg13_lv_pmos w=220u l=1u ng=10 as=57p ad=57p ps=260u pd=260u
+xmpv vdet pe vdd vdd sg13_lv_pmos w=220u l=1u ng=20 as=57p ad=57p ps=260u pd=260u
 xrlift vdet vr vss rppd w=0.5u l=7.42u
 xqv1 vr vr vss vss npn13G2 Nx=1
 xqv2 vr vr vss vss npn13G2 Nx=1

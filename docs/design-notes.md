@@ -1238,20 +1238,29 @@ beside it, rang with the bond wire (Q about 50) and the phase deck did not finis
 
 ## The bias and the top drawn: skarn_core with its pins, straps and the detector taps at the pins
 
-**The bias as its own leaf** (layout/bias.py, signoff/bias.toml; 356.6 x 185.0 um). The L = 4 um
-PMOS mirrors (MP0, MPA, MPB, MPK, MP1) are 36 two-finger pieces in two rows of 18, the second row
-the first reversed, so the five share one centroid; the L = 1 um family (MPE, MPN, MPV) is one
-mirror-symmetric row in the same n-well; MN0, MN1 and MNE are drawn A B A E A B A. The HBTs sit
-in two rows with a dummy at each end (D QR QB QA QB D, D QV1 .. QV10 D), dummies shorted, which
-LVS drops (44 devices on each side, unique match). Cx, Cf1 and Cf2 are four MIM quarters each
-(MIM.g allows 5625 um^2 a plate), bottom plates on one vss Metal5 plane. MPK and MP1 are split
-into other finger counts than spice/bias.sp's (6 x 2 x 5.375 um against 13 x 4.96 um; 6 x 2 x
-4.92 plus 12 x 2 x 4.915 against 36 x 4.917): the totals are the same and LVS merges them, so
-the netlist stands. Row `gm_stage` (bias alone, an npn13G2 Nx=20 on vb1 through the stage's 2
-kOhm choke; `signoff run signoff/bias.toml`, extracted): 156.2 mS at tt, 143.6 at ss_hot, 169.3
-at ff_cold (131.5 to 177.9). The bias loop with the extracted bias (bias_step, `signoff sim`
-through a scratch copy of the configuration): -22.7 dB at tt, -23.4 ss_hot, -20.5 ss_cold,
--22.5 ff_cold, against -21.2, -21.7, -19.7 and -21.3 dB from the schematic bias.
+**The bias as its own leaf** (layout/bias.py, signoff/bias.toml; 356.6 x 177.4 um since its
+mirrors were redrawn with fewer, wider fingers; 356.6 x 185.0 um as first drawn). Each MOS
+finger is one PSP instance in the extraction, so the mirrors' fingers are as wide as the kit's
+PMOS card keeps its current per width (below): 91 extracted MOS fingers against 136 as first
+drawn. The L = 4 um PMOS mirrors (MP0, MPA, MPB, MPK, MP1) are 16 pieces in one mirror-symmetric
+row (D K A D C D B D, then the same reversed), so the five share one centroid: MP0, MPA and MPB
+2 x 2 x 10 um each, MPK 2 x 3 x 10.75 um, MP1 4 x 2 x (11.06 + 11.065) um for its 177 um on the
+5 nm grid. The L = 1 um family (MPE, MPN, MPV) is one mirror-symmetric row in the same n-well
+(V E V N V E V V, then reversed): MPE 4 x 2 x 10 um, MPN 2 x 2 x 10 um, MPV 10 x 2 x 11 um. MPF
+(the follower, no matching) is 5 x 2 x 10 um. MN0, MN1 and MNE are drawn A B E B A (fingers of
+10, 10 and 8 um). spice/bias.sp's ng follows the drawn finger counts; LVS merges the pieces. The
+HBTs sit in two rows with a dummy at each end (D QR QB QA QB D, D QV1 .. QV10 D), dummies
+shorted, which LVS drops (43 devices and 10 ports match). Cx, Cf1 and Cf2 are four MIM quarters
+each (MIM.g allows 5625 um^2 a plate), bottom plates on one vss Metal5 plane. The vdd Metal5
+plane over the PMOS rows and channel G is 22.75 um tall, notched round x's stack (0.825 ohm to
+B's far end, the script's path report). The top's height follows the bias's: `make layout`
+draws skarn_core 542 x 643.4 um with it (signoff/skarn_core.toml not run on it). Row `gm_stage` (bias alone, an npn13G2 Nx=20 on vb1
+through the stage's 2 kOhm choke; `signoff run signoff/bias.toml` on this drawing, SIGNOFF PASS,
+extracted): 156.2 mS at tt, 143.5 at ss_hot, 169.5 at ff_cold (131.5 to 177.9), against 156.2,
+143.6 and 169.3 mS as first drawn. The bias loop with the extracted bias as first drawn
+(bias_step, `signoff sim` through a scratch copy of the configuration): -22.7 dB at tt, -23.4
+ss_hot, -20.5 ss_cold, -22.5 ff_cold, against -21.2, -21.7, -19.7 and -21.3 dB from the
+schematic bias.
 
 Failures met drawing the bias, each with its cause and fix:
 - Cnt.g on the 0.13 um gates: the gate contact stuck out of a poly bar ending at the gate's
@@ -1271,6 +1280,18 @@ Failures met drawing the bias, each with its cause and fix:
   QR, QB, QA row moved under Rcomp; rb is now 6.7 fF (0.7 fF to x).
 - The vdd rail of 2.9 um Metal5 measured 6.4 ohm to its far end; a 22.75 um plane (0.82 ohm),
   under the 30 um width that needs slits; row II's vss rail from 3.4 to 1.14 ohm.
+- Wide fingers changed the PMOS card's current per width. A first redraw with fewer fingers
+  (71 extracted, fingers up to 22 um: MPE and MPN 20 um, MPV 22 um, the L = 4 um mirrors 8.06
+  to 11.065 um) moved gm_stage to 157.5, 144.4 and 171.5 mS (tt, ss_hot, ff_cold, extracted).
+  Cause: the kit's PMOS card does not scale with the finger width beyond about 12 um. Against a
+  10 um finger at equal VGS and VDS (scratch DC run, tt, 27 C), L = 1 um at MPE's 2.5 uA a
+  finger: 1.009 at 8 um, 0.994 at 12, 0.944 at 16, 0.682 at 20, 0.497 at 22 um; L = 4 um: 0.995
+  at 12, 0.909 at 22 um. Mirrors whose master and slaves had fingers of different widths (MPV 22
+  against MPE 20 um: 0.73 of its ratio) drifted. The NMOS card rises with the finger width
+  instead (0.910 at 5 um, 0.975 at 8 um against 10 um, L = 8 um). Fix: each mirror's master and
+  slaves at one finger width, 10.0 to 11.065 um (within 0.3 % of each other on the PMOS card);
+  MNE's 8 um against MN0's 10 um keeps the first drawing's ratio of 0.8 (4 and 5 um); the L = 4
+  um mirrors in one row. 91 extracted fingers, gm_stage back within 0.2 mS of the first drawing.
 
 **The top, skarn_core** (spice/skarn_core.sp, layout/skarn_core.py; 542 x 651 um). The drawn
 leaves, the two supply isolators (xri1, xri2), the VDD pin's decap (xdcv) and the 19 kit buffers
