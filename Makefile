@@ -16,7 +16,7 @@ FLOW_GDS   := $(FLOW_DIR)/results/ihp-sg13g2/trim_sar/base/6_final.gds
 
 CLEAN_DIRS := $(COSIM_DIR) $(LOGIC_DIR) $(LAYOUT_DIR) $(FLOW_DIR) build/model-params
 
-.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim test unit-test signoff plots flow flow-picture model-params phase p1db ground-range
+.PHONY: all rtl layout picture kit-rules crossings logic-test clean trim trim-step test unit-test signoff plots flow flow-picture model-params phase p1db ground-range power-search
 
 all: rtl
 
@@ -148,8 +148,26 @@ model-params: layout
 p1db: layout
 	signoff sim signoff/extra/skarn_lna.toml p1db --corner tt --out build/p1db
 
+# The lowest input power at which the strong bench fails (a mean base current reversed, Vcb at
+# BVcbo's 3.8 V, reverse Vbe at BVebo's 1.0 V, or the gain not back within 0.1 dB), to 1 dB by
+# bisection from -10 dBm up to +5 dBm (benches/power_search.py; signoff sim ... strong --at pin=P),
+# the corners two at a time, outside CI. Every step's run is kept; build/power-search/summary.txt.
+POWER_CORNERS ?= ss_cold ff_cold
+power-search: layout
+	python3 benches/power_search.py $(POWER_CORNERS) --out build/power-search
+
 trim: $(COSIM_SO) layout
 	signoff sim signoff/skarn_lna.toml trim --corner tt
+
+# The loop deck's time step against half of it (outside CI): the closed loop at tt with the
+# trim bench's 8 ps and with 4 ps, side by side on two threads; the trip must agree within 0.05 dB.
+trim-step: $(COSIM_SO) layout
+	@mkdir -p build/trim-step; rc=0; \
+	signoff sim signoff/skarn_lna.toml trim --corner tt --out build/trim-step/8ps > build/trim-step/8ps.log 2>&1 & p8=$$!; \
+	TRIM_STEP_PS=4 signoff sim signoff/skarn_lna.toml trim --corner tt --out build/trim-step/4ps > build/trim-step/4ps.log 2>&1 & p4=$$!; \
+	wait $$p8 || rc=1; wait $$p4 || rc=1; \
+	for s in 8ps 4ps; do echo "== $$s"; grep -E "^(trip_db|code|settle_mv|unresolved|done_ns) " build/trim-step/$$s/spec/trim/tt/run.log; done; \
+	python3 benches/step_check.py build/trim-step/8ps/spec/trim/tt/run.log build/trim-step/4ps/spec/trim/tt/run.log || rc=1; exit $$rc
 
 unit-test:
 	python3 -m unittest discover -s tests -p 'test_*.py'
@@ -168,4 +186,9 @@ signoff: $(COSIM_SO) layout
 	  echo "== signoff run $$config"; cat build/ci/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
-test: unit-test logic-test kit-rules signoff
+# The unit tests run last: tests/test_deck_straps.py holds the decks' strap capacitances to the
+# skarn_core extraction that the signoff run simulated (build/signoff/skarn_lna). Every part runs;
+# the target fails if any failed.
+test:
+	@rc=0; for part in logic-test kit-rules signoff unit-test; do \
+	  $(MAKE) --no-print-directory $$part || rc=1; done; exit $$rc

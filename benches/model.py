@@ -22,9 +22,12 @@ REF_EMF_V = 0.02 * 10 ** (15.5 / 20)   # the tester's pad: REF_IN 15.5 dB above 
 TESTER = (27.0, 1.2)             # the tester's trim condition: 27 C, 1.2 V
 TRIMS = 1000
 SEED = 1
-# Offset of the detector pair and comparator referred to gain, one sigma: offset bench, 30
-# mismatch samples at tt, .ci/run of commit 1bf2883 (mean +/- 3 sigma -0.576 .. +0.536 dB).
-OFFSET_SIGMA_DB = 0.19
+# Offset of the detector pair and comparator referred to gain, one sigma: the offset bench's 30
+# mismatch samples at tt in .ci/run of commit a7da6bb on the drawn core (row offset, mean +/- 3
+# sigma -0.665 .. +0.536 dB, so sigma = 1.201/6). The one figure to update when the decision path
+# changes. The trims draw it normal, with the REF termination's error uniform in +/-10 % and the
+# tester's pad (REF-to-RF ratio) error uniform in +/-0.2 dB (model_fit.draw_conditions, seed SEED).
+OFFSET_SIGMA_DB = 0.200
 # Detector run: both pins step together through these amplitudes (V peak at the pins); the
 # first level lasts LEVEL0_NS, the others LEVEL_NS; each is read over its last WINDOW_NS.
 DET_LEVELS = [0.050, 0.055, 0.060, 0.065, 0.070]
@@ -55,6 +58,7 @@ STRAP_NETS = {
     "det_en": [("bias", "det_en"), ("comparator", "det_en")],
     "det_enb": [("bias", "det_enb")],
     "cmp": [("comparator", "out")],
+    "cmp_clk": [("comparator", "clk")],
 }
 
 
@@ -363,7 +367,7 @@ def det_times():
 
 
 def det_deck(cond):
-    """det_pair with the bias and comparator as in offset.sp, det_en high; both pins step together
+    """det_pair with the bias and the clocked comparator as in offset.sp, det_en high; both pins step together
     through DET_LEVELS: REF_IN from the tester's 50 ohm source, RF_OUT's node through 50 ohm
     into the 50 ohm mixer. The waveforms go to det.raw on a uniform grid."""
     spans = det_times()
@@ -373,8 +377,12 @@ def det_deck(cond):
     stop = spans[-1][1]
     return deck("model: detector pair's transfer", f"""{chip(True)}
 xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
-xcmp deta detb cmp pcmp det_en VDD VSS comparator
+Vclk ckp 0 pulse({{vdd}} 0 10n 0.1n 0.1n 9.9n 20n)
+xbck lclk ckp VDD VSS sg13g2_buf_2
+xgck cmp_clk lclk det_enb VDD VSS sg13g2_or2_1
+xcmp deta detb cmp pcmp det_en cmp_clk VDD VSS comparator
 xbcm lcmp cmp VDD VSS sg13g2_buf_1
+@strap cmp_clk
 @strap rf_out rf_out=rfout
 @strap ref_in ref_in=refin
 @strap deta
