@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""The decision path's start-up: vdet and the detector outputs after det_en rises (hand-written).
+
+Bias, det_pair, the clocked comparator and the kit buffers as the model bench's detector run
+has them (benches/model.py: the leaves' extractions, the drawn top's strap loads; the comparator's
+clock from CLK's 50 MHz through the kit buffer and OR gate, held high while det_en is low, as
+benches/detect.sp and skarn_core wire it: strobes on its falling edges), both pins held at the
+trip's level (60 mV peak) from the start, det_en raised from the controller's side at T_ON, a
+rising edge of CLK (the controller's register). It prints the time from det_en's rise until
+deta, detb, deta - detb and vdet stay within 0.2 mV (the model's settling tolerance; a moving
+mean over one RF period) of their level over the run's last FINAL_NS, and the first strobe.
+
+Not a signoff bench (it is not listed, so CI does not pay for it): run it in the environment of
+a model bench's run folder at the corner, e.g.
+  SIGNOFF_HEADER=F/header.spice SIGNOFF_NETLIST=F/cells.spice SIGNOFF_DIR=OUT python3 benches/det_timing.py
+with F = build/.../spec/model/CORNER from `signoff sim signoff/skarn_lna.toml model --corner CORNER`.
+"""
+import os
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import model  # noqa: E402
+import model_fit as fit  # noqa: E402
+import trim  # noqa: E402
+
+T_ON_NS = 20.0          # det_en's rise at the controller's side: CLK's first rising edge
+CLK = "pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)"     # CLK as benches/detect.sp: falls at 10, 30, 50 ns
+STOP_NS = 1500.0
+FINAL_NS = 50.0         # the settled level: the mean over the run's last 50 ns
+DRIFT_NS = 150.0        # and the mean 150 ns earlier must agree with it within a quarter of the tolerance
+LEVEL_V = 0.060         # both pins, V peak: the trip's level (model bench, detector run)
+
+
+def start_deck():
+    chip = model.chip(True).replace("Vden lden 0 {vdd}",
+                                    f"Vden lden 0 pwl(0 0 {T_ON_NS:g}n 0 {T_ON_NS + 0.1:g}n {{vdd}})")
+    if chip == model.chip(True):
+        raise fit.FitError("the model's chip() no longer has the det_en source this deck replaces")
+    grid = model.GRID_PS
+    return model.deck("decision path: start-up after det_en", f"""{chip}
+xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
+Vclk ckp 0 {CLK}
+xbck lclk ckp VDD VSS sg13g2_buf_2
+xgck cmp_clk lclk det_enb VDD VSS sg13g2_or2_1
+xcmp deta detb cmp pcmp det_en cmp_clk VDD VSS comparator
+xbcm lcmp cmp VDD VSS sg13g2_buf_1
+@strap cmp_clk
+@strap rf_out rf_out=rfout
+@strap ref_in ref_in=refin
+@strap deta
+@strap detb
+@strap cmp
+xwlc lcmp VSS cparasitic c=5f
+Bref gref 0 V = {2 * LEVEL_V:g}*sin(2*pi*{model.F0:g}*time)
+Rref gref refin 50
+Brf grf 0 V = {model.RF_DRIVE * LEVEL_V:g}*sin(2*pi*{model.F0:g}*time)
+Rrf grf rfout 50
+Rmix rfout VSS2 50
+Rsi nrfin 0 50
+.options method=gear
+.control
+set num_threads=1
+save v(det_en) v(cmp_clk) v(vdet) v(deta) v(detb)
+tran {grid}p {STOP_NS:g}n 0 {grid}p
+linearize v(det_en) v(cmp_clk) v(vdet) v(deta) v(detb)
+set filetype=ascii
+write start.raw v(det_en) v(cmp_clk) v(vdet) v(deta) v(detb)
+echo "start_run_done = 1"
+.endc""", (None, None), pins="nrfin rfout refin")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    trim.run("start", start_deck(), folder)
+    raw = fit.read_ascii_raw((folder / "start.raw").read_text())
+    t = raw["time"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    den = raw["v(det_en)"]
+    half = 0.5 * max(den)
+    t_on = next((x for x, v in zip(t, den) if v > half), None)
+    if t_on is None:
+        raise fit.FitError("det_en never rose")
+    waves = {"deta": raw["v(deta)"], "detb": raw["v(detb)"],
+             "ddet": [a - b for a, b in zip(raw["v(deta)"], raw["v(detb)"])], "vdet": raw["v(vdet)"]}
+    t_end = STOP_NS * 1e-9
+    clk = raw["v(cmp_clk)"]
+    half_clk = 0.5 * max(clk)
+    strobe = next((t[i] for i in range(1, len(t))
+                   if t[i] > t_on and clk[i - 1] > half_clk >= clk[i]), None)
+    if strobe is None:
+        raise fit.FitError("cmp_clk never fell after det_en rose")
+    out = {"det_en_ns": t_on * 1e9, "vdd": vdd, "first_strobe_ns": (strobe - t_on) * 1e9}
+    for name, w in waves.items():
+        final = fit.window_mean(t, w, t_end - FINAL_NS * 1e-9, t_end)
+        early = fit.window_mean(t, w, t_end - (DRIFT_NS + FINAL_NS) * 1e-9, t_end - DRIFT_NS * 1e-9)
+        if abs(early - final) > model.SETTLE_TOL_V / 4:
+            raise fit.FitError(f"{name} still drifts {abs(early - final) * 1e3:.3f} mV over the last {DRIFT_NS:g} ns")
+        settle = fit.settle_time(t, w, t_on, t_end, model.SETTLE_TOL_V, 1 / model.F0, FINAL_NS * 1e-9)
+        out[f"{name}_start_ns"] = settle * 1e9
+        out[f"{name}_final_v"] = final
+    for key, value in out.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
