@@ -8,7 +8,8 @@ benches/detect.sp and skarn_core wire it: strobes on its falling edges), both pi
 trip's level (60 mV peak) from the start, det_en raised from the controller's side at T_ON, a
 rising edge of CLK (the controller's register). It prints the time from det_en's rise until
 deta, detb, deta - detb and vdet stay within 0.2 mV (the model's settling tolerance; a moving
-mean over one RF period) of their level over the run's last FINAL_NS, and the first strobe.
+mean over one RF period) of their level over the run's last FINAL_NS, the same as the
+comparator sees them before each strobe (analyse), and the first strobe.
 
 Not a signoff bench (it is not listed, so CI does not pay for it): run it in the environment of
 a model bench's run folder at the corner, e.g.
@@ -75,9 +76,18 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     trim.run("start", start_deck(), folder)
-    raw = fit.read_ascii_raw((folder / "start.raw").read_text())
+    for key, value in analyse(folder / "start.raw", float(os.environ.get("SIGNOFF_VDD", "nan"))).items():
+        print(f"{key} = {value:.6g}")
+
+
+def analyse(raw_path, vdd):
+    """The figures from start.raw. Each strobe kicks deta and detb alike (about 1.5 mV of the
+    one-period mean at tt), so besides the one-period mean (nan where it never stays within
+    the tolerance), each wave is also taken as the comparator sees it: its mean over the 1 ns
+    before each strobe, settled from the first strobe after which all such means stay within
+    the tolerance of the last one."""
+    raw = fit.read_ascii_raw(Path(raw_path).read_text())
     t = raw["time"]
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     den = raw["v(det_en)"]
     half = 0.5 * max(den)
     t_on = next((x for x, v in zip(t, den) if v > half), None)
@@ -88,21 +98,28 @@ def main():
     t_end = STOP_NS * 1e-9
     clk = raw["v(cmp_clk)"]
     half_clk = 0.5 * max(clk)
-    strobe = next((t[i] for i in range(1, len(t))
-                   if t[i] > t_on and clk[i - 1] > half_clk >= clk[i]), None)
-    if strobe is None:
+    strobes = [t[i] for i in range(1, len(t)) if t[i] > t_on and clk[i - 1] > half_clk >= clk[i]]
+    if not strobes:
         raise fit.FitError("cmp_clk never fell after det_en rose")
-    out = {"det_en_ns": t_on * 1e9, "vdd": vdd, "first_strobe_ns": (strobe - t_on) * 1e9}
+    out = {"det_en_ns": t_on * 1e9, "vdd": vdd, "first_strobe_ns": (strobes[0] - t_on) * 1e9}
     for name, w in waves.items():
         final = fit.window_mean(t, w, t_end - FINAL_NS * 1e-9, t_end)
         early = fit.window_mean(t, w, t_end - (DRIFT_NS + FINAL_NS) * 1e-9, t_end - DRIFT_NS * 1e-9)
         if abs(early - final) > model.SETTLE_TOL_V / 4:
             raise fit.FitError(f"{name} still drifts {abs(early - final) * 1e3:.3f} mV over the last {DRIFT_NS:g} ns")
-        settle = fit.settle_time(t, w, t_on, t_end, model.SETTLE_TOL_V, 1 / model.F0, FINAL_NS * 1e-9)
-        out[f"{name}_start_ns"] = settle * 1e9
+        try:
+            settle = fit.settle_time(t, w, t_on, t_end, model.SETTLE_TOL_V, 1 / model.F0, FINAL_NS * 1e-9) * 1e9
+        except fit.FitError:
+            settle = float("nan")
+        seen = [fit.window_mean(t, w, ts - 1e-9, ts) for ts in strobes]
+        late = [i for i, v in enumerate(seen) if abs(v - seen[-1]) > model.SETTLE_TOL_V]
+        if late and late[-1] >= len(seen) - 3:
+            raise fit.FitError(f"{name} before the strobes has not settled by the run's end")
+        first = late[-1] + 1 if late else 0
+        out[f"{name}_start_ns"] = settle
+        out[f"{name}_strobe_ns"] = (strobes[first] - t_on) * 1e9
         out[f"{name}_final_v"] = final
-    for key, value in out.items():
-        print(f"{key} = {value:.6g}")
+    return out
 
 
 if __name__ == "__main__":

@@ -1605,3 +1605,25 @@ The budget is missed about ten times at both codes: the switches' drain junction
 n-wells (on vl2, an AC ground) and gate overlaps (the gates sit on 18.3 µm MIM caps to VDD) are
 AC-grounded, where the budget assumed gates and wells floated. Open; no change made here (the
 stage's gain and match already carry this capacitance in every run, so no signed-off row moves).
+
+## Start-up of the decision path (benches/det_timing.py, outside CI; extracted leaves)
+
+The controller's W (clock cycles from det_en's rise to the first bit's count) wants the time the
+decision path takes to start. benches/det_timing.py runs bias, det_pair, the clocked comparator
+and the kit buffers as the model bench's detector run has them (the leaves' extractions and the
+drawn top's strap loads from the folder of `signoff sim signoff/skarn_lna.toml model --corner C
+--out build/dt-C` on 52e305e, stopped once it held header.spice and cells.spice), CLK at 50 MHz
+through the kit buffer and OR gate as benches/detect.sp, both pins at the trip's level (60 mV
+peak), det_en raised on a rising edge of CLK. Times from det_en's rise at the bias; tolerance 0.2
+mV (the model's). "Mean": the one-period mean stays within it; "strobe": the mean over the 1 ns
+before each strobe, as the comparator sees it, stays within it from that strobe on.
+
+| corner | deta - detb, mean | deta - detb, strobe | deta, strobe | detb, strobe | vdet, strobe | deta - detb final |
+|---|---|---|---|---|---|---|
+| tt | 213.7 ns | 229.9 ns | 449.9 ns | 449.9 ns | 429.9 ns | 0.08 mV |
+| ff_cold | 187.3 ns | 190.0 ns | 370.0 ns | 370.0 ns | 350.0 ns | 1.46 mV |
+
+deta, detb and vdet never stay within 0.2 mV by the one-period mean: each strobe kicks deta and
+detb alike by up to 1.5 mV of that mean (1.2 to 1.5 us, tt and ff_cold), vdet by 0.8 to 1.4 mV;
+their difference moves by 0.02 mV at most. The first strobe comes 9.9 ns after det_en.
+ss_hot and ss_cold had not finished when this was written.
