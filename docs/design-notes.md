@@ -1621,9 +1621,12 @@ before each strobe, as the comparator sees it, stays within it from that strobe 
 | corner | deta - detb, mean | deta - detb, strobe | deta, strobe | detb, strobe | vdet, strobe | deta - detb final |
 |---|---|---|---|---|---|---|
 | tt | 213.7 ns | 229.9 ns | 449.9 ns | 449.9 ns | 429.9 ns | 0.08 mV |
+| ss_hot | 245.9 ns | 249.9 ns | 529.9 ns | 529.9 ns | 489.9 ns | -0.92 mV |
+| ss_cold | 262.4 ns | 269.9 ns | 489.9 ns | 489.9 ns | 469.9 ns | -1.09 mV |
 | ff_cold | 187.3 ns | 190.0 ns | 370.0 ns | 370.0 ns | 350.0 ns | 1.46 mV |
 
 deta, detb and vdet never stay within 0.2 mV by the one-period mean: each strobe kicks deta and
-detb alike by up to 1.5 mV of that mean (1.2 to 1.5 us, tt and ff_cold), vdet by 0.8 to 1.4 mV;
-their difference moves by 0.02 mV at most. The first strobe comes 9.9 ns after det_en.
-ss_hot and ss_cold had not finished when this was written.
+detb alike by 1.0 to 1.5 mV of that mean (1.2 to 1.5 us; 1.0 at the slow corners), vdet by 0.5
+to 1.4 mV; their difference moves by 0.02 mV at most. The first strobe comes 9.9 ns after det_en.
+At 20 ns a cycle, the difference is settled at the 12th to 14th strobe and deta, detb and vdet at
+the 27th (ss_hot, 530 ns) at most.
