@@ -5,16 +5,24 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import rect, stack, label, place, report_paths, on_grid  # noqa: E402
 
-# Device sizes, as in spice/bias.sp (um). Each MOS is drawn as pieces of ng = 2 (or 1) with the
-# finger width given here; LVS adds the pieces' widths.
-MIRROR4 = {'MP0': ('pg', 'pg', [5.0] * 4), 'MPA': ('ba', 'pg', [5.0] * 4),     # w 40: 4 x 2 x 5
-           'MPB': ('pb', 'pb', [5.0] * 4),                                    # w 40
-           'MPK': ('x', 'pg', [5.375] * 6),                                   # w 64.5 = 6 x 2 x 5.375
-           'MP1': ('x', 'pb', [4.92] * 6 + [4.915] * 12)}                     # w 177 = 2 (6 x 4.92 + 12 x 4.915)
-ROW4 = 'D K D A D B D C D K D C D B D A D K'.split()        # row 1 of the L = 4 PMOS; row 2 reversed
+# Device sizes, as in spice/bias.sp (um). Each MOS is drawn as pieces of ng fingers of the width
+# given here; LVS adds the pieces' widths. Magic extracts every finger as its own PSP instance
+# (one model evaluation a Newton iteration in every bench), so the mirrors' fingers are as wide
+# as the kit's PMOS card keeps its current per width: against a 10 um finger at equal VGS and
+# VDS, L = 1 um at MPE's 2.5 uA a finger, tt, 27 C: 1.009 at 8 um, 0.994 at 12, 0.944 at 16,
+# 0.682 at 20, 0.497 at 22 um (L = 4 um: 0.995 at 12, 0.909 at 22). A mirror's master and slaves
+# keep one finger width (10.0 to 11.065 um: within 0.3 %); the NMOS card rises with the finger
+# width (0.910 at 5 um, 0.975 at 8 um against 10 um, L = 8 um), so MNE keeps 0.8 of MN0's, as
+# the first drawing's 4 and 5 um had it.
+# (piece's finger width, ng) per piece
+MIRROR4 = {'MP0': ('pg', 'pg', [(10.0, 2)] * 2), 'MPA': ('ba', 'pg', [(10.0, 2)] * 2),   # 40 = 2 x 2 x 10
+           'MPB': ('pb', 'pb', [(10.0, 2)] * 2),                                        # 40
+           'MPK': ('x', 'pg', [(10.75, 3)] * 2),                                        # 64.5 = 2 x 3 x 10.75
+           'MP1': ('x', 'pb', [(11.06, 2), (11.065, 2)] * 4)}                           # 177 = 4 x 2 (11.06 + 11.065)
+HALF4 = 'D K A D C D B D'.split()        # the L = 4 PMOS row: this half, then mirrored
 KEY4 = {'A': 'MP0', 'B': 'MPA', 'C': 'MPB', 'K': 'MPK', 'D': 'MP1'}
 HALF1 = 'V E V N V E V V'.split()                           # L = 1 PMOS, half a row, mirrored
-NMOS8 = 'A B A E A B A'.split()                             # MN0 (A), MN1 (B), MNE (E): 5, 5, 4 um fingers
+NMOS8 = 'A B E B A'.split()              # MN0 (A), MN1 (B), MNE (E), symmetric
 CX, CF = 58.0, 57.75       # quarters of Cx (116 um) and Cf1/Cf2 (115.5 um): MIM.g allows 5625 um^2 a MIM
 PITCH = 0.8                # channel track pitch (Metal3, 0.3 wide)
 GAP = 0.9                  # between pieces in a row (their gate vias sit 0.55 um outside the active)
@@ -254,7 +262,8 @@ def draw(layout):
     b.r('M1', r0 + 0.3, YB + 0.6, xr - 11.2 - 0.13, YB + 2.75)       # bn head
     xb0 = xr + 1.8
     b.r('M1', xr + 0.13, YB + 0.6, xb0 + 0.5, YB + 2.75)             # vdd head
-    # B: MPE, MPN, MPV interdigitated (symmetric), then MPC, MPEU, MPCU; vdd well and bus
+    # B: MPE, MPN, MPV interdigitated (symmetric), then MPC, MPEU, MPCU; vdd well and bus.
+    # Fingers of 10 and 11 um, the widest the PMOS card allows (MPV's 220 um in 20 fingers).
     dev1 = {'E': (('pe', 'pe', 'vdd'), 10.0), 'N': (('ndet', 'pe', 'vdd'), 10.0),
             'V': (('vdet', 'pe', 'vdd'), 11.0)}
     seq = HALF1 + HALF1[::-1]
@@ -262,43 +271,38 @@ def draw(layout):
         + [(dev1[k][0], dev1[k][1], 1.0, 2) for k in seq[8:]] + [('tap',)] \
         + [(('pcmp', 'pcmp', 'vdd'), 4.0, 2.0, 1), (('pe', 'det_en', 'vdd'), 1.0, 0.13, 1),
            (('pcmp', 'det_en', 'vdd'), 1.0, 0.13, 1), ('tap',)]
-    lB, rB, _ = b.row(items, xb0, YA, False, 'vdd', 'G', 'pmos')
-    # A: two rows of 18 pieces, row 2 the reverse of row 1 (common centroid), facing a channel
+    lB, rB, hB = b.row(items, xb0, YA, False, 'vdd', 'G', 'pmos')
+    # A: one row of 16 pieces, mirror-symmetric (common centroid; a gradient across the row
+    # reaches all five alike), its stubs up to channel G like B's
     xa = rB + 3.0
 
     def taps(seq):                       # n-well ties between groups of three: 16 um at most (LU.a)
-        return sum(([('tap',)] + seq[i:i + 3] for i in range(0, 18, 3)), []) + [('tap',)]
+        return sum(([('tap',)] + seq[i:i + 3] for i in range(0, len(seq), 3)), []) + [('tap',)]
     count = {k: 0 for k in MIRROR4}
 
     def piece(key):
         name = KEY4[key]
         d, g, ws = MIRROR4[name]
-        wf = ws[count[name]]
+        wf, ng = ws[count[name]]
         count[name] += 1
-        return ((d, g, 'vdd'), wf, 4.0, 2)
-    row1 = taps([piece(k) for k in ROW4])
-    row2 = taps([piece(k) for k in ROW4[::-1]])
+        return ((d, g, 'vdd'), wf, 4.0, ng)
+    rowa = taps([piece(k) for k in HALF4 + HALF4[::-1]])
     assert all(count[k] == len(MIRROR4[k][2]) for k in count)
-    ych = YA + 5.375 + 1.5                                           # channel A above row 1's gates
-    yct = b.channel('A', ych, ['pg', 'ba', 'x', 'pb'])
-    y2 = yct + 5.375 + 1.5
-    lA, rA, _ = b.row(row1, xa, YA, False, 'vdd', 'A', 'pmos')
-    lA2, rA2, _ = b.row(row2, xa + 2.0, y2, True, 'vdd', 'A', 'pmos')
-    b.r('NWell', lB - 0.4, YA - 0.4, rA2 + 0.4, y2 + 0.4)
-    b.bus(lB - 0.3, rA2 + 2.3, YA, False)                             # vdd: B and A's row 1
-    ytop = b.bus(lA - 0.3, rA2 + 2.3, y2, True)                       # vdd: A's row 2
-    for xs in ((lA - 2.3, lA - 0.8), (rA2 + 0.8, rA2 + 2.3)):          # row 2's bus joined at both ends
-        stack(c, db.DBox(xs[0], YB + 2.5, xs[1], ytop[0]), 'M1', 'M2', inset=0.1)
-    # vdd plane (Metal5) over B and A, 22.8 um tall (Slt.c: 30 um without slits), stacks every
-    # 20 um onto the bottom bus
-    b.r('M5', xb0, 121.6, rA2 + 2.3, ytop[1])
+    lA, rA, hA = b.row(rowa, xa, YA, False, 'vdd', 'G', 'pmos')
+    b.r('NWell', lB - 0.4, YA - 0.4, rA + 0.4, YA + max(hA, hB) + 0.4)
+    b.bus(lB - 0.3, rA + 0.3, YA, False)                              # vdd: B and A
+    # vdd plane (Metal5) over B and A, 22.75 um tall (Slt.c: 30 um without slits; 14.5 um would
+    # give 1.29 ohm to B's far end): this part over the rows, the rest over channel G once x's
+    # stack is placed (a notch round it); stacks every 20 um onto the bus
+    ytop = (None, 121.6 + 22.75)
+    b.r('M5', xb0, 121.6, rA + 0.3, YA + 11.0)
     xv = xb0 + 2.0
-    while xv < rA2:
+    while xv < rA:
         stack(c, db.DBox(xv, YB + 0.3, xv + 1.5, YB + 2.2), 'M2', 'M5')
         b.claim(xv, YB + 0.3, xv + 1.5, YB + 2.2, 'vdd')
         xv += 20.0
-    W = max(W, rA2 + 2.5)
-    top1 = max(ytop[1], YA + 11.58)
+    W = max(W, rA + 2.5)
+    top1 = YA + max(h, hB, hA) + 0.58
 
     # ================= channel G
     yg0 = top1 + 1.5
@@ -344,13 +348,14 @@ def draw(layout):
     xv0 = xres + 2.0
     yv = y2b + 3.85
     xsv, strap_v = b.hbts([None] + [('vr', 'vr')] * 10 + [None], xv0, yv, True, 'G')
-    # NMOS: MN0, MN1, MNE interdigitated (symmetric), ties, then MNS, MND, MNDD, MVD, MNC
-    yn = y2b + 5.0 + 0.58
-    dev8 = {'A': (('iref', 'iref', 'vss'), 5.0), 'B': (('pg', 'iref', 'vss'), 5.0),
-            'E': (('de1', 'iref', 'vss'), 4.0)}
-    p8 = [(dev8[k][0], dev8[k][1], 8.0, 2) for k in NMOS8]
-    items = [('tap',), p8[0], p8[1], ('tap',), p8[2], ('tap',), p8[3], ('tap',), p8[4], ('tap',),
-             p8[5], p8[6], ('tap',),                                  # ties symmetric, 36 um apart at most (LU.b)
+    # NMOS: MN0, MN1, MNE interdigitated (symmetric), ties, then MNS, MND, MNDD, MVD, MNC.
+    # MN0 40 = 2 x 2 x 10, MN1 20 = 2 x 1 x 10, MNE 8 = 1 x 8
+    yn = y2b + 10.0 + 0.58
+    dev8 = {'A': (('iref', 'iref', 'vss'), 10.0, 2), 'B': (('pg', 'iref', 'vss'), 10.0, 1),
+            'E': (('de1', 'iref', 'vss'), 8.0, 1)}
+    p8 = [(dev8[k][0], dev8[k][1], 8.0, dev8[k][2]) for k in NMOS8]
+    items = [('tap',), p8[0], ('tap',), p8[1], p8[2], p8[3], ('tap',), p8[4], ('tap',),
+             # ties symmetric, 36 um apart at most (LU.b)
              (('pe', 'det_en', 'de1'), 2.0, 0.13, 1), (('ndet', 'ndet', 'vss'), 2.0, 2.0, 1),
              (('ndet', 'det_enb', 'vss'), 1.0, 0.13, 1), (('vdet', 'det_enb', 'vss'), 1.0, 0.13, 1),
              (('pcmp', 'ndet', 'vss'), 2.0, 2.0, 1), ('tap',)]
@@ -361,13 +366,6 @@ def draw(layout):
 
     # ================= routing
     b.route_stubs(ydrop)
-    # channel A to G: one Metal4 column a net
-    for net in ['pg', 'ba', 'x', 'pb']:
-        ya, yg = b.chan['A'][net], b.chan['G'][net]
-        xa_ = b.find_x(net, ya, yg, lA + 1, rA - 1, (lA + rA) / 2)
-        b.vertical(net, xa_, ya, yg)
-        b.span.setdefault(('A', net), []).append(xa_)
-        b.span.setdefault(('G', net), []).append(xa_)
 
     # pins on the top edge: pads of Metal3 (labelled in their top 4 um), landings below
     H = round(ys0 + 2.0 * 6 + 0.7 + 10.0, 1)
@@ -421,12 +419,15 @@ def draw(layout):
                       'TM1', yl - ybot, 12.0))
         b.out.append(('via', '%s: strap onto Metal5' % net, 'M5', 'TM1', n2))
         if net == 'vdd':
+            assert x1 + 12.0 < rA + 0.3
             b.out.append(('strap', 'vdd: Metal5 plane, strap to its far end (B)', 'M5', x1 - xb0,
                           ytop[1] - 121.6))
-            b.out.append(('strap', 'vdd: Metal5 plane, strap to its far end (A)', 'M5', rA2 + 2.3 - x1 - 12.0,
+            b.out.append(('strap', 'vdd: Metal5 plane, strap to its far end (A)', 'M5', rA + 0.3 - x1 - 12.0,
                           ytop[1] - 121.6))
-    # row II's vss plane (Metal5) over the NMOS bus and QV's strap, onto the vss strap
-    yr = (min(ybn[0], strap_v.bottom), min(ybn[0], strap_v.bottom) + 7.5)     # clear of the pad landings
+    # row II's vss plane (Metal5) over the NMOS bus and QV's strap, onto the vss strap, 0.6 um
+    # clear of the pad landings
+    yr = (min(ybn[0], strap_v.bottom), yl - 2.1)
+    assert yr[1] > ybn[1] and yr[1] > strap_v.top
     b.r('M5', xv0 - 1.0, yr[0], W, yr[1])
     stack(c, db.DBox(xvss, yr[0], xvss + 12.0, yr[1]), 'M5', 'TM1')
     b.out.append(('strap', 'vss: row II Metal5 plane, strap to the NMOS', 'M5', xvss - (lN + rN) / 2, yr[1] - yr[0]))
@@ -450,6 +451,11 @@ def draw(layout):
             b.r('V4', xs + dx - 0.095, yx + dy - 0.095, xs + dx + 0.095, yx + dy + 0.095)
     b.r('TV1', xs - 0.21, yx - 0.21, xs + 0.21, yx + 0.21)
     b.claim(xs - 0.6, yx - 0.6, xs + 0.6, yx + 0.6, 'x')
+    # the vdd plane's upper part over channel G, 1 um clear of x's stack
+    assert xb0 < xs - 1.6 and xs + 1.6 < rA + 0.3 and YA + 11.0 < yx - 1.6 and ytop[1] < yr[0] - 1.0
+    b.r('M5', xb0, YA + 11.0, rA + 0.3, yx - 1.6)
+    b.r('M5', xb0, yx - 1.6, xs - 1.6, ytop[1])
+    b.r('M5', xs + 1.6, yx - 1.6, rA + 0.3, ytop[1])
     b.span.setdefault(('G', 'x'), []).append(xs)
     b.out.append(('strap', 'x: Cx top plate to its track', 'TM1', yx - 117.8, 4.0))
     # vss's track in G down to the plane at the left edge
