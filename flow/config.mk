@@ -3,7 +3,7 @@ export DESIGN_NAME     = trim_sar
 export DESIGN_NICKNAME = trim_sar
 export PLATFORM        = ihp-sg13g2
 
-# The netlist comes from rtl/trim_sar.sv as it stands (W = 16, S = 8), read by Yosys' built-in
+# The netlist comes from rtl/trim_sar.sv as it stands (its own W and S), read by Yosys' built-in
 # read_slang (the SystemVerilog casts and the generate-time $error).
 export VERILOG_FILES       = $(FLOW_PROJECT)/rtl/trim_sar.sv
 export SYNTH_HDL_FRONTEND  = slang

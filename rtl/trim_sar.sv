@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module trim_sar #(
-    parameter int W = 10,  // clock cycles from det_en rising to the first bit's S-count
+    parameter int W = 13,  // clock cycles from det_en rising to the first bit's S-count
     parameter int S = 5    // clock cycles from each code change to its cmp sample; cmp passes
                            // a two-flop synchroniser, so the analog path has S - 2 cycles
 ) (

@@ -31,7 +31,7 @@ Rl4 det_en 0 100k
 Rl5 done 0 100k
 Rl6 fail 0 100k
 
-.tran 0.5n 840n
+.tran 0.5n 900n
 .save v(code0) v(code1) v(code2) v(code3) v(det_en) v(done) v(fail)
 
 .control
@@ -66,16 +66,16 @@ meas tran r_de find v(det_en) at=20n
 meas tran r_dn find v(done) at=20n
 meas tran r_fl find v(fail) at=20n
 * Mid-search: det_en high, done low.
-meas tran m_de find v(det_en) at=385n
-meas tran m_dn find v(done) at=385n
+meas tran m_de find v(det_en) at=445n
+meas tran m_dn find v(done) at=445n
 * End.
-meas tran e_c0 find v(code0) at=830n
-meas tran e_c1 find v(code1) at=830n
-meas tran e_c2 find v(code2) at=830n
-meas tran e_c3 find v(code3) at=830n
-meas tran e_de find v(det_en) at=830n
-meas tran e_dn find v(done) at=830n
-meas tran e_fl find v(fail) at=830n
+meas tran e_c0 find v(code0) at=890n
+meas tran e_c1 find v(code1) at=890n
+meas tran e_c2 find v(code2) at=890n
+meas tran e_c3 find v(code3) at=890n
+meas tran e_de find v(det_en) at=890n
+meas tran e_dn find v(done) at=890n
+meas tran e_fl find v(fail) at=890n
 meas tran t_done when v(done)=0.6 rise=1
 
 let nfailed = 0
@@ -91,7 +91,7 @@ if nfailed > 0
 end
 
 echo "reset:  code3..0 = $&r_c3 $&r_c2 $&r_c1 $&r_c0 V  det_en = $&r_de  done = $&r_dn  fail = $&r_fl"
-echo "search: det_en = $&m_de  done = $&m_dn  (at 385 ns)"
+echo "search: det_en = $&m_de  done = $&m_dn  (at 445 ns)"
 echo "end:    code3..0 = $&e_c3 $&e_c2 $&e_c1 $&e_c0 V  det_en = $&e_de  done = $&e_dn  fail = $&e_fl"
 echo "t_done = $&t_done s"
 
@@ -115,8 +115,8 @@ if e_fl < 1.1 | e_dn < 1.1 | e_de > 0.1
   echo "MISS: fail and done not high, or det_en not low, at the end"
   let nbad = nbad + 1
 end
-if t_done < 780n | t_done > 790n
-  echo "MISS: DONE did not rise on the clock edge at 785 ns"
+if t_done < 840n | t_done > 850n
+  echo "MISS: DONE did not rise on the clock edge at 845 ns"
   let nbad = nbad + 1
 end
 echo "smoke failures = $&nbad"

@@ -6,7 +6,7 @@ module tb_trim_model;
   // ---- Fixed figures --------------------------------------------------------------------------
   localparam real T_CLK = 20.0;  // 50 MHz
   // The controller's counts as rtl/trim_sar.sv declares them (checked against the DUT at time 0).
-  localparam int W = 10;
+  localparam int W = 13;
   localparam int S = 5;
   // DONE rises on this clock edge counted from the first edge after TRIM_EN rises: 2 edges of
   // reset synchroniser, 1 start edge, W, then four bits and the final compare at S each.

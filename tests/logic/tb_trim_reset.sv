@@ -28,7 +28,7 @@ module trim_reset_case #(
 ) ();
 
   localparam real T_CLK = 20.0;
-  localparam int W = 10;  // the controller's counts (checked against dut.W, dut.S below)
+  localparam int W = 13;  // the controller's counts (checked against dut.W, dut.S below)
   localparam int S = 5;
   localparam int FIRST_DECISION = 3 + W + S;  // first edge that uses a sampled cmp
   localparam int DONE_EDGE = 3 + W + 5 * S;

@@ -4,7 +4,7 @@
 module tb_trim_sar;
 
   // The controller's counts as rtl/trim_sar.sv declares them (checked against the DUT at time 0).
-  localparam int W = 10;
+  localparam int W = 13;
   localparam int S = 5;
   localparam real T_CLK = 20.0;  // 50 MHz
   // The comparator model answers right only this long after det_en rises and after a code

@@ -186,7 +186,7 @@ pad, calibrated at the macro's pins to +/-0.2 dB: -30 dBm at 5.8 GHz into RF_IN 
 into REF_IN (terminated inside the macro by an rppd that, with the detector's input beside it,
 takes a matched 50-ohm load's amplitude). Two independent generators
 (+/-0.5 dB each) would spend the whole gain window. CLK runs at 50 MHz; TRIM_EN rising
-starts the search, DONE rises about 1.17 us later (59 clocks), and the tester fuses TRIM[3:0]
+starts the search, DONE rises about 0.82 us later (41 clocks), and the tester fuses TRIM[3:0]
 unless FAIL is set with DONE. Supply: the VDD pin is fed through at most 1 nH and 0.3 ohm
 (the benches use exactly that); IREF is 100 uA sunk into the pin from a PMOS source on VDD.
 

@@ -25,8 +25,8 @@ Sequence, in clock edges counted from the first edge after TRIM_EN rises:
 | + S | one more compare at the final code (CHECK): FAIL if the code is 0000 with cmp = 1, or 1111 with cmp = 0 |
 | then | DONE = 1 and det_en = 0; the code holds until TRIM_EN falls |
 
-With W = 10 and S = 5 the bits are decided on edges 18, 23, 28 and 33, and DONE rises on edge
-38: at 50 MHz, 0.74 to 0.76 us after TRIM_EN rises. cmp passes a two-flop synchroniser, so the
+With W = 13 and S = 5 the bits are decided on edges 21, 26, 31 and 36, and DONE rises on edge
+41: at 50 MHz, 0.80 to 0.82 us after TRIM_EN rises. cmp passes a two-flop synchroniser, so the
 value used on edge N is the comparator's output at edge N - 2, which its latch decided on the
 falling edge half a clock before: (S - 2.5) T = 50 ns after the code change for the analog path
 (buffers, switches, RF, detector hold, preamp), half a clock for the latch and the cmp buffer.
@@ -162,7 +162,8 @@ In the loop: the code changes just after rising edge N; the controller's decisio
 uses cmp sampled at edge N+S-2, i.e. the latch's decision of the falling edge half a clock
 before, (S - 2.5) T after the code change. So detector settling + preamp settling <= (S - 2.5) T,
 and the strobe-to-buffer delay <= T/2 less duty-cycle error, skew and the flop's setup (8 ns).
-With S = 4: 30 ns, less 10 ns for the detectors: the preamp has 20 ns.
+With S = 5: 50 ns, less 30 ns for the detectors' outputs after a code change in the closed loop
+(A faster loop, below): the preamp has 20 ns.
 
 Sizes:
 - Stage 1 (as the old comparator's, at twice its current): an sg13_lv PMOS pair (inputs near
@@ -412,9 +413,9 @@ after the strobe (the latch row's limit). Every run is a short transient from it
 3. Memory: +/-0.2 mV about the trip after +/-20 mV, 40 ns before the strobe, in all four
    orders (two are step 2's d = 40 ns runs, which must decide right); hysteresis counts the
    wrong ones.
-decide_ns = preamp_ns + latch_ns. Rows (signoff/comparator.toml, S = 4, T = 20 ns): preamp at
-most (S - 2.5) T - 10 = 20 ns, latch at most T/2 - 2 = 8 ns, decide at most (S - 2) T - 10 =
-30 ns, hysteresis 0, kick at most 0.05 mV. 31 transients; any failed measure or check: no
+decide_ns = preamp_ns + latch_ns. Rows (signoff/comparator.toml, S = 5, T = 20 ns, 30 ns of detector
+settling): preamp at most (S - 2.5) T - 30 = 20 ns, latch at most T/2 - 2 = 8 ns, decide at
+most (S - 2) T - 30 = 30 ns, hysteresis 0, kick at most 0.05 mV. 31 transients; any failed measure or check: no
 figure.
 ```
 
@@ -478,7 +479,8 @@ loop's decision, so the search lands on the nearest code). The model answers wro
 inverse decision) until det_en has been high for T_START and for T_SETTLE after each code
 change, and gives 0 while det_en is low (comparator tail off): a controller that samples
 one clock early ends on a wrong code. T_START and T_SETTLE sit 10 ns inside the windows
-that W = 16, S = 8 and the two-flop cmp synchroniser leave at 50 MHz (440 ns, 120 ns).
+that the controller's W and S (13 and 5, read from it) and the two-flop cmp synchroniser leave
+at 50 MHz (320 ns, 60 ns).
 
 Prints one line per case and `failures = N`; exits non-zero on any failure.
 ```
@@ -491,7 +493,7 @@ with iverilog -g2012 -Wall (a warning fails), runs them, and prints failures (th
 bench's failed checks plus the reset test's wrong known values) and unknown_outputs. It
 exits non-zero on a failed compile or run and on a missing, repeated or unknown log line.
 
-tb_trim_model: rtl/trim_sar.sv as it is (W = 16, S = 8) at 50 MHz, its code and det_en into
+tb_trim_model: rtl/trim_sar.sv as it is (W = 13, S = 5) at 50 MHz, its code and det_en into
 the real-number model, the model's cmp back (det_settle_ns after each change). The model's
 parameters come from +params=FILE (tests/cases/model_tt.params); no plusarg, an unopened
 file or the model's own load failure ends the run non-zero. Cases (130 searches):
@@ -1017,7 +1019,7 @@ The trim loop itself (13 to 15 minutes a corner) was not run at the crossings.
 
 ## Controller flow (flow/; `make flow`, the signoff bench flow)
 
-flow/run.sh takes rtl/trim_sar.sv as it stands (W = 16, S = 8; Yosys' read_slang) through the
+flow/run.sh takes rtl/trim_sar.sv as it stands (its own W and S; Yosys' read_slang) through the
 kit's stock OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2, `make finish` and `make drc`)
 in a build folder (build/flow, or $SIGNOFF_DIR/orfs under signoff; nothing under /opt), then
 times the routed design in openroad with one Liberty corner loaded at a time (flow/report.tcl:
@@ -1108,7 +1110,7 @@ blocks run twice: at the corner, and at its process with 27 C and 1.2 V (the tes
 The bench compares the model's gain at every code with the whole macro's (.sp at 5.8 GHz in
 mission mode, as sparam.sp, on the extracted drawn blocks) and prints gain_error_db, the worst
 |model - macro|. Its trim records: 1,000 fixed-seed trims (seed 1) of the model around
-rtl/trim_sar.sv (W = 16, S = 8, 50 MHz) with the tester's parameters, the fused code's gain then
+rtl/trim_sar.sv (its W and S, 50 MHz) with the tester's parameters, the fused code's gain then
 taken from the corner's: REF termination +/-10 % (uniform), the detector pair and comparator's
 offset normal with sigma 0.19 dB referred to gain (the offset bench, 30 mismatch samples at tt,
 in CI on commit 1bf2883: mean +/- 3 sigma -0.576 .. +0.536 dB), the tester's REF-to-RF ratio
@@ -1484,7 +1486,8 @@ The continuous three-stage comparator took 84 to 125 ns to resolve 0.2 mV after 
 way, against a real window of (S - 2) T less the detectors' settling (the controller samples cmp
 through two flops). It is now a preamp of two stages, a PMOS StrongARM latch strobed on the
 clock's falling edge and a static SR stage (Comparator, above); rows preamp, latch, decide,
-hysteresis and kick in signoff/comparator.toml (S = 4: 20, 8, 30 ns, 0, 0.05 mV).
+hysteresis and kick in signoff/comparator.toml (20, 8, 30 ns, 0, 0.05 mV: first set for S = 4
+with 10 ns of detector settling, now S = 5 with the 30 ns the closed loop showed).
 
 Figures, extracted (`signoff run signoff/comparator.toml` on the commit that adds these notes'
 last section: DRC, LVS and the five rows met at four corners):
