@@ -53,11 +53,11 @@ cwro rfout VSS 65f
 cwrf refin VSS 7f
 cwvd vdet VSS 88f
 cwnd ndet VSS 65f
-cwpc pcmp VSS 45f
-cwda deta VSS 38f
-cwdb detb VSS 20f
-cwde det_en VSS 69f
-cwdb2 det_enb VSS 39f
+cwpc pcmp VSS 43f
+cwda deta VSS 42f
+cwdb detb VSS 23f
+cwde det_en VSS 66f
+cwdb2 det_enb VSS 40f
 cwcm cmp VSS 45f
 cwck cmp_clk VSS 43f
 * the controller's input on L_CMP: about 5 fF of gate and wire

@@ -1602,6 +1602,10 @@ extraction (`signoff sim` of a scratch command bench listing skarn_core and its 
 commit f034e43's layout): c1 50.96, c2 22.47, RF_OUT 65.48, RF_IN 1.94, REF_IN 7.14, vb1
 43.81, vb2 45.20, vdet 87.93, ndet 64.60, pcmp 44.66, deta 37.56, detb 20.27, det_en 69.21,
 det_enb 39.05, cmp 28.85 fF: every typed value within 0.5 fF, the test passes.
+With the clocked comparator and the bias's mirrors redrawn (the skarn_core extraction of the trim
+bench's run at tt on commit 66969fe) five values moved past it: pcmp 43.10, deta 41.54, detb
+23.37, det_en 65.95, det_enb 40.37 fF (cmp 44.94, cmp_clk 43.11); benches/detect.sp follows,
+and the test passes on that extraction.
 
 ## The fused gain's error budget: the offset in the model's trims (benches/model.py)
 
@@ -1732,3 +1736,35 @@ detb alike by 1.0 to 1.5 mV of that mean (1.2 to 1.5 us; 1.0 at the slow corners
 to 1.4 mV; their difference moves by 0.02 mV at most. The first strobe comes 9.9 ns after det_en.
 At 20 ns a cycle, the difference is settled at the 12th to 14th strobe and deta, detb and vdet at
 the 27th (ss_hot, 530 ns) at most.
+
+## A faster loop: the profile, W and S, the step (design review, fourth round, V6 and Q1)
+
+**Profile** (short copies of the trim bench's loop deck at tt, stopped at 300 ns, on signoff's
+extraction of commit 200a1e0 with the bias as first drawn and the clocked comparator; ngspice
+45 with KLU, one thread, `rusage all` at 90 and 300 ns; run beside other work, so the
+milliseconds are a loaded machine's). In the steady stretch (90 to 300 ns, det_en high) a
+timepoint took 12.6 ms at 3.1 Newton iterations; per iteration 2.74 ms of device load, 1.00 ms
+of LU factor, 0.17 ms of solve. The step sits at the deck's 8 ps limit: 2,546 timepoints a 20 ns
+clock (3,070 to 3,240 in the first 90 ns, where chgtol is tighter around det_en's edge). The
+circuit has 2,471 equations, about 2,000 of them the models' internal nodes (3 a PSP finger, 9 an
+npn13G2). skarn_core is extracted flat, one PSP instance a finger: 390 fingers (bias 136,
+comparator 90, the kit cells 94, det_pair 40, stage 2's switches 30), 92 HBTs, 44 rppd, 35 MIM.
+Cost per evaluation from synthetic decks of one device kind: PSP 4.2 to 5.9 us, npn13G2 2.3 to
+3.4 us, rppd 0.7 us; with the counts, the PSP fingers carry about three quarters of the load
+(bias 29 %, comparator 19 %, kit cells 15 %, det_pair 13 % of it, half of that its 80 HBTs).
+Merging exactly parallel fingers in a scratch copy of the netlist (never in a signoff run: the
+simulated netlist stays signoff's extraction) took a timepoint from 12.6 to 5.0 ms, so the
+levers are the drawn finger count and the number of clocks; a wider step is not one (tmax 16 ps
+rejected four times as many points and took as long).
+
+**W and S.** S first: the comparator resolves 0.2 mV in at most 22.6 ns (ss_hot; its section
+above), and in the closed loop the detectors' outputs come within 0.2 mV of their new level up
+to 30 ns after a code change (the first bit's step of 1.4 dB at ss_hot, about 20 ns at tt; trim
+bench on commit 200a1e0 with W = 8 and S = 4 set in the working tree, `signoff sim ... trim
+--corner tt` and `--corner ss_hot`, deta - detb in the loop's waveform): at S = 4 the strobe comes (S - 2.5) T = 30 ns after the change, and the
+settled row read 0.26 mV of movement over the last 5 ns at ss_hot (dec1). S = 5 gives 50 ns: 20
+ns of preamp after 30 of detector settling, the comparator rows' window. W: the decision path's
+start-up (Start-up of the decision path, above) leaves deta - detb within 0.2 mV 190 to 270 ns
+after det_en (ss_cold slowest); the first strobe comes (W + S - 2.5) T after det_en, so W = 13
+puts it at 310 ns, 40 ns (two clocks) after the slowest corner. 3 + W + 5 S = 41 clocks from
+TRIM_EN to DONE, against 59.
