@@ -117,3 +117,39 @@ simulation.
 | I3 the VDD pin loses its direct decoupling | the detectors' collector pulses on VDD rise from about 2 to 4 to 6 mV | a 4.1 pF decap on the VDD pin to VSS (xdcv) | rows `bias_ring`, `offset`, `det_cm`, `function`; the phase run |
 | I4 records and comments | the change's story in a netlist comment; stale "to VDD" and "bond wire" comments; no wire load on vl1, vl2 | comments give the reason; the story in the design notes; 10 fF estimated on vl1 and vl2 | read, not tested |
 | I5 the noise groups miss the new resistors | xri1, xri2 counted as "rest" | noise_groups.py counts each with its stage | tests/test_noise_groups.py (a known share for each) |
+
+## Fourth round: review of the macro drawn whole (V1 to V9) and of the plan for a faster loop (Q1 to Q5)
+
+The findings as the fourth round of the design review numbers them. V2, V8 and Q2 to Q4 belong
+to the next piece of work (stage 2's output and linearity, the straps in the signed-off runs);
+`signoff/pending` lists them until they are built.
+
+| finding | severity | fix, or the reason for none | covered by |
+|---|---|---|---|
+| V1 the strong bench's limits are not the kit's breakdown voltages | high | the Vcb rows take BVcbo's minimum, 3.8 V, and new rows hold the reverse base-emitter voltage of Q1 and Q2 under BVebo's minimum, 1.0 V (SG13G2 Process Specification, section 3.1 npn13g2); peak Vce printed beside BVceo (1.4 V minimum, 1.6 V typical); the tone's power is the deck's parameter; the datasheet's absolute maximum RF input lies 3 dB under the lowest failing power | rows `strong_vcb1`, `strong_vcb2`, `strong_vbe1`, `strong_vbe2`, `strong_ib1`, `strong_ib2`, `strong_recovery`; stretch rows `strong_vce1`, `strong_vce2`; `make power-search` (recorded run, outside CI; Q5) |
+| V2 ground straps in series with the emitters are in no run | high | not built here: the next piece of work puts each pin's strap into the fixture's path, or moves the pins under the emitters | pending rows `series_straps`, `emitter_straps` |
+| V3 the fused gain's budget leaves out the tester and uses an old offset | medium | the model's 1,000 trims draw the tester's pad uniform within ±0.2 dB and the offset normal with the sigma of the offset bench's 30 samples on the clocked comparator (benches/model.py names the run); the trims' spread and worst gain are printed at each corner. The decision shift is re-sized in the next piece of work, once stage 2's output is settled | row `trim_spread` (model bench, every corner); pending row `decision_shift` |
+| V4 the coils' winding capacitance returns to node 0 | low | spice/coil.sp returns C1 and C2 through the coil's `sub` port (VSS in the macro) | every whole-macro row (the coils are in every bench) |
+| V5 a pending reason is untrue | medium | the switch-capacitance budget is checked on stage 2's extraction at codes 0 and 15 (benches/swcap.py): 268 fF at code 0 and 95 fF at code 15 against 28 and 9 fF (tt); the pending row keeps the figure with its true reason (the switches' junctions and overlaps sit on AC grounds) | bench `swcap` (signoff/extra/skarn_lna.toml, outside CI); pending row `switch_capacitance` |
+| V6 the loop is slow | high | profiled first (design notes, A faster loop): the PSP models of the drawn fingers take most of a timepoint; the search cut from 59 to 38 clocks (W = 10, S = 5 from the measured start-up and settling, the comparator made fast first, Q1); the bias's mirrors drawn with 91 extracted fingers for 136; the loop's step checked against half of it; the netlist stays signoff's extraction | the trim bench's time at each corner (CI log); `make trim-step`; pending rows `trim_time`, `ci_time` where a budget is missed |
+| V7 strap capacitances copied by hand | low | a unit test holds the typed strap capacitors of benches/stages.sp and benches/detect.sp to skarn_core's extraction from the signoff run, within 0.5 fF | tests/test_deck_straps.py (`make test` runs it after signoff) |
+| V8 output match and linearity | high | not built here: the next piece of work compares the options and redesigns stage 2's output | stretch rows `s22`, `iip3`; pending row `output_linearity` |
+| V9 the trim's decision moves with the baseband's ripple on the shared supply | high | the clocked comparator's preamp tails are biased from pcmp, which follows VDD, and the detectors move only in common mode: the trip moves by at most 0.006 dB with 20 mV p-p of square ripple at 10, 50 and 100 MHz at four phases against the strobe | bench `ripple`, row `decision_ripple` (at most 0.1 dB, every corner); pending row `ripple_downward` for the latch's own trip in the downward direction |
+| Q1 the comparator fills the window | high | the comparator is a two-stage preamp, a clocked StrongARM latch strobed on the controller's falling clock edge and a static SR hold; its rows take the real window, (S - 2.5) T less the detectors' settling for the preamp, T/2 less 2 ns for the latch, (S - 2) T less the settling for both; W and S from the closed loop's measured start-up and settling at four corners | rows `preamp`, `latch`, `decide`, `hysteresis`, `kick` (signoff/comparator.toml, extracted, four corners) with the planted slow preamp; rows `settled` and `resolved` (trim bench, every decision of the closed loop, every corner) |
+| Q2 more stage 2 units defeat the bias's base-current cancellation | high | not built here (stage 2's current is the next piece of work's) | pending row `stage2_feed` |
+| Q3 the straps pull both ways; one bound hides the other | high | not built here | pending rows `series_straps`, `emitter_straps` |
+| Q4 the next piece of work moves what this one settles | medium | the decision shift is left for the next piece of work; the bias work here is the mirrors' fingers only; the power search is repeated there | pending rows `decision_shift`, `power_search_after_stage2` |
+| Q5 the stepped tone is too coarse for a 3 dB margin | medium | `make power-search` bisects on whole dB between -10 and +5 dBm at ss_cold and ff_cold for the lowest failing power (a base current reversed, Vcb at 3.8 V, reverse Vbe at 1.0 V, or the gain not back within 0.1 dB 1 us after) | the recorded power search (design notes, Breakdown limits); the datasheet's absolute maximum |
+
+## Review of the clocked comparator before it was built (L1 to L5)
+
+One fresh reviewer read the specification and the change (a clocked latch after the preamp,
+clocked by the controller) and reported five faults, each with its failing case.
+
+| fault | case | fix | covered by |
+|---|---|---|---|
+| L1 one decide row hides which part is slow | a slow preamp with a fast latch passes a 30 ns row, yet samples a stale input | separate rows for the preamp (at most (S - 2.5) T less the detectors' settling), the latch (T/2 less 2 ns) and both; the closed-loop row counts only decisions with their input beyond 0.2 mV | rows `preamp`, `latch`, `decide`; the planted slow preamp (tests/faults/comparator_slow_preamp.patch) fails `preamp` |
+| L2 the phases of a clocked comparator are not stated | a latch that tracks its input while deciding, or a reset that leaves state, decides on the wrong instant | the preamp runs all the time; the latch is reset while the clock is high and decides on its falling edge; its input is the second preamp stage's output; a static SR stage holds the decision through the next reset | the decide bench's steps (design notes, The clocked comparator) |
+| L3 memory and kickback act as hysteresis | a latch that keeps part of its last decision, or kicks its input, moves the trip by the previous decision's sign | the latch is reset every cycle; 0.2 mV beyond the trip after 20 mV each way in all four orders must decide right; the kick left at the next strobe bounded; the offset bench finds the trip from both sides | rows `hysteresis` (0 wrong of 4) and `kick` (at most 0.05 mV); the offset bench's strobed trip from both sides |
+| L4 a running latch clock puts 50 MHz harmonics into the band after trim | the latch clocked in mission mode couples its edges to RF_OUT | the comparator's clock is the controller's, held high (latch in reset) by a kit OR gate while det_en is low, so it stops with DONE; supply ripple at 10, 50 (synchronous with the strobes) and 100 MHz tried against the decision at four phases each | skarn_core's LVS (the gate in the netlist); bench `ripple`, row `decision_ripple`. No run measures RF_OUT's spurs with CLK running in mission mode: pending row `clock_spurs` |
+| L5 W from one corner, the first decision after a 200 mV overdrive | the first decision after det_en follows the detectors' start-up from zero, the preamp saturated | W and S from the closed loop's start-up and settling at the four corners with margin; recovery from 200 mV the other way measured (decides right 25 ns after the step at ss_hot); a stopped clock holds the decision statically | rows `settled`, `resolved` (every decision of the closed loop, every corner); the controller's reset test with the clock stopped |
