@@ -27,7 +27,7 @@ import model_fit as fit  # noqa: E402
 import trim  # noqa: E402
 
 T_ON_NS = 20.0          # det_en's rise at the controller's side: CLK's first rising edge
-CLK = "pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)"     # CLK as benches/detect.sp: falls at 10, 30, 50 ns
+CLK = model.CLK
 STOP_NS = 1500.0
 FINAL_NS = 50.0         # the settled level: the mean over the run's last 50 ns
 DRIFT_NS = 150.0        # and the mean 150 ns earlier must agree with it within a quarter of the tolerance
@@ -41,25 +41,8 @@ def start_deck():
         raise fit.FitError("the model's chip() no longer has the det_en source this deck replaces")
     grid = model.GRID_PS
     return model.deck("decision path: start-up after det_en", f"""{chip}
-xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
-Vclk ckp 0 {CLK}
-xbck lclk ckp VDD VSS sg13g2_buf_2
-xgck cmp_clk lclk det_enb VDD VSS sg13g2_or2_1
-xcmp deta detb cmp pcmp det_en cmp_clk VDD VSS comparator
-xbcm lcmp cmp VDD VSS sg13g2_buf_1
-@strap cmp_clk
-@strap rf_out rf_out=rfout
-@strap ref_in ref_in=refin
-@strap deta
-@strap detb
-@strap cmp
-xwlc lcmp VSS cparasitic c=5f
-Bref gref 0 V = {2 * LEVEL_V:g}*sin(2*pi*{model.F0:g}*time)
-Rref gref refin 50
-Brf grf 0 V = {model.RF_DRIVE * LEVEL_V:g}*sin(2*pi*{model.F0:g}*time)
-Rrf grf rfout 50
-Rmix rfout VSS2 50
-Rsi nrfin 0 50
+{model.decision_path(CLK)}
+{model.tones(f"{2 * LEVEL_V:g}", f"{model.RF_DRIVE * LEVEL_V:g}")}
 .options method=gear
 .control
 set num_threads=1

@@ -23,11 +23,11 @@ TESTER = (27.0, 1.2)             # the tester's trim condition: 27 C, 1.2 V
 TRIMS = 1000
 SEED = 1
 # Offset of the detector pair and comparator referred to gain, one sigma: the offset bench's 30
-# mismatch samples at tt in .ci/run of commit a7da6bb on the drawn core (row offset, mean +/- 3
-# sigma -0.665 .. +0.536 dB, so sigma = 1.201/6). The one figure to update when the decision path
-# changes. The trims draw it normal, with the REF termination's error uniform in +/-10 % and the
+# mismatch samples at tt, `signoff sim signoff/skarn_lna.toml offset --corner tt` on commit
+# 8ba37fb (the clocked comparator, the bias's 91 fingers; row offset, mean +/- 3 sigma -0.621 ..
+# +0.702 dB, so sigma = 1.323/6). The one figure to update when the decision path changes. The trims draw it normal, with the REF termination's error uniform in +/-10 % and the
 # tester's pad (REF-to-RF ratio) error uniform in +/-0.2 dB (model_fit.draw_conditions, seed SEED).
-OFFSET_SIGMA_DB = 0.200
+OFFSET_SIGMA_DB = 0.220
 # The comparator's own times, from the decide bench on its extraction (`signoff run
 # signoff/comparator.toml`, the run the design notes' section on the clocked comparator names):
 # its preamp's settling (the slower of rise and fall) and its latch's strobe-to-output time (the
@@ -371,18 +371,15 @@ def det_times():
     return spans
 
 
-def det_deck(cond):
-    """det_pair with the bias and the clocked comparator as in offset.sp, det_en high; both pins step together
-    through DET_LEVELS: REF_IN from the tester's 50 ohm source, RF_OUT's node through 50 ohm
-    into the 50 ohm mixer. The waveforms go to det.raw on a uniform grid."""
-    spans = det_times()
-    pwl = []
-    for i, (t0, t1) in enumerate(spans):
-        pwl += [f"{t0 + (0.2 if i else 0):g}n {DET_LEVELS[i]:g}", f"{t1:g}n {DET_LEVELS[i]:g}"]
-    stop = spans[-1][1]
-    return deck("model: detector pair's transfer", f"""{chip(True)}
-xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
-Vclk ckp 0 pulse({{vdd}} 0 10n 0.1n 0.1n 9.9n 20n)
+# CLK at 50 MHz as benches/detect.sp: falls at 10, 30, 50 ns
+CLK = "pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)"
+
+
+def decision_path(clk):
+    """The decision path as skarn_core wires it (detector pair, gated comparator clock, comparator,
+    cmp buffer, their straps), clocked by the source clk; RF_OUT's node is rfout, REF_IN's refin."""
+    return f"""xdet rfout refin deta detb vdet ndet VDD VSSR VSS det_pair
+Vclk ckp 0 {clk}
 xbck lclk ckp VDD VSS sg13g2_buf_2
 xgck cmp_clk lclk det_enb VDD VSS sg13g2_or2_1
 xcmp deta detb cmp pcmp det_en cmp_clk VDD VSS comparator
@@ -393,15 +390,34 @@ xbcm lcmp cmp VDD VSS sg13g2_buf_1
 @strap deta
 @strap detb
 @strap cmp
-xwlc lcmp VSS cparasitic c=5f
-Vamp amp 0 pwl({' '.join(pwl)})
-Bref gref 0 V = 2*V(amp)*sin(2*pi*{F0:g}*time)
+xwlc lcmp VSS cparasitic c=5f"""
+
+
+def tones(ref_amp, rf_amp):
+    """The two tones at F0 with amplitudes ref_amp and rf_amp (expressions): REF_IN's from the
+    tester's 50 ohm, and RF_OUT's node through 50 ohm into the 50 ohm mixer."""
+    return f"""Bref gref 0 V = {ref_amp}*sin(2*pi*{F0:g}*time)
 Rref gref refin 50
-Brf grf 0 V = {RF_DRIVE:g}*V(amp)*sin(2*pi*{F0:g}*time)
+Brf grf 0 V = {rf_amp}*sin(2*pi*{F0:g}*time)
 Rrf grf rfout 50
 Rmix rfout VSS2 50
 * RF_IN's pin at rest on the source's 50 ohm
-Rsi nrfin 0 50
+Rsi nrfin 0 50"""
+
+
+def det_deck(cond):
+    """det_pair with the bias and the clocked comparator as in offset.sp, det_en high; both pins step together
+    through DET_LEVELS: REF_IN from the tester's 50 ohm source, RF_OUT's node through 50 ohm
+    into the 50 ohm mixer. The waveforms go to det.raw on a uniform grid."""
+    spans = det_times()
+    pwl = []
+    for i, (t0, t1) in enumerate(spans):
+        pwl += [f"{t0 + (0.2 if i else 0):g}n {DET_LEVELS[i]:g}", f"{t1:g}n {DET_LEVELS[i]:g}"]
+    stop = spans[-1][1]
+    return deck("model: detector pair's transfer", f"""{chip(True)}
+{decision_path(CLK)}
+Vamp amp 0 pwl({' '.join(pwl)})
+{tones("2*V(amp)", f"{RF_DRIVE:g}*V(amp)")}
 .options method=gear
 .control
 set num_threads=1

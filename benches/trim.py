@@ -2,8 +2,10 @@
 """Trim bench (a signoff command bench; hand-written)."""
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -300,6 +302,7 @@ def per_code(log, name):
 
 
 def main():
+    start = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     if not COSIM.exists():
@@ -396,6 +399,11 @@ def main():
         print(f"trip_db = {measure.trip_db(points):.6g}")
     except measure.MeasureError as error:
         print(f"trim bench: no trip figure: {error}")
+    # The bench's own time (architecture, budgets: 15 minutes a corner on one thread alone): the
+    # CPU time of its ngspice runs, and the wall-clock time, which other runs on the machine stretch.
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.3g}")
+    print(f"bench_wall_min = {(time.monotonic() - start) / 60:.3g}")
 
 
 if __name__ == "__main__":

@@ -58,6 +58,20 @@ def vias(c, box, lo, hi):
     return n
 
 
+def by_margin(c, x0, y0, xr, yt, tap):
+    """A comparator pin's route: east on Metal3 from (x0, y0) to the right margin, down a 0.3 um
+    Metal4 column ending at xr to a 0.5 um Metal4 track whose top edge is yt, west along it to the
+    kit cell's pin tap, and down to the tap on Metal2."""
+    px, py = tap
+    rect(c, 'M3', x0, y0 - 0.15, xr, y0 + 0.15)
+    rect(c, 'M4', xr - 0.3, y0 - 0.15, xr, yt)
+    vias(c, db.DBox(xr - 0.3, y0 - 0.15, xr, y0 + 0.15), 'M3', 'M4')
+    rect(c, 'M4', px - 0.25, yt - 0.5, xr, yt)
+    rect(c, 'M2', px - 0.1, yt - 0.5, px + 0.1, py)
+    bar(c, ['M2', 'M3'], px - 0.25, yt - 0.5, px + 0.25, yt)
+    vias(c, db.DBox(px - 0.25, yt - 0.5, px + 0.25, yt), 'M2', 'M4')
+
+
 def span(lo, hi):
     return METALS[METALS.index(lo):METALS.index(hi) + 1]
 
@@ -545,16 +559,8 @@ def draw(layout):
     rect(top, 'M2', px - 0.1, TR['det_enb'] - 0.25, px + 0.1, py)
     bar(top, ['M2', 'M3'], px - 0.25, TR['det_enb'] - 0.25, px + 0.25, TR['det_enb'] + 0.25)
     vias(top, db.DBox(px - 0.25, TR['det_enb'] - 0.25, px + 0.25, TR['det_enb'] + 0.25), 'M2', 'M4')
-    (px, py), = taps['cmp']
     x1, x2, yc = CT[('out', 'C3')]
-    yo = CMP.disp.y + yc
-    rect(top, 'M3', CMP.disp.x + x2, yo - 0.15, 539.0, yo + 0.15)
-    rect(top, 'M4', 538.7, yo - 0.15, 539.0, yr - 2.0)
-    vias(top, db.DBox(538.7, yo - 0.15, 539.0, yo + 0.15), 'M3', 'M4')
-    rect(top, 'M4', px - 0.25, yr - 2.5, 539.0, yr - 2.0)
-    rect(top, 'M2', px - 0.1, yr - 2.5, px + 0.1, py)
-    bar(top, ['M2', 'M3'], px - 0.25, yr - 2.5, px + 0.25, yr - 2.0)
-    vias(top, db.DBox(px - 0.25, yr - 2.5, px + 0.25, yr - 2.0), 'M2', 'M4')
+    by_margin(top, CMP.disp.x + x2, CMP.disp.y + yc, 539.0, yr - 2.0, taps['cmp'][0])
 
     # the comparator's clock: L_CLK (xbck's X) to the OR gate's A and det_enb (xide's Y) to its B
     # on Metal3 inside the row (A and B share a column); its X down, east on Metal4 above the cmp
@@ -572,16 +578,8 @@ def draw(layout):
     rect(top, 'M2', ex - 0.1, ey, ex + 0.1, by + 0.145)
     vias(top, db.DBox(ex - 0.1, by - 0.145, ex + 0.1, by + 0.145), 'M2', 'M3')
     rect(top, 'M3', ex - 0.15, by - 0.15, bx + 0.15, by + 0.15)
-    (kx, ky), = taps['cmp_clk']
     x1, x2, yc = CT[('clk', 'C1')]
-    yk = CMP.disp.y + yc
-    rect(top, 'M3', CMP.disp.x + x2, yk - 0.15, 539.9, yk + 0.15)
-    rect(top, 'M4', 539.6, yk - 0.15, 539.9, yr - 1.0)
-    vias(top, db.DBox(539.6, yk - 0.15, 539.9, yk + 0.15), 'M3', 'M4')
-    rect(top, 'M4', kx - 0.25, yr - 1.5, 539.9, yr - 1.0)
-    rect(top, 'M2', kx - 0.1, yr - 1.5, kx + 0.1, ky)
-    bar(top, ['M2', 'M3'], kx - 0.25, yr - 1.5, kx + 0.25, yr - 1.0)
-    vias(top, db.DBox(kx - 0.25, yr - 1.5, kx + 0.25, yr - 1.0), 'M2', 'M4')
+    by_margin(top, CMP.disp.x + x2, CMP.disp.y + yc, 539.9, yr - 1.0, taps['cmp_clk'][0])
 
     # ============================== checks and the strap table ==============================
     flat = db.Region()

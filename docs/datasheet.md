@@ -68,6 +68,17 @@ are the loop's check at the other corners. At ss_cold stage 2 compresses at the 
 under it, and the loop lands one code under the nearest (the decision shift is not yet re-sized:
 signoff/pending).
 
+## Absolute maximum ratings
+
+| quantity | rating | basis |
+|---|---|---|
+| RF input power at RF_IN, 5.8 GHz, any code, trim idle or running | +2 dBm | 3 dB under +5 dBm, the highest step of the power search with nothing failing at ss_cold and ff_cold (no mean base current of Q1 or Q2 reversed, peak Vcb at most 2.23 V against BVcbo's minimum 3.8 V, peak reverse Vbe at most 0.41 V against BVebo's minimum 1.0 V, gain back within 0.005 dB 1 us after the tone); nothing failed up to +5 dBm, the top of the search, so the lowest failing power is above +5 dBm. Extracted stages and bias, lumped coils, code 15: `make power-search` (benches/power_search.py), commit 8ba37fb; design notes, Breakdown limits |
+
+The breakdown voltages are the *SG13G2 Process Specification*'s minima for npn13G2 (section 3.1).
+Peak Vce reaches 2.50 V at +5 dBm (ff_cold), above BVceo's 1.4 V, which holds for an open base;
+the bases here return through the bias's 6 kOhm feed, so Vce is printed beside it and not
+judged.
+
 ## Gain per code at each corner
 
 The power gain at 5.8 GHz (.sp, mission mode, 50 ohm source and load) at every code, trim bench,

@@ -509,7 +509,7 @@ file or the model's own load failure ends the run non-zero. Cases (130 searches)
     once, det_en, DONE and FAIL low, no search;
   - a chattering comparator (fixed seed): cmp random while |det_diff| < 0.2 mV, trip at each
     code k from 1 to 14, twice: the end code is k or k - 1, FAIL low, both ends occur.
-Each search checks DONE on the 59th edge after TRIM_EN's release (in that edge's time step),
+Each search checks DONE on edge 3 + W + 5 S (the 41st) after TRIM_EN's release (in that edge's time step),
 det_en from edge 3 to DONE, FAIL only with DONE, the end code and FAIL, the codes it passes
 through, and the outputs held 20 clocks after DONE.
 
@@ -1581,6 +1581,27 @@ tone's last 100 ns, a peak Vcb of 3.8 V or more, a peak reverse Vbe of 1.0 V or 
 1 µs after the tone outside ±0.1 dB of the gain before it, or a run that gave no figure (or a
 tone other than the one asked for). It prints a table and build/power-search/summary.txt.
 
+The recorded search, on commit 8ba37fb (the circuits of 2f4a3bb: the clocked comparator, the
+bias's 91 fingers), each step one `signoff sim ... strong --corner C --at pin=P -j 1` into
+build/power-search/C/pin_P and the table by `python3 benches/power_search.py ss_cold ff_cold
+--reuse` (extracted stages and bias, lumped coils, code 15):
+
+| corner | tone | mean Ib1, Ib2 (uA) | peak Vcb1, Vcb2 (V) | peak reverse Vbe1, Vbe2 (V) | peak Vce1, Vce2 (V) | gain 1 us after (dB) | verdict |
+|---|---|---|---|---|---|---|---|
+| ss_cold | -10 dBm | 7.87, 14.74 | 0.64, 0.84 | 0, 0 | 1.40, 1.45 | -0.005 | clean |
+| ss_cold | 0 dBm | 30.53, 34.59 | 1.28, 1.16 | 0, 0.01 | 1.84, 1.56 | -0.005 | clean |
+| ss_cold | +5 dBm | 62.29, 27.19 | 1.88, 1.18 | 0.41, 0.02 | 1.92, 1.56 | -0.005 | clean |
+| ff_cold | -10 dBm | 2.72, 15.59 | 0.94, 1.29 | 0, 0 | 1.74, 1.86 | +0.004 | clean |
+| ff_cold | 0 dBm | 22.18, 51.28 | 1.81, 1.75 | 0, 0.26 | 2.36, 1.95 | +0.004 | clean |
+| ff_cold | +5 dBm | 59.93, 55.56 | 2.23, 1.75 | 0.21, 0.32 | 2.50, 1.94 | +0.004 | clean |
+
+Nothing fails up to +5 dBm at either corner, so the highest clean step, +5 dBm, bounds the
+lowest failing power from below, and the datasheet's absolute maximum RF input is +2 dBm (3 dB
+under it). The nearest limit at +5 dBm is Vcb1 at ff_cold, 2.23 V against 3.8 V. Peak Vce
+passes BVceo (1.4 V minimum) from -10 dBm up, as before: BVceo is the open-base figure, and the
+bases return through the bias's feed (6 kOhm), so it is printed and not judged. Each step took
+12 to 19 minutes of one thread with seven other runs on the machine.
+
 Design failures met on the way:
 - The first search's runs at -10 dBm put a tone of -40 dBm on RF_IN: the EMF was written
   sqrt(0.4e-3)·10^(P/20) for sqrt(8·50 ohm·1 mW)·10^(P/20) (0.63 V at 0 dBm); Vce peaked at
@@ -1612,10 +1633,13 @@ and the test passes on that extraction.
 The model's 1,000 trims (seed 1) draw, per trim, the REF termination's relative error uniform
 in ±10 %, the decision's offset normal with OFFSET_SIGMA_DB, and the tester's pad (the REF-to-RF
 ratio) uniform in ±0.2 dB (model_fit.draw_conditions; the pad term was already drawn).
-OFFSET_SIGMA_DB was 0.19 dB, from the offset bench of an earlier design; it is now 0.200 dB,
-the offset row of the CI run of commit a7da6bb on the drawn core (30 samples at tt, mean ± 3σ
--0.665 .. +0.536 dB, so σ = 1.201/6 dB): one constant, with its run named, to update when the
-decision path changes.
+OFFSET_SIGMA_DB was 0.19 dB, from the offset bench of an earlier design, then 0.200 dB, the
+offset row of the CI run of commit a7da6bb on the drawn core (30 samples at tt, mean ± 3σ
+-0.665 .. +0.536 dB). With the clocked comparator and the bias's 91 fingers it is 0.220 dB: the
+offset bench's 30 samples at tt, `signoff sim signoff/skarn_lna.toml offset --corner tt -j 3` on
+commit 8ba37fb, mean ± 3σ -0.621 .. +0.702 dB (σ = 1.323/6 dB; the detector pair's part -0.494
+.. +0.455, the comparator's -0.432 .. +0.552; at the nominal sample 0.017 dB). One constant,
+with its run named, to update when the decision path changes.
 
 ## Stage 2's switch column at c2 (swcap bench, signoff/extra; on stage 2's extraction)
 
@@ -1768,3 +1792,27 @@ start-up (Start-up of the decision path, above) leaves deta - detb within 0.2 mV
 after det_en (ss_cold slowest); the first strobe comes (W + S - 2.5) T after det_en, so W = 13
 puts it at 310 ns, 40 ns (two clocks) after the slowest corner. 3 + W + 5 S = 41 clocks from
 TRIM_EN to DONE, against 59.
+
+**The step.** `make trim-step` on commit 8ba37fb (the loop with W = 13, S = 5 at tt, the trim
+bench's 8 ps and TRIM_STEP_PS=4 side by side): code 5 at both, DONE at 805.19 and 805.19 ns,
+settle_mv 0.0062 and 0.0061, no unresolved decision, trip_db -0.0315 and -0.0085 dB: the trip
+moves by 0.023 dB at half the step, inside the 0.05 dB that the step may cost. The 4 ps loop
+took 30 minutes beside the 8 ps one's 17.
+
+**Time per corner.** The trim bench on commit 8ba37fb with W = 13 and S = 5, one thread a run
+(`signoff sim signoff/skarn_lna.toml trim --corner C`, /usr/bin/time): with seven other runs on
+the 8 cores, tt 18.5 (beside the 4 ps run), ss_hot 18.3, ss_cold 20.7, ff_cold 21.5 minutes;
+the same four at once with three offset workers beside them, 19.4, 19.0, 20.9 and 21.6; tt with
+four runs beside it, 18.0 minutes (the loop 16.3, the four .sp sweeps 1.7). CPU time equals
+wall-clock time within 1 %, and the machine's load moves it by a few per cent only, so the
+bench alone takes about 18 minutes at tt and 21 at ff_cold against the budget of 15
+(signoff/pending, trim_time). The bench prints its own time as bench_cpu_min and
+bench_wall_min. At the deck's first stop (90 ns, where chgtol is relaxed) ngspice prints
+"doAnalyses: Too many iterations without convergence" and "run simulation interrupted" at every
+corner, and the run resumes; its cause in ngspice was not traced, but the waveforms run on
+through 90 ns without a jump (RF_OUT, deta, detb and the supply node at tt, alone-tt run above)
+and the loop at half the step agrees (The step, above). Every corner's loop met the rows settled (largest movement 0.002 to 0.010 mV
+over the 5 ns before a strobe) and resolved (none), with DONE at 805.2 ns; the code is the
+nearest at ss_cold and ff_cold and one under it at tt and ss_hot (trip_db -0.03 and -0.09 dB:
+the trip lies just under the nearest code's gain; row function, at most 1 LSB; the decision
+shift is the next piece of work's).

@@ -131,7 +131,7 @@ to the next piece of work (stage 2's output and linearity, the straps in the sig
 | V3 the fused gain's budget leaves out the tester and uses an old offset | medium | the model's 1,000 trims draw the tester's pad uniform within ±0.2 dB and the offset normal with the sigma of the offset bench's 30 samples on the clocked comparator (benches/model.py names the run); the trims' spread and worst gain are printed at each corner. The decision shift is re-sized in the next piece of work, once stage 2's output is settled | row `trim_spread` (model bench, every corner); pending row `decision_shift` |
 | V4 the coils' winding capacitance returns to node 0 | low | spice/coil.sp returns C1 and C2 through the coil's `sub` port (VSS in the macro) | every whole-macro row (the coils are in every bench) |
 | V5 a pending reason is untrue | medium | the switch-capacitance budget is checked on stage 2's extraction at codes 0 and 15 (benches/swcap.py): 268 fF at code 0 and 95 fF at code 15 against 28 and 9 fF (tt); the pending row keeps the figure with its true reason (the switches' junctions and overlaps sit on AC grounds) | bench `swcap` (signoff/extra/skarn_lna.toml, outside CI); pending row `switch_capacitance` |
-| V6 the loop is slow | high | profiled first (design notes, A faster loop): the PSP models of the drawn fingers take most of a timepoint; the search cut from 59 to 38 clocks (W = 10, S = 5 from the measured start-up and settling, the comparator made fast first, Q1); the bias's mirrors drawn with 91 extracted fingers for 136; the loop's step checked against half of it; the netlist stays signoff's extraction | the trim bench's time at each corner (CI log); `make trim-step`; pending rows `trim_time`, `ci_time` where a budget is missed |
+| V6 the loop is slow | high | profiled first (design notes, A faster loop): the PSP models of the drawn fingers take most of a timepoint; the search cut from 59 to 41 clocks (W = 13, S = 5 from the measured start-up and settling at four corners, the comparator made fast first, Q1); the bias's mirrors drawn with 91 extracted fingers for 136; the loop's step checked against half of it; the netlist stays signoff's extraction | the trim bench's time at each corner (CI log); `make trim-step`; pending rows `trim_time`, `ci_time` where a budget is missed |
 | V7 strap capacitances copied by hand | low | a unit test holds the typed strap capacitors of benches/stages.sp and benches/detect.sp to skarn_core's extraction from the signoff run, within 0.5 fF | tests/test_deck_straps.py (`make test` runs it after signoff) |
 | V8 output match and linearity | high | not built here: the next piece of work compares the options and redesigns stage 2's output | stretch rows `s22`, `iip3`; pending row `output_linearity` |
 | V9 the trim's decision moves with the baseband's ripple on the shared supply | high | the clocked comparator's preamp tails are biased from pcmp, which follows VDD, and the detectors move only in common mode: the trip moves by at most 0.006 dB with 20 mV p-p of square ripple at 10, 50 and 100 MHz at four phases against the strobe | bench `ripple`, row `decision_ripple` (at most 0.1 dB, every corner); pending row `ripple_downward` for the latch's own trip in the downward direction |
