@@ -109,6 +109,13 @@ let pre_up = mark
 let pre_dn = mark
 let lat_up = mark
 let lat_dn = mark
+let kick_up = mark
+let kick_dn = mark
+* a direction whose run at d = 40 ns does not decide right has no strobe within 40 ns that does:
+* its preamp time is printed as that bound (at least 40 ns), and the latch's figures, which that
+* run's flip gives, are not printed (their rows then have no value and fail)
+let nflip = 0
+let okl = 1
 let dir = 1
 while dir gt -2
   let vav = vt - dir*20m
@@ -138,7 +145,8 @@ while dir gt -2
     let tout = mark
     let kv = mark
     let ksrc = mark
-    if k = 0
+    let flipped = dir*(ddm - half) gt 0
+    if k = 0 and flipped
       * the flipping strobe's delay, L_CLK's fall to the buffer's output at vdd/2; the kick:
       * inp - inn against its source 0.1 ns before that strobe, the latch's decision of the
       * strobe before it (20 mV the other way or 0.2 mV this way) reset since
@@ -176,14 +184,21 @@ while dir gt -2
     let nrun = nrun + 1
     let right = (dir*(dd - half) gt 0) and (dd gt mark + 1)
     if k = 0
-      let ok = ok and right and (tout gt mark) and (tck gt mark)
-      let ok = ok and (kv gt mark) and (ksrc gt mark)
-      if dir = 1
-        let lat_up = (tout - tck)*1e9
-        let kick_up = abs(kv - ksrc)*1000
+      let ok = ok and (dd gt mark + 1)
+      if right
+        let okl = okl and (tout gt mark) and (tck gt mark)
+        let okl = okl and (kv gt mark) and (ksrc gt mark)
+        if dir = 1
+          let lat_up = (tout - tck)*1e9
+          let kick_up = abs(kv - ksrc)*1000
+        else
+          let lat_dn = (tout - tck)*1e9
+          let kick_dn = abs(kv - ksrc)*1000
+        end
       else
-        let lat_dn = (tout - tck)*1e9
-        let kick_dn = abs(kv - ksrc)*1000
+        * no strobe within 40 ns decides right: no bisection; the preamp's time is dhi, 40 ns
+        let nflip = nflip + 1
+        let k = 9
       end
     end
     if k = 1
@@ -265,10 +280,14 @@ if ok
   echo "comparator trip at $&trip_mv mV (inp - inn), $&nrun transients"
   echo "preamp rising $&pre_up ns, falling $&pre_dn ns; latch rising $&lat_up ns, falling $&lat_dn ns"
   echo "preamp_ns = $&preamp_ns"
-  echo "latch_ns = $&latch_ns"
-  echo "decide_ns = $&decide_ns"
-  echo "kick_mv = $&kick_mv"
-  echo "hysteresis = $&hysteresis"
+  if nflip = 0 and okl
+    echo "latch_ns = $&latch_ns"
+    echo "decide_ns = $&decide_ns"
+    echo "kick_mv = $&kick_mv"
+    echo "hysteresis = $&hysteresis"
+  else
+    echo "decide bench: $&nflip direction(s) with no strobe within 40 ns deciding right (preamp_ns printed as that bound: at least 40 ns); latch_ns, decide_ns, kick_mv and hysteresis not printed"
+  end
 else
   echo "Error: decide bench: a measure failed or fell outside its check; no figure printed"
 end

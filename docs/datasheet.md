@@ -15,7 +15,7 @@ netlists; the coils, and the kit buffers in those few-block benches, come from t
 netlists; every bench has the chip's ground paths, pads and supply path (Operating conditions);
 **model** means the real-number model, fitted at the same corner on block runs of those
 netlists; **RTL** and **flow** are the controller's. Unless a run is named, figures come from
-`signoff run signoff/skarn_lna.toml` in `.ci/run` on a clean clone of commit a7da6bb
+`signoff run signoff/skarn_lna.toml` in `.ci/run` on a clean clone of commit afdfa16
 (2026-12-25), at the four corners tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C,
 1.08 V) and ff_cold (-40 C, 1.32 V), with the mismatch run's 30 fixed-seed samples at tt.
 
@@ -23,50 +23,52 @@ netlists; **RTL** and **flow** are the controller's. Unless a run is named, figu
 
 | quantity | condition | figure | limit | source |
 |---|---|---|---|---|
-| power gain after trim, 5.8 GHz | closed trim loop, every corner | 14.97 (ff_cold) to 15.55 dB (ss_cold) | 14 to 17 dB | extracted, trim bench |
-| code reached against the nearest code | closed loop | 0 LSB at tt, ss_cold and ff_cold, 1 LSB at ss_hot | at most 1 LSB | extracted, trim bench |
-| power gain with the code fused at 27 C, 1.2 V | held at each corner's temperature and supply | 15.05 (ss_hot) to 15.48 dB (ff_cold) | 14 to 17 dB | extracted, trim bench |
-| power gain before trim | midcode (1000) | 15.77 to 16.20 dB | - | extracted, trim bench |
-| trim range | codes 0 and 15 | 12.18 to 12.98 dB; 17.84 to 19.64 dB | target at least 1.8 dB inside each end: 2.45 (tt, low end) and 2.22 dB (ss_hot, high end) at the least | extracted, trim bench |
+| power gain after trim, 5.8 GHz | closed trim loop, every corner | 14.88 (tt) to 15.53 dB (ss_cold) | 14 to 17 dB | extracted, trim bench |
+| code reached against the nearest code | closed loop | 0 LSB at ss_cold and ff_cold, 1 LSB (one under) at tt and ss_hot | at most 1 LSB | extracted, trim bench |
+| power gain with the code fused at 27 C, 1.2 V | held at each corner's temperature and supply | 15.02 (ss_hot) to 15.46 dB (ff_cold) | 14 to 17 dB | extracted, trim bench |
+| power gain before trim | midcode (1000) | 15.75 to 16.17 dB | - | extracted, trim bench |
+| trim range | codes 0 and 15 | 12.17 to 12.97 dB; 17.81 to 19.62 dB | target at least 1.8 dB inside each end: 2.46 (tt, low end) and 2.21 dB (ss_hot, high end) at the least | extracted, trim bench |
 | gain step between neighbouring codes | every code, monotonic | 0.23 (ss_hot) to 0.54 dB (ff_cold) | 0.2 to 0.6 dB | extracted, trim bench |
 | noise figure | 5.725 to 5.825 GHz, every code | at most 3.73 dB (ss_hot, code 0) | at most 4.5 dB | extracted, noise bench |
-| S11 | 5.725 to 5.825 GHz, every code | at most -11.73 dB (ss_hot, code 0) | at most -8 dB | extracted, sparam bench |
-| S22 | 5.725 to 5.825 GHz, every code | at most -2.55 dB (ff_cold) | stretch: at most -10 dB (missed) | extracted, sparam bench |
-| stability factor K | 0.1 to 20 GHz, every code | at least 2.20 (ff_cold) | above 1 | extracted, stab bench |
-| stability factor K with 0.1 nH on each ground pin | 0.1 to 20 GHz, every code | at least 1.30 (ff_cold) | above 1 | extracted, stab bench |
+| S11 | 5.725 to 5.825 GHz, every code | at most -11.71 dB (ss_hot, code 0) | at most -8 dB | extracted, sparam bench |
+| S22 | 5.725 to 5.825 GHz, every code | at most -2.54 dB (ff_cold) | stretch: at most -10 dB (missed) | extracted, sparam bench |
+| stability factor K | 0.1 to 20 GHz, every code | at least 2.08 (ff_cold) | above 1 | extracted, stab bench |
+| stability factor K with 0.1 nH on each ground pin | 0.1 to 20 GHz, every code | at least 1.18 (ff_cold) | above 1 | extracted, stab bench |
 | supply rejection | gain minus VDD-to-RF_OUT gain, 1 to 200 MHz, every code | at least 45.6 dB (ss_hot) | at least 30 dB | extracted, psrr bench |
 | supply rejection into 500 ohm ∥ 0.2 pF | the 5.8 GHz gain into that load minus VDD-to-RF_OUT gain, 1 to 200 MHz, every code | at least 29.80 dB (ss_hot) | stretch: at least 30 dB (missed at ss_hot) | extracted, psrr bench |
-| strong input, -10 dBm at 5.8 GHz for 300 ns | code 15, ss_cold and ff_cold | mean base currents 2.72 to 16.17 uA (positive); peak Vcb 1.29 V, peak Vce 1.86 V (ff_cold); gain 1 us after within 0.005 dB | base currents above 0, Vcb below 5.1 V (the model card's vbc_max), recovery within 0.1 dB | extracted stages and bias, lumped coils, strong bench |
-| ringing after a kick at RF_IN | 20 to 40 ns after it, every code | at most -129 dB | at most -40 dB | extracted, ring bench |
+| strong input, -10 dBm at 5.8 GHz for 300 ns | code 15, ss_cold and ff_cold | mean base currents 2.72 to 15.59 uA (positive); peak Vcb 1.29 V (Q2, ff_cold); no reverse base-emitter voltage; peak Vce 1.86 V (Q2, ff_cold; printed beside BVceo, 1.4 V minimum, an open-base figure); gain 1 us after within 0.005 dB | base currents above 0, Vcb at most 3.8 V (BVcbo's minimum), reverse Vbe at most 1.0 V (BVebo's minimum; *SG13G2 Process Specification*, section 3.1), recovery within 0.1 dB | extracted stages and bias, lumped coils, strong bench |
+| ringing after a kick at RF_IN | 20 to 40 ns after it, every code | at most -129.6 dB | at most -40 dB | extracted, ring bench |
 | input P1dB | 5.8 GHz, tt, code 8, against the gain at -40 dBm | -21.4 dBm | - | extracted stages, schematic bias, lumped coils, p1db bench (`make p1db`, outside CI, on commit 9c0715d, before the top was drawn) |
-| IIP3 | two tones near 5.8 GHz, tt, midcode | -12.31 dBm | stretch: at least -10 dBm (missed) | extracted, iip3 bench |
-| detector and comparator offset, referred to gain | before trim, mean +/- 3 sigma, 30 samples at tt | -0.67 to +0.54 dB | within +/-0.8 dB | extracted, offset bench |
+| IIP3 | two tones near 5.8 GHz, tt, midcode | -12.36 dBm | stretch: at least -10 dBm (missed) | extracted, iip3 bench |
+| detector and comparator offset, referred to gain | before trim, mean +/- 3 sigma, 30 samples at tt | -0.62 to +0.70 dB (detector pair's part -0.49 to +0.46, the comparator's -0.43 to +0.55) | within +/-0.8 dB | extracted, offset bench |
+| the decision in the closed loop | every decision, every corner | deta - detb moved at most 0.010 mV (ss_cold) over the 5 ns before the strobe; no decision taken from a comparator output off its rail | at most 0.1 mV; none | extracted, trim bench |
+| the decision under supply ripple | 20 mV p-p square ripple (1 ns edges) at the supply source, 10, 50 and 100 MHz, four phases each, every corner | the trip moves by at most 0.0055 dB (tt) | at most 0.1 dB | extracted decision path (detect.sp wiring), ripple bench |
 | decision against the tones' relative phase | 0, 90, 180, 270 degrees at the pins | spread 0.059 dB (tt), 0.007 dB (ss_cold) | within 0.1 dB | extracted detection blocks, phase bench (`make phase`, outside CI, on commit 3e5dfa2, before the top was drawn) |
 | power from VDD | tt, trim idle | 10.23 mW | at most 16 mW | extracted, power bench |
-| gain drift at a fixed code | codes 0, 7, 8, 15 against 27 C, 1.2 V | -0.70 (ss_hot) to +0.50 dB (ff_cold) | stretch: within +/-0.33 dB (missed) | extracted, trim bench |
-| trimmed gain over the production spreads | 1,000 trims a corner: REF termination +/-10 %, offset sigma 0.19 dB, tester ratio +/-0.2 dB, drift to the corner | 14.11 to 16.14 dB, none outside 14 to 17 dB | none outside | model, model bench |
-| model against the transistors | gain at every code | at most 0.33 dB (ff_cold) | at most 0.5 dB | model against extracted |
-| trim time | TRIM_EN rising to DONE, CLK 50 MHz | 1165 ns | - | extracted, trim bench (controller in d_cosim) |
-| controller timing | 100 MHz, slow and fast Liberty, 5 % derate | setup slack 1.18 ns, hold slack 0.095 ns, no route violations | at least 0 | flow |
+| gain drift at a fixed code | codes 0, 7, 8, 15 against 27 C, 1.2 V | -0.70 (ss_hot) to +0.51 dB (ff_cold) | stretch: within +/-0.33 dB (missed) | extracted, trim bench |
+| trimmed gain over the production spreads | 1,000 trims a corner: REF termination +/-10 %, offset sigma 0.22 dB, tester ratio +/-0.2 dB, drift to the corner | 14.13 to 16.44 dB, none outside 14 to 17 dB | none outside | model, model bench |
+| model against the transistors | gain at every code | at most 0.39 dB (ff_cold) | at most 0.5 dB | model against extracted |
+| trim time | TRIM_EN rising to DONE, CLK 50 MHz | 805 ns (41 clocks) | - | extracted, trim bench (controller in d_cosim) |
+| controller timing | 100 MHz, slow and fast Liberty, 5 % derate | setup slack 1.17 ns, hold slack 0.097 ns, no route violations | at least 0 | flow |
 | controller bench and reset | around the model's tt parameters | 0 failed checks, 0 unknown outputs after reset | 0 | RTL |
-| area | the drawn core and its leaves | skarn_core 542 x 651 um (352,842 um^2, the coil sites inside it); leaves: stage 1 26,819, stage 2 33,967, detector pair 28,186, comparator 6,439, bias 65,971 um^2 | - | layout |
+| area | the drawn core and its leaves | skarn_core 542 x 643.4 um (348,720 um^2, the coil sites inside it); leaves: stage 1 26,819, stage 2 33,967, detector pair 28,186, comparator 10,999, bias 63,261 um^2 | - | layout |
 
 The closed loop at each corner (trim bench, same run): the target is the gain at which RF_OUT's
 amplitude equals the one measured at REF_IN; trip_db is where the comparator decides, against
 the target (the shift and the loop's own error together).
 
-| corner | code reached / nearest | gain after trim | target | REF_IN amplitude | trip_db | code trimmed at the corner's process at 27 C, 1.2 V: gain at the corner |
+| corner | code reached / nearest | gain after trim | target | REF_IN amplitude | trip_db | nearest code at the corner's process at 27 C, 1.2 V (row gain_held): gain at the corner |
 |---|---|---|---|---|---|---|
-| tt | 6 / 6 | 15.34 dB | 15.32 dB | 58.4 mV | -0.03 dB | 6: 15.34 dB |
-| ss_hot | 7 / 8 | 15.39 dB | 15.62 dB | 60.4 mV | -0.07 dB | 6: 15.05 dB |
-| ss_cold | 7 / 7 | 15.55 dB | 15.59 dB | 60.2 mV | 0.24 dB | 6: 15.18 dB |
-| ff_cold | 6 / 6 | 14.97 dB | 14.98 dB | 56.1 mV | -0.02 dB | 7: 15.48 dB |
+| tt | 5 / 6 | 14.88 dB | 15.31 dB | 58.3 mV | -0.03 dB | 6: 15.31 dB |
+| ss_hot | 7 / 8 | 15.37 dB | 15.60 dB | 60.3 mV | -0.09 dB | 6: 15.02 dB |
+| ss_cold | 7 / 7 | 15.53 dB | 15.58 dB | 60.1 mV | 0.21 dB | 6: 15.16 dB |
+| ff_cold | 6 / 6 | 14.95 dB | 14.97 dB | 56.1 mV | -0.03 dB | 7: 15.46 dB |
 
 The production part is trimmed at 27 C and 1.2 V only; the rows at ss_hot, ss_cold and ff_cold
 are the loop's check at the other corners. At ss_cold stage 2 compresses at the trim level
-(0.33 dB), so its decision lies 0.24 dB above the target; at ss_hot the decision lies 0.07 dB
-under it, and the loop lands one code under the nearest (the decision shift is not yet re-sized:
-signoff/pending).
+(0.34 dB), so its decision lies 0.21 dB above the target; at tt and ss_hot the decision lies
+0.03 and 0.09 dB under it, just under the nearest code's gain, and the loop lands one code under
+the nearest (the decision shift is not yet re-sized: signoff/pending).
 
 ## Absolute maximum ratings
 
@@ -87,22 +89,22 @@ bench logs; the plot is drawn by `make plots` (docs/plots.py) from the same logs
 
 | code | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 12.87 | 12.95 | 12.98 | 12.18 |
-| 1 | 13.26 | 13.29 | 13.33 | 12.61 |
-| 2 | 13.66 | 13.64 | 13.70 | 13.06 |
-| 3 | 14.06 | 13.98 | 14.06 | 13.52 |
-| 4 | 14.49 | 14.35 | 14.44 | 13.98 |
-| 5 | 14.90 | 14.69 | 14.80 | 14.46 |
-| 6 | 15.34 | 15.05 | 15.18 | 14.97 |
-| 7 | 15.76 | 15.39 | 15.55 | 15.48 |
-| 8 | 16.20 | 15.77 | 15.92 | 15.92 |
-| 9 | 16.62 | 16.10 | 16.27 | 16.45 |
-| 10 | 17.06 | 16.44 | 16.63 | 16.99 |
-| 11 | 17.49 | 16.75 | 16.97 | 17.54 |
-| 12 | 17.92 | 17.06 | 17.31 | 18.07 |
-| 13 | 18.32 | 17.34 | 17.62 | 18.61 |
-| 14 | 18.70 | 17.60 | 17.91 | 19.14 |
-| 15 | 19.06 | 17.84 | 18.17 | 19.64 |
+| 0 | 12.85 | 12.93 | 12.97 | 12.17 |
+| 1 | 13.24 | 13.26 | 13.32 | 12.60 |
+| 2 | 13.64 | 13.61 | 13.68 | 13.05 |
+| 3 | 14.04 | 13.95 | 14.04 | 13.50 |
+| 4 | 14.46 | 14.32 | 14.42 | 13.97 |
+| 5 | 14.88 | 14.67 | 14.79 | 14.45 |
+| 6 | 15.31 | 15.02 | 15.16 | 14.95 |
+| 7 | 15.74 | 15.37 | 15.53 | 15.46 |
+| 8 | 16.17 | 15.75 | 15.90 | 15.90 |
+| 9 | 16.60 | 16.08 | 16.26 | 16.43 |
+| 10 | 17.04 | 16.41 | 16.62 | 16.97 |
+| 11 | 17.46 | 16.72 | 16.96 | 17.51 |
+| 12 | 17.89 | 17.04 | 17.30 | 18.05 |
+| 13 | 18.29 | 17.31 | 17.60 | 18.59 |
+| 14 | 18.68 | 17.58 | 17.89 | 19.12 |
+| 15 | 19.03 | 17.81 | 18.15 | 19.62 |
 
 ![gain per code](plot_gain_per_code.png)
 
@@ -110,34 +112,35 @@ bench logs; the plot is drawn by `make plots` (docs/plots.py) from the same logs
 
 S11 and NF at the benches' five points over the band, codes 0, 8 and 15 (sparam and noise
 benches, extracted; the noise bench's source and load are noiseless resistors). Printed by the
-same `--tables` run; the plot shows code 0, where NF is worst at every corner and S11 at all
-but ff_cold (worst there at code 15, -15.5 dB).
+same `--tables` run; the plot shows code 0, where NF is worst at every corner and S11 at ss_hot
+and ss_cold (over all 16 codes, S11 is worst at code 8 at tt, -18.17 dB, 0.02 dB above code 0,
+and at code 15 at ff_cold, -17.63 dB).
 
 | corner | code | dB | 5.725 GHz | 5.750 GHz | 5.775 GHz | 5.800 GHz | 5.825 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | S11 | -20.12 | -19.61 | -19.13 | -18.68 | -18.26 |
+| tt | 0 | S11 | -20.02 | -19.52 | -19.05 | -18.61 | -18.19 |
 | tt | 0 | NF | 3.06 | 3.07 | 3.07 | 3.07 | 3.07 |
-| tt | 8 | S11 | -19.58 | -19.25 | -18.93 | -18.61 | -18.31 |
+| tt | 8 | S11 | -19.37 | -19.06 | -18.76 | -18.46 | -18.17 |
 | tt | 8 | NF | 2.91 | 2.92 | 2.92 | 2.92 | 2.92 |
-| tt | 15 | S11 | -19.57 | -19.59 | -19.59 | -19.57 | -19.53 |
-| tt | 15 | NF | 2.81 | 2.81 | 2.81 | 2.81 | 2.82 |
-| ss_hot | 0 | S11 | -12.26 | -12.12 | -11.98 | -11.85 | -11.73 |
+| tt | 15 | S11 | -19.19 | -19.23 | -19.24 | -19.23 | -19.21 |
+| tt | 15 | NF | 2.81 | 2.81 | 2.81 | 2.81 | 2.81 |
+| ss_hot | 0 | S11 | -12.23 | -12.09 | -11.96 | -11.83 | -11.71 |
 | ss_hot | 0 | NF | 3.71 | 3.71 | 3.72 | 3.72 | 3.73 |
-| ss_hot | 8 | S11 | -12.85 | -12.74 | -12.64 | -12.54 | -12.44 |
+| ss_hot | 8 | S11 | -12.82 | -12.72 | -12.62 | -12.52 | -12.42 |
 | ss_hot | 8 | NF | 3.55 | 3.55 | 3.56 | 3.56 | 3.57 |
-| ss_hot | 15 | S11 | -14.73 | -14.65 | -14.57 | -14.48 | -14.40 |
+| ss_hot | 15 | S11 | -14.72 | -14.65 | -14.58 | -14.50 | -14.43 |
 | ss_hot | 15 | NF | 3.43 | 3.44 | 3.44 | 3.45 | 3.45 |
-| ss_cold | 0 | S11 | -12.48 | -12.33 | -12.18 | -12.04 | -11.91 |
-| ss_cold | 0 | NF | 2.73 | 2.73 | 2.74 | 2.74 | 2.74 |
-| ss_cold | 8 | S11 | -13.09 | -12.97 | -12.85 | -12.74 | -12.63 |
+| ss_cold | 0 | S11 | -12.47 | -12.32 | -12.17 | -12.03 | -11.90 |
+| ss_cold | 0 | NF | 2.73 | 2.73 | 2.73 | 2.74 | 2.74 |
+| ss_cold | 8 | S11 | -13.07 | -12.95 | -12.84 | -12.73 | -12.63 |
 | ss_cold | 8 | NF | 2.60 | 2.60 | 2.60 | 2.61 | 2.61 |
-| ss_cold | 15 | S11 | -15.13 | -15.04 | -14.95 | -14.86 | -14.77 |
+| ss_cold | 15 | S11 | -15.13 | -15.05 | -14.97 | -14.89 | -14.81 |
 | ss_cold | 15 | NF | 2.50 | 2.51 | 2.51 | 2.51 | 2.52 |
-| ff_cold | 0 | S11 | -19.43 | -19.96 | -20.51 | -21.07 | -21.63 |
+| ff_cold | 0 | S11 | -19.58 | -20.13 | -20.70 | -21.28 | -21.87 |
 | ff_cold | 0 | NF | 2.44 | 2.44 | 2.44 | 2.44 | 2.44 |
-| ff_cold | 8 | S11 | -21.08 | -21.81 | -22.58 | -23.42 | -24.33 |
+| ff_cold | 8 | S11 | -21.21 | -21.95 | -22.75 | -23.61 | -24.55 |
 | ff_cold | 8 | NF | 2.30 | 2.30 | 2.30 | 2.30 | 2.30 |
-| ff_cold | 15 | S11 | -17.84 | -18.23 | -18.63 | -19.04 | -19.46 |
+| ff_cold | 15 | S11 | -17.63 | -17.99 | -18.36 | -18.74 | -19.13 |
 | ff_cold | 15 | NF | 2.20 | 2.20 | 2.20 | 2.20 | 2.20 |
 
 ![S11 and NF over the band](plot_s11_nf.png)
@@ -147,8 +150,10 @@ but ff_cold (worst there at code 15, -15.5 dB).
 The closed loop at tt (trim bench, extracted, the controller through d_cosim): the code, DONE
 and det_en at the controller's pins against the bench's time; TRIM_EN rises at 20 ns. FUSE =
 0101 holds the code at 5 until the synchroniser passes TRIM_EN and the search loads 1000 with
-det_en; the four decisions are taken at 1000, 0100, 0110 and 0111 (clear, keep, keep, clear),
-the search ends at 0110, and after the final compare DONE rises 1165 ns after TRIM_EN as det_en
+det_en; the four decisions are taken at 1000, 0100, 0110 and 0101 (clear, keep, clear, keep;
+at 0110 deta - detb was -0.05 mV, 0.01 dB from the trip, inside the comparator's own 0.09 mV at the
+nominal sample of the offset bench, and it decided high), the
+search ends at 0101, and after the final compare DONE rises 805 ns after TRIM_EN as det_en
 falls. The code's first 20 ns (0 before the controller's first evaluation) are the bench's
 start. Drawn by `make plots` from the run's loop waveform.
 
@@ -156,7 +161,7 @@ start. Drawn by `make plots` from the run's loop waveform.
 
 ## Layout
 
-The drawn core, skarn_core, 542 x 651 um: both stages, the detector pair, the comparator, the
+The drawn core, skarn_core, 542 x 643.4 um: both stages, the detector pair, the comparator, the
 bias, the stages' supply isolators, the VDD pin's decap, the kit buffers, the straps and the
 pins, with the two coil sites left empty (generated from build/layout/skarn_core.gds by
 layout/picture.py, `make picture`). Pins on its edge, in um from its lower left corner:

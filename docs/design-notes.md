@@ -1386,7 +1386,7 @@ Failures met drawing the bias, each with its cause and fix:
   MNE's 8 um against MN0's 10 um keeps the first drawing's ratio of 0.8 (4 and 5 um); the L = 4
   um mirrors in one row. 91 extracted fingers, gm_stage back within 0.2 mS of the first drawing.
 
-**The top, skarn_core** (spice/skarn_core.sp, layout/skarn_core.py; 542 x 651 um). The drawn
+**The top, skarn_core** (spice/skarn_core.sp, layout/skarn_core.py; 542 x 651 um as first drawn, 542 x 643.4 um with the bias's 91 fingers). The drawn
 leaves, the two supply isolators (xri1, xri2), the VDD pin's decap (xdcv) and the 19 kit buffers
 (one row, their own substrate and well ties on their rails), the straps, every port on the edge
 or, for the coils, on its site's edge. The bottom row: stage 1 (mirrored top to bottom) with
@@ -1555,6 +1555,15 @@ Design failures met on the way, each with its cause and fix:
   the trip search spans ±4 mV; the faulted comparator then fails the step that must decide right
   40 ns after 20 mV the other way, so the decide bench prints no figure and the preamp row fails
   (ss_hot; `signoff sim` on a patched copy).
+- In the first whole `signoff run signoff/comparator.toml` (`.ci/run` of commit afdfa16) the
+  fault was not caught: a run with no figure is an error, not a row that goes from pass to fail,
+  and at tt, ss_cold and ff_cold the faulted preamp still settles within its 20 ns (16.9, 17.5
+  and 15.6 ns). Fix: the bench skips the flip's measures when the run at 40 ns does not decide
+  right and prints preamp_ns as that bound, 40 ns (at least), with a line saying why; latch_ns,
+  decide_ns, kick_mv and hysteresis, which that flip gives, are then not printed, so their rows
+  have no value and fail. The fault is caught at ss_hot (preamp 40 ns against 20); the
+  unfaulted figures are the same to the last digit (`signoff run signoff/comparator.toml`,
+  SIGNOFF PASS).
 - `signoff sim ... offset` ran its 30 mismatch samples eight at a time by default; stopped, and
   run again with `--samples 0 -j 1`.
 
@@ -1802,8 +1811,9 @@ took 30 minutes beside the 8 ps one's 17.
 **Time per corner.** The trim bench on commit 8ba37fb with W = 13 and S = 5, one thread a run
 (`signoff sim signoff/skarn_lna.toml trim --corner C`, /usr/bin/time): with seven other runs on
 the 8 cores, tt 18.5 (beside the 4 ps run), ss_hot 18.3, ss_cold 20.7, ff_cold 21.5 minutes;
-the same four at once with three offset workers beside them, 19.4, 19.0, 20.9 and 21.6; tt with
-four runs beside it, 18.0 minutes (the loop 16.3, the four .sp sweeps 1.7). CPU time equals
+the same four at once with three offset workers beside them, 19.4, 19.0, 20.9 and 21.6; tt and
+ff_cold with at most four runs beside them, 18.0 minutes (the loop 16.3, the four .sp sweeps
+1.7) and 20.5. CPU time equals
 wall-clock time within 1 %, and the machine's load moves it by a few per cent only, so the
 bench alone takes about 18 minutes at tt and 21 at ff_cold against the budget of 15
 (signoff/pending, trim_time). The bench prints its own time as bench_cpu_min and

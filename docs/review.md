@@ -96,7 +96,7 @@ Figures are those of the CI run that the README's results name, unless a run is 
 | G2 the detector tap sits nowhere in particular | serious | the drawn top (layout/skarn_core.py) takes DET_A's input at the RF_OUT pin and the REF termination with DET_B's input at the REF_IN pin, through like routes of TopMetal1 24.1 um long and 17 um wide (0.026 ohm; 8 pH as a flat bar, 24 pH at 1 pH/um), printed by the script, which stops the build if the two routes differ or exceed 30 um (30 pH at 1 pH/um) | the script's strap table and its limit (`make layout`); rows `function`, `gain`, `trim_fail` on skarn_core's extracted netlist; the phase run (`make phase`, outside CI, on det_pair's own extraction) |
 | G3 supply rejection judged into 50 ohm only | moderate | the psrr bench also prints the rejection into 500 ohm ∥ 0.2 pF (`psrr_hiz_db`): 27.9 dB at ss_hot before the stages' supplies were isolated (extracted, `signoff sim ... psrr --corner ss_hot`), 30.5 dB after, 29.8 dB on the drawn top; the datasheet gives both loads | stretch row `psrr_hiz` (30 dB: met before the top was drawn, 29.80 dB at ss_hot on the drawn top, missed; README) |
 | G4 no pads | moderate | 60 fF of pad at each RF pin to its ground in every bench (tb_chip); S11 re-sized with Rf1 290 ohm, L1 0.9 nH | row `s11`; the datasheet's integration conditions |
-| G5 strong input bounded by no bench | moderate | bench `strong` on the stages, bias and coils (benches/stages.sp): -10 dBm at code 15, ss_cold and ff_cold | rows `strong_ib1`, `strong_ib2` (mean base currents positive), `strong_vcb1`, `strong_vcb2` (peak Vcb; limit the model card's vbc_max, see pending), `strong_recovery` (within 0.1 dB 1 us after); stretch rows `strong_vce1`, `strong_vce2`; input P1dB at tt from `make p1db` (outside CI) |
+| G5 strong input bounded by no bench | moderate | bench `strong` on the stages, bias and coils (benches/stages.sp): -10 dBm at code 15, ss_cold and ff_cold | rows `strong_ib1`, `strong_ib2` (mean base currents positive), `strong_vcb1`, `strong_vcb2` (peak Vcb; limit BVcbo's minimum, 3.8 V, since the fourth round's V1), `strong_vbe1`, `strong_vbe2` (reverse Vbe under BVebo's 1.0 V), `strong_recovery` (within 0.1 dB 1 us after); stretch rows `strong_vce1`, `strong_vce2`; input P1dB at tt from `make p1db` (outside CI) |
 | G6 output match and linearity | moderate | for the step after the top is drawn (margins and modes) | stretch rows `s22`, `iip3` |
 | P1 split grounds merge through the substrate | serious | taps and every device's substrate pin on `vss`; emitter planes and MIM plates on `vss1`, `vss2`; the REF termination's return on `vssr`; no tap on a split ground | LVS of lna_stage1, lna_stage2 and det_pair in their own configurations (the extracted netlists carry `c1 b vss1 vss`, `c2 b vss2 vss`, `refin vssr vss`); skarn_core's LVS (its four ground pins apart; the planted fault `skarn_core_vss1_tapped` ties VSS1 to the substrate and LVS catches it) |
 | P2 the ground path shrinks the trim range | serious | range measured first at 0, 50, 100 pH (schematic); then the law re-sized on extracted netlists (nine recorded attempts, design notes): Rb 310 ohm, branches 2100/2^i ohm, Cc 0.45 pF, and the supply isolation | rows `spare_low`, `spare_high`, `steps`, `steps_max`, `gain`, `function`, `k_ground` at every corner |
