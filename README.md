@@ -66,7 +66,7 @@ The macro's floorplan, the controller (the flow's GDS) placed beside skarn_core 
 
 ## Results
 
-From `.ci/run` (`make test`) in a clean clone of commit afdfa16 with an empty HOME on
+From `.ci/run` (`make test`) in a clean clone of commit ce9b8f6 with an empty HOME on
 2026-12-25; CI makes them again and leaves them in build/signoff/skarn_lna/spec/table.md. Every
 whole-macro figure is from the drawn core's **extracted** netlist (skarn_core flat, capacitance
 only) with the two lumped coils; the benches on a few blocks (strong, bias_step, offset, the
@@ -236,12 +236,13 @@ configurations, the locked limits and `pending`; `tests/` the unit tests, the lo
 ## CI
 
 `.ci/run` installs the Debian packages it calls, checks that the machine's tools are there,
-and runs `make test`. The whole run took 57.5 minutes (3449 s) on 8 cores, in a clean clone of
-commit afdfa16 with an empty HOME on 2026-12-25: SIGNOFF PASS for skarn_lna (39 of 39 spec
-items, its two planted faults caught) and for five of the six drawn configurations; the
-comparator's failed, its planted slow preamp not caught (design notes, The clocked comparator;
-the decide bench is fixed since, and `signoff run signoff/comparator.toml` ends SIGNOFF PASS
-with it caught). The spec group took 47 minutes: the trim bench's four corners, in parallel, are
-the long pole (21.7 to 24.7 minutes each, 18.9 to 22.1 of CPU; they print bench_wall_min and
-bench_cpu_min), then the faults' reruns (10 minutes): the 45-minute budget is not held (pending
-rows ci_time and trim_time).
+and runs `make test`. The whole run took 53 minutes (3197 s) on 8 cores, in a clean clone of
+commit ce9b8f6 with an empty HOME on 2026-12-25: SIGNOFF PASS for skarn_lna (39 of 39 spec
+items, its two planted faults caught) and for the six drawn configurations (the five leaves and
+skarn_core, with their four planted faults caught), and the unit tests passed. The spec group
+took 43.5 minutes: the trim bench's four corners, in parallel, are the long pole (20.0 to 23.1
+minutes each, 17.5 to 20.6 of CPU, as the bench prints them), then the faults' reruns (9
+minutes): the 45-minute budget is not held (pending rows ci_time and trim_time). The run before
+it, on commit afdfa16, gave the same figures in 57.5 minutes (3449 s) and failed only in the
+comparator's configuration, whose planted slow preamp was not caught (design notes, The clocked
+comparator; fixed in ce9b8f6, which changes the decide bench and documents).

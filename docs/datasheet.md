@@ -15,7 +15,7 @@ netlists; the coils, and the kit buffers in those few-block benches, come from t
 netlists; every bench has the chip's ground paths, pads and supply path (Operating conditions);
 **model** means the real-number model, fitted at the same corner on block runs of those
 netlists; **RTL** and **flow** are the controller's. Unless a run is named, figures come from
-`signoff run signoff/skarn_lna.toml` in `.ci/run` on a clean clone of commit afdfa16
+`signoff run signoff/skarn_lna.toml` in `.ci/run` on a clean clone of commit ce9b8f6
 (2026-12-25), at the four corners tt (27 C, 1.2 V), ss_hot (85 C, 1.08 V), ss_cold (-40 C,
 1.08 V) and ff_cold (-40 C, 1.32 V), with the mismatch run's 30 fixed-seed samples at tt.
 

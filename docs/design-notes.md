@@ -1817,7 +1817,8 @@ ff_cold with at most four runs beside them, 18.0 minutes (the loop 16.3, the fou
 wall-clock time within 1 %, and the machine's load moves it by a few per cent only, so the
 bench alone takes about 18 minutes at tt and 21 at ff_cold against the budget of 15
 (signoff/pending, trim_time). The bench prints its own time as bench_cpu_min and
-bench_wall_min. At the deck's first stop (90 ns, where chgtol is relaxed) ngspice prints
+bench_wall_min: in `.ci/run` on a clean clone of commit ce9b8f6, beside the rest of CI, 20.0 to
+23.1 minutes a corner (17.5 to 20.6 of CPU; the whole run 53 minutes). At the deck's first stop (90 ns, where chgtol is relaxed) ngspice prints
 "doAnalyses: Too many iterations without convergence" and "run simulation interrupted" at every
 corner, and the run resumes; its cause in ngspice was not traced, but the waveforms run on
 through 90 ns without a jump (RF_OUT, deta, detb and the supply node at tt, alone-tt run above)
