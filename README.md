@@ -148,7 +148,7 @@ p-p of square ripple on the supply at 10, 50 and 100 MHz the decision's trip mov
 between the stages, RF_OUT from Cout to its pin): scratch runs put them at +0.15 to +0.67 dB of
 gain at every code, in no signed-off run (pending). Outside CI: the lowest failing input power
 (`make power-search`: nothing fails up to +5 dBm at ss_cold and ff_cold, so the absolute maximum
-RF input is +2 dBm; commit 8ba37fb), the loop at half its step (`make trim-step`: the trip within
+RF input is +2 dBm; commit 8ba37fb), the loop at half its step (`make trim-step` on commit 8ba37fb: the trip within
 0.023 dB), and, recorded before the top was drawn, the range at 0, 50 and 100 pH (`make
 ground-range`), the decision at 0, 90, 180 and 270 degrees between the tones (`make phase`:
 spread 0.059 dB at tt, 0.007 at ss_cold, on det_pair's own extraction), input P1dB -21.4 dBm at
