@@ -140,9 +140,10 @@ module tb_trim_model;
   // path of those decisions. Both are checked exactly. Also checked: gain(r) <= T < gain(r + 1),
   // so r is the code nearest T when T lies in the lower half of r's step and the next-nearest
   // (one below the nearest) in the upper half; a trip exactly halfway goes to the lower code.
-  // The search is a floor of the trip: the design sets the trip half a step above the tester's
-  // target (delta + e) so that the floor is the code nearest the target; this bench places
-  // the trip itself and does not check where a given pad puts it.
+  // The search is a floor of the trip: delta + e was sized to put the trip half a step above the
+  // tester's target so that the floor is the code nearest the target (on the drawn top it lies
+  // just under the target at tt, ss_hot and ff_cold: design notes, Trim controller); this bench
+  // places the trip itself and does not check where a given pad puts it.
   function automatic bit decide(input logic [3:0] k);
     return det_diff(k) > 0.0;
   endfunction

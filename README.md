@@ -6,8 +6,9 @@ detectors compare RF_OUT with a reference tone on REF_IN, a comparator and a Sys
 successive-approximation controller set stage 2's feedback resistance (a 4-bit code), so
 that the trimmed gain is 14 to 17 dB at every corner. The tester runs the loop once at 27 C
 and fuses the code. VDD 1.08 to 1.32 V, junction -40 to 85 C, IREF 100 uA and CLK 50 MHz from
-the chip. The datasheet, with its pins, operating conditions, trim procedure and curves, is
-[docs/datasheet.md](docs/datasheet.md).
+the chip. The datasheet (results, ratings, curves, the pins' places) is [docs/datasheet.md](docs/datasheet.md);
+the trim procedure and the conditions around the macro are this file's sections Trim test
+condition and Integration conditions.
 
 The core, `skarn_core`, is drawn whole from the kit's PCells and cells: both stages, the
 detector pair, the comparator and the bias (each its own leaf), the stages' supply-isolating
@@ -97,7 +98,7 @@ gain_held on are the project's own.
 | flow: hold slack | at least 0 ns | 0.0969 | fast Liberty | 0.0969 .. 0.0969 | met |
 | IIP3 at tt (stretch) | at least -10 dBm | -12.363 | tt | -12.363 .. -12.363 | missed (stretch) |
 | S22 over the band (stretch) | at most -10 dB | -2.5422 | ff_cold | -4.0864 .. -2.5422 | missed (stretch) |
-| gain_held: code fused at 27 C, 1.2 V | at least 14, at most 17 dB | 15.024 | ss_hot | 15.024 .. 15.459 | met |
+| gain_held: code nearest the target at 27 C, 1.2 V, held at the corner (the loop can fuse the code under it, as at tt: code 5, 14.88 dB) | at least 14, at most 17 dB | 15.024 | ss_hot | 15.024 .. 15.459 | met |
 | psrr_hiz: PSRR into 500 ohm ∥ 0.2 pF (stretch) | at least 30 dB | 29.8 | ss_hot | 29.8 .. 30.77 | missed (stretch) |
 | strong_ib1, strong_ib2: mean base currents, -10 dBm | at least 0 uA | 2.7241 | ff_cold (Q1) | 2.7241 .. 15.586 | met |
 | strong_vcb1, strong_vcb2: peak Vcb, -10 dBm (BVcbo minimum) | at most 3.8 V | 1.2925 | ff_cold (Q2) | 0.63659 .. 1.2925 | met |
@@ -220,7 +221,7 @@ spirals at 0.80 to 0.85 nH and 3.92 to 3.96 nH with Q of at least 10 at 5.8 GHz,
 the core's straps to the sites (printed by layout/skarn_core.py) they make the 0.9 nH and 4 nH
 that every bench simulates. The pins on the core's edge: RF_IN, VSS1 on the left; VDD and VSS2
 on the bottom; RF_OUT, VSS, REF_IN, VSSR on the right, bottom to top; IREF and the logic pins
-on the top. The datasheet gives the rest.
+on the top; the datasheet's section Layout gives each pin's place.
 
 ## Layout of the project
 

@@ -12,7 +12,8 @@ Every figure below names its source: **extracted** means the drawn core, skarn_c
 flat extracted netlist (capacitance only) with the two lumped coils, or, for the benches on a
 few blocks (strong, bias_step, offset, the model's block runs), the drawn leaves' own extracted
 netlists; the coils, and the kit buffers in those few-block benches, come from their SPICE
-netlists; every bench has the chip's ground paths, pads and supply path (Operating conditions);
+netlists; every bench has the chip's ground paths, pads and supply path (README, Trim test
+condition and Integration conditions);
 **model** means the real-number model, fitted at the same corner on block runs of those
 netlists; **RTL** and **flow** are the controller's. Unless a run is named, figures come from
 `signoff run signoff/skarn_lna.toml` in `.ci/run` on a clean clone of commit ce9b8f6
@@ -25,7 +26,7 @@ netlists; **RTL** and **flow** are the controller's. Unless a run is named, figu
 |---|---|---|---|---|
 | power gain after trim, 5.8 GHz | closed trim loop, every corner | 14.88 (tt) to 15.53 dB (ss_cold) | 14 to 17 dB | extracted, trim bench |
 | code reached against the nearest code | closed loop | 0 LSB at ss_cold and ff_cold, 1 LSB (one under) at tt and ss_hot | at most 1 LSB | extracted, trim bench |
-| power gain with the code fused at 27 C, 1.2 V | held at each corner's temperature and supply | 15.02 (ss_hot) to 15.46 dB (ff_cold) | 14 to 17 dB | extracted, trim bench |
+| power gain at the code nearest the target at 27 C, 1.2 V | held at each corner's temperature and supply (the loop can fuse the code under it, as at tt: code 5, 14.88 dB) | 15.02 (ss_hot) to 15.46 dB (ff_cold) | 14 to 17 dB | extracted, trim bench |
 | power gain before trim | midcode (1000) | 15.75 to 16.17 dB | - | extracted, trim bench |
 | trim range | codes 0 and 15 | 12.17 to 12.97 dB; 17.81 to 19.62 dB | target at least 1.8 dB inside each end: 2.46 (tt, low end) and 2.21 dB (ss_hot, high end) at the least | extracted, trim bench |
 | gain step between neighbouring codes | every code, monotonic | 0.23 (ss_hot) to 0.54 dB (ff_cold) | 0.2 to 0.6 dB | extracted, trim bench |
@@ -57,7 +58,7 @@ The closed loop at each corner (trim bench, same run): the target is the gain at
 amplitude equals the one measured at REF_IN; trip_db is where the comparator decides, against
 the target (the shift and the loop's own error together).
 
-| corner | code reached / nearest | gain after trim | target | REF_IN amplitude | trip_db | nearest code at the corner's process at 27 C, 1.2 V (row gain_held): gain at the corner |
+| corner | code reached / nearest | gain after trim | target | REF_IN amplitude | trip_db | the code nearest the target at the corner's process, 27 C, 1.2 V, held at the corner (row gain_held; the loop can fuse the code under it, as at tt: code 5, 14.88 dB): gain at the corner |
 |---|---|---|---|---|---|---|
 | tt | 5 / 6 | 14.88 dB | 15.31 dB | 58.3 mV | -0.03 dB | 6: 15.31 dB |
 | ss_hot | 7 / 8 | 15.37 dB | 15.60 dB | 60.3 mV | -0.09 dB | 6: 15.02 dB |
@@ -68,7 +69,9 @@ The production part is trimmed at 27 C and 1.2 V only; the rows at ss_hot, ss_co
 are the loop's check at the other corners. At ss_cold stage 2 compresses at the trim level
 (0.34 dB), so its decision lies 0.21 dB above the target; at tt and ss_hot the decision lies
 0.03 and 0.09 dB under it, just under the nearest code's gain, and the loop lands one code under
-the nearest (the decision shift is not yet re-sized: signoff/pending).
+the nearest (the decision shift is not yet re-sized: signoff/pending). The code one under the last
+column's, held at the corner, gives 14.88 (tt, code 5), 14.67 (ss_hot, code 5), 14.79 (ss_cold,
+code 5) and 14.95 dB (ff_cold, code 6) (Gain per code at each corner, same run).
 
 ## Absolute maximum ratings
 

@@ -10,9 +10,11 @@ made them and say whether they come from the schematic or an extracted layout.
 
 A 4-bit successive-approximation search on stage 2's feedback. The comparator says whether
 RF_OUT is above the reference tone (cmp = 1: above, so the bit is cleared); gain rises with
-code, and the decision lies about half a step above the target (delta + e: det_pair's shift
-and the loop's own systematic error, 0.21 dB at tt), so the floor that the search returns is
-the code nearest the target.
+code, and the decision was sized to lie about half a step above the target (delta + e: det_pair's
+shift and the loop's own systematic error), so that the floor that the search returns is the
+code nearest the target. On the drawn top it lies 0.03 to 0.09 dB under the target at tt,
+ss_hot and ff_cold (0.21 dB above it at ss_cold; trim bench, CI of commit ce9b8f6), so the
+search returns the nearest code or the one under it (pending, decision_shift).
 
 Sequence, in clock edges counted from the first edge after TRIM_EN rises:
 
@@ -41,9 +43,11 @@ Code stays FUSE until the start edge (edge 3); FUSE passes bit for bit, an X too
 FAIL's window: the search returns the floor of the trip (the highest code whose comparator
 says "below"), so with a steady comparator code 1111 is reached only with cmp = 0 there and
 always ends with FAIL; FAIL is set exactly when the trip lies below code 0's gain or at or
-above code 15's. With the trip half a step above the target, a target nearest code 15 ends in
-FAIL while one within half a step below code 0 passes at code 0. The spare rows (1.8 dB at
-each end) keep production targets far from both ends.
+above code 15's. With the trip half a step above the target, as it was sized, a target nearest
+code 15 ends in FAIL while one within half a step below code 0 passes at code 0; with the trip
+0.03 to 0.09 dB under the target, as on the drawn top at tt, ss_hot and ff_cold, a target less
+than that above code 0's gain ends in FAIL and one up to that above code 15's passes at code
+15. The spare rows (1.8 dB at each end) keep production targets far from both ends.
 
 Power-up: the controller has no reset but TRIM_EN. Powered up with TRIM_EN high, its flops
 start at random (X in Icarus): it may show DONE = 1 with a random code, or sit in STEP with no
@@ -474,8 +478,8 @@ For a second-order loop, 45 degrees of phase margin gives -12.6 dB (damping 0.42
 
 ```
 The comparator is modelled from a stated gain-per-code table: cmp = 1 when the gain at
-the present code is above the target plus half a step (where delta + e puts the closed
-loop's decision, so the search lands on the nearest code). The model answers wrongly (the
+the present code is above the target plus half a step (where delta + e was sized to put the
+closed loop's decision, so that the search lands on the nearest code). The model answers wrongly (the
 inverse decision) until det_en has been high for T_START and for T_SETTLE after each code
 change, and gives 0 while det_en is low (comparator tail off): a controller that samples
 one clock early ends on a wrong code. T_START and T_SETTLE sit 10 ns inside the windows
@@ -717,9 +721,9 @@ At one corner (and, under signoff, one mismatch sample) it runs:
     REF_IN amplitude that the loop run measured;
  3. .sp at every code in mission mode (detectors off, REF_IN open): the gain per code, the
     gain at the reached code and at midcode (gain before trim);
- 4. the fused code held away from the trim condition: .sp in the trim condition at this
-    corner's process with 27 C and 1.2 V gives the code a tester would fuse there; the gain
-    at this corner with that code is held_gain_db.
+ 4. a code held away from the trim condition: .sp in the trim condition at this corner's
+    process with 27 C and 1.2 V gives the code nearest the target there (the loop can fuse
+    the code under it); the gain at this corner with that code is held_gain_db.
 It prints NAME = NUMBER lines and exits non-zero when any simulation or measure fails.
 Run by hand: `make trim` (the closed loop at typical through signoff sim).
 ```

@@ -25,7 +25,7 @@ figure. Figures are in the README's results, which name their run.
 | case | what held | covered by | state |
 |---|---|---|---|
 | S1 the beta helper lifts IREF above VDD; an ideal bench source hides it | a helper HBT puts the pin at two Vbe | every bench feeds IREF from a kit PMOS mirror on VDD (benches/fixture.sp); row `iref_headroom` at every corner | met |
-| S2 the fused code is never checked away from its trim condition | the trim bench searched again at every corner | `held_gain_db`, row `gain_held`; the drift at codes 0, 7, 8, 15 (`drift_db`, stretch row `drift`) | see the results |
+| S2 the fused code is never checked away from its trim condition | the trim bench searched again at every corner | `held_gain_db`, row `gain_held` (the code nearest the target at 27 C, 1.2 V, held at the corner); the loop's own code held at the corner in the model's trims (row `trim_spread`, from the model); the drift at codes 0, 7, 8, 15 (`drift_db`, stretch row `drift`) | see the results |
 | S3 both stages share an undecoupled VDD, and no bench gives the supply an impedance | no decoupling and an ideal supply | damped decaps at L1's and L2's supply ends; every bench but psrr feeds VDD through 1 nH and 0.3 ohm | met |
 | S4 FAIL can reject good parts | two spare codes do not cover the target's own errors | rows `trim_fail`, `spare_low`, `spare_high` (1.8 dB) | see the results |
 
@@ -153,3 +153,9 @@ clocked by the controller) and reported five faults, each with its failing case.
 | L3 memory and kickback act as hysteresis | a latch that keeps part of its last decision, or kicks its input, moves the trip by the previous decision's sign | the latch is reset every cycle; 0.2 mV beyond the trip after 20 mV each way in all four orders must decide right; the kick left at the next strobe bounded; the offset bench finds the trip from both sides | rows `hysteresis` (0 wrong of 4) and `kick` (at most 0.05 mV); the offset bench's strobed trip from both sides |
 | L4 a running latch clock puts 50 MHz harmonics into the band after trim | the latch clocked in mission mode couples its edges to RF_OUT | the comparator's clock is the controller's, held high (latch in reset) by a kit OR gate while det_en is low, so it stops with DONE; supply ripple at 10, 50 (synchronous with the strobes) and 100 MHz tried against the decision at four phases each | skarn_core's LVS (the gate in the netlist); bench `ripple`, row `decision_ripple`. No run measures RF_OUT's spurs with CLK running in mission mode: pending row `clock_spurs` |
 | L5 W from one corner, the first decision after a 200 mV overdrive | the first decision after det_en follows the detectors' start-up from zero, the preamp saturated | W and S from the closed loop's start-up and settling at the four corners with margin; recovery from 200 mV the other way measured (decides right 25 ns after the step at ss_hot); a stopped clock holds the decision statically | rows `settled`, `resolved` (every decision of the closed loop, every corner); the controller's reset test with the clock stopped |
+
+## Findings on the documents
+
+| finding | fix | covered by |
+|---|---|---|
+| N1 gain_held's code was called the fused one; it is the nearest at 27 C, 1.2 V, and the loop can fuse the one under it | the documents name what the bench computes | row `gain_held`; the datasheet's gain per code |
