@@ -247,3 +247,10 @@ minutes): the 45-minute budget is not held (pending rows ci_time and trim_time).
 it, on commit afdfa16, gave the same figures in 57.5 minutes (3449 s) and failed only in the
 comparator's configuration, whose planted slow preamp was not caught (design notes, The clocked
 comparator; fixed in ce9b8f6, which changes the decide bench and documents).
+The CI of record on commit 01fc4d3 (documents only) failed in `make signoff` after 4981 s; the
+output on record does not name the item. A clean-clone run of the same commit here passed in 67
+minutes (4019 s, 2026-12-26) with the same figures, on a machine a third slower than the day
+before (the trim deck's CPU minutes); at that CI's pace, 1.24 times slower again, the offset
+samples and the trim bench at ff_cold reach their time-outs. Every bench's time-out is now at least 2.5 times its
+slowest run there; a time-out guards only against a hung run (design notes, Time-outs and the
+machine's pace).
