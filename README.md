@@ -250,7 +250,7 @@ comparator; fixed in ce9b8f6, which changes the decide bench and documents).
 The CI of record on commit 01fc4d3 (documents only) failed in `make signoff` after 4981 s; the
 output on record does not name the item. A clean-clone run of the same commit here passed in 67
 minutes (4019 s, 2026-12-26) with the same figures, on a machine a third slower than the day
-before (the trim deck's CPU minutes); at that CI's pace, 1.24 times slower again, the offset
-samples and the trim bench at ff_cold reach their time-outs. Every bench's time-out is now at least 2.5 times its
-slowest run there; a time-out guards only against a hung run (design notes, Time-outs and the
-machine's pace).
+before (the trim deck's CPU minutes); at that CI's pace, 1.24 times slower again, the slowest
+offset sample passes its 6-minute time-out and the trim bench at ff_cold comes within 1.3
+minutes of its 40. Every bench's time-out is now at least 2.5 times its slowest run there; a
+time-out guards only against a hung run (design notes, Time-outs and the machine's pace).

@@ -1841,11 +1841,13 @@ the figures of the ce9b8f6 run. Its run folders (first to last file of each run)
 run of each bench against its time-out: the offset samples 5.0 minutes (time-out 6), the trim
 corners 31.2 (40; 23.4 to 28.4 minutes of CPU, against 17.5 to 20.6 for the same deck on
 2026-12-25), strong 12.9 (20), model 11.2 (20), ripple 8.6 (20), and the comparator's decide 5.7
-in its planted fault's reruns (10). At the CI of record's pace, 1.24 times slower, the offset
-samples (6.2 minutes) and the trim bench at ff_cold (38.7) reach their time-outs; this is the
-likeliest cause, not read from that run's output. Cause: each time-out was set at 1.3 to 2.1
-times the figures of the day it was set, while the machine's pace moves by a third from day to
-day (the same trim deck's CPU time above). Fix: every time-out at least 2.5 times the slowest run of its bench in
-the run here (trim 80, strong 35, model 30, offset 15, ripple 25, the comparator's decide 15
-minutes). A time-out only guards against a hung run, since every bench's length is fixed by
-counts; speed is judged by the budgets, trim_time and ci_time in signoff/pending.
+in its planted fault's reruns (10). At the CI of record's pace, 1.24 times slower, the slowest
+offset sample (6.2 minutes) passes its time-out and the trim bench at ff_cold (38.7) comes within
+1.3 minutes of its own; the offset's time-out is the likeliest cause, not read from that run's
+output. Cause: the offset, trim, strong and model benches' time-outs were set at no more than 2.1
+times the figures of the day each was set, while the machine's pace moves by a third from day to
+day (the same trim deck's CPU time above). Fix: every time-out at least 2.5 times the slowest run
+of its bench in the run here (trim 80, strong 35, model 30, offset 15, ripple 25, the
+comparator's decide 15 minutes). A time-out only guards against a hung run, since every bench's
+length is fixed by counts; speed is judged by the budgets, trim_time and ci_time in
+signoff/pending.
